@@ -1,0 +1,113 @@
+* retreg_ss: soft-start of the retention regulator.
+* A ramp (a PMOS stack from VBP charging a MIM capacitor, held at VSS by RAMP_RST), a continuous-time
+* comparator (ramp against VREF), a HANDOFF latch (set by the comparator, cleared by CLR), a
+* break-before-make NMOS mux VSET = ramp (HANDOFF low) or VREF (HANDOFF high) with half-size dummies on
+* the VREF side, and the 20 pF hold capacitor on VREF.
+* EN low: ramp current and comparator off, latch kept. CLR high: latch cleared (dominant).
+* Biased from the bias interface: a pfet_01v8 w=2 l=4 with its gate at VBP carries IU (250 nA);
+* an nfet_01v8 w=1 l=4 with its gate at VBN carries IU.
+* Not drawn: estimated wire loads are the explicit capacitors marked "wire".
+.subckt retreg_ss VDD VSS EN RAMP_RST CLR VREF VSET HANDOFF VBP VBN
+
+* ---- local enable inverter (1.8 V logic on VDD)
+XIEN ENB EN VDD VSS retreg_ss_inv
+
+* ---- ramp current: 12 P units in series, gates at VBP, about IU/12 = 21 nA (stack behaves as one
+* device of L = 48 um); a PMOS switch (gate ENB) on top cuts it while EN is low.
+XMRS RS ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1 R1 VBP RS VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR2 R2 VBP R1 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR3 R3 VBP R2 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR4 R4 VBP R3 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR5 R5 VBP R4 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR6 R6 VBP R5 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR7 R7 VBP R6 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR8 R8 VBP R7 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR9 R9 VBP R8 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR10 R10 VBP R9 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR11 R11 VBP R10 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR12 RAMP VBP R11 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ramp capacitor: 4 pF (2 fF/um2, 45 x 45 um); 4 pF * 0.45 V / 21 nA = about 86 us to VREF at tt,
+* slow enough that the amplifier follows without slewing (architecture, slew and ramp).
+XCR RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 mult=1
+* reset switch: holds the ramp at VSS while RAMP_RST is high; minimum width, l=0.5 for low leakage.
+XMRST RAMP RAMP_RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- comparator: pfet_01v8 pair (tail = one P unit, IU), NMOS mirror load.
+* The mirror's diode is on the VREF side, so the node that swings (CO) hangs on the ramp's device, and
+* VREF sees only the diode node's small move through its device's Cgd (kick-back).
+XMCT CT VBP CS VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCS CS ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input pair w=4 l=2: sigma(Vth) = 5.9/sqrt(8) = 2.1 mV a device; the offset only moves the handoff
+* instant (a step on VSET of offset plus slope times delay, budget 4.5 mV).
+XMCR CD VREF CT VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCP CO RAMP CT VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror load w=1 l=4: matched to the N unit for a quiet, well-defined operating point.
+XMCL1 CD CD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCL2 CO CD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* CO is high while the ramp is below VREF. Second stage: NMOS (gate CO) against one P unit.
+* C2 is high once the ramp is above VREF.
+XMC2P C2 VBP C2S VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC2S C2S ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC2N C2 CO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* EN low holds C2 (and so the latch's set input) low, and CO low (no floating gate).
+XMC2D C2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMCOD CO ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* wire: estimated routing on the comparator's output nodes
+CWCO CO VSS 5f
+CWC2 C2 VSS 5f
+
+* ---- HANDOFF latch: NOR SR latch, reset (CLR) dominant. SET = C2 squared up by two inverters.
+XIS1 C2B C2 VDD VSS retreg_ss_inv
+XIS2 SET C2B VDD VSS retreg_ss_inv
+XNQ HANDOFF CLR QB VDD VSS retreg_ss_nor2
+XNQB QB SET HANDOFF VDD VSS retreg_ss_nor2
+
+* ---- break-before-make control: SREF (VREF switch) and SRAMP (ramp switch) never high together.
+* Each NOR takes the other's output through two slow inverters (l=1), so one switch opens before the
+* other closes.
+XIH HB HANDOFF VDD VSS retreg_ss_inv
+XNR SRAMP HANDOFF DREF VDD VSS retreg_ss_nor2
+XNF SREF HB DRAMP VDD VSS retreg_ss_nor2
+XDR1 DREF1 SREF VDD VSS retreg_ss_invslow
+XDR2 DREF DREF1 VDD VSS retreg_ss_invslow
+XDA1 DRAMP1 SRAMP VDD VSS retreg_ss_invslow
+XDA2 DRAMP DRAMP1 VDD VSS retreg_ss_invslow
+XISR SREFB SREF VDD VSS retreg_ss_inv
+
+* ---- mux: NMOS switches (the nodes are 0 to 0.5 V, where a PMOS would be off), minimum length.
+XMSR VSET SRAMP RAMP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMSV VSET SREF VREF VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* dummy half switch on the VREF side (drain and source shorted, driven by the complement): it takes
+* back the half of the channel charge that the VREF switch gives VREF as it opens.
+XMDV VREF SREFB VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- VREF hold: 20 pF (100 x 100 um). It takes the kicks of the comparator and the mux, and it
+* is the reference's supply filter: the reference alone passes VDD to VREF at -35.7 dB at 10 kHz
+* into 5 pF at ff_1v98_70c (too little for the PSRR row through 1/beta); 20 pF gives -42.9 dB
+* (notes/refbias-first-cut.md).
+XCH VREF VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 mult=1
+* wire: estimated routing on VSET (to the amplifier) and on the ramp node
+CWVS VSET VSS 10f
+CWRA RAMP VSS 10f
+.ends retreg_ss
+
+* Minimum inverter for the block's local logic: nfet w=0.42, pfet w=0.84, l=0.15.
+.subckt retreg_ss_inv Y A VDD VSS
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends retreg_ss_inv
+
+* Slow inverter for the non-overlap delay: l=1 gives a few ns a stage.
+.subckt retreg_ss_invslow Y A VDD VSS
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends retreg_ss_invslow
+
+* Two-input NOR: series PMOS at w=1.68 to match the single NMOS.
+.subckt retreg_ss_nor2 Y A B VDD VSS
+XMPA N1 A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMPB Y B N1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends retreg_ss_nor2
