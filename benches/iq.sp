@@ -7,7 +7,9 @@
 .include benches/rail.spice
 .param iload=0
 Vdd vdd 0 {vdd}
-Vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
+* CLK 1 MHz with 100 ps edges, as from the SoC's clock tree. With 2 ns edges the kit cells' flip-flops
+* missed or added counts in ngspice (a whole clock edge fell into one time step; notes/seq-sim-miscount.md).
+Vclk clk 0 pulse(0 {vdd} 0.5u 0.1n 0.1n 0.4999u 1u)
 Vpd pd 0 pwl(0 {vdd} 10u {vdd} 10.01u 0)
 XDUT vdd 0 vout pd clk ready retreg
 XCL vout 0 rail_cap

@@ -152,6 +152,17 @@ def main():
     if len(set(n for n, _ in out)) != len(out):
         fail("two instances got one name")
     body = [line for _, line in sorted(out)]
+    # Estimated wire loads: the sequencer is not drawn yet, so each signal net gets an explicit
+    # capacitor to VSS of 2 fF plus 1 fF for each cell pin on it (a net of a block this small spans
+    # a few tens of um of met1/met2 at roughly 0.1 fF/um, plus the pins' own wiring).
+    pins = {}
+    for _, line in out:
+        for n in line.split()[1:-1]:
+            if n not in ("VDD", "VSS"):
+                pins[n] = pins.get(n, 0) + 1
+    body.append("* estimated wire loads (not drawn yet): 2 fF + 1 fF a cell pin")
+    for n in sorted(pins):
+        body.append("CW_%s %s VSS %gf" % (n, n, 2 + pins[n]))
     text = "\n".join(head) + "\n\n.subckt %s %s\n" % (TOP, " ".join(PORTS)) + "\n".join(body) + "\n.ends %s\n" % TOP
     with open(opath, "w") as f:
         f.write(text)

@@ -62,4 +62,46 @@ Xxnor2_1_n25 cnt_q_2 n20 VSS VSS VDD VDD n25 sky130_fd_sc_hd__xnor2_1
 Xxnor2_1_n29 cnt_q_3 n24 VSS VSS VDD VDD n29 sky130_fd_sc_hd__xnor2_1
 Xxnor2_1_n30 cnt_q_0 n16 VSS VSS VDD VDD n30 sky130_fd_sc_hd__xnor2_1
 Xxnor2_1_n33 cnt_q_4 n28 VSS VSS VDD VDD n33 sky130_fd_sc_hd__xnor2_1
+* estimated wire loads (not drawn yet): 2 fF + 1 fF a cell pin
+CW_CLK CLK VSS 3f
+CW_EN_AMP EN_AMP VSS 4f
+CW_EN_BIAS EN_BIAS VSS 3f
+CW_EN_BLD EN_BLD VSS 10f
+CW_EN_SS EN_SS VSS 12f
+CW_HANDOFF HANDOFF VSS 3f
+CW_HDR_B HDR_B VSS 3f
+CW_PD PD VSS 4f
+CW_RAMP_RST RAMP_RST VSS 3f
+CW_READY READY VSS 6f
+CW_clk_g clk_g VSS 13f
+CW_clk_pd clk_pd VSS 4f
+CW_cnt_q_0 cnt_q_0 VSS 6f
+CW_cnt_q_1 cnt_q_1 VSS 5f
+CW_cnt_q_2 cnt_q_2 VSS 6f
+CW_cnt_q_3 cnt_q_3 VSS 5f
+CW_cnt_q_4 cnt_q_4 VSS 5f
+CW_ho_q ho_q VSS 7f
+CW_n12 n12 VSS 4f
+CW_n13 n13 VSS 13f
+CW_n15 n15 VSS 9f
+CW_n16 n16 VSS 4f
+CW_n19 n19 VSS 8f
+CW_n20 n20 VSS 4f
+CW_n21 n21 VSS 4f
+CW_n22 n22 VSS 4f
+CW_n24 n24 VSS 4f
+CW_n25 n25 VSS 4f
+CW_n27 n27 VSS 5f
+CW_n28 n28 VSS 4f
+CW_n29 n29 VSS 4f
+CW_n30 n30 VSS 4f
+CW_n32 n32 VSS 7f
+CW_n33 n33 VSS 4f
+CW_n34 n34 VSS 4f
+CW_n36 n36 VSS 4f
+CW_n37 n37 VSS 4f
+CW_n38 n38 VSS 4f
+CW_n39 n39 VSS 4f
+CW_n40 n40 VSS 4f
+CW_sync_q sync_q VSS 5f
 .ends retreg_seq

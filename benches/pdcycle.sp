@@ -1,0 +1,49 @@
+* pdcycle: repeated fast PD cycles at 500 uA (issue 4, case 1 of the second review of the plan).
+* Each PD cycle can move charge between VREF and the soft-start's VSET node (the mux's channel charge,
+* and the VSET capacitance charged to the ramp's value, which meets VREF at handoff), always with the
+* same sign; at ss_1v62_0c the reference supplies tens of picoamperes and takes tens of milliseconds to
+* put it back. retreg_core runs three wakes in the sequencer's order (enables as PWL, 300 us a cycle:
+* OFF 20 us, BIAS 32 us, RAMP and SETTLE to 220 us, ON to 300 us) and VOUT and VREF are read at the same
+* point of each cycle (late in ON). drift40_mv is the change of VOUT per cycle times 40 cycles, with
+* no recovery by the reference: a bound on VOUT's error at READY after 40 fast cycles. Printed with the
+* state of each cycle (HANDOFF high in ON, VOUT steady).
+.include spice/retreg_core.spice
+.include benches/rail.spice
+.param iload=5e-4
+Vdd vdd 0 {vdd}
+* one cycle: OFF [0,20u) BIAS [20u,52u) RAMP/SETTLE [52u,220u) ON [220u,300u); three cycles
+Ven ven 0 pulse(0 {vdd} 20u 10n 10n 280u 300u)
+Vss enss 0 pulse(0 {vdd} 20u 10n 10n 200u 300u)
+Vrr rr 0 pulse({vdd} 0 52u 10n 10n 168u 300u)
+Vhdr hdrb 0 pulse({vdd} 0 52u 10n 10n 248u 300u)
+Vbld enbld 0 pulse(0 {vdd} 52u 10n 10n 248u 300u)
+XDUT vdd 0 vout fb inn ven ven enss rr hdrb hdrb enbld handoff retreg_core
+VFB fb inn 0
+XCL vout 0 rail_cap
+XLD vout 0 rail_load
+.control
+save v(vout) v(handoff) v(vdd) v(xdut.vref)
+tran 0.2u 900u
+meas tran m_v1 avg v(vout) from=280u to=295u
+meas tran m_v2 avg v(vout) from=580u to=595u
+meas tran m_v3 avg v(vout) from=880u to=895u
+meas tran m_r1 avg v(xdut.vref) from=280u to=295u
+meas tran m_r3 avg v(xdut.vref) from=880u to=895u
+meas tran m_h1 find v(handoff) at=290u
+meas tran m_h2 find v(handoff) at=590u
+meas tran m_h3 find v(handoff) at=890u
+meas tran m_vdd_v find v(vdd) at=890u
+let drift_uv = (m_v3 - m_v1)/2*1e6
+let vref_drift_uv = (m_r3 - m_r1)/2*1e6
+let drift40_mv = abs(m_v3 - m_v1)/2*40*1000
+let hmin = min(m_h1, min(m_h2, m_h3))
+echo "state: handoff $&m_h1 $&m_h2 $&m_h3 vout $&m_v1 $&m_v2 $&m_v3"
+if hmin gt 0.5*m_vdd_v
+  if abs(m_v1 - 1) lt 0.1
+    echo "drift40_mv = $&drift40_mv"
+    echo "drift_uv = $&drift_uv"
+    echo "vref_drift_uv = $&vref_drift_uv"
+  end
+end
+.endc
+.end
