@@ -36,7 +36,26 @@ sign-off configuration in `signoff/`, design notes in `notes/`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one `signoff run signoff/retreg.toml` on 2026-12-24 (build/signoff/retreg/spec/values.csv),
+on schematics: no block is drawn or extracted yet. Worst case over the corners and loads that each row names.
+
+| row | limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | status |
+|---|---|---|---|---|---|
+| vout (0 / 500 uA) | 0.90 to 1.10 V | 1.0002 / 1.0002 V | 0.9700 / 0.9700 V | 1.0237 / 1.0237 V | met on the schematic; extracted core not built |
+| vout_sigma (30 seeds, 500 uA) | at most 12 mV | 6.0 mV | | | met on the schematic; extracted core not built |
+| phase_margin (0 / 500 uA) | at least 50 deg | 70.6 / 85.3 deg | 73.1 / 86.1 deg | 66.9 / 84.2 deg | met |
+| psrr_10k (500 uA) | at least 30 dB | 40.6 dB | 36.2 dB | 38.1 dB | met |
+| wake (0 / 500 uA) | at most 250 us | 154.5 / 154.5 us | no figure | no figure | pending: the sequencer miscounts in ngspice at ss and ff (notes/seq-sim-miscount.md) |
+| quiescent_power (no load) | at most 14 uW | 8.62 uW | | | met |
+| pd_current (70 C) | at most 300 nA | 10.4 nA | 3.8 nA | 40.8 nA | met |
+| model_vout | at most 4 mV | | | | pending: the model is not built |
+| load_regulation (stretch) | at most 5 mV | 0.027 mV | 0.032 mV | 0.027 mV | met (DC) |
+| wake_overshoot (stretch) | at most 3 % | 0.07 / 0.06 % | no figure | no figure | as wake |
+| pd_cycles (the project's own) | at most 20 mV | | 6.4 mV | | met |
+
+The verdict of that run is SIGNOFF OPEN: every failing item is in `signoff/pending`, which also lists
+the parts of the specification not built yet (the drawn core, layout and extraction, the model, the
+sequencer's flow, the datasheet, the powerup and loadstep benches).
 
 ## Use
 
