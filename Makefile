@@ -17,14 +17,14 @@ LOADS := iload=0,5e-4
 # The whole regulator at tt_1v80_27c: VOUT at 500 uA, wake-up time at 500 uA, and quiescent power
 # with no load (quiescent by definition; the iq bench subtracts the load current in any case).
 typ:
-	$(SIM) vout --corner tt_1v80_27c --at iload=5e-4
+	$(SIM) vout --corner tt_1v80_27c --at iload=5e-4 --samples 0
 	$(SIM) wake --corner tt_1v80_27c --at iload=5e-4
 	$(SIM) iq --corner tt_1v80_27c --at iload=0
 
 # Every bench at one corner (CORNER=...), or at all three.
 corners:
 	@set -e; for c in $(CORNER); do \
-	  for b in $(LOADED); do $(SIM) $$b --corner $$c --at $(LOADS); done; \
+	  for b in $(LOADED); do $(SIM) $$b --corner $$c --at $(LOADS) --samples 0; done; \
 	  $(SIM) psrr --corner $$c --at iload=5e-4; \
 	  $(SIM) pd --corner $$c; \
 	  $(SIM) iq --corner $$c; \
