@@ -14,14 +14,6 @@ Vdd vdd 0 {vdd}
 * CLK 1 MHz with 100 ps edges, as from the SoC's clock tree. With 2 ns edges the kit cells' flip-flops
 * missed or added counts in ngspice (a whole clock edge fell into one time step; notes/seq-sim-miscount.md).
 Vclk clk 0 pulse(0 {vdd} 0.5u 0.1n 0.1n 0.4999u 1u)
-* Time-step guides for the solver, not part of the circuit: breakpoints 0.05 to 12.8 ns after every
-* clock edge (both edges, every 0.5 us), so that no time step spans a clock edge and the flip-flops'
-* answer to it; without them ngspice stepped 1.2 ns across an edge and the sequencer miscounted at
-* ss_1v62_0c and ff_1v98_70c (notes/seq-sim-miscount.md).
-VG1 g1 0 pulse(0 1 0.05n 0.15n 0.4n 0.2n 0.5u)
-VG2 g2 0 pulse(0 1 1.6n 1.6n 6.4n 3.2n 0.5u)
-RG1 g1 0 1meg
-RG2 g2 0 1meg
 Vpd pd 0 pwl(0 {vdd} 10u {vdd} 10.01u 0)
 XDUT vdd 0 vout pd clk ready retreg
 XCL vout 0 rail_cap
