@@ -45,7 +45,7 @@ on schematics: no block is drawn or extracted yet. Worst case over the corners a
 | vout_sigma (30 seeds, 500 uA) | at most 12 mV | 6.0 mV | | | met on the schematic; extracted core not built |
 | phase_margin (0 / 500 uA) | at least 50 deg | 70.6 / 85.3 deg | 73.1 / 86.1 deg | 66.9 / 84.2 deg | met |
 | psrr_10k (500 uA) | at least 30 dB | 40.6 dB | 36.2 dB | 38.1 dB | met |
-| wake (0 / 500 uA) | at most 250 us | 154.5 / 154.5 us | no figure | no figure | pending: the sequencer miscounts in ngspice at ss and ff (notes/seq-sim-miscount.md) |
+| wake (0 / 500 uA) | at most 250 us | 154.5 / 154.5 us | no figure | no figure | pending: the sequencer miscounts in ngspice at ss and ff; with time-step guides (too slow for CI yet) 187.5 us at ss and 126.5 us at ff (notes/seq-sim-miscount.md) |
 | quiescent_power (no load) | at most 14 uW | 8.62 uW | | | met |
 | pd_current (70 C) | at most 300 nA | 10.4 nA | 3.8 nA | 40.8 nA | met |
 | model_vout | at most 4 mV | | | | pending: the model is not built |
