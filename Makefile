@@ -10,7 +10,7 @@ SIM := signoff sim $(CONFIG)
 LOADED := vout loop wake
 LOADS := iload=0,5e-4
 
-.PHONY: typ corners mc test seq layout pex model datasheet clean
+.PHONY: typ corners mc test seq layout pex model datasheet crossings clean
 
 -include mk/seq.mk
 
@@ -38,6 +38,15 @@ mc:
 # The project's sign-off; what .ci/run calls.
 test:
 	signoff run $(CONFIG)
+
+# The corner crossings of the operating range, outside CI: each block's shortest bench on the
+# schematic at the corners of crossings/retreg_crossings.toml, judged by the specification's rows.
+CROSS_CORNERS := ss_1v98_0c,ff_1v62_70c,sf_1v62_0c,sf_1v62_70c,fs_1v62_0c,fs_1v62_70c,tt_1v80_27c_rc_high,tt_1v80_27c_rc_low
+CROSS_BENCHES := vout loop psrr pd
+JOBS ?= 2
+crossings:
+	signoff sim crossings/retreg_crossings.toml $(CROSS_BENCHES) --schematic --samples 0 \
+	  --corner $(CROSS_CORNERS) --at iload=0,5e-4 -j $(JOBS) --out build/crossings
 
 layout pex model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -1,17 +1,14 @@
-* pdcycle: repeated fast PD cycles at 500 uA (issue 4, case 1 of the second review of the plan).
-* Each PD cycle can move charge between VREF and the soft-start's VSET node (the mux's channel charge,
-* and the VSET capacitance charged to the ramp's value, which meets VREF at handoff), always with the
-* same sign; at ss_1v62_0c the reference supplies tens of picoamperes and takes tens of milliseconds to
-* put it back. retreg_core runs three wakes in the sequencer's order (enables as PWL, 300 us a cycle:
-* OFF 20 us, BIAS 32 us, RAMP and SETTLE to 220 us, ON to 300 us) and VOUT and VREF are read at the same
-* point of each cycle (late in ON). drift40_mv is the change of VOUT per cycle times 40 cycles, with
-* no recovery by the reference: a bound on VOUT's error at READY after 40 fast cycles. Printed with the
-* state of each cycle (HANDOFF high in ON, VOUT steady).
+* ---------------------------------------------------------------------------------------------------
+* pdcycle.sp: VOUT drift over repeated fast PD cycles
+* ---------------------------------------------------------------------------------------------------
+* Each handoff moves the same small charge between VSET and VREF, and at ss_1v62_0c the reference
+* takes tens of milliseconds to put it back. drift40_mv is the change of VOUT per cycle times 40,
+* with no recovery, read late in ON of the first and third of three 300 us cycles.
 .include spice/retreg_core.spice
 .include benches/rail.spice
 .param iload=5e-4
 Vdd vdd 0 {vdd}
-* one cycle: OFF [0,20u) BIAS [20u,52u) RAMP/SETTLE [52u,220u) ON [220u,300u); three cycles
+* cycle: OFF 0-20u, BIAS 20-52u, RAMP and SETTLE 52-220u, ON 220-300u
 Ven ven 0 pulse(0 {vdd} 20u 10n 10n 280u 300u)
 Vss enss 0 pulse(0 {vdd} 20u 10n 10n 200u 300u)
 Vrr rr 0 pulse({vdd} 0 52u 10n 10n 168u 300u)
