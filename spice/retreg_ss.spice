@@ -40,7 +40,7 @@ XMCT CT VBP CS VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 
 XMCS CS ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * input pair w=4 l=2: sigma(Vth) = 5.9/sqrt(8) = 2.1 mV a device; the offset only moves the handoff
 * instant (a step on VSET of offset plus slope times delay, budget 4.5 mV).
-XMCR CD VREF CT VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCR CD VREFH CT VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCP CO RAMP CT VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * mirror load w=1 l=4: matched to the N unit for a quiet, well-defined operating point.
 XMCL1 CD CD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -77,19 +77,31 @@ XISR SREFB SREF VDD VSS retreg_ss_inv
 
 * ---- mux: NMOS switches (the nodes are 0 to 0.5 V, where a PMOS would be off), minimum length.
 XMSR VSET SRAMP RAMP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMSV VSET SREF VREF VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMSV VSET SREF VREFH VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * dummy half switch on the VREF side (drain and source shorted, driven by the complement): it takes
 * back the half of the channel charge that the VREF switch gives VREF as it opens.
-XMDV VREF SREFB VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDV VREFH SREFB VREFH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- VREF hold: 20 pF (100 x 100 um). It takes the kicks of the comparator and the mux, and it
 * is the reference's supply filter: the reference alone passes VDD to VREF at -35.7 dB at 10 kHz
 * into 5 pF at ff_1v98_70c (too little for the PSRR row through 1/beta); 20 pF gives -42.9 dB
 * (notes/refbias-first-cut.md).
-XCH VREF VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 mult=1
+XCH VREFH VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 mult=1
+* supply filter: 7 units w=0.35 l=100 in series, about 2 Mohm, between the reference and the hold.
+* At sf_1v62_70c the reference runs at 41 nA, its output resistance falls near 1 Mohm, and VREF
+* followed VDD at -35.7 dB at 10 kHz, which left psrr_10k at 30.5 dB (crossings run). With the
+* filter VSET follows at -50 dB and psrr_10k is 45.2 dB there. Only gates and the hold load VREFH.
+XRF1 VREF rf1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRF2 rf1 rf2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRF3 rf2 rf3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRF4 rf3 rf4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRF5 rf4 rf5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRF6 rf5 rf6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRF7 rf6 VREFH VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 * wire: estimated routing on VSET (to the amplifier) and on the ramp node
 CWVS VSET VSS 10f
 CWRA RAMP VSS 10f
+CWVR VREF VSS 10f
 .ends retreg_ss
 
 * Minimum inverter for the block's local logic: nfet w=0.42, pfet w=0.84, l=0.15.
