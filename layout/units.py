@@ -1,0 +1,317 @@
+# ----------------------------------------------------------------------------------------------
+# units.py: SKY130 device units and wiring helpers, klayout.db
+# ----------------------------------------------------------------------------------------------
+import klayout.db as db
+
+# ==============================================================================================
+# Layers (GDS layer, datatype)
+# ==============================================================================================
+LAYERS = {
+    "nwell":   (64, 20),
+    "diff":    (65, 20),
+    "tap":     (65, 44),
+    "poly":    (66, 20),
+    "polyres": (66, 13),
+    "licon":   (66, 44),
+    "li":      (67, 20),
+    "mcon":    (67, 44),
+    "met1":    (68, 20),
+    "via1":    (68, 44),
+    "met2":    (69, 20),
+    "via2":    (69, 44),
+    "met3":    (70, 20),
+    "nsdm":    (93, 44),
+    "psdm":    (94, 20),
+    "npc":     (95, 20),
+    "hvi":     (75, 20),
+    "lvtn":    (125, 44),
+    "hvntm":   (125, 20),
+    "lvid":    (81, 60),
+    "urpm":    (79, 20),
+}
+LABEL_DATATYPE = 5
+PIN_DATATYPE = 16
+
+# Every coordinate below is in nanometres; the kit's grid is 5 nm.
+GRID = 5
+
+
+def nm(value_um):
+    return int(round(value_um * 1000.0 / GRID)) * GRID
+
+
+def snap(value_nm):
+    return int(round(value_nm / GRID)) * GRID
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
+def layer(cell, name):
+    number, datatype = LAYERS[name]
+    return cell.layout().layer(number, datatype)
+
+
+def box(cell, name, x1, y1, x2, y2):
+    """A rectangle in nm, corners in any order."""
+    left, right = sorted((snap(x1), snap(x2)))
+    bottom, top = sorted((snap(y1), snap(y2)))
+    cell.shapes(layer(cell, name)).insert(db.Box(left, bottom, right, top))
+
+
+# ==============================================================================================
+# Contacts and vias
+# ==============================================================================================
+def cut_positions(start, stop, size, space):
+    """Lower edges of as many cuts as fit in [start, stop], centred."""
+    count = max(1, (stop - start - size) // (size + space) + 1)
+    span = count * size + (count - 1) * space
+    first = snap(start + (stop - start - span) / 2)
+    return [first + i * (size + space) for i in range(count)]
+
+
+def cuts(cell, name, x1, y1, x2, y2, size, space):
+    """Fill a rectangle with square cuts, centred."""
+    for x in cut_positions(x1, x2, size, space):
+        for y in cut_positions(y1, y2, size, space):
+            box(cell, name, x, y, x + size, y + size)
+
+
+def licons(cell, x1, y1, x2, y2):
+    cuts(cell, "licon", x1, y1, x2, y2, 170, 170)
+
+
+def mcons(cell, x1, y1, x2, y2):
+    cuts(cell, "mcon", x1, y1, x2, y2, 170, 190)
+
+
+def via1(cell, x, y):
+    """Via from met1 to met2 centred at (x, y), with square pads on both."""
+    box(cell, "via1", x - 75, y - 75, x + 75, y + 75)
+    box(cell, "met1", x - 160, y - 160, x + 160, y + 160)
+    box(cell, "met2", x - 160, y - 160, x + 160, y + 160)
+
+
+def via2(cell, x, y):
+    """Via from met2 to met3 centred at (x, y), with square pads on both."""
+    box(cell, "via2", x - 100, y - 100, x + 100, y + 100)
+    box(cell, "met2", x - 185, y - 185, x + 185, y + 185)
+    box(cell, "met3", x - 185, y - 185, x + 185, y + 185)
+
+
+def li_to_met1(cell, x1, y1, x2, y2):
+    """Mcons on an li rectangle, with met1 over them."""
+    box(cell, "li", x1, y1, x2, y2)
+    box(cell, "met1", x1, y1 - 30, x2, y2 + 30)
+    mcons(cell, x1 + 60, y1, x2 - 60, y2)
+
+
+# ==============================================================================================
+# Straight wires and labels
+# ==============================================================================================
+def wire(cell, name, x1, y1, x2, y2, width=300):
+    """A straight horizontal or vertical wire, square ends reaching past both points by width/2."""
+    half = width // 2
+    if y1 == y2:
+        box(cell, name, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
+    elif x1 == x2:
+        box(cell, name, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
+    else:
+        raise ValueError("wire from (%d, %d) to (%d, %d) is not straight" % (x1, y1, x2, y2))
+
+
+def label(cell, name, x, y, text):
+    """A port: a pin rectangle and its text on a metal layer, at a point already on that metal."""
+    number, _ = LAYERS[name]
+    layout = cell.layout()
+    pin = layout.layer(number, PIN_DATATYPE)
+    cell.shapes(pin).insert(db.Box(x - 70, y - 70, x + 70, y + 70))
+    for datatype in (LABEL_DATATYPE, PIN_DATATYPE):
+        cell.shapes(layout.layer(number, datatype)).insert(db.Text(text, db.Trans(x, y)))
+
+
+# ==============================================================================================
+# MOS unit
+# ==============================================================================================
+# kind: (select implant, thick oxide, native, n-well)
+MOS_KINDS = {
+    "nfet_01v8":      ("nsdm", False, False, False),
+    "pfet_01v8":      ("psdm", False, False, True),
+    "nfet_g5v0d10v5": ("nsdm", True, False, False),
+    "nfet_03v3_nvt":  ("nsdm", True, True, False),
+}
+SD = 290          # source/drain strip: 60 + licon 170 + 60 between gates
+GATE_LICON = 235  # diffusion to gate licon: 0.235 to p-diffusion (licon.9 with psdm.5a)
+HEAD = GATE_LICON + 170 + 80  # poly past the diffusion at the gate-contact end
+ENDCAP = 130      # poly past the diffusion at the other end
+HVI_MARGIN = 500  # thick-oxide marker around the device, so neighbouring units merge
+
+
+class Mos:
+    """Where a drawn MOS unit's terminals are, in the parent's nm.
+
+    columns: x of each source/drain strip, left to right (nf + 1 of them); strip k is a source for
+    even k and a drain for odd k. Each strip has met1 from y0 to y0 + w. The gate strap is met1 from
+    gate_x1 to gate_x2 at height gate_y (230 tall).
+    """
+
+    def __init__(self, x0, y0, w, l, nf):
+        self.x0, self.y0, self.w, self.l, self.nf = x0, y0, w, l, nf
+        pitch = l + SD
+        self.columns = [x0 + k * pitch + SD // 2 for k in range(nf + 1)]
+        self.width = nf * l + (nf + 1) * SD
+        self.gate_y = y0 + w + GATE_LICON + 85
+        self.gate_x1 = x0 + SD
+        self.gate_x2 = x0 + SD + (nf - 1) * pitch + l
+        self.top = y0 + w + HEAD
+        self.bottom = y0 - ENDCAP
+
+    def sources(self):
+        return self.columns[0::2]
+
+    def drains(self):
+        return self.columns[1::2]
+
+
+def mos(cell, kind, x0, y0, w, l, nf=1, well=True, hvi=True):
+    """One MOS unit of nf fingers with shared diffusion; lower-left of the diffusion at (x0, y0).
+
+    w and l are per finger, in um. The gates are joined by an li and met1 strap above the
+    diffusion; the strips are met1, to be joined by the caller. well and hvi draw the device's own
+    n-well and thick-oxide marker; an array draws one around all its units instead.
+    """
+    implant, thick, native, nwell = MOS_KINDS[kind]
+    w, l = nm(w), nm(l)
+    if l < 330:
+        raise ValueError("units.mos: l under 0.33 um has no room for its gate contact")
+    unit = Mos(x0, y0, w, l, nf)
+    pitch = l + SD
+
+    # diffusion and implants
+    box(cell, "diff", x0, y0, x0 + unit.width, y0 + w)
+    box(cell, implant, x0 - 125, y0 - 125, x0 + unit.width + 125, y0 + w + 125)
+
+    # gates and their contacts
+    for i in range(nf):
+        gx = x0 + SD + i * pitch
+        box(cell, "poly", gx, y0 - ENDCAP, gx + l, y0 + w + HEAD)
+        licons(cell, gx + 80, y0 + w + GATE_LICON, gx + l - 80, y0 + w + GATE_LICON + 170)
+    box(cell, "npc", unit.gate_x1 - 100, y0 + w + GATE_LICON - 100,
+        unit.gate_x2 + 100, y0 + w + GATE_LICON + 270)
+    li_to_met1(cell, unit.gate_x1, y0 + w + GATE_LICON, unit.gate_x2, y0 + w + GATE_LICON + 170)
+
+    # source and drain strips
+    for xc in unit.columns:
+        licons(cell, xc - 85, y0 + 60, xc + 85, y0 + w - 60)
+        ys = cut_positions(y0 + 60, y0 + w - 60, 170, 170)
+        box(cell, "li", xc - 85, ys[0] - 80, xc + 85, ys[-1] + 250)
+        mcons(cell, xc - 85, y0 + 60, xc + 85, y0 + w - 60)
+        box(cell, "met1", xc - 130, y0, xc + 130, y0 + w)
+
+    # markers
+    if thick and hvi:
+        hv_marker(cell, x0, y0 - ENDCAP, x0 + unit.width, y0 + w + HEAD)
+    if native:
+        box(cell, "lvtn", unit.gate_x1 - 180, y0 - 180, unit.gate_x2 + 180, y0 + w + 180)
+        box(cell, "hvntm", x0 - 185, y0 - 185, x0 + unit.width + 185, y0 + w + 185)
+        for i in range(nf):
+            gx = x0 + SD + i * pitch
+            box(cell, "lvid", gx - 100, y0 - 100, gx + l + 100, y0 + w + 100)
+    if nwell and well:
+        box(cell, "nwell", x0 - 180, y0 - 180, x0 + unit.width + 180, y0 + w + 180)
+    return unit
+
+
+def hv_marker(cell, x1, y1, x2, y2):
+    """Thick-oxide marker around a region of thick-oxide devices."""
+    box(cell, "hvi", x1 - HVI_MARGIN, y1 - HVI_MARGIN, x2 + HVI_MARGIN, y2 + HVI_MARGIN)
+
+
+# ==============================================================================================
+# res_xhigh_po straight unit
+# ==============================================================================================
+class Res:
+    """Where a drawn resistor unit's heads are: met1 centre of each end, in the parent's nm."""
+
+    def __init__(self, ends, width, length):
+        self.ends = ends
+        self.width = width
+        self.length = length
+
+
+RES_HEAD = 2080   # poly from the body to the end of each head: the 2.0 um contact slot and 0.08
+
+
+def res_xhigh_po(cell, x0, y0, w, l, vertical=False):
+    """A straight res_xhigh_po unit of body w x l um; (x0, y0) is the body's start on its axis.
+
+    Horizontal units run along x from x0 (y0 is the lower edge of the poly); vertical units run
+    along y from y0 (x0 is the left edge). Each head has the kit's 0.19 x 2.0 um contact slot, li,
+    mcons and met1. Ends: (x, y) of each head's met1 centre, start first.
+    """
+    w, l = nm(w), nm(l)
+    if w not in (350, 690, 1410, 2850, 5730):
+        raise ValueError("units.res_xhigh_po: width %d nm has no model" % w)
+
+    def rect(name, a1, b1, a2, b2):
+        # a runs along the body, b across it
+        if vertical:
+            box(cell, name, x0 + b1, y0 + a1, x0 + b2, y0 + a2)
+        else:
+            box(cell, name, x0 + a1, y0 + b1, x0 + a2, y0 + b2)
+
+    rect("poly", -RES_HEAD, 0, l + RES_HEAD, w)
+    rect("polyres", 0, 0, l, w)
+    rect("npc", -RES_HEAD - 95, -95, l + RES_HEAD + 95, w + 95)
+    rect("psdm", -RES_HEAD - 110, -110, l + RES_HEAD + 110, w + 110)
+    across = max(w + 400, 1270)
+    rect("urpm", -RES_HEAD - 200, (w - across) // 2, l + RES_HEAD + 200, (w + across) // 2)
+
+    ends = []
+    for a_start in (-RES_HEAD + 80, l):
+        a_end = a_start + 2000
+        slot = snap((w - 190) / 2)
+        rect("licon", a_start, slot, a_end, slot + 190)
+        rect("li", a_start - 80, 0, a_end + 80, w)
+        rect("met1", a_start - 50, 50, a_end + 55, w - 50)
+        across_mcon = cut_positions(0, w, 170, 190)
+        along_mcon = cut_positions(a_start, a_end, 170, 190)
+        for b in across_mcon:
+            for a in along_mcon:
+                rect("mcon", a, b, a + 170, b + 170)
+        middle_a = (a_start + a_end) // 2
+        middle_b = w // 2
+        ends.append((x0 + middle_b, y0 + middle_a) if vertical else (x0 + middle_a, y0 + middle_b))
+    return Res(ends, w, l)
+
+
+# ==============================================================================================
+# Taps
+# ==============================================================================================
+def tap(cell, x1, y1, x2, y2, kind="p", hv=False):
+    """A substrate (p) or n-well (n) tap strip with licons, li, mcons and met1 along its length.
+
+    The strip's met1 runs along its centre line.
+    """
+    x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
+    box(cell, "tap", x1, y1, x2, y2)
+    implant = "psdm" if kind == "p" else "nsdm"
+    box(cell, implant, x1 - 125, y1 - 125, x2 + 125, y2 + 125)
+    horizontal = (x2 - x1) >= (y2 - y1)
+    if horizontal:
+        yc = (y1 + y2) // 2
+        licons(cell, x1 + 120, yc - 85, x2 - 120, yc + 85)
+        li_to_met1(cell, x1 + 40, yc - 85, x2 - 40, yc + 85)
+    else:
+        xc = (x1 + x2) // 2
+        licons(cell, xc - 85, y1 + 120, xc + 85, y2 - 120)
+        box(cell, "li", xc - 85, y1 + 40, xc + 85, y2 - 40)
+        box(cell, "met1", xc - 145, y1 + 40, xc + 145, y2 - 40)
+        mcons(cell, xc - 85, y1 + 100, xc + 85, y2 - 100)
+    if kind == "n":
+        box(cell, "nwell", x1 - 180, y1 - 180, x2 + 180, y2 + 180)
+    if hv:
+        hv_marker(cell, x1, y1, x2, y2)
