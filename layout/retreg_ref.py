@@ -1,0 +1,220 @@
+# ----------------------------------------------------------------------------------------------
+# retreg_ref.py: placement of the reference and its divider
+# ----------------------------------------------------------------------------------------------
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import units as u  # noqa: E402
+
+CELL = "retreg_ref"
+OUT = os.path.join("build", "gds", CELL + ".gds")
+
+layout = u.new_layout()
+top = layout.create_cell(CELL)
+
+# ==============================================================================================
+# Floorplan (nm)
+# ==============================================================================================
+# Row 1: XB and XA, 10 um of width a unit drawn as 4 fingers; row 2: the native, 2 fingers.
+# Dummies (D) sit at both row ends with every terminal on VSS, so LVS drops them.
+ROW1 = "DBBABBBBABBD"
+ROW2 = "DNNNND"
+THICK_W, THICK_L, THICK_NF = 10, 0.5, 4
+NATIVE_W, NATIVE_L, NATIVE_NF = 6, 0.9, 2
+ROW1_GAP = 1000
+ROW2_GAP = 1200   # keeps the natives' HVNTM and LVTN apart by their spacing rules
+ROW2_Y = 15000
+
+# Divider: 38 strips and a dummy at each end, stacked on a 1 um pitch. T is a unit of the leg
+# VOUT -> FB (21), B of the leg FB -> VSS (17); the centroids lie 0.05 pitch apart.
+DIVIDER = "D" + "TBTBTBTBTTBTBTBTBTBTTBTBTBTBTTBTBTBTBT" + "D"
+RES_W, RES_L = 0.69, 41.7
+RES_PITCH = 1000
+RES_X = 2380
+RES_Y = -43000
+
+# Vertical trunks (met1)
+VSS_X = -2000
+VREF_X = -3000
+
+# ==============================================================================================
+# Helpers
+# ==============================================================================================
+def bus(y, x1, x2):
+    u.wire(top, "met2", x1, y, x2, y)
+
+
+def drop(x, y):
+    u.via1(top, x, y)
+
+
+def stub(x, y_from, y_to):
+    u.wire(top, "met1", x, y_from, x, y_to)
+    u.via1(top, x, y_to)
+
+
+# ==============================================================================================
+# Row 1: XB and XA interdigitated
+# ==============================================================================================
+unit_width = THICK_NF * u.nm(THICK_L) + (THICK_NF + 1) * u.SD
+row1_x = [i * (unit_width + ROW1_GAP) for i in range(len(ROW1))]
+row1_right = row1_x[-1] + unit_width
+row1 = [u.mos(top, "nfet_g5v0d10v5", x, 0, THICK_W, THICK_L, THICK_NF, hvi=False) for x in row1_x]
+w1 = u.nm(THICK_W)
+top1 = row1[0].top
+
+# buses over the diffusion, and gate buses above it
+Y_VSS, Y_MID, Y_VREF = 1500, 5000, 8500
+Y_GMID, Y_GVREF, Y_GVSS = top1 + 700, top1 + 1500, top1 + 2300
+
+# source, drain and gate nets of each kind of unit
+NETS1 = {"B": ("VSS", "MID", "MID"), "A": ("MID", "VREF", "VREF"), "D": ("VSS", "VSS", "VSS")}
+BUS1 = {"VSS": Y_VSS, "MID": Y_MID, "VREF": Y_VREF}
+GATE1 = {"MID": Y_GMID, "VREF": Y_GVREF, "VSS": Y_GVSS}
+for kind, unit in zip(ROW1, row1):
+    source, drain, gate = NETS1[kind]
+    for x in unit.sources():
+        drop(x, BUS1[source])
+    for x in unit.drains():
+        drop(x, BUS1[drain])
+    stub((unit.gate_x1 + unit.gate_x2) // 2, unit.gate_y, GATE1[gate])
+
+bus(Y_VSS, VSS_X, row1_right)
+bus(Y_MID, row1[0].x0, row1_right + 1000)
+bus(Y_VREF, VREF_X, row1_right)
+bus(Y_GMID, row1[0].x0, row1_right + 1000)
+bus(Y_GVREF, VREF_X, row1_right)
+bus(Y_GVSS, VSS_X, row1_right)
+
+# ==============================================================================================
+# Row 2: the native, centred on row 1
+# ==============================================================================================
+native_width = NATIVE_NF * u.nm(NATIVE_L) + (NATIVE_NF + 1) * u.SD
+row2_span = len(ROW2) * (native_width + ROW2_GAP) - ROW2_GAP
+row2_left = (row1_right - row2_span) // 2
+row2_x = [row2_left + i * (native_width + ROW2_GAP) for i in range(len(ROW2))]
+row2 = [u.mos(top, "nfet_03v3_nvt", x, ROW2_Y, NATIVE_W, NATIVE_L, NATIVE_NF, hvi=False)
+        for x in row2_x]
+top2 = row2[0].top
+
+Y2_VREF, Y2_VSS, Y2_VDD = ROW2_Y + 1500, ROW2_Y + 3000, ROW2_Y + 4500
+Y2_GMID, Y2_GVSS = top2 + 700, top2 + 1500
+NETS2 = {"N": ("VREF", "VDD", "MID"), "D": ("VSS", "VSS", "VSS")}
+BUS2 = {"VREF": Y2_VREF, "VSS": Y2_VSS, "VDD": Y2_VDD}
+GATE2 = {"MID": Y2_GMID, "VSS": Y2_GVSS}
+for kind, unit in zip(ROW2, row2):
+    source, drain, gate = NETS2[kind]
+    for x in unit.sources():
+        drop(x, BUS2[source])
+    for x in unit.drains():
+        drop(x, BUS2[drain])
+    stub((unit.gate_x1 + unit.gate_x2) // 2, unit.gate_y, GATE2[gate])
+
+row2_right = row2_x[-1] + native_width
+bus(Y2_VREF, VREF_X, row2_right)
+bus(Y2_VSS, VSS_X, row2_right)
+bus(Y2_VDD, row2_left, row1_right + 2500)
+bus(Y2_GMID, row2_left, row1_right + 1000)
+bus(Y2_GVSS, VSS_X, row2_right)
+
+# ==============================================================================================
+# Substrate taps and the thick-oxide marker over both rows
+# ==============================================================================================
+TAP1_Y = -1200
+TAP2_Y = Y_GVSS + 700
+TAP3_Y = Y2_GVSS + 700
+for y in (TAP1_Y, TAP2_Y, TAP3_Y):
+    u.tap(top, VSS_X - 200, y, row1_right, y + 410)
+u.hv_marker(top, VSS_X - 200, TAP1_Y, row1_right, TAP3_Y + 410)
+
+# ==============================================================================================
+# Trunks joining the rows
+# ==============================================================================================
+u.wire(top, "met1", VSS_X, RES_Y - 1500, VSS_X, TAP3_Y + 205)
+for y in (Y_VSS, Y_GVSS, Y2_VSS, Y2_GVSS):
+    drop(VSS_X, y)
+
+u.wire(top, "met1", VREF_X, Y_VREF, VREF_X, Y2_VREF)
+for y in (Y_VREF, Y_GVREF, Y2_VREF):
+    drop(VREF_X, y)
+
+MID_X = row1_right + 1000
+u.wire(top, "met1", MID_X, Y_MID, MID_X, Y2_GMID)
+for y in (Y_MID, Y_GMID, Y2_GMID):
+    drop(MID_X, y)
+
+# ==============================================================================================
+# Divider: one column of strips, legs joined in series on met2 tracks beside the heads
+# ==============================================================================================
+strips = [u.res_xhigh_po(top, RES_X, RES_Y + i * RES_PITCH, RES_W, RES_L)
+          for i in range(len(DIVIDER))]
+res_l = u.nm(RES_L)
+left_head = RES_X - u.RES_HEAD
+right_head = RES_X + res_l + u.RES_HEAD
+TRACK = {("T", 0): left_head - 700, ("B", 0): left_head - 1500,
+         ("T", 1): right_head + 700, ("B", 1): right_head + 1500}
+FB_X = right_head + 2300
+VSS_RIGHT_X = right_head + 3100
+
+# implants over the whole column, so no slivers are left between strips
+y_low = RES_Y - 110
+y_high = RES_Y + (len(DIVIDER) - 1) * RES_PITCH + u.nm(RES_W) + 110
+u.box(top, "psdm", left_head - 110, y_low, right_head + 110, y_high)
+u.box(top, "npc", left_head - 95, y_low + 15, right_head + 95, y_high - 15)
+
+
+def head_to(strip, side, x):
+    """met1 from a strip's head to a track at x, with a via when the track is met2."""
+    hx, hy = strip.ends[side]
+    u.wire(top, "met1", hx, hy, x, hy)
+    return hy
+
+
+def chain(leg, first_side):
+    """Join a leg's units in series, alternating sides; return its first and last free ends."""
+    members = [strips[i] for i, kind in enumerate(DIVIDER) if kind == leg]
+    side = 1 - first_side
+    for a, b in zip(members, members[1:]):
+        x = TRACK[(leg, side)]
+        ya = head_to(a, side, x)
+        yb = head_to(b, side, x)
+        u.wire(top, "met2", x, ya, x, yb)
+        u.via1(top, x, ya)
+        u.via1(top, x, yb)
+        side = 1 - side
+    return members[0], members[-1], side
+
+
+first_t, last_t, t_exit = chain("T", 0)
+first_b, last_b, b_exit = chain("B", 1)
+
+# VOUT at the first T unit's left head; FB joins the last T and first B units on the right
+vout_x, vout_y = first_t.ends[0]
+y_fb_t = head_to(last_t, 1, FB_X)
+y_fb_b = head_to(first_b, 1, FB_X)
+u.wire(top, "met2", FB_X, y_fb_t, FB_X, y_fb_b)
+u.via1(top, FB_X, y_fb_t)
+u.via1(top, FB_X, y_fb_b)
+
+# VSS: the last B unit's far end and both ends of each dummy strip, straight onto met1 trunks
+head_to(last_b, b_exit, VSS_X if b_exit == 0 else VSS_RIGHT_X)
+for i, kind in enumerate(DIVIDER):
+    if kind == "D":
+        head_to(strips[i], 0, VSS_X)
+        head_to(strips[i], 1, VSS_RIGHT_X)
+TAP0_Y = RES_Y - 1700
+u.tap(top, VSS_X - 200, TAP0_Y, VSS_RIGHT_X + 200, TAP0_Y + 410)
+u.wire(top, "met1", VSS_RIGHT_X, TAP0_Y + 205, VSS_RIGHT_X, y_high)
+
+# ==============================================================================================
+# Ports
+# ==============================================================================================
+u.label(top, "met1", VSS_X, TAP1_Y + 205, "VSS")
+u.label(top, "met2", row1_right + 2500, Y2_VDD, "VDD")
+u.label(top, "met1", VREF_X, (Y_VREF + Y2_VREF) // 2, "VREF")
+u.label(top, "met1", vout_x, vout_y, "VOUT")
+u.label(top, "met2", FB_X, (y_fb_t + y_fb_b) // 2, "FB")
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+layout.write(OUT)
