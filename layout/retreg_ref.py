@@ -16,23 +16,22 @@ top = layout.create_cell(CELL)
 # ==============================================================================================
 # Floorplan (nm)
 # ==============================================================================================
-# Row 1: XB and XA, 10 um of width a unit drawn as 4 fingers; row 2: the native, 2 fingers.
+# Row 1: XB and XA, row 2: the native. Every unit is one finger of the schematic's width, so the
+# extracted devices fall in the schematic's model bins (fingers of 10 um moved VREF by 9 mV).
 # Dummies (D) sit at both row ends with every terminal on VSS, so LVS drops them.
 ROW1 = "DBBABBBBABBD"
 ROW2 = "DNNNND"
-THICK_W, THICK_L, THICK_NF = 10, 0.5, 4
-NATIVE_W, NATIVE_L, NATIVE_NF = 6, 0.9, 2
+THICK_W, THICK_L, THICK_NF = 40, 0.5, 1
+NATIVE_W, NATIVE_L, NATIVE_NF = 12, 0.9, 1
 ROW1_GAP = 1000
 ROW2_GAP = 1200   # keeps the natives' HVNTM and LVTN apart by their spacing rules
-ROW2_Y = 15000
+ROW2_Y = 45000
 
-# Divider: 38 strips and a dummy at each end, stacked on a 1 um pitch. T is a unit of the leg
+# Divider, right of the rows: 38 strips and a dummy at each end, stacked on a 1 um pitch. T is a unit of the leg
 # VOUT -> FB (21), B of the leg FB -> VSS (17); the centroids lie 0.05 pitch apart.
 DIVIDER = "D" + "TBTBTBTBTTBTBTBTBTBTTBTBTBTBTTBTBTBTBT" + "D"
 RES_W, RES_L = 0.69, 41.7
 RES_PITCH = 1000
-RES_X = 2380
-RES_Y = -43000
 
 # Vertical trunks (met1)
 VSS_X = -2000
@@ -60,12 +59,13 @@ def stub(x, y_from, y_to):
 unit_width = THICK_NF * u.nm(THICK_L) + (THICK_NF + 1) * u.SD
 row1_x = [i * (unit_width + ROW1_GAP) for i in range(len(ROW1))]
 row1_right = row1_x[-1] + unit_width
+MID_X = row1_right + 2000
 row1 = [u.mos(top, "nfet_g5v0d10v5", x, 0, THICK_W, THICK_L, THICK_NF, hvi=False) for x in row1_x]
 w1 = u.nm(THICK_W)
 top1 = row1[0].top
 
 # buses over the diffusion, and gate buses above it
-Y_VSS, Y_MID, Y_VREF = 1500, 5000, 8500
+Y_VSS, Y_MID, Y_VREF = 5000, 20000, 35000
 Y_GMID, Y_GVREF, Y_GVSS = top1 + 700, top1 + 1500, top1 + 2300
 
 # source, drain and gate nets of each kind of unit
@@ -81,9 +81,9 @@ for kind, unit in zip(ROW1, row1):
     stub((unit.gate_x1 + unit.gate_x2) // 2, unit.gate_y, GATE1[gate])
 
 bus(Y_VSS, VSS_X, row1_right)
-bus(Y_MID, row1[0].x0, row1_right + 1000)
+bus(Y_MID, row1[0].x0, MID_X)
 bus(Y_VREF, VREF_X, row1_right)
-bus(Y_GMID, row1[0].x0, row1_right + 1000)
+bus(Y_GMID, row1[0].x0, MID_X)
 bus(Y_GVREF, VREF_X, row1_right)
 bus(Y_GVSS, VSS_X, row1_right)
 
@@ -98,7 +98,7 @@ row2 = [u.mos(top, "nfet_03v3_nvt", x, ROW2_Y, NATIVE_W, NATIVE_L, NATIVE_NF, hv
         for x in row2_x]
 top2 = row2[0].top
 
-Y2_VREF, Y2_VSS, Y2_VDD = ROW2_Y + 1500, ROW2_Y + 3000, ROW2_Y + 4500
+Y2_VREF, Y2_VSS, Y2_VDD = ROW2_Y + 2000, ROW2_Y + 6000, ROW2_Y + 10000
 Y2_GMID, Y2_GVSS = top2 + 700, top2 + 1500
 NETS2 = {"N": ("VREF", "VDD", "MID"), "D": ("VSS", "VSS", "VSS")}
 BUS2 = {"VREF": Y2_VREF, "VSS": Y2_VSS, "VDD": Y2_VDD}
@@ -114,8 +114,8 @@ for kind, unit in zip(ROW2, row2):
 row2_right = row2_x[-1] + native_width
 bus(Y2_VREF, VREF_X, row2_right)
 bus(Y2_VSS, VSS_X, row2_right)
-bus(Y2_VDD, row2_left, row1_right + 2500)
-bus(Y2_GMID, row2_left, row1_right + 1000)
+bus(Y2_VDD, row2_left, MID_X + 1000)
+bus(Y2_GMID, row2_left, MID_X)
 bus(Y2_GVSS, VSS_X, row2_right)
 
 # ==============================================================================================
@@ -125,13 +125,19 @@ TAP1_Y = -1200
 TAP2_Y = Y_GVSS + 700
 TAP3_Y = Y2_GVSS + 700
 for y in (TAP1_Y, TAP2_Y, TAP3_Y):
-    u.tap(top, VSS_X - 200, y, row1_right, y + 410)
-u.hv_marker(top, VSS_X - 200, TAP1_Y, row1_right, TAP3_Y + 410)
+    u.tap(top, VSS_X - 200, y, row1_right + 1010, y + 410)
+
+# columns at both ends of row 1, so no point of its 40 um diffusion is 15 um from a tap
+for x in (-1010, row1_right + 600):
+    u.tap(top, x, TAP1_Y + 410, x + 410, TAP2_Y)
+    u.box(top, "li", x + 120, TAP1_Y + 205, x + 290, TAP2_Y + 205)
+    u.box(top, "met1", x + 60, TAP1_Y + 205, x + 350, TAP2_Y + 205)
+u.hv_marker(top, VSS_X - 200, TAP1_Y, row1_right + 1010, TAP3_Y + 410)
 
 # ==============================================================================================
 # Trunks joining the rows
 # ==============================================================================================
-u.wire(top, "met1", VSS_X, RES_Y - 1500, VSS_X, TAP3_Y + 205)
+u.wire(top, "met1", VSS_X, TAP1_Y + 205, VSS_X, TAP3_Y + 205)
 for y in (Y_VSS, Y_GVSS, Y2_VSS, Y2_GVSS):
     drop(VSS_X, y)
 
@@ -139,7 +145,6 @@ u.wire(top, "met1", VREF_X, Y_VREF, VREF_X, Y2_VREF)
 for y in (Y_VREF, Y_GVREF, Y2_VREF):
     drop(VREF_X, y)
 
-MID_X = row1_right + 1000
 u.wire(top, "met1", MID_X, Y_MID, MID_X, Y2_GMID)
 for y in (Y_MID, Y_GMID, Y2_GMID):
     drop(MID_X, y)
@@ -147,6 +152,9 @@ for y in (Y_MID, Y_GMID, Y2_GMID):
 # ==============================================================================================
 # Divider: one column of strips, legs joined in series on met2 tracks beside the heads
 # ==============================================================================================
+DIVIDER_VSS_X = MID_X + 1500
+RES_X = DIVIDER_VSS_X + u.RES_HEAD + 2300
+RES_Y = 0
 strips = [u.res_xhigh_po(top, RES_X, RES_Y + i * RES_PITCH, RES_W, RES_L)
           for i in range(len(DIVIDER))]
 res_l = u.nm(RES_L)
@@ -198,20 +206,21 @@ u.via1(top, FB_X, y_fb_t)
 u.via1(top, FB_X, y_fb_b)
 
 # VSS: the last B unit's far end and both ends of each dummy strip, straight onto met1 trunks
-head_to(last_b, b_exit, VSS_X if b_exit == 0 else VSS_RIGHT_X)
+head_to(last_b, b_exit, DIVIDER_VSS_X if b_exit == 0 else VSS_RIGHT_X)
 for i, kind in enumerate(DIVIDER):
     if kind == "D":
-        head_to(strips[i], 0, VSS_X)
+        head_to(strips[i], 0, DIVIDER_VSS_X)
         head_to(strips[i], 1, VSS_RIGHT_X)
-TAP0_Y = RES_Y - 1700
-u.tap(top, VSS_X - 200, TAP0_Y, VSS_RIGHT_X + 200, TAP0_Y + 410)
-u.wire(top, "met1", VSS_RIGHT_X, TAP0_Y + 205, VSS_RIGHT_X, y_high)
+u.tap(top, DIVIDER_VSS_X - 200, TAP1_Y, VSS_RIGHT_X + 200, TAP1_Y + 410)
+u.wire(top, "met1", row1_right + 1010, TAP1_Y + 205, DIVIDER_VSS_X, TAP1_Y + 205)
+for x in (DIVIDER_VSS_X, VSS_RIGHT_X):
+    u.wire(top, "met1", x, TAP1_Y + 205, x, y_high)
 
 # ==============================================================================================
 # Ports
 # ==============================================================================================
 u.label(top, "met1", VSS_X, TAP1_Y + 205, "VSS")
-u.label(top, "met2", row1_right + 2500, Y2_VDD, "VDD")
+u.label(top, "met2", MID_X + 1000, Y2_VDD, "VDD")
 u.label(top, "met1", VREF_X, (Y_VREF + Y2_VREF) // 2, "VREF")
 u.label(top, "met1", vout_x, vout_y, "VOUT")
 u.label(top, "met2", FB_X, (y_fb_t + y_fb_b) // 2, "FB")
