@@ -13,6 +13,7 @@ LOADS := iload=0,5e-4
 .PHONY: typ corners mc test seq layout pex model datasheet clean
 
 -include mk/seq.mk
+include mk/layout.mk
 
 # The whole regulator at tt_1v80_27c: VOUT at 500 uA, wake-up time at 500 uA, and quiescent power
 # with no load (quiescent by definition; the iq bench subtracts the load current in any case).
@@ -39,7 +40,7 @@ mc:
 test:
 	signoff run $(CONFIG)
 
-layout pex model datasheet:
+pex model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
