@@ -7,7 +7,7 @@
 .param iload=0
 .option num_threads=1
 
-* ---- supply and enable, EN through the sequencer's output resistance (about 1 kohm)
+* ---- supply and enable, EN through 1 kohm
 Vdd vdd 0 {vdd}
 Ven ensrc 0 {vdd}
 Ren ensrc en 1k

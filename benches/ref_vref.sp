@@ -11,7 +11,7 @@ Vdd vdd 0 {vdd}
 Vpr vdd vddr 0
 XREF vddr 0 vout vref fb retreg_ref
 
-* ---- rail: the regulated 1.00 V through the follower's output resistance (about 100 ohm)
+* ---- rail: the regulated 1.00 V, through 100 ohm
 Vrail rail 0 1.0
 Rrail rail vout 100
 
