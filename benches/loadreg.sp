@@ -18,6 +18,9 @@ XDUT vdd 0 vout fb inn ven ven enss rr hdrb hdrb enbld handoff retreg_core
 VFB fb inn 0
 XCL vout 0 rail_cap
 IL vout 0 0
+* Straight to gmin stepping: the first plain Newton pass sends the res_xhigh_po bleeder's
+* voltage-coefficient expression out of range, an ngspice error, before stepping finds the same point.
+.option noopiter
 .control
 save v(vout) v(fb) v(handoff) v(vdd) v(xdut.vg) v(xdut.vset)
 dc IL 0 500u 50u

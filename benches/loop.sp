@@ -22,6 +22,9 @@ Vi inn fb dc 0 ac 0
 Ii 0 fb dc 0 ac 0
 XCL vout 0 rail_cap
 IL vout 0 {iload}
+* Straight to gmin stepping: the first plain Newton pass sends the res_xhigh_po bleeder's
+* voltage-coefficient expression out of range, an ngspice error, before stepping finds the same point.
+.option noopiter
 .control
 save v(vout) v(fb) v(inn) v(handoff) v(vdd) v(xdut.vg) v(xdut.vref) v(xdut.vset) i(vi)
 op

@@ -20,6 +20,9 @@ XDUT vdd 0 vout fb inn ven ven enss rr hdrb hdrb enbld handoff retreg_core
 VFB fb inn 0
 XCL vout 0 rail_cap
 IL vout 0 {iload}
+* Straight to gmin stepping: the first plain Newton pass sends the res_xhigh_po bleeder's
+* voltage-coefficient expression out of range, an ngspice error, before stepping finds the same point.
+.option noopiter
 .control
 save v(vout) v(fb) v(handoff) v(vdd) v(xdut.vg) v(xdut.vset) @m.xdut.xpass.xnat.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpass.xnat.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpass.xnat.msky130_fd_pr__nfet_03v3_nvt[gds]
 op
