@@ -10,7 +10,7 @@ SIM := signoff sim $(CONFIG)
 LOADED := vout loop wake
 LOADS := iload=0,5e-4
 
-.PHONY: typ corners mc test seq layout pex model datasheet crossings clean
+.PHONY: typ corners mc test seq model datasheet crossings clean
 
 -include mk/seq.mk
 include mk/layout.mk
@@ -49,7 +49,7 @@ crossings:
 	signoff sim crossings/retreg_crossings.toml $(CROSS_BENCHES) --schematic --samples 0 \
 	  --corner $(CROSS_CORNERS) --at iload=0,5e-4 -j $(JOBS) --out build/crossings
 
-pex model datasheet:
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

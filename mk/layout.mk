@@ -12,7 +12,7 @@ LAYOUT_CELLS := retreg_ref retreg_bias retreg_ea
 LAYOUT_GDS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard $(LAYOUT_CELLS:%=layout/%.py)))
 LAYOUT_CONFIGS := $(LAYOUT_CELLS:%=signoff/%.toml)
 
-.PHONY: gds layout layout-png
+.PHONY: gds layout layout-png pex
 
 gds: $(LAYOUT_GDS)
 
@@ -26,6 +26,19 @@ layout: gds
 	  if [ -f $$config ]; then signoff run $$config --only drc,lvs; \
 	  else echo "make layout: $$config does not exist yet, skipped (no DRC or LVS run for it)"; fi; \
 	done
+
+# Extraction of the drawn cells, then vout, loop and psrr at typical on the schematic and on the
+# extracted core, side by side
+PEX_CELLS := $(patsubst build/gds/%.gds,%,$(LAYOUT_GDS))
+PEX_SIM := signoff sim signoff/retreg.toml vout loop psrr --corner tt_1v80_27c --at iload=0,5e-4 --samples 0 -j 2
+pex: gds
+	signoff extract signoff/retreg.toml $(PEX_CELLS)
+	$(PEX_SIM) --schematic --out build/pex/schematic > build/pex-schematic.log
+	$(PEX_SIM) --out build/pex/extracted > build/pex-extracted.log
+	@echo "row            where                        schematic    extracted  netlist"
+	@awk -F, 'NR == FNR { if (FNR > 1) fig[$$1 " " $$2] = $$3; next } \
+	  FNR > 1 { printf "%-14s %-28s %9s %12s  %s\n", $$1, $$2, fig[$$1 " " $$2], $$3, $$5 }' \
+	  build/pex/schematic/spec/values.csv build/pex/extracted/spec/values.csv
 
 # doc/fig/CELL_layout.png, committed
 layout-png: gds
