@@ -10,7 +10,7 @@ SIM := signoff sim $(CONFIG)
 LOADED := vout loop wake
 LOADS := iload=0,5e-4
 
-.PHONY: typ corners mc test seq model datasheet crossings clean
+.PHONY: typ corners mc test build-all seq model datasheet crossings clean
 
 -include mk/seq.mk
 include mk/layout.mk
@@ -36,9 +36,17 @@ corners:
 mc:
 	$(SIM) vout --corner tt_1v80_27c --at iload=5e-4 --samples 30 --seed $(SEED)
 
-# The project's sign-off; what .ci/run calls.
-test:
-	signoff run $(CONFIG)
+# Everything that is built from source: the sequencer's netlist and the drawn cells' GDS
+build-all:
+	$(MAKE) -B seq
+	$(MAKE) gds
+
+# The sign-off of every configuration in signoff/, drawn blocks first; what .ci/run calls
+CONFIGS := $(filter-out signoff/retreg.toml,$(filter-out %.limits.toml,$(wildcard signoff/*.toml))) signoff/retreg.toml
+test: build-all
+	@rc=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config || rc=$$?; \
+	done; exit $$rc
 
 # The corner crossings of the operating range, outside CI: each block's shortest bench on the
 # schematic at the corners of crossings/retreg_crossings.toml, judged by the specification's rows.
