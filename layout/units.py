@@ -315,3 +315,57 @@ def tap(cell, x1, y1, x2, y2, kind="p", hv=False):
         box(cell, "nwell", x1 - 180, y1 - 180, x2 + 180, y2 + 180)
     if hv:
         hv_marker(cell, x1, y1, x2, y2)
+
+
+# ==============================================================================================
+# MOS row with gates contacted per finger
+# ==============================================================================================
+def mos_split(cell, kind, x0, y0, w, l, sides, well=True):
+    """A MOS row of len(sides) fingers with shared diffusion, each gate contacted on its own side.
+
+    sides[i] is "top" or "bottom" for finger i. The fingers of each side are joined by an li and
+    met1 strap on that side (returned as gate_y["top"] and gate_y["bottom"], with the strap's x
+    extent in gate_x[side]). The source/drain strips are met1 as in mos(); the caller joins them.
+    """
+    implant, thick, native, nwell = MOS_KINDS[kind]
+    if thick or native:
+        raise ValueError("units.mos_split: thin-oxide devices only")
+    w, l = nm(w), nm(l)
+    nf = len(sides)
+    unit = Mos(x0, y0, w, l, nf)
+    pitch = l + SD
+    unit.gate_y = {"top": y0 + w + GATE_LICON + 85, "bottom": y0 - GATE_LICON - 85}
+    unit.gate_x = {}
+    unit.bottom = y0 - HEAD
+
+    box(cell, "diff", x0, y0, x0 + unit.width, y0 + w)
+    box(cell, implant, x0 - 125, y0 - 125, x0 + unit.width + 125, y0 + w + 125)
+
+    for i, side in enumerate(sides):
+        gx = x0 + SD + i * pitch
+        if side == "top":
+            box(cell, "poly", gx, y0 - ENDCAP, gx + l, y0 + w + HEAD)
+            licons(cell, gx + 80, y0 + w + GATE_LICON, gx + l - 80, y0 + w + GATE_LICON + 170)
+        else:
+            box(cell, "poly", gx, y0 - HEAD, gx + l, y0 + w + ENDCAP)
+            licons(cell, gx + 80, y0 - GATE_LICON - 170, gx + l - 80, y0 - GATE_LICON)
+    for side in ("top", "bottom"):
+        xs = [x0 + SD + i * pitch for i, s in enumerate(sides) if s == side]
+        if not xs:
+            continue
+        x1, x2 = xs[0], xs[-1] + l
+        yc = unit.gate_y[side]
+        box(cell, "npc", x1 - 100, yc - 185, x2 + 100, yc + 185)
+        li_to_met1(cell, x1, yc - 85, x2, yc + 85)
+        unit.gate_x[side] = (x1, x2)
+
+    for xc in unit.columns:
+        licons(cell, xc - 85, y0 + 60, xc + 85, y0 + w - 60)
+        ys = cut_positions(y0 + 60, y0 + w - 60, 170, 170)
+        box(cell, "li", xc - 85, ys[0] - 80, xc + 85, ys[-1] + 250)
+        mcons(cell, xc - 85, y0 + 60, xc + 85, y0 + w - 60)
+        box(cell, "met1", xc - 130, y0, xc + 130, y0 + w)
+
+    if nwell and well:
+        box(cell, "nwell", x0 - 180, y0 - 180, x0 + unit.width + 180, y0 + w + 180)
+    return unit
