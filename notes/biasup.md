@@ -1,0 +1,60 @@
+# Bias start-up: the biasup bench
+
+The bench (benches/biasup.sp) holds retreg_bias with its real loads: retreg_ea and retreg_ss in the
+BIAS state (EN_AMP and EN_SS high, RAMP_RST and HDR_B high, EN_BLD low, each from a
+sky130_fd_sc_hd__buf_1 on the bench's supply), retreg_ref driving VREF and the amplifier's INN
+through its divider, and retreg_pass with the rail capacitor holding VG and VOUT. EN_BIAS comes from
+a buf_1 as well. Two unit mirrors added by the bench (nfet w=1 l=4 under a w=1 l=1 cascode at VBN
+and VBNC, pfet w=2 l=4 under a w=2 l=1 cascode at VBP and VBPC) read the unit current, with their
+drains where the blocks' mirrors hold theirs. t_up_us is the time from EN_BIAS crossing half of VDD
+to the later of the two unit currents entering, for the last time, a band of 2% around its settled
+value (the mean of 65 to 70 us). A case gives no time unless both currents lie between 100 and
+600 nA, VBN and VDD - VBP are above 0.1 V, and the settled mean moves by less than 0.2% from the
+5 us before.
+
+## Initial states
+
+Six transients run in one deck, each after `alterparam` and `reset`.
+
+| case | VDD | EN_BIAS | inner nodes of the bias (.ic) |
+|---|---|---|---|
+| en_low | up | low for 5 us, then rising | the EN-low pattern (P side at VDD, N side at VSS) |
+| ramp | 0 to VDD in 10 us from 1 us | follows VDD | every node at 0 V |
+| all_low | up | rising at 1 ns | every node at VSS |
+| all_high | up | rising at 1 ns | every node at VDD |
+| full_on | up | rising at 1 ns | P gates at VSS, N gates at VDD, start-up idle |
+| zero | up | rising at 1 ns | the core's zero state, start-up idle (sd high, su low) |
+
+## Results
+
+Each figure below is from `signoff sim signoff/retreg.toml biasup --corner C` on the schematic
+(the bias is not yet laid out in that configuration). The limit is 32 us at every corner.
+
+| case | tt_1v80_27c (us) | ss_1v62_0c (us) | ff_1v98_70c (us) |
+|---|---|---|---|
+| en_low | 5.56 | 7.25 | 4.27 |
+| ramp | 8.19 | 10.61 | 5.80 |
+| all_low | 3.36 | 3.81 | 2.88 |
+| all_high | 5.54 | 7.35 | 4.27 |
+| full_on | 3.51 | 4.07 | 3.00 |
+| zero | 5.53 | 7.24 | 4.28 |
+| t_up_us (worst, ramp) | 8.19 | 10.61 | 5.80 |
+| settled IU, N / P unit (nA) | 250.7 / 245.8 | 194.2 / 190.4 | 343.0 / 336.3 |
+| VBN / VBP (V) | 0.638 / 0.701 | 0.661 / 0.487 | 0.614 / 0.931 |
+| CPU time of the run (s) | 160 | 177 | 192 |
+
+The N unit is always the later of the two, by about 0.1 us. The ramp case is the worst because
+its time starts when EN_BIAS passes half of the final VDD, 5 us before VDD is up. Every case
+settles to the same current, so the bias has no second operating point from these starts, and the
+zero state restarts through the start-up's own sense as fast as from EN low.
+
+## Failures met
+
+**A worst value kept in a vector was lost at the next transient.** The first deck kept the worst
+case's figures with `let`; after the next `tran` the vectors belonged to an older plot, and the
+echo of the worst case failed ("no such variable"), so no figure was printed at any corner.
+Fix: the worst case's figures are kept in `set` variables, which belong to no plot.
+
+**The unit N current printed negative.** The probe source runs from VDD to the cascode's drain, so
+its branch current is positive; the first deck negated it and the state check withheld the figure.
+Fix: the sign is taken as the source gives it.
