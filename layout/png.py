@@ -11,7 +11,7 @@ import klayout.lay as lay
 PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                           "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (67, 20), (68, 20), (69, 20), (79, 20),
-         (75, 20), (125, 20)}
+         (70, 20), (75, 20), (125, 20)}
 WIDTH = 900
 
 for cell in sys.argv[1:]:

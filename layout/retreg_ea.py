@@ -78,8 +78,8 @@ PAIR_ROWS = [
 ]
 PAIR_BUSES = {"s": 4000, "a": 10000, "b": 16000}
 
-LEFT = ["VSS", "VDD", "vssa", "vdda", "enb", "EN", "s", "a", "b", "x", "pa", "pb", "OUT",
-        "VBN", "VBNC", "VBP", "VBPC", "INP", "INN"]
+LEFT = ["VSS", "VDD", "vssa", "vdda", "enb", "EN", "x", "pa", "pb", "OUT",
+        "VBN", "VBNC", "VBP", "VBPC", "s", "a", "b", "INP", "INN"]
 PORTS = ["VDD", "VSS", "EN", "INP", "INN", "OUT", "VBP", "VBPC", "VBN", "VBNC"]
 
 DEVICE_GAP = 1000
@@ -197,6 +197,7 @@ def tie_dummy(unit):
 # ==============================================================================================
 y = 0
 row_sink, y = stacked_row(ROW_SINK, y)
+above_sink = y
 row_ncas, y = stacked_row(ROW_NCAS, y)
 
 # ==============================================================================================
@@ -211,14 +212,40 @@ well_top = row_top(row_mirror)
 u.box(top, "nwell", -500, row_tail[0][1].y0 - 500, well_right, well_top)
 
 # ==============================================================================================
-# Input pair: two rows in their own n-well, tied to the common source
+# Input pair: two rows in their own n-well, tied to the common source, right of the PMOS rows.
+# Its nets leave on met3 to the outermost trunks, which no other net's met2 track crosses.
 # ==============================================================================================
-pair_y = max(y, well_top + WELL_GAP) + 1000
-pair_units = []
+lines = {}    # net -> list of (y, x) of a met3 line from the pair's edge to its trunk
 w_pair = u.nm(PAIR_W)
+pair_x = well_right + WELL_GAP + 180
+PAIR_PITCH = w_pair + 2 * u.HEAD + 1000
+
+
+def pair_levels(y0):
+    """(net, y) of every met3 line of a pair whose lower row starts at y0."""
+    levels = []
+    for row in range(len(PAIR_ROWS)):
+        base = y0 + row * PAIR_PITCH
+        levels += [(net, base + offset) for net, offset in PAIR_BUSES.items()]
+        levels += [("INP", base + w_pair + 320), ("INN", base - 320)]
+    return levels
+
+
+def crossed(net, y_line):
+    """True when a met2 track of a net with an outer trunk passes near the line's via stack."""
+    return any(LEFT.index(other) > LEFT.index(net) and abs(y_track - y_line) < 700
+               for other, runs in tracks.items() for y_track, _, _ in runs)
+
+
+# lowest start above the sinks' gate tracks whose lines clear every track crossing their trunks
+pair_y = above_sink + 1000 + u.HEAD + 500
+while any(crossed(net, y_line) for net, y_line in pair_levels(pair_y)):
+    pair_y += 100
+edge_x = pair_x - 1000
+pair_units = []
 for pattern, strips in PAIR_ROWS:
-    tap_unit = Tap(0, pair_y, w_pair, "n")
-    left = u.mos(top, P, 410 + DEVICE_GAP, pair_y, PAIR_W, PAIR_L, 1, well=False)
+    tap_unit = Tap(pair_x, pair_y, w_pair, "n")
+    left = u.mos(top, P, pair_x + 410 + DEVICE_GAP, pair_y, PAIR_W, PAIR_L, 1, well=False)
     x = left.x0 + left.width + DEVICE_GAP
     sides = ["top" if side == "A" else "bottom" for side in pattern]
     fingers = u.mos_split(top, P, x, pair_y, PAIR_W, PAIR_L, sides, well=False)
@@ -227,26 +254,32 @@ for pattern, strips in PAIR_ROWS:
     for dummy in (left, right):
         tie_dummy(dummy)
 
-    # buses over the diffusion
+    # buses over the diffusion, out to the pair's edge
     placed = [(["s"], tap_unit), (["s", "s"], left), (strips, fingers), (["s", "s"], right)]
     for net, offset in PAIR_BUSES.items():
         xs = [x for nets, unit in placed for n, x in zip(nets, unit.columns) if n == net]
         for x in xs:
             u.via1(top, x, pair_y + offset)
-        add_track(net, pair_y + offset, xs)
+        u.wire(top, "met2", edge_x, pair_y + offset, max(xs), pair_y + offset)
+        lines.setdefault(net, []).append((pair_y + offset, edge_x))
 
-    # gate straps: A on top (INP), B below (INN), each a track of its own
+    # gate straps: A on top (INP), B below (INN)
     for side, net in (("top", "INP"), ("bottom", "INN")):
         x1, _ = fingers.gate_x[side]
         u.via1(top, x1 + 160, fingers.gate_y[side])
-        add_track(net, fingers.gate_y[side], [x1 + 160])
+        u.wire(top, "met2", edge_x, fingers.gate_y[side], x1 + 160, fingers.gate_y[side])
+        lines.setdefault(net, []).append((fingers.gate_y[side], edge_x))
     pair_units.append((tap_unit, right))
-    pair_y += w_pair + 2 * u.HEAD + 1000
+    pair_y += PAIR_PITCH
+
+for runs in lines.values():
+    for y_line, x in runs:
+        u.via2(top, x, y_line)
 
 pair_bottom = pair_units[0][0].y0 - u.HEAD
 pair_top = pair_units[-1][0].y0 + w_pair + u.HEAD
 pair_right = max(r.x0 + r.width for _, r in pair_units)
-u.box(top, "nwell", -180, pair_bottom - 500, pair_right + 500, pair_top + 500)
+u.box(top, "nwell", pair_x - 180, pair_bottom - 500, pair_right + 500, pair_top + 500)
 
 # ==============================================================================================
 # Substrate tap under the rows
@@ -262,17 +295,27 @@ ends = {"VSS": [(TAP_X + 205, -1405)]}
 left_edge = TAP_X - 800
 trunk_x = {}
 for net in LEFT:
-    if len(tracks.get(net, [])) + len(ends.get(net, [])) > 1:
+    if len(tracks.get(net, [])) + len(ends.get(net, [])) + len(lines.get(net, [])) > 1:
         trunk_x[net] = left_edge - len(trunk_x) * 700
 
+
+def trunk_ys(net):
+    return ([t[0] for t in tracks.get(net, [])] + [p[1] for p in ends.get(net, [])] +
+            [line[0] for line in lines.get(net, [])])
+
+
 for net, x in trunk_x.items():
-    ys = [t[0] for t in tracks.get(net, [])] + [p[1] for p in ends.get(net, [])]
+    ys = trunk_ys(net)
     u.wire(top, "met1", x, min(ys), x, max(ys))
     for y_track, x1, x2 in tracks.get(net, []):
         u.wire(top, "met2", min(x1, x), y_track, max(x2, x), y_track)
         u.via1(top, x, y_track)
     for hx, hy in ends.get(net, []):
         u.wire(top, "met1", hx, hy, x, hy)
+    for y_line, x_line in lines.get(net, []):
+        u.wire(top, "met3", x, y_line, x_line, y_line)
+        u.via2(top, x, y_line)
+        u.via1(top, x, y_line)
 
 for net, runs in tracks.items():
     if net not in trunk_x:
@@ -284,7 +327,7 @@ for net, runs in tracks.items():
 # ==============================================================================================
 for net in PORTS:
     if net in trunk_x:
-        ys = [t[0] for t in tracks.get(net, [])] + [p[1] for p in ends.get(net, [])]
+        ys = trunk_ys(net)
         u.label(top, "met1", trunk_x[net], (min(ys) + max(ys)) // 2, net)
     else:
         y_track, x1, x2 = tracks[net][0]
