@@ -1,9 +1,5 @@
 * biasup: start-up time of retreg_bias with its real loads
 * ---------------------------------------------------------------------------------------------
-* The bias feeds the amplifier and the soft-start in the states they hold during BIAS (EN_AMP and
-* EN_SS high, RAMP_RST and HDR_B high, EN_BLD low); the reference and the pass device hold the
-* amplifier's inputs and output as the regulator does. Two unit mirrors (N at VBN and VBNC, P at
-* VBP and VBPC) read the unit current. Six initial states, one transient each; t_up_us is the worst.
 .include benches/rail.spice
 .param iload=0
 
@@ -14,7 +10,7 @@
 .param fp=1 fn=0 fsd=0 fsu=1
 .param v0={fv0*vdd} icp={fp*vdd} icn={fn*vdd} icsd={fsd*vdd} icsu={fsu*vdd}
 
-* ---- supply and sequencer-side drive -------------------------------------------------------
+* ---- supply, and the sequencer's outputs in BIAS through kit buffers ----------------------
 Vdd vdd 0 pwl(0 {v0} {t1} {v0} {t1+tramp} {vdd})
 Ven enin 0 pwl(0 0 {ten} 0 {ten+tedge} {vdd})
 XBEN enin 0 0 vdd vdd en_bias sky130_fd_sc_hd__buf_1
@@ -24,7 +20,7 @@ XBRR vdd 0 0 vdd vdd ramp_rst sky130_fd_sc_hd__buf_1
 XBHDR vdd 0 0 vdd vdd hdr_b sky130_fd_sc_hd__buf_1
 XBBLD 0 0 0 vdd vdd en_bld sky130_fd_sc_hd__buf_1
 
-* ---- the bias and its loads ----------------------------------------------------------------
+* ---- the bias, and its loads holding each other's inputs as in the regulator ---------------
 XBIAS vdd 0 en_bias vbp vbpc vbn vbnc retreg_bias
 XREF vdd 0 vout vref fb retreg_ref
 XSS vdd 0 en_ss ramp_rst hdr_b vref vset handoff vbp vbn retreg_ss
