@@ -43,7 +43,13 @@ Each figure below is from `signoff sim signoff/retreg.toml biasup --corner C` on
 | VBN / VBP (V) | 0.638 / 0.701 | 0.661 / 0.487 | 0.614 / 0.931 |
 | CPU time of the run (s) | 160 | 177 | 192 |
 
-The N unit is always the later of the two, by about 0.1 us. The ramp case is the worst because
+The same bench with the drawn bias and amplifier extracted (a scratch copy of
+signoff/retreg.toml under build/ that gives the two cells their layout keys) gave 9.64 us at
+ss_1v62_0c, again from the ramp, with the same settled currents (194.2 / 190.5 nA), in 271 s of
+CPU. The .ic lines reach the extracted bias's inner nodes because the extracted netlist keeps the
+schematic's net names.
+
+The N unit is the later of the two in most cases, by about 0.1 us. The ramp case is the worst because
 its time starts when EN_BIAS passes half of the final VDD, 5 us before VDD is up. Every case
 settles to the same current, so the bias has no second operating point from these starts, and the
 zero state restarts through the start-up's own sense as fast as from EN low.
