@@ -18,7 +18,7 @@ XRN cm inn 0 sky130_fd_pr__res_xhigh_po w=0.69 l=20
 XBIAS vdd 0 en vbp vbpc vbn vbnc retreg_bias
 XDUT vdd 0 en inp inn vg vbp vbpc vbn vbnc retreg_ea
 
-* ---- gate load: the pass follower and Cc as drawn in retreg_pass, the rail on its source ------
+* ---- gate load: the pass follower and Cc of retreg_pass, the rail on its source ------------
 * The follower's bleeder is a load that is zero at 0 V: a res_xhigh_po bleeder stops the DC sweep
 * with "out of range" errors from its voltage coefficient once VOUT runs far from 1 V.
 XNAT vdd vg vout 0 sky130_fd_pr__nfet_03v3_nvt w=240 l=0.9 nf=24 ad=34.8 as=37.7 pd=6.96 ps=27.54
