@@ -34,7 +34,7 @@ amplifier turned a quarter beside them (56 x 118 um); the sinks' row alone is 10
 ## Open-loop gain row
 
 benches/ea_gain.sp sweeps the differential input about a common mode of 0.45 V, with the real
-retreg_bias enabled through kit buffers and, on the output, the pass follower and Cc as drawn in
+retreg_bias enabled through kit buffers and, on the output, the pass follower and Cc of
 retreg_pass (native w=240 l=0.9 nf=24, two 55 x 55 um MIM, the same kit devices and sizes) with the rail on the follower's source.
 gain_db is 0.4 V over the input step that takes VG from 0.9 to 1.3 V. The row asks at least 60 dB.
 At 60 dB the gate's 0.4 V swing from no load to 500 uA moves the input by 0.4 mV, under a third of
