@@ -35,9 +35,9 @@ pex: gds
 	signoff extract signoff/retreg.toml $(PEX_CELLS)
 	$(PEX_SIM) --schematic --out build/pex/schematic > build/pex-schematic.log
 	$(PEX_SIM) --out build/pex/extracted > build/pex-extracted.log
-	@echo "row            where                        schematic    extracted  netlist"
+	@echo "row            where                        schematic    extracted"
 	@awk -F, 'NR == FNR { if (FNR > 1) fig[$$1 " " $$2] = $$3; next } \
-	  FNR > 1 { printf "%-14s %-28s %9s %12s  %s\n", $$1, $$2, fig[$$1 " " $$2], $$3, $$5 }' \
+	  FNR > 1 { printf "%-14s %-28s %9s %12s\n", $$1, $$2, fig[$$1 " " $$2], $$3 }' \
 	  build/pex/schematic/spec/values.csv build/pex/extracted/spec/values.csv
 
 # doc/fig/CELL_layout.png, committed
