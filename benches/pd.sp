@@ -6,16 +6,28 @@
 .include spice/retreg_core.spice
 .include spice/retreg.spice
 .include benches/rail.spice
+.include benches/drive.spice
 .param iload=0
 Vdd vdd 0 {vdd}
-* CLK 1 MHz with 100 ps edges, as from the SoC's clock tree. With 2 ns edges the kit cells' flip-flops
-* missed or added counts in ngspice (a whole clock edge fell into one time step; notes/seq-sim-miscount.md).
-Vclk clk 0 pulse(0 {vdd} 0.5u 0.1n 0.1n 0.4999u 1u)
-Vpd pd 0 {vdd}
+Vdrv vdrv 0 {vdd}
+
+* pin drivers
+Vclk clkin 0 pulse(0 {vdd} 0.5u 0.1n 0.1n 0.4999u 1u)
+Vpd pdin 0 {vdd}
+XDCLK clkin clk vdrv 0 pin_drive
+XDPD pdin pd vdrv 0 pin_drive
+
 XDUT vdd 0 vout pd clk ready retreg
 XCL vout 0 rail_cap
 XLD vout 0 rail_load
+
+* operating point guess
+* The rail and the open bleeder string start at 0 V. From ngspice's own first guess the Newton
+* iteration can drive res_xhigh_po's model out of range, an error that voids the run.
+.nodeset v(vout)=0 v(xdut.xcore.xpass.rb1)=0 v(xdut.xcore.xpass.rb2)=0 v(xdut.xcore.xpass.rbs)=0
+
 .control
+set num_threads=1
 save v(vout) v(ready) v(vdd) v(xdut.hdr_b) v(xdut.xcore.vg) i(vdd) i(v.xdut.vpseq) i(v.xdut.xcore.vpref)
 tran 0.1u 60u
 meas tran m_idd avg i(vdd) from=20u to=60u

@@ -1,38 +1,59 @@
-* wake: the whole regulator with its sequencer at transistor level. CLK 1 MHz; PD high from the
-* start (the operating point is the powered-down state), PD falls at 10 us. wake_us is t(READY rises)
-* minus t(PD falls), printed only when VOUT stays within 2% of its final value (the mean of the last
-* 20 us of a 600 us run) from READY to the end (design review R1). overshoot_pct is the highest VOUT
-* after PD falls over that final value. vout_pd_mv is VOUT just before PD falls; no figure unless it
-* is above -10 mV (design review R6). The sequence is checked too, since a flip-flop of the kit's cells
-* can flip in a too-long time step (notes/seq-first-cut.md): BIAS must last 32 clocks and READY must
-* come 33 to 35 clocks after HANDOFF (two synchroniser stages, then N_SET = 32).
+* wake: PD release to READY of the whole regulator with its sequencer
+* CLK 1 MHz; PD high from the start (the operating point is the powered-down state), PD falls at
+* 10 us. wake_us is t(READY rises) minus t(PD falls), printed only when VOUT stays within 2% of its
+* final value (the mean of the last 20 us of a 400 us run) from READY to the end (design review R1).
+* overshoot_pct is the highest VOUT after PD falls over that final value. vout_pd_mv is VOUT just
+* before PD falls; no figure unless it is above -10 mV (design review R6). The sequence is checked
+* too: BIAS must last 32 clocks and READY must come 33 to 35 clocks after HANDOFF (two synchroniser
+* stages, then N_SET = 32), so a miscount in the simulator is never taken for a wake time.
 .include spice/retreg_core.spice
 .include spice/retreg.spice
 .include benches/rail.spice
+.include benches/drive.spice
 .param iload=0
 Vdd vdd 0 {vdd}
-* CLK 1 MHz with 100 ps edges, as from the SoC's clock tree. With 2 ns edges the kit cells' flip-flops
-* missed or added counts in ngspice (a whole clock edge fell into one time step; notes/seq-sim-miscount.md).
-Vclk clk 0 pulse(0 {vdd} 0.5u 0.1n 0.1n 0.4999u 1u)
-Vpd pd 0 pwl(0 {vdd} 10u {vdd} 10.01u 0)
+Vdrv vdrv 0 {vdd}
+
+* pin drivers
+* CLK stops after 260 clocks. READY must have risen by 250 us for the row, and in ON the sequencer
+* gates its own clock, so the rest of the run needs none and is cheaper without it.
+Vclk clkin 0 pulse(0 {vdd} 0.5u 0.1n 0.1n 0.4999u 1u 260)
+Vpd pdin 0 pwl(0 {vdd} 10u {vdd} 10.0001u 0)
+XDCLK clkin clk vdrv 0 pin_drive
+XDPD pdin pd vdrv 0 pin_drive
+
+* time-step guide
+* Breakpoints 0.1, 0.4, 1.6 and 6.4 ns after each rising clock edge, from a source that connects to
+* nothing. Without them ngspice can take one step across an edge and the flip-flops' answer, and the
+* counter then misses or adds counts (BIAS 44 clocks at tt_1v80_27c). The flip-flops act on the
+* rising edge only, so the falling edge needs no guide.
+VGUIDE guide 0 pulse(0 1 0.5001u 0.3n 4.8n 1.2n 1u 250)
+
 XDUT vdd 0 vout pd clk ready retreg
 XCL vout 0 rail_cap
 XLD vout 0 rail_load
+
+* operating point guess
+* The rail and the open bleeder string start at 0 V. From ngspice's own first guess the Newton
+* iteration can drive res_xhigh_po's model out of range, an error that voids the run.
+.nodeset v(vout)=0 v(xdut.xcore.xpass.rb1)=0 v(xdut.xcore.xpass.rb2)=0 v(xdut.xcore.xpass.rbs)=0
+
 .control
+set num_threads=1
 save v(vout) v(ready) v(pd) v(vdd) v(xdut.en_bias) v(xdut.hdr_b) v(xdut.handoff)
-tran 0.2u 600u
+tran 0.2u 400u
 meas tran m_vout_pd find v(vout) at=9.9u
 meas tran m_t_ready when v(ready)=0.9 rise=1
 meas tran m_t_pd when v(pd)=0.9 fall=1
 meas tran m_t_bias when v(xdut.en_bias)=0.9 rise=1
 meas tran m_t_ramp when v(xdut.hdr_b)=0.9 fall=1
 meas tran m_t_ho when v(xdut.handoff)=0.9 rise=1
-meas tran m_vfinal avg v(vout) from=580u to=600u
-meas tran m_vmax_ready max v(vout) from=m_t_ready to=600u
-meas tran m_vmin_ready min v(vout) from=m_t_ready to=600u
-meas tran m_vmax max v(vout) from=m_t_pd to=600u
-meas tran m_ready_end find v(ready) at=599u
-meas tran m_vdd_v find v(vdd) at=599u
+meas tran m_vfinal avg v(vout) from=380u to=400u
+meas tran m_vmax_ready max v(vout) from=m_t_ready to=400u
+meas tran m_vmin_ready min v(vout) from=m_t_ready to=400u
+meas tran m_vmax max v(vout) from=m_t_pd to=400u
+meas tran m_ready_end find v(ready) at=399u
+meas tran m_vdd_v find v(vdd) at=399u
 let vout_pd_mv = m_vout_pd*1000
 let wake_us = (m_t_ready - m_t_pd)*1e6
 let bias_us = (m_t_ramp - m_t_bias)*1e6
