@@ -1,0 +1,65 @@
+* loadstep: VOUT under a load step after READY, the whole regulator with its sequencer
+* The regulator wakes with no load (PD falls at 10 us, READY by about 200 us at every corner). The
+* load then steps from 0 to iload at 260 us and back at 340 us, each edge 1 us (design review R8).
+* droop_mv is the fall of VOUT below its value before the step, peak_mv the rise above its final
+* value after the step down, recovery_us the time from the step up until VOUT stays within 2% of its
+* loaded value (the mean of 320 to 340 us). vout_min_v and vout_max_v span both steps.
+.include spice/retreg_core.spice
+.include spice/retreg.spice
+.include benches/rail.spice
+.include benches/drive.spice
+.param iload=0
+Vdd vdd 0 {vdd}
+Vdrv vdrv 0 {vdd}
+
+* pin drivers
+* CLK stops after 250 clocks: the sequencer gates its own clock in ON, and the step comes later.
+Vclk clkin 0 pulse(0 {vdd} 0.5u 0.1n 0.1n 0.4999u 1u 250)
+Vpd pdin 0 pwl(0 {vdd} 10u {vdd} 10.0001u 0)
+XDCLK clkin clk vdrv 0 pin_drive
+XDPD pdin pd vdrv 0 pin_drive
+
+XDUT vdd 0 vout pd clk ready retreg
+XCL vout 0 rail_cap
+
+* stepped load
+* The load's share of iload follows VSTEP, and is zero on a dead rail as in rail_load.
+VSTEP step 0 pwl(0 0 260u 0 261u 1 340u 1 341u 0)
+BLS vout 0 I = {iload}*v(step)*min(max(v(vout)/0.5, 0), 1)
+
+* operating point guess
+* The rail and the open bleeder string start at 0 V. From ngspice's own first guess the Newton
+* iteration can drive res_xhigh_po's model out of range, an error that voids the run.
+.nodeset v(vout)=0 v(xdut.xcore.xpass.rb1)=0 v(xdut.xcore.xpass.rb2)=0 v(xdut.xcore.xpass.rbs)=0
+
+.control
+set num_threads=1
+save v(vout) v(ready) v(vdd) v(step)
+tran 0.2u 420u
+meas tran m_ready_step find v(ready) at=259u
+meas tran m_vdd_v find v(vdd) at=419u
+meas tran m_v0 avg v(vout) from=250u to=259u
+meas tran m_vload avg v(vout) from=320u to=340u
+meas tran m_vend avg v(vout) from=400u to=420u
+meas tran m_vmin min v(vout) from=259u to=420u
+meas tran m_vmax max v(vout) from=259u to=420u
+meas tran m_vmax_up max v(vout) from=340u to=420u
+let droop_mv = (m_v0 - m_vmin)*1000
+let peak_mv = (m_vmax_up - m_vend)*1000
+let out_band = (abs(v(vout) - m_vload) gt 0.02*m_vload)*(time gt 260e-6)*(time lt 340e-6)
+let recovery_us = (vecmax(out_band*time) - 260e-6)*1e6
+let recovery_us = max(recovery_us, 0)
+let vout_min_v = m_vmin
+let vout_max_v = m_vmax
+echo "state: ready_at_step = $&m_ready_step v_before = $&m_v0 v_loaded = $&m_vload v_end = $&m_vend"
+if m_ready_step gt 0.5*m_vdd_v
+  if m_v0 gt 0.9
+    echo "droop_mv = $&droop_mv"
+    echo "peak_mv = $&peak_mv"
+    echo "recovery_us = $&recovery_us"
+    echo "vout_min_v = $&vout_min_v"
+    echo "vout_max_v = $&vout_max_v"
+  end
+end
+.endc
+.end
