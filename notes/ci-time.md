@@ -1,12 +1,55 @@
 # Time of the CI run
 
-- `.ci/run` on a clean clone of the committed benches (2026-12-24, 8 cores, machine otherwise idle):
-  1164 s (19.4 minutes), SIGNOFF OPEN, exit 0.
+## Whole runs
 
+- `.ci/run` on a clean clone of the committed benches (2026-12-24, 8 cores, machine otherwise idle):
+  1164 s (19.4 minutes), SIGNOFF OPEN, exit 0. That was before the wake bench's time-step guide and
+  the extracted kit cells.
 - `.ci/run` on a clean clone (2026-12-24, 8 cores, with other simulations sharing the machine):
   1675 s (28 minutes), SIGNOFF OPEN. The spec group takes most of it (about 12 minutes: six wake runs
   of about 6 minutes of CPU each beside 30 mismatch samples of vout), then the planted fault (six
   more wake runs, about 9 minutes).
 - A local `signoff run signoff/retreg.toml` before it: spec 701 s, faults 528 s.
-- The wake runs set the time: with the time-step guides of notes/seq-sim-miscount.md each took over
-  13 minutes of CPU, which would take the run past the 40-minute budget.
+
+## Wake runs
+
+Each run below is one `signoff sim signoff/retreg.toml wake --corner C --at iload=I --samples 0` of
+the committed wake bench (400 us, one rising-edge time-step guide, CLK stopped after 260 clocks, the
+SoC's buf_2 driver on CLK and PD), in a scratch copy of the repository, with the analog blocks as
+schematics and the sequencer's kit cells extracted. CPU is user plus system time of the whole
+command (ngspice and the cells' extraction), with four such runs sharing the 8-core machine with
+other work. The faulted runs carry tests/faults/ready_at_handoff.patch and `make seq`.
+
+The ss_1v62_0c run with no load, the one that design review R10 names:
+
+| bench | corner | load | CPU | wall | figure |
+|---|---|---|---|---|---|
+| wake | ss_1v62_0c | 0 | 384.8 s (6.4 min) | 384.7 s | wake_us 187.50, overshoot_pct 0.044 |
+
+Every wake run:
+
+| bench | corner | load | CPU | wall | figure |
+|---|---|---|---|---|---|
+| wake | tt_1v80_27c | 0 | 413.9 s | 414.1 s | wake_us 154.50, overshoot_pct 0.065 |
+| wake | tt_1v80_27c | 500 uA | 399.7 s | 399.8 s | wake_us 154.50, overshoot_pct 0.057 |
+| wake | ss_1v62_0c | 0 | 384.8 s | 384.7 s | wake_us 187.50, overshoot_pct 0.044 |
+| wake | ss_1v62_0c | 500 uA | 430.6 s | 430.9 s | wake_us 187.50, overshoot_pct 0.042 |
+| wake | ff_1v98_70c | 0 | 413.8 s | 413.7 s | wake_us 126.50, overshoot_pct 0.112 |
+| wake | ff_1v98_70c | 500 uA | 356.0 s | 356.1 s | wake_us 126.50, overshoot_pct 0.029 |
+| wake, faulted | tt_1v80_27c | 0 | 356.0 s | 355.7 s | none: SETTLE 1.60 us (VOUT at READY within 1.29%) |
+| wake, faulted | tt_1v80_27c | 500 uA | 401.3 s | 400.9 s | none: SETTLE 1.61 us (VOUT at READY within 1.61%) |
+| wake, faulted | ss_1v62_0c | 0 | 423.8 s | 423.5 s | none: SETTLE 1.57 us (VOUT at READY within 1.90%) |
+| wake, faulted | ss_1v62_0c | 500 uA | 376.8 s | 376.7 s | none: SETTLE 1.75 us (VOUT at READY 2.14% off) |
+| wake, faulted | ff_1v98_70c | 0 | 367.1 s | 367.1 s | none: SETTLE 1.81 us (VOUT at READY within 0.58%) |
+| wake, faulted | ff_1v98_70c | 500 uA | 361.3 s | 361.4 s | none: SETTLE 1.81 us (VOUT at READY within 1.08%) |
+
+The twelve wake runs that CI holds (six for the row, six for the planted fault) take about
+80 minutes of CPU together, against 6 to 7 minutes a run aimed at and 15 minutes allowed.
+
+## Other runs of the sequenced benches
+
+| bench | corner | load | CPU | figure |
+|---|---|---|---|---|
+| loadstep | tt_1v80_27c | 500 uA | 436.1 s | vout_min_v 0.812, vout_max_v 1.175 |
+| loadstep | ss_1v62_0c | 500 uA | 399.4 s | vout_min_v 0.782, vout_max_v 1.144 |
+| loadstep | ff_1v98_70c | 500 uA | 386.8 s | vout_min_v 0.831, vout_max_v 1.203 |

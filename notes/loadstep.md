@@ -7,14 +7,12 @@ loadstep.vout_max_v at most 1.10 V) are printed as missed and gate nothing.
 
 | corner | VOUT before | droop_mv | vout_min_v | peak_mv | vout_max_v | recovery_us |
 |---|---|---|---|---|---|---|
-| tt_1v80_27c | 1.0004 V | 188.9 | 0.811 | 174.9 | 1.175 | 11.4 |
+| tt_1v80_27c | 1.0004 V | 188.7 | 0.812 | 175.0 | 1.175 | 11.5 |
 | ss_1v62_0c | 0.9701 V | 188.1 | 0.782 | 173.8 | 1.144 | 15.3 |
 | ff_1v98_70c | 1.0238 V | 192.9 | 0.831 | 178.9 | 1.203 | 8.4 |
 
 Each figure is from `signoff sim signoff/retreg.toml loadstep --at iload=5e-4` at that corner
-(schematic analog blocks, the sequencer's kit cells extracted), with READY high at the step. The tt
-run still had the clock running to the end; ss and ff stop it after 250 clocks, which the deck now
-does.
+(schematic analog blocks, the sequencer's kit cells extracted), with READY high at the step.
 
 **Cause.** It is the case of design review R8. Before the step the native follower carries the
 bleeder's 2.5 uA in weak inversion. At 502.5 uA it needs about n VT ln(201), near 0.19 V, more
