@@ -48,14 +48,17 @@ test: build-all
 	  echo "== signoff run $$config"; signoff run $$config || rc=$$?; \
 	done; exit $$rc
 
-# The corner crossings of the operating range, outside CI: each block's shortest bench on the
-# schematic at the corners of crossings/retreg_crossings.toml, judged by the specification's rows.
+# Corner crossings of the operating range, outside CI: each block's shortest bench on the schematic
+# at the corners of crossings/retreg_crossings.toml, judged by the specification's rows
 CROSS_CORNERS := ss_1v98_0c,ff_1v62_70c,sf_1v62_0c,sf_1v62_70c,fs_1v62_0c,fs_1v62_70c,tt_1v80_27c_rc_high,tt_1v80_27c_rc_low
-CROSS_BENCHES := vout loop psrr pd
+CROSS_LOADED := vout loop psrr
+CROSS_BLOCKS := ref_vref bias_iu ea_gain biasup pd
 JOBS ?= 2
+CROSS_OPTIONS := --schematic --samples 0 --corner $(CROSS_CORNERS) -j $(JOBS)
 crossings:
-	signoff sim crossings/retreg_crossings.toml $(CROSS_BENCHES) --schematic --samples 0 \
-	  --corner $(CROSS_CORNERS) --at iload=0,5e-4 -j $(JOBS) --out build/crossings
+	signoff sim crossings/retreg_crossings.toml $(CROSS_LOADED) $(CROSS_OPTIONS) --at iload=0,5e-4 \
+	  --out build/crossings/loaded
+	signoff sim crossings/retreg_crossings.toml $(CROSS_BLOCKS) $(CROSS_OPTIONS) --out build/crossings/blocks
 
 model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
