@@ -1,0 +1,60 @@
+# Corner crossings
+
+`make crossings` runs each block's shortest bench on the schematic at eight corners beyond the
+specification's three, judged by the same rows (crossings/retreg_crossings.toml includes
+signoff/retreg.toml and adds the corners and the drawn blocks' own benches). The corners are
+listed below. Skewed and typical transistors take the kit's nominal resistors and capacitors.
+
+| corner | process | VDD | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| ss_1v98_0c | ss | 1.98 V | 0 C | high |
+| ff_1v62_70c | ff | 1.62 V | 70 C | low |
+| sf_1v62_0c | sf | 1.62 V | 0 C | nominal |
+| sf_1v62_70c | sf | 1.62 V | 70 C | nominal |
+| fs_1v62_0c | fs | 1.62 V | 0 C | nominal |
+| fs_1v62_70c | fs | 1.62 V | 70 C | nominal |
+| tt_1v80_27c_rc_high | tt | 1.80 V | 27 C | high |
+| tt_1v80_27c_rc_low | tt | 1.80 V | 27 C | low |
+
+## 1. Results
+
+Every case is met. The table gives the worst figure of each bench over the eight corners, at 0 and
+500 uA where the bench takes a load, with its limit. The figures of vout, loop, psrr and the four
+block benches are from `make crossings` (build/crossings/loaded and blocks) after the reference
+filter of section 2; pd's are from the same command on pd alone (build/crossings/pd), after the
+sequencer's kit cells and the pin driver were added to the benches. The pd row holds its own
+temperature of 70 C at every corner.
+
+| bench (row) | limit | worst | where | best |
+|---|---|---|---|---|
+| vout (vout) | 0.90 to 1.10 V | 0.9559 V | fs_1v62_0c, 500 uA | 1.0062 V at ff_1v62_70c |
+| loop (phase_margin) | at least 50 deg | 67.5 deg | fs_1v62_70c, no load | 85.9 deg |
+| psrr (psrr_10k) | at least 30 dB | 38.1 dB | fs_1v62_0c, 500 uA | 50.3 dB |
+| pd (pd_current) | at most 300 nA | 42.1 nA | sf_1v62, 70 C | 4.6 nA at ss_1v98 |
+| biasup (bias_startup) | at most 32 us | 10.1 us | fs_1v62_0c | 7.4 us |
+| ref_vref (vref of retreg_ref) | 0.4250 to 0.4697 V | 0.4303 V | fs_1v62_0c | 0.4504 V at ff_1v62_70c |
+| bias_iu (iu of retreg_bias) | 150 to 400 nA | 202 nA | ss_1v98_0c | 333 nA at ff_1v62_70c |
+| ea_gain (ea_gain of retreg_ea) | at least 60 dB | 82.0 dB | ff_1v62_70c | 86.1 dB |
+
+The reference's current reaches 40.7 nA at sf_1v62_70c (vout and pd benches), above the
+architecture's budget of 30 nA set at ff_1v98_70c. The power-down current stays at 42.1 nA there,
+so the budget moved and no limit did.
+
+## 2. The case mended
+
+**PSRR at sf_1v62_70c.** The first crossing run gave psrr_10k 30.5 dB at 500 uA and 29.9 dB with no
+load at sf_1v62_70c (psrr bench, schematic). The reference runs at 41 nA there, its output resistance
+is near 1 Mohm, and VREF followed VDD at -32.5 dB up to 1 kHz and -35.7 dB at 10 kHz into the 20 pF
+hold (scratch copy of that psrr run with VREF printed). Through 1/beta that path alone leaves about
+29 dB at VOUT. Fix: a 2 Mohm res_xhigh_po filter (seven units w=0.35 l=100 in series) between the
+reference and the hold inside retreg_ss, so the hold, the comparator and the mux sit behind it. VSET
+then follows VDD at -50 dB, and psrr_10k is 45.2 dB at sf_1v62_70c. At the three corners of the
+specification the row moved from 40.6, 36.2 and 38.1 dB to 40.6, 36.2 and 50.2 dB at 500 uA
+(psrr bench, `signoff sim`, schematic). The case is covered by `make crossings` and by this note;
+it is not a row of the sign-off, because the sign-off's corners are the specification's three.
+
+## 3. Not run
+
+The wake, iq, powerup and loadstep benches of the whole circuit with its sequencer were not run at
+the crossings: each takes six to seven minutes of CPU, and the sequencer's shortest bench here is pd.
+Mismatch was not drawn at the crossings.
