@@ -88,7 +88,7 @@ TRACK_CLEAR = 700  # device edge to its first track
 WELL_GAP = 2000    # between the supply's n-well and the pair's
 
 # ==============================================================================================
-# Placement helpers
+# Placement
 # ==============================================================================================
 tracks = {}   # net -> list of (y, x_min, x_max)
 

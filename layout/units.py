@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------
-# units.py: SKY130 device units and wiring helpers, klayout.db
+# units.py: SKY130 device units and their wiring, klayout.db
 # ----------------------------------------------------------------------------------------------
 import klayout.db as db
 

@@ -9,7 +9,7 @@ LAYOUT_SAVED_GOAL := $(.DEFAULT_GOAL)
 
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 LAYOUT_CELLS := retreg_ref retreg_bias retreg_ea
-LAYOUT_GDS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard $(LAYOUT_CELLS:%=layout/%.py)))
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 LAYOUT_CONFIGS := $(LAYOUT_CELLS:%=signoff/%.toml)
 
 .PHONY: gds layout layout-png pex
@@ -20,11 +20,10 @@ build/gds/%.gds: layout/%.py layout/units.py
 	@mkdir -p build/gds
 	$(LAYOUT_PYTHON) $<
 
-# DRC and LVS of every drawn cell; a configuration not written yet is skipped, and said so
+# DRC and LVS of every drawn cell; a missing configuration fails
 layout: gds
 	@set -e; for config in $(LAYOUT_CONFIGS); do \
-	  if [ -f $$config ]; then signoff run $$config --only drc,lvs; \
-	  else echo "make layout: $$config does not exist yet, skipped (no DRC or LVS run for it)"; fi; \
+	  signoff run $$config --only drc,lvs; \
 	done
 
 # Extraction of the drawn cells, then vout, loop and psrr at typical on the schematic and on the

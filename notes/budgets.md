@@ -1,6 +1,6 @@
 # Where the first cut moved the architecture's budgets, and why
 
-Figures from the helpers' block runs (notes/refbias-first-cut.md, notes/eapass-first-cut.md,
+Figures from the block runs (notes/refbias-first-cut.md, notes/eapass-first-cut.md,
 notes/seq-first-cut.md) and from `signoff run` on 2026-12-24 (schematic). No limit moved.
 
 - Native follower and reference native at L = 0.9 um, not 0.908 um: the kit's model bins end at

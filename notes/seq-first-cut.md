@@ -76,7 +76,7 @@ sequencer's power-down current hardly changes from 27 to 70 C. The sign-off simu
 
 ## Not done
 
-- No layout, no timing analysis (the OpenROAD flow is a later issue); the schematic has no wire load
+- No layout, no timing analysis (the OpenROAD flow is not built yet); the schematic has no wire load
   or clock skew. Hold margins were seen only in the transient at three corners.
 - Output loads in the decks are 20 fF each; the real header gate on HDR_B (driven by an inv_1) is
   larger and its edge slower.
