@@ -49,15 +49,16 @@ XLD vout 0 rail_load
 * header opened 34 us after PD fell; notes/powerup.md has the forced ramp, in which reset cleared
 * every flip-flop while VDD rose.
 
-* operating point guess
-* The rail and the open bleeder string start at 0 V. From ngspice's own first guess the Newton
-* iteration can drive res_xhigh_po's model out of range, an error that voids the run.
-.nodeset v(vout)=0 v(xdut.xcore.xpass.rb1)=0 v(xdut.xcore.xpass.rb2)=0 v(xdut.xcore.xpass.rbs)=0
+* initial state of the solver
+* The transient starts from every node at 0 V (uic), which is the circuit's true state with VDD at
+* 0 V. An operating point at VDD = 0 V drove res_xhigh_po's model out of range in the extracted
+* bias at tt_1v80_27c, and at ss_1v62_0c that start ended in "timestep too small" when the header
+* opened 34 us after PD fell; from 0 V both runs go through.
 
 .control
 set num_threads=1
 save v(vout) v(ready) v(pd) v(vdd) v(xdut.xcore.vref) v(xdut.en_bias) v(xdut.hdr_b) v(xdut.handoff)
-tran 10u $&tstop
+tran 10u $&tstop uic
 meas tran m_t_pd when v(pd)=0.9 fall=1
 meas tran m_t_ready when v(ready)=0.9 rise=1 td=$&trel
 meas tran m_t_bias when v(xdut.en_bias)=0.9 rise=1 td=$&trel

@@ -40,6 +40,9 @@ The reference's current reaches 40.7 nA at sf_1v62_70c (vout and pd benches), ab
 architecture's budget of 30 nA set at ff_1v98_70c. The power-down current stays at 42.1 nA there,
 so the budget moved and no limit did.
 
+`make crossings JOBS=6` on a fresh clone of the committed design (2026-12-24) exited 0 in 7.9 minutes
+and 45.6 minutes of CPU, with the figures of the table above.
+
 ## 2. The case mended
 
 **PSRR at sf_1v62_70c.** The first crossing run gave psrr_10k 30.5 dB at 500 uA and 29.9 dB with no

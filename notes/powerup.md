@@ -26,3 +26,16 @@ ss_1v62_0c, 500 uA, came out 1.128 V (and 0.737 V with a 2 us ceiling and the fo
 the wake bench gives 0.970 V, and READY came 6.5 us earlier than in the wake bench. The bench keeps
 the 10 us ceiling for the quiet milliseconds and adds breakpoints every 0.2 us from 5 us before PD
 falls, the wake bench's ceiling.
+
+**Operating point at VDD = 0 V.** With the core extracted, the first CI run of the bench gave no
+figure at two corners. At tt_1v80_27c the operating point's first Newton pass took a res_xhigh_po
+unit of the extracted bias out of its model's range ("out of range for ^"), an ngspice error that
+voids the run. At ss_1v62_0c the run stopped with "timestep too small" on the FB source when the
+header opened, 34 us after PD fell. The bench now starts the transient from every node at 0 V
+(uic), the true state with VDD at 0 V. Scratch runs of that deck at 500 uA (`signoff sim`, extracted
+core) gave:
+
+| corner | t_por_us | wake_us | ready_early | ready_ramp_max | CPU |
+|---|---|---|---|---|---|
+| tt_1v80_27c | 3412 | 154.5 | 0 | 0.151 V | 505 s |
+| ss_1v62_0c | 42635 | 187.5 | 0 | 0.157 V | 546 s |
