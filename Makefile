@@ -10,10 +10,11 @@ SIM := signoff sim $(CONFIG)
 LOADED := vout loop wake
 LOADS := iload=0,5e-4
 
-.PHONY: typ corners mc test build-all seq model datasheet crossings clean
+.PHONY: typ corners mc test build-all seq flow flow-equiv model datasheet crossings clean
 
 -include mk/seq.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # The whole regulator at tt_1v80_27c: VOUT at 500 uA, wake-up time at 500 uA, and quiescent power
 # with no load (quiescent by definition; the iq bench subtracts the load current in any case).

@@ -1,0 +1,28 @@
+# ---------------------------------------------------------------------------------------------------
+# config.mk: sequencer through the stock sky130hd flow
+# ---------------------------------------------------------------------------------------------------
+SEQ_FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+SEQ_ROOT     := $(abspath $(SEQ_FLOW_DIR)/..)
+SEQ_LIB_DIR   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# Design
+export DESIGN_NAME        = retreg_seq
+export DESIGN_NICKNAME    = retreg_seq
+export PLATFORM           = sky130hd
+export VERILOG_FILES      = $(SEQ_ROOT)/rtl/retreg_seq.sv
+export SDC_FILE           = $(SEQ_FLOW_DIR)/retreg_seq.sdc
+export SYNTH_HDL_FRONTEND = slang
+export ABC_AREA           = 1
+
+# Corners
+export CORNERS            = slow fast
+export SLOW_LIB_FILES     = $(SEQ_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES     = $(SEQ_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN  = 0.1
+
+# Floorplan
+export DIE_AREA           = 0 0 50 50
+export CORE_AREA          = 5.52 5.44 44.62 43.52
+export PLACE_DENSITY      = 0.40
+
+export NUM_CORES          = 2
