@@ -7,8 +7,8 @@ cd "$(dirname "$0")/.."
 root=$(pwd)
 work=build/flow
 
-[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "seqflow: FLOW_HOME is not set" >&2; exit 1; }
-[ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "seqflow: PDK_ROOT is not set" >&2; exit 1; }
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "seqflow: FLOW_HOME holds no flow Makefile" >&2; exit 1; }
+[ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "seqflow: PDK_ROOT holds no sky130A" >&2; exit 1; }
 
 # Fresh run
 # Every figure must come from this run, so the work folder starts empty.
