@@ -15,6 +15,7 @@ export SYNTH_HDL_FRONTEND = slang
 export ABC_AREA           = 1
 
 # Corners
+# No kit Liberty lies at 1.62 V or at 70 C, so the two corners bracket the operating range from outside.
 export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(SEQ_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES     = $(SEQ_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
@@ -25,4 +26,5 @@ export DIE_AREA           = 0 0 50 50
 export CORE_AREA          = 5.52 5.44 44.62 43.52
 export PLACE_DENSITY      = 0.40
 
+# Threads
 export NUM_CORES          = 2
