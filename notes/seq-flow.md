@@ -40,8 +40,9 @@ no clock.
 ## 3. Figures
 
 The bench's figures below come from `signoff sim signoff/retreg.toml seqflow --corner tt_1v80_27c`
-(run folder build/signoff/retreg.sim.seqflow, flow in build/flow), which took 73.6 s of CPU (63.1 s
-user, 10.5 s system) and 75 s of wall time, held to one core by taskset.
+(run folder build/signoff/retreg.sim.seqflow, flow in build/flow), which took 70.2 s of CPU (60.6 s
+user, 9.6 s system) and 59 s of wall time with the flow's two threads. Held to one core by taskset,
+an earlier run of the same bench gave the same figures in 73.6 s of CPU and 75 s of wall time.
 
 | figure | value | limit |
 |---|---|---|
