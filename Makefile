@@ -16,12 +16,21 @@ LOADS := iload=0,5e-4
 include mk/layout.mk
 include mk/flow.mk
 
-# The whole regulator at tt_1v80_27c: VOUT at 500 uA, wake-up time at 500 uA, and quiescent power
-# with no load (quiescent by definition; the iq bench subtracts the load current in any case).
+# The whole regulator at tt_1v80_27c in one run of three benches side by side: VOUT and wake-up time
+# at 500 uA, quiescent current with no load. Both loads run for each bench, so the wall time is the
+# wake run's.
+TYP_VIEW := ref, bias and ea extracted, ss and pass schematic
 typ:
-	$(SIM) vout --corner tt_1v80_27c --at iload=5e-4 --samples 0
-	$(SIM) wake --corner tt_1v80_27c --at iload=5e-4
-	$(SIM) iq --corner tt_1v80_27c --at iload=0
+	@mkdir -p build
+	$(SIM) vout wake iq --corner tt_1v80_27c --at $(LOADS) --samples 0 -j 6 --out build/typ > build/typ.log 2>&1
+	@awk -v view="$(TYP_VIEW)" ' \
+	  $$1 == "vout" && $$3 == "iload=0.0005:" { if (match($$0, / vout=[-0-9.e]+/)) vout = substr($$0, RSTART + 6, RLENGTH - 6) } \
+	  $$1 == "wake" && $$3 == "iload=0.0005:" { if (match($$0, / wake_us=[-0-9.e]+/)) wake = substr($$0, RSTART + 9, RLENGTH - 9) } \
+	  $$1 == "iq" && $$3 == "iload=0.0:" { if (match($$0, / iq_ua=[-0-9.e]+/)) iq = substr($$0, RSTART + 7, RLENGTH - 7) } \
+	  END { if (vout == "" || wake == "" || iq == "") { print "typ: a bench gave no figure (build/typ.log)"; exit 1 } \
+	    printf "VOUT                %8s V   at 500 uA, %s\n", vout, view; \
+	    printf "wake-up time        %8s us  at 500 uA, %s\n", wake, view; \
+	    printf "quiescent current   %8s uA  no load,   %s\n", iq, view }' build/typ.log
 
 # Every bench at one corner (CORNER=...), or at all three.
 corners:
@@ -44,7 +53,10 @@ build-all:
 
 # The sign-off of every configuration in signoff/, drawn blocks first; what .ci/run calls
 CONFIGS := $(filter-out signoff/retreg.toml,$(filter-out %.limits.toml,$(wildcard signoff/*.toml))) signoff/retreg.toml
+VENV_PYTHON := build/venv/bin/python
 test: build-all
+	@test -x $(VENV_PYTHON) || { echo "test: $(VENV_PYTHON) is missing (python3 -m venv build/venv; pip install scipy matplotlib pytest)"; exit 1; }
+	$(VENV_PYTHON) -m pytest -q tests
 	@rc=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; signoff run $$config || rc=$$?; \
 	done; exit $$rc

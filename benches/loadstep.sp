@@ -38,6 +38,10 @@ save v(vout) v(ready) v(vdd) v(step)
 tran 0.2u 420u
 meas tran m_ready_step find v(ready) at=259u
 meas tran m_vdd_v find v(vdd) at=419u
+
+* waveform for the datasheet, in the run folder
+wrdata loadstep_wave.txt v(vout) v(ready) v(step)
+
 meas tran m_v0 avg v(vout) from=250u to=259u
 meas tran m_vload avg v(vout) from=320u to=340u
 meas tran m_vend avg v(vout) from=400u to=420u

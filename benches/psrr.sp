@@ -40,6 +40,10 @@ ac dec 20 10 10meg
 let psrr = -db(v(vout)/v(vdd))
 meas ac m_psrr_10k_db find psrr at=10k
 meas ac m_psrr_min_db min psrr from=10 to=10meg
+
+* curve for the datasheet, in the run folder
+wrdata psrr_curve.txt psrr
+
 if op1.handoff_v gt 0.5*op1.vdd_v
   if op1.err_mv lt 5
     if op1.vg_v lt op1.vdd_v - 0.05

@@ -54,6 +54,10 @@ meas tran m_vmin_ready min v(vout) from=m_t_ready to=400u
 meas tran m_vmax max v(vout) from=m_t_pd to=400u
 meas tran m_ready_end find v(ready) at=399u
 meas tran m_vdd_v find v(vdd) at=399u
+
+* waveform for the datasheet, in the run folder
+wrdata wake_wave.txt v(vout) v(ready) v(pd)
+
 let vout_pd_mv = m_vout_pd*1000
 let wake_us = (m_t_ready - m_t_pd)*1e6
 let bias_us = (m_t_ramp - m_t_bias)*1e6

@@ -5,7 +5,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$(pwd)
-work=build/flow
+work="${SIGNOFF_DIR:-$root/build}/flow"
 
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "seqflow: FLOW_HOME holds no flow Makefile" >&2; exit 1; }
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "seqflow: PDK_ROOT holds no sky130A" >&2; exit 1; }

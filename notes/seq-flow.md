@@ -3,7 +3,7 @@
 ## 1. Design
 
 The sequencer (rtl/retreg_seq.sv) is laid out by the kit's stock OpenROAD-flow-scripts flow on
-sky130hd. flow/seqflow.sh empties build/flow, runs `make -f $FLOW_HOME/Makefile
+sky130hd. flow/seqflow.sh empties its work folder (build/flow, or flow/ in the sign-off's run folder), runs `make -f $FLOW_HOME/Makefile
 DESIGN_CONFIG=flow/config.mk` there and reads the figures from the flow's own metrics with
 scripts/flow_figures.py. `make flow` and the command bench seqflow run the same script. The flow
 synthesises the RTL itself, so the pin gate (or2_1) and the clock gate (dlclkp_1) are the RTL's own
