@@ -1,5 +1,7 @@
-# retreg: make targets of the statement of work. The benches run through `signoff sim` (one bench,
-# one corner, the same header and cells as the sign-off); `make test` is the sign-off itself.
+# ---------------------------------------------------------------------------------------------------
+# Makefile: benches, layout, model and sign-off of retreg
+# ---------------------------------------------------------------------------------------------------
+# Benches run through `signoff sim`, with the sign-off's header and cells.
 SHELL := /bin/bash
 CONFIG := signoff/retreg.toml
 CORNERS := tt_1v80_27c ss_1v62_0c ff_1v98_70c
@@ -51,7 +53,7 @@ build-all:
 	$(MAKE) -B seq
 	$(MAKE) gds
 
-# The sign-off of every configuration in signoff/, drawn blocks first; what .ci/run calls
+# The measurement scripts' tests, then the sign-off of every configuration, drawn blocks first
 CONFIGS := $(filter-out signoff/retreg.toml,$(filter-out %.limits.toml,$(wildcard signoff/*.toml))) signoff/retreg.toml
 VENV_PYTHON := build/venv/bin/python
 test: build-all

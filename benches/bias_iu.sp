@@ -1,9 +1,5 @@
 * bias_iu: unit current of retreg_bias into unit mirrors
-* ==============================================================================================
-* Prints iu_na, the current of a cascoded unit N mirror (w=1 l=4 under w=1 l=1, as the amplifier's
-* sinks), beside iup_na of a cascoded unit P mirror (w=2 l=4 under w=2 l=1) into a unit N diode,
-* and the gate voltages that prove the running state. No rail here: iload is declared for the
-* sign-off and is not used.
+* -------------------------------------------------------------------------------------------------
 .param iload=0
 .option num_threads=1
 
@@ -24,6 +20,11 @@ XMPC dp vbpc yp vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 Vpp dp dd 0
 XMD dd dd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* figures
+* Prints iu_na, the current of a cascoded unit N mirror (w=1 l=4 under w=1 l=1, as the amplifier's
+* sinks), beside iup_na of a cascoded unit P mirror (w=2 l=4 under w=2 l=1) into a unit N diode,
+* and the gate voltages that prove the running state. No rail here: iload is declared for the
+* sign-off and is not used.
 .control
 set num_threads=1
 save v(vbp) v(vbpc) v(vbn) v(vbnc) v(vdd) v(en) i(vpn) i(vpp)

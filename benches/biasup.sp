@@ -1,5 +1,5 @@
 * biasup: start-up time of retreg_bias with its real loads
-* ---------------------------------------------------------------------------------------------
+* -------------------------------------------------------------------------------------------------
 .include benches/rail.spice
 .param iload=0
 

@@ -1,5 +1,5 @@
 * ea_gain: open-loop DC gain of retreg_ea with the real bias and the pass gate as its load
-* ---------------------------------------------------------------------------------------------
+* -------------------------------------------------------------------------------------------------
 .include benches/rail.spice
 .param iload=0
 

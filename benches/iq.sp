@@ -1,7 +1,5 @@
 * iq: quiescent power of the whole regulator, regulating in ON, at iload (no load for the row).
-* The sequencer wakes it (PD falls at 10 us, CLK 1 MHz); the supply current less the load's own
-* current (read through the 0 V probe VLD) is averaged over 360 to 400 us, with READY high over the
-* whole window as the state proof. iq_uw is that current times VDD.
+* -------------------------------------------------------------------------------------------------
 .include spice/retreg_core.spice
 .include spice/retreg.spice
 .include benches/rail.spice
@@ -26,6 +24,10 @@ XLD voutl 0 rail_load
 * iteration can drive res_xhigh_po's model out of range, an error that voids the run.
 .nodeset v(vout)=0 v(xdut.xcore.xpass.rb1)=0 v(xdut.xcore.xpass.rb2)=0 v(xdut.xcore.xpass.rbs)=0
 
+* figures
+* The sequencer wakes it (PD falls at 10 us, CLK 1 MHz); the supply current less the load's own
+* current (read through the 0 V probe VLD) is averaged over 360 to 400 us, with READY high over the
+* whole window as the state proof. iq_uw is that current times VDD.
 .control
 set num_threads=1
 save v(vout) v(ready) v(vdd) i(vdd) i(vld) i(v.xdut.vpseq)

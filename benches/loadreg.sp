@@ -1,6 +1,5 @@
-* loadreg: load regulation of retreg_core with the loop closed as in ON (the SETTLE outputs, see below): VOUT at 0 and at 500 uA (a DC sweep of
-* the load in 50 uA steps, each starting from the last), loadreg_mv = |VOUT(0) - VOUT(500 uA)|, beside the state at both ends (HANDOFF high,
-* VSET on FB, VG below the rail).
+* loadreg: load regulation of retreg_core, loop closed as in ON
+* -------------------------------------------------------------------------------------------------
 .include spice/retreg_core.spice
 .include benches/rail.spice
 * The SETTLE outputs of the sequencer (EN_BIAS EN_AMP EN_SS 1, RAMP_RST 0, HDR_B 0, EN_BLD 1): the
@@ -21,6 +20,10 @@ IL vout 0 0
 * Straight to gmin stepping: the first plain Newton pass sends the res_xhigh_po bleeder's
 * voltage-coefficient expression out of range, an ngspice error, before stepping finds the same point.
 .option noopiter
+* figures
+* The enables are the SETTLE outputs. VOUT at 0 and at 500 uA comes from a DC sweep of the load in
+* 50 uA steps, each starting from the last. loadreg_mv = |VOUT(0) - VOUT(500 uA)|, beside the state
+* at both ends (HANDOFF high, VSET on FB, VG below the rail).
 .control
 save v(vout) v(fb) v(handoff) v(vdd) v(xdut.vg) v(xdut.vset)
 dc IL 0 500u 50u

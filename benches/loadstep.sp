@@ -1,9 +1,5 @@
 * loadstep: VOUT under a load step after READY, the whole regulator with its sequencer
-* The regulator wakes with no load (PD falls at 10 us, READY by about 200 us at every corner). The
-* load then steps from 0 to iload at 260 us and back at 340 us, each edge 1 us (design review R8).
-* droop_mv is the fall of VOUT below its value before the step, peak_mv the rise above its final
-* value after the step down, recovery_us the time from the step up until VOUT stays within 2% of its
-* loaded value (the mean of 320 to 340 us). vout_min_v and vout_max_v span both steps.
+* -------------------------------------------------------------------------------------------------
 .include spice/retreg_core.spice
 .include spice/retreg.spice
 .include benches/rail.spice
@@ -32,6 +28,12 @@ BLS vout 0 I = {iload}*v(step)*min(max(v(vout)/0.5, 0), 1)
 * iteration can drive res_xhigh_po's model out of range, an error that voids the run.
 .nodeset v(vout)=0 v(xdut.xcore.xpass.rb1)=0 v(xdut.xcore.xpass.rb2)=0 v(xdut.xcore.xpass.rbs)=0
 
+* figures
+* The regulator wakes with no load (PD falls at 10 us, READY by about 200 us at every corner). The
+* load then steps from 0 to iload at 260 us and back at 340 us, each edge 1 us (design review R8).
+* droop_mv is the fall of VOUT below its value before the step, peak_mv the rise above its final
+* value after the step down, recovery_us the time from the step up until VOUT stays within 2% of its
+* loaded value (the mean of 320 to 340 us). vout_min_v and vout_max_v span both steps.
 .control
 set num_threads=1
 save v(vout) v(ready) v(vdd) v(step)

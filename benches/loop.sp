@@ -1,7 +1,5 @@
-* loop: loop gain of retreg_core, regulating (SETTLE outputs, as ON for the loop), at iload, opened between FB (divider tap) and INN
-* (amplifier input) by Middlebrook's double injection (design review R5): a voltage run and a current
-* run at the same point, combined as T = (Tv*Ti - 1)/(Tv + Ti + 2). Prints pm_deg, ugf_hz and
-* loop_10k_db beside the DC of FB, INN, VG and VOUT, and only in the regulating state.
+* loop: loop gain of retreg_core, regulating, opened between FB and INN
+* -------------------------------------------------------------------------------------------------
 .include spice/retreg_core.spice
 .include benches/rail.spice
 .param iload=0
@@ -25,6 +23,12 @@ IL vout 0 {iload}
 * Straight to gmin stepping: the first plain Newton pass sends the res_xhigh_po bleeder's
 * voltage-coefficient expression out of range, an ngspice error, before stepping finds the same point.
 .option noopiter
+* figures
+* The enables are the SETTLE outputs, as ON for the loop, at iload. The loop is opened between FB
+* (divider tap) and INN (amplifier input) by Middlebrook's double injection (design review R5). A
+* voltage run and a current run at the same point are combined as T = (Tv*Ti - 1)/(Tv + Ti + 2).
+* pm_deg, ugf_hz and loop_10k_db are printed beside the DC of FB, INN, VG and VOUT, and only in the
+* regulating state.
 .control
 save v(vout) v(fb) v(inn) v(handoff) v(vdd) v(xdut.vg) v(xdut.vref) v(xdut.vset) i(vi)
 op

@@ -1,8 +1,5 @@
 * pd: supply current of the whole regulator with PD high (powered down) and no load, CLK running
-* at 1 MHz into the gated clock pin. The run starts from the powered-down operating point and the
-* current is averaged over 20 to 60 us. Beside ipd_na: the sequencer's own current (iseq_na) and the
-* reference's (iref_na) through their 0 V probes (design review R2, R4), and the state: READY low,
-* header open (HDR_B high), VG pulled down.
+* -------------------------------------------------------------------------------------------------
 .include spice/retreg_core.spice
 .include spice/retreg.spice
 .include benches/rail.spice
@@ -26,6 +23,11 @@ XLD vout 0 rail_load
 * iteration can drive res_xhigh_po's model out of range, an error that voids the run.
 .nodeset v(vout)=0 v(xdut.xcore.xpass.rb1)=0 v(xdut.xcore.xpass.rb2)=0 v(xdut.xcore.xpass.rbs)=0
 
+* figures
+* at 1 MHz into the gated clock pin. The run starts from the powered-down operating point and the
+* current is averaged over 20 to 60 us. Beside ipd_na: the sequencer's own current (iseq_na) and the
+* reference's (iref_na) through their 0 V probes (design review R2, R4), and the state: READY low,
+* header open (HDR_B high), VG pulled down.
 .control
 set num_threads=1
 save v(vout) v(ready) v(vdd) v(xdut.hdr_b) v(xdut.xcore.vg) i(vdd) i(v.xdut.vpseq) i(v.xdut.xcore.vpref)

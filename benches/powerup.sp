@@ -1,9 +1,5 @@
 * powerup: first power-up of VDD with PD held high for T_POR
-* VDD and the SoC's PD driver ramp from 0 to the corner's supply in 10 us with PD high. PD is held
-* high for T_POR (tpor) after VDD reaches its value, then falls. t_por_us is the time from VDD
-* reaching its value to VREF staying within 0.5% of its final value (the mean of the last 20 us) and
-* must come before PD falls. ready_early is 1 if READY was ever above half the supply before VOUT
-* stayed within 2% of its final value, else 0 (design review R7).
+* -------------------------------------------------------------------------------------------------
 .include spice/retreg_core.spice
 .include spice/retreg.spice
 .include benches/rail.spice
@@ -55,6 +51,12 @@ XLD vout 0 rail_load
 * bias at tt_1v80_27c, and at ss_1v62_0c that start ended in "timestep too small" when the header
 * opened 34 us after PD fell; from 0 V both runs go through.
 
+* figures
+* VDD and the SoC's PD driver ramp from 0 to the corner's supply in 10 us with PD high. PD is held
+* high for T_POR (tpor) after VDD reaches its value, then falls. t_por_us is the time from VDD
+* reaching its value to VREF staying within 0.5% of its final value (the mean of the last 20 us) and
+* must come before PD falls. ready_early is 1 if READY was ever above half the supply before VOUT
+* stayed within 2% of its final value, else 0 (design review R7).
 .control
 set num_threads=1
 save v(vout) v(ready) v(pd) v(vdd) v(xdut.xcore.vref) v(xdut.en_bias) v(xdut.hdr_b) v(xdut.handoff)

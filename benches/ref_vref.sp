@@ -1,8 +1,5 @@
 * ref_vref: VREF of retreg_ref alone, loaded as in the regulator
-* ==============================================================================================
-* Prints vref beside the state that proves it: the cell's middle node (mid) between VSS and VREF,
-* the reference current (iref_na) and the divider's ratio (beta) with VOUT held at the rail's 1.00 V.
-* The reference has no rail load: iload is declared for the sign-off and is not used.
+* -------------------------------------------------------------------------------------------------
 .param iload=0
 .option num_threads=1
 
@@ -29,6 +26,10 @@ Rpc pc 0 100k
 XPN pb fb ps ps sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=6 ad=17.4 as=23.2 pd=1.74 ps=42.32
 Rpb pb 0 100k
 
+* figures
+* Prints vref beside the state that proves it: the cell's middle node (mid) between VSS and VREF,
+* the reference current (iref_na) and the divider's ratio (beta) with VOUT held at the rail's 1.00 V.
+* The reference has no rail load: iload is declared for the sign-off and is not used.
 .control
 set num_threads=1
 save v(vref) v(vout) v(fb) v(xref.mid) i(vpr)

@@ -1,11 +1,5 @@
 * wake: PD release to READY of the whole regulator with its sequencer
-* CLK 1 MHz; PD high from the start (the operating point is the powered-down state), PD falls at
-* 10 us. wake_us is t(READY rises) minus t(PD falls), printed only when VOUT stays within 2% of its
-* final value (the mean of the last 20 us of a 400 us run) from READY to the end (design review R1).
-* overshoot_pct is the highest VOUT after PD falls over that final value. vout_pd_mv is VOUT just
-* before PD falls; no figure unless it is above -10 mV (design review R6). The sequence is checked
-* too: BIAS must last 32 clocks and READY must come 33 to 35 clocks after HANDOFF (two synchroniser
-* stages, then N_SET = 32), so a miscount in the simulator is never taken for a wake time.
+* -------------------------------------------------------------------------------------------------
 .include spice/retreg_core.spice
 .include spice/retreg.spice
 .include benches/rail.spice
@@ -38,6 +32,14 @@ XLD vout 0 rail_load
 * iteration can drive res_xhigh_po's model out of range, an error that voids the run.
 .nodeset v(vout)=0 v(xdut.xcore.xpass.rb1)=0 v(xdut.xcore.xpass.rb2)=0 v(xdut.xcore.xpass.rbs)=0
 
+* figures
+* CLK 1 MHz; PD high from the start (the operating point is the powered-down state), PD falls at
+* 10 us. wake_us is t(READY rises) minus t(PD falls), printed only when VOUT stays within 2% of its
+* final value (the mean of the last 20 us of a 400 us run) from READY to the end (design review R1).
+* overshoot_pct is the highest VOUT after PD falls over that final value. vout_pd_mv is VOUT just
+* before PD falls; no figure unless it is above -10 mV (design review R6). The sequence is checked
+* too: BIAS must last 32 clocks and READY must come 33 to 35 clocks after HANDOFF (two synchroniser
+* stages, then N_SET = 32), so a miscount in the simulator is never taken for a wake time.
 .control
 set num_threads=1
 save v(vout) v(ready) v(pd) v(vdd) v(xdut.en_bias) v(xdut.hdr_b) v(xdut.handoff)

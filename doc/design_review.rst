@@ -145,7 +145,7 @@ are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``.
      - PSRR at 10 kHz fell to 30.5 dB at the sf_1v62_70c crossing, 500 uA (29.9 dB with no load):
        the reference runs at 41 nA there and VREF followed VDD at -35.7 dB at 10 kHz.
      - high
-     - A 2 Mohm res_xhigh_po filter between the reference and the VREF hold in retreg_ss.
+     - A res_xhigh_po filter of 4.4 to 5.9 Mohm between the reference and the VREF hold in retreg_ss.
      - crossings (psrr bench); row psrr_10k at the three corners.
      - 45.2 dB at sf_1v62_70c, worst 38.1 dB at fs_1v62_0c (crossings).
    * - P3
@@ -160,6 +160,8 @@ are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``.
        expression out of range) voids a run, although gmin stepping finds the right point.
      - low
      - Benches that start powered down set nodesets on the bleeder string; the loop, psrr and
-       loadreg benches go straight to gmin stepping.
+       loadreg benches go straight to gmin stepping. The powerup bench, whose operating point is at
+       VDD = 0 V, met the same error in a res_xhigh_po unit of the extracted bias and starts its
+       transient from every node at 0 V instead (uic), the circuit's true state there.
      - Every bench run of the sign-off.
-     - No such error in the CI run.
+     - P4_FIG

@@ -1,9 +1,9 @@
-# mk/seq.mk: the sequencer's transistor-level netlist, from its RTL.
-# Included by the Makefile; alone: make -f mk/seq.mk seq (from the repository root).
-# spice/retreg_seq.spice is generated (committed with its generator): Yosys maps rtl/retreg_seq.sv to
-# the kit's sky130_fd_sc_hd cells (scripts/seq_synth.tcl, tt_025C_1v80 Liberty), then
-# scripts/seq2spice.py writes the instances by pin name against the kit's cell SPICE.
-# Intermediate files go to build/seq/ (not committed).
+# ---------------------------------------------------------------------------------------------------
+# mk/seq.mk: sequencer netlist from its RTL
+# ---------------------------------------------------------------------------------------------------
+# spice/retreg_seq.spice is generated and committed with its generator: Yosys maps rtl/retreg_seq.sv
+# to the kit's cells (scripts/seq_synth.tcl), then scripts/seq2spice.py writes the instances. Alone:
+# make -f mk/seq.mk seq, from the repository root.
 
 # keep the including Makefile's default goal: this fragment's first target must not become it
 SEQ_SAVED_GOAL := $(.DEFAULT_GOAL)

@@ -1,18 +1,13 @@
 #!/usr/bin/env python3
-"""Write the mapped sequencer (Yosys JSON of sky130_fd_sc_hd cells) as a SPICE subcircuit.
-
-Usage: seq2spice.py MAPPED.json KIT_CELLS.spice OUT.spice COMMAND...
-
-Each instance is connected by pin name against the kit's own .subckt line for its cell (pin order
-there is inputs, VGND VNB VPB VPWR, outputs; never the Liberty's or the Verilog's), read from
-KIT_CELLS.spice, never hard-coded. VPWR and VPB go to VDD, VGND and VNB to VSS. The kit's cell
-library is not included in the output: the deck or the sign-off supplies it. COMMAND is the command
-that made the file; it goes into the header.
-
-Fails (exit 1, no output file) on anything it cannot write as kit cells: a cell the kit's SPICE
-lacks, an input pin open or a pin unknown, a constant left on a pin (Yosys's hilomap must have made tie
-cells), an undriven output port, or two ports on one net (Yosys's insbuf must have made a buffer).
-"""
+# ---------------------------------------------------------------------------------------------------
+# seq2spice.py: mapped sequencer to a kit-cell SPICE subcircuit
+# ---------------------------------------------------------------------------------------------------
+# seq2spice.py MAPPED.json KIT_CELLS.spice OUT.spice COMMAND...
+# Pins are connected by name against the kit's own .subckt line of each cell (inputs, VGND VNB VPB
+# VPWR, outputs), never the Liberty's or the Verilog's order. It fails with no output file on what it
+# cannot write as kit cells: a cell the kit lacks, an open or unknown pin, a constant on a pin (hilomap
+# must have made tie cells), an undriven output, or two ports on one net (insbuf must have made a
+# buffer).
 import json
 import re
 import sys

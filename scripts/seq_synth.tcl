@@ -1,6 +1,7 @@
-# Synthesis of rtl/retreg_seq.sv to the kit's sky130_fd_sc_hd cells (tt_025C_1v80 Liberty).
-# Run from the repository root: yosys -c scripts/seq_synth.tcl (TMPDIR=/tmp for abc); mk/seq.mk does.
-# Writes build/seq/retreg_seq.json (read by scripts/seq2spice.py), .v and a cell report.
+# ---------------------------------------------------------------------------------------------------
+# seq_synth.tcl: sequencer RTL to sky130_fd_sc_hd cells
+# ---------------------------------------------------------------------------------------------------
+# From the repository root, TMPDIR=/tmp for abc (mk/seq.mk runs it).
 yosys -import
 
 set lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib

@@ -1,13 +1,14 @@
-* retreg_bias: constant-gm beta multiplier (K = 4, weak inversion) with start-up, giving the bias
-* interface: VBP, VBPC, VBN, VBNC are the gates of a unit pfet_01v8 w=2 l=4 and its w=2 l=1 cascode,
-* and of a unit nfet_01v8 w=1 l=4 and its w=1 l=1 cascode, each unit carrying IU = 250 nA at tt
-* (IU = n VT ln4 / R, about VT/R: it tracks the resistor, about -22% at ss_1v62_0c, +37% at
-* ff_1v98_70c: scratch deck bias_dc.sp at each corner).
-* Ports: VDD VSS EN VBP VBPC VBN VBNC. EN low: VBP = VBPC = VDD, VBN = VBNC = VSS, no current.
-* Structure: one loop only (the core XP1 XP2 XN1 XN2 XR); VBNC, VBN and VBPC are made feed-forward
-* from it, so the only wrong DC state is the core's zero state, which the start-up removes. (A core
-* with cascodes biased from VBPC and VBNC had extra DC states in which the cascodes set the current.)
+*------------------------------------------------------------------------------
+* retreg_bias.spice  beta-multiplier bias with start-up
+*------------------------------------------------------------------------------
 .subckt retreg_bias VDD VSS EN VBP VBPC VBN VBNC
+
+* Unit P pfet_01v8 w=2 l=4 (cascode w=2 l=1) at VBP and VBPC, unit N nfet_01v8 w=1 l=4 (cascode
+* w=1 l=1) at VBN and VBNC, each carrying IU = n VT ln4 / R, 250 nA at tt, -22% at ss_1v62_0c and
+* +37% at ff_1v98_70c (scratch deck bias_dc.sp). EN low: VBP = VBPC = VDD, VBN = VBNC = VSS.
+* One loop only (XP1 XP2 XN1 XN2 XR): VBNC, VBN and VBPC are fed forward from it, so the only wrong
+* DC state is the core's zero state, which the start-up removes. A core with cascodes biased from
+* VBPC and VBNC had extra DC states in which the cascodes set the current.
 * local inverted enable; w=0.42 minimum, l=1 for low off-leakage at ff 70 C
 XIP enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIN enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,22 +1,15 @@
-* retreg_ea: error amplifier, plain folded cascode (first cut)
-* pfet_01v8 input pair (common mode about 0.45 V), NMOS folding sinks, low-voltage PMOS cascode
-* mirror as load, single-ended OUT = VG (the pass device's gate). Biased only from VBP, VBPC, VBN,
-* VBNC of the bias interface (unit N: nfet_01v8 w=1 l=4 at VBN carries IU = 250 nA; unit P:
-* pfet_01v8 w=2 l=4 at VBP carries IU; cascode units nfet w=1 l=1 at VBNC, pfet w=2 l=1 at VBPC).
-* Ratios are counted in unit instances (separate instances, no m=). A string of two units in
-* series carries IU/2.
-* Currents: tail 4 IU (500 nA a side), sinks 2.5 IU a side, folded branches IU/2 a side;
-* supply current 5 IU = 1.25 uA by count; 1.15 uA measured with the ideal stand-in bias (eapass
-* scratch iq deck, tt_1v80_27c). Input offset sigma 1.40 mV (30 fixed seeds, eapass scratch offset
-* deck, tt_1v80_27c).
-* INP is the non-inverting input: OUT rises when INP rises (INP's device folds into the mirror's
-* diode side, INN's into the output side).
-* Compensation is not here: the MIM Cc from VG to VSS sits in retreg_pass (dominant pole at VG).
-* EN low: a PMOS switch opens every P source (tail and mirror) and an NMOS switch every sink
-* source, so the block draws leakage only whatever VBP/VBN do; OUT then floats (pass pulls VG
-* to VSS while HDR_B is high).
-* Junction areas: single finger 0.29 um diffusion each side; multi-finger per shared strips.
+*------------------------------------------------------------------------------
+* retreg_ea.spice  folded-cascode error amplifier
+*------------------------------------------------------------------------------
 .subckt retreg_ea VDD VSS EN INP INN OUT VBP VBPC VBN VBNC
+
+* pfet_01v8 input pair (common mode about 0.45 V), NMOS folding sinks, PMOS cascode mirror load,
+* OUT = VG. INP is the non-inverting input. Ratios are counted in unit instances of the bias
+* interface (no m=); two units in series carry IU/2. Tail 4 IU, sinks 2.5 IU a side, folded branches
+* IU/2 a side: 5 IU = 1.25 uA by count, 1.15 uA measured with the ideal stand-in bias (eapass
+* scratch iq deck, tt_1v80_27c). Offset sigma 1.40 mV (30 fixed seeds, eapass scratch offset deck).
+* Cc sits in retreg_pass. EN low opens every P source and N sink source by a switch, so the block
+* draws leakage only, whatever VBP and VBN do, and OUT floats (pass pulls VG to VSS).
 
 * local inverted enable; minimum-ish, l=0.5 for low leakage (static node)
 XIP enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

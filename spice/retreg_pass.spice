@@ -1,12 +1,12 @@
-* retreg_pass: pass device, header, compensation, bleeder (first cut; schematic only, never drawn)
-* VDD -> pfet_g5v0d10v5 header (gate HDR_B, HDR_B high = open) -> dh -> nfet_03v3_nvt source
-* follower (gate VG, source VOUT, bulk VSS) -> VOUT. The native conducts at VG = 0: the header,
-* not the gate, stops the power-down current.
+*------------------------------------------------------------------------------
+* retreg_pass.spice  header, native follower, compensation and bleeder
+*------------------------------------------------------------------------------
 .subckt retreg_pass VDD VSS VG VOUT HDR_B EN_BLD
 
-* header: w=360 l=0.5 nf=36 (10 um fingers): 26.9 mV of drop at 500 uA, budget 30 mV (eapass
-* scratch headroom deck, ss_1v62_0c; w=300 gave 32 mV in the eapass header sweep, ss_1v62_0c);
-* pass-path leakage when open 45 pA (eapass scratch power-down deck, ff_1v98_70c)
+* header: the native follower conducts at VG = 0, so the header, not the gate, stops the
+* power-down current. w=360 l=0.5 nf=36 (10 um fingers): 26.9 mV of drop at 500 uA, budget 30 mV
+* (eapass scratch headroom deck, ss_1v62_0c; w=300 gave 32 mV in the eapass header sweep,
+* ss_1v62_0c); pass-path leakage when open 45 pA (eapass scratch power-down deck, ff_1v98_70c)
 XHDR dh HDR_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=360 l=0.5 nf=36 ad=52.2 as=55.1 pd=10.44 ps=31.02
 
 * follower: L = 0.9 um, the longest native length the models take on the 5 nm grid (0.908 is off
@@ -35,7 +35,7 @@ XSWB rbs EN_BLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 * most (eapass scratch BIAS-state deck, ss_1v62_0c)
 XPDG VG HDR_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads (this block is never drawn)
+* estimated wire loads
 CWVG VG VSS 20f
 CWDH dh VSS 30f
 CWVO VOUT VSS 50f

@@ -1,17 +1,15 @@
-* retreg_ref: 3T subthreshold voltage reference and the VOUT -> FB -> VSS divider
-* Ports: VDD VSS VOUT VREF FB
-* A Seok-style 2T cell (native XN over the thick-oxide diode XA, the native's gate on the cell's own
-* ground) stacked on the second thick-oxide device XB, a diode that lifts that ground to node mid:
-* VREF = V2T + VGS(XB). The 2T part rises with temperature, XB's VGS falls: together VREF is
-* 0.448 V at tt with 4.2 mV (0.95%) drift over 0 to 70 C (scratch deck ref_temp.sp, tt_1v80_27c).
-* The plain uses of the second device missed the target in the first cut's size scans (tt): a 2T
-* cell (native gate at VSS) with the thick-oxide pair in series reached about 0.40 V only at 8.2% drift
-* over 0 to 70 C and 43 pA; with the pair in parallel it stayed below 0.36 V.
-* Reference current 0.68 nA at tt, 16 nA at ff_1v98_70c, 46 pA at ss_1v62_0c
-* (scratch deck ref_dc.sp at each corner).
-* Always on, no enable: it runs from VDD at all times. VREF has a very high output resistance: it
-* drives only MOS gates and the hold capacitor.
+*------------------------------------------------------------------------------
+* retreg_ref.spice  3T reference and output divider
+*------------------------------------------------------------------------------
 .subckt retreg_ref VDD VSS VOUT VREF FB
+
+* VREF = V2T + VGS(XB): a 2T cell (native XN over the thick-oxide diode XA, the native's gate on
+* the cell's own ground) stacked on the thick-oxide diode XB, which lifts that ground to node mid.
+* The 2T part rises with temperature and XB's VGS falls: VREF is 0.448 V at tt with 4.2 mV (0.95%)
+* over 0 to 70 C (scratch deck ref_temp.sp, tt_1v80_27c). Cell current 0.68 nA at tt, 16 nA at
+* ff_1v98_70c, 46 pA at ss_1v62_0c (scratch deck ref_dc.sp). Always on, with no enable. VREF has a
+* very high output resistance and drives only MOS gates and the hold capacitor.
+
 * native nfet_03v3_nvt, 4 units of w=12 l=0.9: top of the 2T cell, gate at mid, source VREF.
 * l=0.9: inside the L>=0.6 bin (below 0.6 um the model's threshold falls steeply), long for
 * little DIBL from VDD. 4 x 12 um: W*L = 43 um2 (sigma Vth 1.25 mV); W sets the cell current.

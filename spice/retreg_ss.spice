@@ -1,13 +1,10 @@
-* retreg_ss: soft-start of the retention regulator.
-* A ramp (a PMOS stack from VBP charging a MIM capacitor, held at VSS by RAMP_RST), a continuous-time
-* comparator (ramp against VREF), a HANDOFF latch (set by the comparator, cleared by CLR), a
-* break-before-make NMOS mux VSET = ramp (HANDOFF low) or VREF (HANDOFF high) with half-size dummies on
-* the VREF side, and the 20 pF hold capacitor on VREF.
-* EN low: ramp current and comparator off, latch kept. CLR high: latch cleared (dominant).
-* Biased from the bias interface: a pfet_01v8 w=2 l=4 with its gate at VBP carries IU (250 nA);
-* an nfet_01v8 w=1 l=4 with its gate at VBN carries IU.
-* Not drawn: estimated wire loads are the explicit capacitors marked "wire".
+*------------------------------------------------------------------------------
+* retreg_ss.spice  soft-start ramp, comparator, handoff latch, mux
+*------------------------------------------------------------------------------
 .subckt retreg_ss VDD VSS EN RAMP_RST CLR VREF VSET HANDOFF VBP VBN
+
+* EN low: ramp current and comparator off, latch kept. CLR high clears the latch and wins over a set.
+* Capacitors marked "wire" are estimated wire loads.
 
 * ---- local enable inverter (1.8 V logic on VDD)
 XIEN ENB EN VDD VSS retreg_ss_inv
@@ -87,7 +84,8 @@ XMDV VREFH SREFB VREFH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as
 * into 5 pF at ff_1v98_70c (too little for the PSRR row through 1/beta); 20 pF gives -42.9 dB
 * (notes/refbias-first-cut.md).
 XCH VREFH VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 mult=1
-* supply filter: 7 units w=0.35 l=100 in series, about 2 Mohm, between the reference and the hold.
+* supply filter: 7 units w=0.35 l=100 in series between the reference and the hold, 4.4 to
+* 5.9 Mohm over the corners (AC at the VREF pin, model bench).
 * At sf_1v62_70c the reference runs at 41 nA, its output resistance falls near 1 Mohm, and VREF
 * followed VDD at -35.7 dB at 10 kHz, which left psrr_10k at 30.5 dB (crossings run). With the
 * filter VSET follows at -50 dB and psrr_10k is 45.2 dB there. Only gates and the hold load VREFH.

@@ -49,8 +49,9 @@ and 45.6 minutes of CPU, with the figures of the table above.
 load at sf_1v62_70c (psrr bench, schematic). The reference runs at 41 nA there, its output resistance
 is near 1 Mohm, and VREF followed VDD at -32.5 dB up to 1 kHz and -35.7 dB at 10 kHz into the 20 pF
 hold (scratch copy of that psrr run with VREF printed). Through 1/beta that path alone leaves about
-29 dB at VOUT. Fix: a 2 Mohm res_xhigh_po filter (seven units w=0.35 l=100 in series) between the
-reference and the hold inside retreg_ss, so the hold, the comparator and the mux sit behind it. VSET
+29 dB at VOUT. Fix: a res_xhigh_po filter (seven units w=0.35 l=100 in series, 4.4 to 5.9 Mohm over
+the corners in the model bench's AC run) between the reference and the hold inside retreg_ss, so the
+hold, the comparator and the mux sit behind it. VSET
 then follows VDD at -50 dB, and psrr_10k is 45.2 dB at sf_1v62_70c. At the three corners of the
 specification the row moved from 40.6, 36.2 and 38.1 dB to 40.6, 36.2 and 50.2 dB at 500 uA
 (psrr bench, `signoff sim`, schematic). The case is covered by `make crossings` and by this note;
