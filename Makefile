@@ -14,6 +14,7 @@ LOADS := iload=0,5e-4
 
 -include mk/seq.mk
 include mk/layout.mk
+include mk/model.mk
 
 # The whole regulator at tt_1v80_27c: VOUT at 500 uA, wake-up time at 500 uA, and quiescent power
 # with no load (quiescent by definition; the iq bench subtracts the load current in any case).
@@ -60,7 +61,7 @@ crossings:
 	  --out build/crossings/loaded
 	signoff sim crossings/retreg_crossings.toml $(CROSS_BLOCKS) $(CROSS_OPTIONS) --out build/crossings/blocks
 
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -1,0 +1,127 @@
+// ---------------------------------------------------------------------------------------------------
+// retreg.va: behavioural model of retreg_core
+// ---------------------------------------------------------------------------------------------------
+// Continuous in time only. OpenVAF compiles cross, timer, transition, idtmod and absdelay but
+// computes them wrongly, so logic inputs are smoothed with tanh and every state is a capacitor node.
+`include "disciplines.vams"
+`include "constants.vams"
+
+module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CLR, HDR_B, EN_BLD, HANDOFF);
+    inout VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CLR, HDR_B, EN_BLD, HANDOFF;
+    electrical VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CLR, HDR_B, EN_BLD, HANDOFF;
+    electrical vref, ramp, vg, latch, rate;
+
+    // ---- reference
+    parameter real vref0   = 0.4476   from (0:1);
+    parameter real k_line  = 0.0;
+    parameter real r_ref   = 60e6     from (0:inf);
+    parameter real c_hold  = 20e-12   from (0:inf);
+    parameter real c_dd    = 0.0      from [0:inf);
+
+    // ---- ramp
+    parameter real i_ramp  = 21e-9    from (0:inf);
+    parameter real c_ramp  = 4e-12    from (0:inf);
+    parameter real g_rst   = 1e-5     from (0:inf);
+
+    // ---- comparator and handoff latch
+    parameter real v_cmp   = 0.0;
+    parameter real v_s     = 2e-3     from (0:inf);
+    parameter real q_ho    = 0.0;
+    parameter real t_latch = 10e-9    from (0:inf);
+
+    // ---- amplifier
+    parameter real gm      = 9.5e-6   from (0:inf);
+    parameter real r_out   = 1e9      from (0:inf);
+    parameter real i_max   = 0.5e-6   from (0:inf);
+    parameter real v_os    = 0.0;
+    parameter real c_c     = 12e-12   from (0:inf);
+    parameter real g_pd    = 1e-4     from [0:inf);
+
+    // ---- follower
+    parameter real k_pass  = 5e-4     from (0:inf);
+    parameter real v_t     = 0.2;
+    parameter real n       = 1.4      from (0:inf);
+    parameter real lambda  = 0.02     from [0:inf);
+    parameter real sigma   = 0.0      from [0:inf);
+
+    // ---- bleeder and divider
+    parameter real r_bld   = 400e3    from (0:inf);
+    parameter real r_div   = 5e6      from (0:inf);
+    parameter real beta    = 0.447    from (0:1);
+
+    // ---- supply
+    parameter real i_q     = 2.2e-6   from [0:inf);
+    parameter real i_ss    = 0.0      from [0:inf);
+    parameter real i_pd    = 50e-9    from [0:inf);
+
+    // ---- logic smoothing
+    parameter real v_logic = 25e-3    from (0:inf);
+
+    real vdd, half, en_bias, en_amp, en_ss, rst, clr, hdr, en_bld;
+    real set, keep, vset, drive, x, soft, i_pass, rise;
+
+    // Every internal node keeps a path to VSS at DC, so that no state floats in an operating point.
+    analog begin
+        vdd  = V(VDD, VSS);
+        half = 0.5 * vdd;
+
+        // logic inputs, 0 to 1
+        en_bias = 0.5 * (1 + tanh((V(EN_BIAS, VSS) - half) / v_logic));
+        en_amp  = 0.5 * (1 + tanh((V(EN_AMP, VSS) - half) / v_logic));
+        en_ss   = 0.5 * (1 + tanh((V(EN_SS, VSS) - half) / v_logic));
+        rst     = 0.5 * (1 + tanh((V(RAMP_RST, VSS) - half) / v_logic));
+        clr     = 0.5 * (1 + tanh((V(CLR, VSS) - half) / v_logic));
+        hdr     = 0.5 * (1 + tanh((V(HDR_B, VSS) - half) / v_logic));
+        en_bld  = 0.5 * (1 + tanh((V(EN_BLD, VSS) - half) / v_logic));
+
+        // reference on the hold capacitor
+        I(vref, VSS) <+ c_hold * ddt(V(vref, VSS));
+        I(vref, VSS) <+ (V(vref, VSS) - vref0 - k_line * (vdd - 1.8)) / r_ref;
+        I(VDD, vref) <+ c_dd * ddt(V(VDD, vref));
+
+        // ramp; its current source leaves saturation near VDD
+        I(ramp, VSS) <+ c_ramp * ddt(V(ramp, VSS));
+        I(ramp, VSS) <+ -en_ss * (1 - rst) * i_ramp * tanh((vdd - V(ramp, VSS)) / 0.1);
+        I(ramp, VSS) <+ rst * g_rst * V(ramp, VSS) + 1e-15 * V(ramp, VSS);
+
+        // handoff latch, a state from 0 to 1; CLR dominates, and the keep term holds either state
+        set  = en_ss * 0.5 * (1 + tanh((V(ramp, VSS) - V(vref, VSS) - v_cmp) / v_s));
+        keep = 0.5 * (1 + tanh((V(latch, VSS) - 0.5) / 0.1)) - V(latch, VSS);
+        I(latch, VSS) <+ 1e-12 * ddt(V(latch, VSS));
+        I(latch, VSS) <+ -(1e-12 / t_latch) * (set * (1 - clr) * (1 - V(latch, VSS))
+                                                - clr * V(latch, VSS) + 0.3 * keep);
+        I(HANDOFF, VSS) <+ (V(HANDOFF, VSS) - V(latch, VSS) * vdd) / 1e3;
+
+        // Only the rising latch moves charge onto VREF: the handoff shares the amplifier input's
+        // charge with the hold, and the clear at power-down does not take it back.
+        I(rate, VSS) <+ V(rate, VSS);
+        I(rate, VSS) <+ -t_latch * ddt(V(latch, VSS));
+        rise = V(rate, VSS) * 0.5 * (1 + tanh(V(rate, VSS) / 1e-3));
+        I(vref, VSS) <+ -q_ho / t_latch * rise;
+
+        // amplifier into Cc at VG, with the pull-down while HDR_B is high
+        vset  = (1 - V(latch, VSS)) * V(ramp, VSS) + V(latch, VSS) * V(vref, VSS);
+        drive = en_amp * i_max * tanh(gm * (vset - V(INN, VSS) - v_os) / i_max);
+        I(vg, VSS) <+ c_c * ddt(V(vg, VSS));
+        I(vg, VSS) <+ -drive + V(vg, VSS) / r_out + hdr * g_pd * V(vg, VSS);
+
+        // Native follower behind the header. The kit's native device at L = 0.9 um lowers its
+        // threshold by sigma per volt of drain (DIBL), which a lambda alone cannot follow from
+        // microamperes to the full load.
+        x = (V(vg, VOUT) - v_t + sigma * V(VDD, VOUT)) / (2 * n * $vt);
+        if (x > 40)
+            soft = x;
+        else
+            soft = ln(1 + exp(x));
+        i_pass = (1 - hdr) * k_pass * soft * soft * (1 + lambda * V(VDD, VOUT));
+        I(VDD, VOUT) <+ i_pass;
+
+        // bleeder and divider
+        I(VOUT, VSS) <+ en_bld * V(VOUT, VSS) / r_bld;
+        I(VOUT, FB)  <+ V(VOUT, FB) / ((1 - beta) * r_div);
+        I(FB, VSS)   <+ V(FB, VSS) / (beta * r_div);
+
+        // supply current besides the follower's
+        I(VDD, VSS) <+ en_bias * i_q + en_ss * i_ss + i_pd;
+    end
+endmodule

@@ -1,0 +1,15 @@
+* ---------------------------------------------------------------------------------------------------
+* retreg_card.spice: model card of retreg_core from fitted parameters
+* ---------------------------------------------------------------------------------------------------
+* The .param values come from retreg_params.spice, which the model bench writes at each corner.
+.model retreg_fit retreg_core
++ vref0={retreg_vref0} k_line={retreg_k_line} r_ref={retreg_r_ref} c_hold={retreg_c_hold}
++ c_dd={retreg_c_dd}
++ i_ramp={retreg_i_ramp} c_ramp={retreg_c_ramp}
++ v_cmp={retreg_v_cmp} q_ho={retreg_q_ho}
++ gm={retreg_gm} r_out={retreg_r_out} i_max={retreg_i_max} v_os={retreg_v_os} c_c={retreg_c_c}
++ g_pd={retreg_g_pd}
++ k_pass={retreg_k_pass} v_t={retreg_v_t} n={retreg_n} lambda={retreg_lambda}
++ sigma={retreg_sigma}
++ r_bld={retreg_r_bld} r_div={retreg_r_div} beta={retreg_beta}
++ i_q={retreg_i_q} i_ss={retreg_i_ss} i_pd={retreg_i_pd}

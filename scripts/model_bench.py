@@ -1,0 +1,375 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------------------------------
+# model_bench.py: fit the retreg_core model and compare it with transistors
+# ---------------------------------------------------------------------------------------------------
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_fit as fit  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "retreg.osdi"
+CARD = ROOT / "model" / "retreg_card.spice"
+BLOCKS = ROOT / "model" / "benches"
+LOADS = (0.0, 5e-4)
+
+# ngspice lines that void a run; measures are listed apart, since every one here is needed
+FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector"
+                   r"|is not a valid|unable to open|could not find a valid modelname"
+                   r"|^\s*too (few|many) parameters|^\s*undefined parameter|no such command", re.I | re.M)
+FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+\S+|\.?meas\w*\s+\w+\s+\S+.*failed!)", re.I | re.M)
+
+
+class Run:
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise fit.FitError(f"{missing.args[0]} is not set: run through signoff sim") from None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise fit.FitError(f"{path} is missing")
+        if not OSDI.is_file():
+            raise fit.FitError(f"{OSDI} is missing: make build/model/retreg.osdi")
+        self.cpu = 0.0
+        self.cpu_runs = {}
+
+    # ---- decks
+
+    def body(self, path):
+        """A deck's lines less its title and .end, with its project includes made absolute."""
+        lines = Path(path).read_text().splitlines()[1:]
+        out = []
+        for line in lines:
+            match = re.match(r"\s*\.inc\w*\s+['\"]?([^'\"\s]+)", line, re.I)
+            if match and (ROOT / match[1]).is_file():
+                line = f'.include "{ROOT / match[1]}"'
+            if line.strip().lower() != ".end":
+                out.append(line)
+        return out
+
+    def simulate(self, name, lines, params=(), transistors=True):
+        """Write NAME.sp in the run folder, run ngspice, and return its log."""
+        deck = [f"* {name} at {self.corner}", f'.include "{self.header}"']
+        if transistors:
+            deck.append(f'.include "{self.netlist}"')
+        deck += lines
+        deck += [f".param vdd={self.vdd}"] + [f".param {key}={value}" for key, value in params]
+        deck.append(".end")
+        path = self.folder / f"{name}.sp"
+        path.write_text("\n".join(deck) + "\n")
+        before = os.times()
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True,
+                              text=True)
+        after = os.times()
+        used = (after.children_user - before.children_user) + (after.children_system
+                                                               - before.children_system)
+        self.cpu += used
+        self.cpu_runs[name] = used
+        log = done.stdout + done.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        problems = FATAL.findall(log) or FAILED_MEASURE.findall(log)
+        if done.returncode != 0 or problems:
+            first = next((line for line in log.splitlines()
+                          if FATAL.search(line) or FAILED_MEASURE.search(line)), "")
+            raise fit.FitError(f"ngspice run {name} failed (exit {done.returncode}): {first.strip()}"
+                               f"; see {self.folder / (name + '.log')}")
+        return log
+
+    def data(self, name):
+        return fit.read_wrdata(self.folder / name)
+
+    def control(self, lines):
+        """A .control section that loads the model first."""
+        return [".control", f"pre_osdi {OSDI}", "set wr_singlescale", "set wr_vecnames", *lines,
+                ".endc"]
+
+    def model_circuit(self, bench):
+        """The circuit of a transistor bench with the model in place of retreg_core."""
+        lines, inside, found = [], False, False
+        for line in self.body(bench):
+            word = line.split()[0].lower() if line.split() else ""
+            if word == ".control":
+                inside = True
+            if not inside:
+                if word.startswith(".inc") and "retreg_core.spice" in line:
+                    continue
+                if word.startswith("xdut") and line.split()[-1].lower() == "retreg_core":
+                    line = "NDUT " + " ".join(line.split()[1:-1]) + " retreg_fit"
+                    found = True
+                lines.append(line)
+            if word == ".endc":
+                inside = False
+        if not found:
+            raise fit.FitError(f"{bench} has no XDUT instance of retreg_core")
+        return lines + [f'.include "{self.folder / "retreg_params.spice"}"', f'.include "{CARD}"']
+
+    def with_output(self, bench, extra):
+        """A transistor bench as it is, with lines added at the end of its .control section."""
+        lines = self.body(bench)
+        ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".endc"]
+        if not ends:
+            raise fit.FitError(f"{bench} has no .control section")
+        return lines[:ends[-1]] + ["set wr_singlescale", "set wr_vecnames", *extra] + lines[ends[-1]:]
+
+
+def say(name, value, note=""):
+    print(f"{name} = {value:.6g}" + (f"  ({note})" if note else ""), flush=True)
+
+
+# ---------------------------------------------------------------------------------------------------
+# block runs and fits
+# ---------------------------------------------------------------------------------------------------
+
+def fit_blocks(run):
+    params, residuals = {}, {}
+
+    # reference alone
+    log = run.simulate("block_ref", run.body(BLOCKS / "ref.sp"))
+    vref_op, iref, c_dd = fit.need(fit.read_values(log), "vref_op", "iref_a", "c_dd_f")
+    if c_dd < 0:
+        raise fit.FitError(f"the supply couples into VREF as a negative capacitance ({c_dd:g} F)")
+    line, out = run.data("ref_line.txt"), run.data("ref_out.txt")
+    found, residual = fit.fit_reference(fit.column(line, "v-sweep"), fit.column(line, "v(vref1)"),
+                                        run.vdd, fit.column(out, "v-sweep"),
+                                        fit.column(out, "i(vforce)"))
+    params.update(found, c_dd=c_dd)
+    residuals.update(residual)
+
+    # amplifier with the bias
+    log = run.simulate("block_ea", run.body(BLOCKS / "ea.sp"), [("vcm", f"{vref_op:.6g}")])
+    iq_on, iq_off = fit.need(fit.read_values(log), "iq_on_a", "iq_off_a")
+    points = fit.read_points(log, "ea_diff") + fit.read_points(log, "ea_level")
+    diff = [point for point in points if point[1] == 1.1]
+    level = [point for point in points if point[0] == 0]
+    found, residual = fit.fit_amplifier(*np.array(diff).T, *np.array(level).T[1:])
+    params.update(found)
+    residuals.update(residual)
+
+    # pass with the divider
+    log = run.simulate("block_pass", run.body(BLOCKS / "pass.sp"))
+    g_pd, i_bld, i_pass_off, i_div, fb, c_c = fit.need(
+        fit.read_values(log), "gpd_s", "ibld_a", "ipd_a", "idiv_a", "fb_v", "cc_f")
+    iv = run.data("pass_iv.txt")
+    vg = fit.column(iv, "v-sweep")
+    steps = len(vg) // 3
+    if steps * 3 != len(vg):
+        raise fit.FitError("pass_iv.txt does not hold three sweeps of equal length")
+    vdd_levels = np.repeat(run.vdd + np.array([-0.05, 0.0, 0.05]), steps)
+    found, residual = fit.fit_follower(vg - 1.0, vdd_levels - 1.0, -fit.column(iv, "i(vdd)"),
+                                       fit.thermal_voltage(run.temp))
+    params.update(found)
+    residuals.update(residual)
+    if not (g_pd > 0 and i_bld > 0 and i_div > 0 and 0 < fb < 1 and c_c > 0):
+        raise fit.FitError(f"a pass figure has the wrong sign: g_pd {g_pd:g}, bleeder {i_bld:g} A, "
+                           f"divider {i_div:g} A, FB {fb:g} V, Cc {c_c:g} F")
+    params.update(g_pd=g_pd, r_bld=1.0 / i_bld, r_div=1.0 / i_div, beta=fb, c_c=c_c)
+
+    # soft-start through one cycle
+    log = run.simulate("block_ss", run.body(BLOCKS / "ss.sp"), [("vref_dc", f"{vref_op:.6g}")])
+    values = fit.read_values(log)
+    (t_release, t_cross, v_ramp_ho, vref_pre, vref_post, vref_start, vref_end, i_settle,
+     i_onstate, i_off, c_vref) = fit.need(values, "t_release", "t_cross", "v_ramp_ho", "vref_pre",
+                                          "vref_post", "vref_start", "vref_end", "i_settle",
+                                          "i_onstate", "i_off", "c_vref")
+    if not t_cross > t_release:
+        raise fit.FitError(f"the ramp crossed VREF at {t_cross:g} s, before its release")
+    c_ramp = 4e-12
+    params.update(i_ramp=c_ramp * vref_op / (t_cross - t_release), c_ramp=c_ramp,
+                  v_cmp=v_ramp_ho - vref_op, q_ho=(vref_post - vref_pre) * c_vref, c_hold=c_vref)
+    cycle_charge = (vref_end - vref_start) * c_vref
+
+    # supply parts; currents of a source in ngspice are negative when it delivers
+    params.update(i_q=iq_on - iq_off, i_ss=max(i_onstate - i_settle, 0.0),
+                  i_pd=iref + i_pass_off - i_off)
+    return params, residuals, {"vref_op": vref_op, "cycle_charge": cycle_charge}
+
+
+def write_params(run, params):
+    lines = ["* retreg_params.spice: fitted model parameters, written by scripts/model_bench.py",
+             f"* corner {run.corner}"]
+    lines += [f".param retreg_{name}={value:.9g}" for name, value in params.items()]
+    (run.folder / "retreg_params.spice").write_text("\n".join(lines) + "\n")
+
+
+# ---------------------------------------------------------------------------------------------------
+# model against transistors
+# ---------------------------------------------------------------------------------------------------
+
+def vout_runs(run):
+    """VOUT after the wake of benches/vout.sp, model and transistors, at each load."""
+    bench = ROOT / "benches" / "vout.sp"
+    result = {}
+    for load in LOADS:
+        tag = "0" if load == 0 else f"{load * 1e6:.0f}u"
+        model = run.model_circuit(bench) + run.control([
+            "save v(vout) v(handoff) v(vdd) v(ndut#vg) v(ndut#vref)",
+            "tran 0.2u 400u",
+            "meas tran m_vout avg v(vout) from=390u to=400u",
+            "meas tran m_vout_350 avg v(vout) from=340u to=350u",
+            "meas tran m_vg avg v(ndut#vg) from=390u to=400u",
+            "meas tran m_handoff_v find v(handoff) at=399u",
+            "meas tran m_vdd_v find v(vdd) at=399u",
+            'echo "vout = $&m_vout"', 'echo "vout_350 = $&m_vout_350"', 'echo "vg = $&m_vg"',
+            'echo "handoff_v = $&m_handoff_v"', 'echo "vdd_v = $&m_vdd_v"',
+            f"wrdata model_vout_{tag}.txt v(vout) v(handoff)"])
+        values = fit.read_values(run.simulate(f"model_vout_{tag}", model, [("iload", load)], False))
+        vout, vout_350, vg, handoff, vdd = fit.need(values, "vout", "vout_350", "vg", "handoff_v",
+                                                     "vdd_v")
+        model_ok = handoff > 0.5 * vdd and vg < vdd - 0.05 and abs(vout - vout_350) < 2e-3
+
+        lines = run.with_output(bench, [f"wrdata tr_vout_{tag}.txt v(vout) v(handoff)"])
+        values = fit.read_values(run.simulate(f"tr_vout_{tag}", lines, [("iload", load)]))
+        if "vout" not in values:
+            raise fit.FitError(f"the transistors' vout run at {load:g} A printed no vout: it did not "
+                               "reach regulation")
+        result[load] = {"model": vout, "transistors": values["vout"], "model_vg": vg,
+                        "tr_vg": values["vg"], "model_handoff": handoff, "model_ok": model_ok,
+                        "model_wave": run.data(f"model_vout_{tag}.txt"),
+                        "tr_wave": run.data(f"tr_vout_{tag}.txt")}
+    return result
+
+
+def wake_difference(run, record):
+    model, transistors = record["model_wave"], record["tr_wave"]
+    half = 0.5 * run.vdd
+    t_model = fit.first_rise(fit.column(model, "time"), fit.column(model, "v(handoff)"), half)
+    t_tr = fit.first_rise(fit.column(transistors, "time"), fit.column(transistors, "v(handoff)"), half)
+    difference, when = fit.waveform_difference(
+        fit.column(model, "time"), fit.column(model, "v(vout)"),
+        fit.column(transistors, "time"), fit.column(transistors, "v(vout)"), max(t_model, t_tr), 400e-6)
+    return difference, when, t_model, t_tr
+
+
+def psrr_runs(run):
+    bench = ROOT / "benches" / "psrr.sp"
+    load = 5e-4
+    lines = run.with_output(bench, ["wrdata tr_psrr.txt psrr"])
+    transistors = fit.read_values(run.simulate("tr_psrr", lines, [("iload", load)]))
+    fit.need(transistors, "psrr_10k_db", "psrr_min_db")
+    model = run.model_circuit(bench) + run.control([
+        "save v(vout) v(vdd) v(fb) v(handoff) v(ndut#vg)",
+        "op",
+        "let vg_v = v(ndut#vg)", "let handoff_v = v(handoff)", "let vdd_v = v(vdd)",
+        "let vout_v = v(vout)",
+        'echo "vg = $&vg_v"', 'echo "handoff_v = $&handoff_v"', 'echo "vdd_v = $&vdd_v"',
+        'echo "vout_op = $&vout_v"',
+        "ac dec 20 10 10meg",
+        "let psrr = -db(v(vout)/v(vdd))",
+        "meas ac psrr_10k_db find psrr at=10k",
+        "meas ac psrr_min_db min psrr from=10 to=10meg",
+        "wrdata model_psrr.txt psrr"])
+    values = fit.read_values(run.simulate("model_psrr", model, [("iload", load)], False))
+    vg, handoff, vdd = fit.need(values, "vg", "handoff_v", "vdd_v")
+    if not (handoff > 0.5 * vdd and vg < vdd - 0.05):
+        raise fit.FitError(f"the model's PSRR run is not regulating (handoff {handoff:g} V, VG {vg:g} V)")
+    points = {name: (values[name], transistors[name]) for name in ("psrr_10k_db", "psrr_min_db")}
+    curve_model, curve_tr = run.data("model_psrr.txt"), run.data("tr_psrr.txt")
+    frequency = fit.column(curve_tr, "frequency")
+    if len(frequency) != len(fit.column(curve_model, "frequency")) or not np.allclose(
+            frequency, fit.column(curve_model, "frequency")):
+        raise fit.FitError("the two PSRR runs have different frequencies")
+    curve = fit.column(curve_model, "psrr") - fit.column(curve_tr, "psrr")
+    k = int(np.argmax(np.abs(curve)))
+    return points, (float(curve[k]), float(frequency[k])), values, transistors
+
+
+def pdcycle_runs(run):
+    bench = ROOT / "benches" / "pdcycle.sp"
+    transistors = fit.read_values(run.simulate("tr_pdcycle", run.body(bench)))
+    fit.need(transistors, "vref_drift_uv", "drift_uv")
+    model = run.model_circuit(bench) + run.control([
+        "save v(vout) v(handoff) v(vdd) v(ndut#vref)",
+        "tran 0.2u 900u",
+        "meas tran m_v1 avg v(vout) from=280u to=295u",
+        "meas tran m_v3 avg v(vout) from=880u to=895u",
+        "meas tran m_r1 avg v(ndut#vref) from=280u to=295u",
+        "meas tran m_r3 avg v(ndut#vref) from=880u to=895u",
+        "meas tran m_h3 find v(handoff) at=890u",
+        "let drift_uv = (m_v3 - m_v1)/2*1e6",
+        "let vref_drift_uv = (m_r3 - m_r1)/2*1e6",
+        'echo "drift_uv = $&drift_uv"', 'echo "vref_drift_uv = $&vref_drift_uv"',
+        'echo "handoff_v = $&m_h3"'])
+    values = fit.read_values(run.simulate("model_pdcycle", model, [("iload", 5e-4)], False))
+    fit.need(values, "vref_drift_uv", "drift_uv", "handoff_v")
+    if not values["handoff_v"] > 0.5 * run.vdd:
+        raise fit.FitError("the model's PD cycles end without handoff")
+    return values, transistors
+
+
+# ---------------------------------------------------------------------------------------------------
+# main
+# ---------------------------------------------------------------------------------------------------
+
+def main():
+    start = time.process_time()
+    run = Run()
+
+    params, residuals, extra = fit_blocks(run)
+    write_params(run, params)
+    print(f"model parameters at {run.corner} (retreg_params.spice in {run.folder}):")
+    for name, value in params.items():
+        say(name, value)
+    for name, value in residuals.items():
+        say(f"residual_{name}", value)
+    say("q_cycle_ss", extra["cycle_charge"], "C, net VREF charge of one PD cycle of ss alone")
+
+    vout = vout_runs(run)
+    errors = {}
+    for load, record in vout.items():
+        tag = "0" if load == 0 else f"{load * 1e6:.0f}u"
+        errors[f"vout_{tag}"] = (record["model"], record["transistors"])
+        say(f"vout_model_{tag}", record["model"], "V")
+        say(f"vout_tr_{tag}", record["transistors"], "V")
+        say(f"vg_model_{tag}", record["model_vg"], "V")
+        say(f"vg_tr_{tag}", record["tr_vg"], "V")
+        difference, when, t_model, t_tr = wake_difference(run, record)
+        say(f"wake_diff_mv_{tag}", difference * 1e3, f"largest after handoff, at {when * 1e6:.1f} us")
+        say(f"handoff_us_model_{tag}", t_model * 1e6)
+        say(f"handoff_us_tr_{tag}", t_tr * 1e6)
+
+    points, (curve_difference, at), model_psrr, tr_psrr = psrr_runs(run)
+    for name, (model, transistors) in points.items():
+        say(f"{name}_model", model)
+        say(f"{name}_tr", transistors)
+    name, difference = fit.worst_difference(points)
+    say("psrr_diff_db", difference, f"largest at the psrr bench's points, {name}")
+    say("psrr_curve_diff_db", curve_difference, f"largest from 10 Hz to 10 MHz, at {at:.3g} Hz")
+
+    model_cycle, tr_cycle = pdcycle_runs(run)
+    say("vref_step_uv_model", model_cycle["vref_drift_uv"], "per PD cycle")
+    say("vref_step_uv_tr", tr_cycle["vref_drift_uv"], "per PD cycle, benches/pdcycle.sp")
+    say("vout_step_uv_model", model_cycle["drift_uv"])
+    say("vout_step_uv_tr", tr_cycle["drift_uv"])
+
+    print("cpu of each run (s): " + ", ".join(f"{name} {used:.1f}" for name, used in run.cpu_runs.items()))
+    print(f"cpu_s = {time.process_time() - start + run.cpu:.1f}")
+    bad = [f"{load:g} A" for load, record in vout.items() if not record["model_ok"]]
+    if bad:
+        raise fit.FitError(f"the model is not regulating at {', '.join(bad)}")
+    name, difference = fit.worst_difference(errors)
+    state = ", ".join(f"handoff {record['model_handoff']:.3g} V, VG {record['model_vg']:.4g} V at "
+                      f"{load * 1e6:.0f} uA" for load, record in vout.items())
+    print(f"vout_err_mv = {abs(difference) * 1e3:.4f}  (worst {name}, model {difference * 1e3:+.4f} mV; "
+          f"model {state})")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except fit.FitError as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

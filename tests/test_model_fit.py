@@ -1,0 +1,197 @@
+# ---------------------------------------------------------------------------------------------------
+# test_model_fit.py: known answers of the model's fits and comparisons
+# ---------------------------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_fit as fit  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+# ---- reading
+
+def test_values_of_echo_and_measure_lines():
+    values = fit.read_values((CASES / "ngspice_values.log").read_text())
+    assert values["vref_op"] == pytest.approx(0.447606)
+    assert values["iref_a"] == pytest.approx(6.8e-10)
+    assert values["psrr_10k_db"] == pytest.approx(40.6627)
+    assert values["m_vout"] == pytest.approx(1.000497)
+    assert "state" not in values and "handoff_v" not in values
+
+
+def test_empty_echo_is_missing():
+    values = fit.read_values((CASES / "ngspice_values.log").read_text())
+    with pytest.raises(fit.FitError, match="vg"):
+        fit.need(values, "vref_op", "vg")
+
+
+def test_points_of_tagged_lines():
+    text = "ea_diff -0.1 1.1 -2.5E-07\nea_diff 0.002 1.1 1.8E-08\nother 1 2\n"
+    assert fit.read_points(text, "ea_diff") == [(-0.1, 1.1, -2.5e-7), (0.002, 1.1, 1.8e-8)]
+    with pytest.raises(fit.FitError):
+        fit.read_points(text, "ea_level")
+    with pytest.raises(fit.FitError):
+        fit.read_points("ea_diff 0.1 x 2\n", "ea_diff")
+
+
+def test_wrdata_columns():
+    table = fit.read_wrdata(CASES / "wrdata_sweep.txt")
+    assert list(table) == ["v-sweep", "i(vdd)"]
+    assert table["v-sweep"] == pytest.approx([0.3, 0.4, 0.5])
+    assert table["i(vdd)"][2] == pytest.approx(-1.8059720386e-12)
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_short_row.txt", "no_such_file.txt"])
+def test_wrdata_bad_input_fails(name):
+    with pytest.raises(fit.FitError):
+        fit.read_wrdata(CASES / name)
+
+
+def test_thermal_voltage():
+    assert fit.thermal_voltage(27) == pytest.approx(0.025865, rel=1e-4)
+
+
+# ---- reference
+
+def reference_data(vref0=0.45, k_line=0.02, r_ref=40e6, vdd=1.62):
+    offsets = np.linspace(-0.1, 0.1, 11)
+    line = vref0 + k_line * (vdd + offsets - 1.8)
+    force = np.linspace(-4e-3, 4e-3, 9)
+    given = -force / r_ref
+    return offsets, line, vdd, force, given
+
+
+def test_reference_known_answer():
+    found, residual = fit.fit_reference(*reference_data())
+    assert found["vref0"] == pytest.approx(0.45, abs=1e-6)
+    assert found["k_line"] == pytest.approx(0.02, rel=1e-3)
+    assert found["r_ref"] == pytest.approx(40e6, rel=1e-3)
+    assert residual["reference_line_v"] < 1e-9
+
+
+def test_reference_wrong_sign_fails():
+    offsets, line, vdd, force, given = reference_data()
+    with pytest.raises(fit.FitError, match="sign"):
+        fit.fit_reference(offsets, line, vdd, force, -given)
+
+
+# ---- amplifier
+
+AMPLIFIER = (9e-6, 2e9, 2.5e-7, -3e-4)
+
+
+def amplifier_points(params=AMPLIFIER):
+    diff = np.array([-0.1, -0.05, -0.002, 0, 0.002, 0.05, 0.1])
+    diff_vout = np.full_like(diff, 1.1)
+    level_vout = np.array([0.9, 1.0, 1.1, 1.2, 1.3])
+    return (diff, diff_vout, fit.amplifier_current(params, diff, diff_vout), level_vout,
+            fit.amplifier_current(params, np.zeros_like(level_vout), level_vout))
+
+
+def test_amplifier_known_answer():
+    found, residual = fit.fit_amplifier(*amplifier_points())
+    assert found["gm"] == pytest.approx(9e-6, rel=0.01)
+    assert found["r_out"] == pytest.approx(2e9, rel=1e-3)
+    assert found["i_max"] == pytest.approx(2.5e-7, rel=0.01)
+    assert found["v_os"] == pytest.approx(-3e-4, abs=1e-5)
+    assert residual["amplifier_rel"] < 0.01
+
+
+def test_amplifier_offset_sign():
+    found, _ = fit.fit_amplifier(*amplifier_points((9e-6, 2e9, 2.5e-7, +3e-4)))
+    assert found["v_os"] == pytest.approx(3e-4, abs=1e-5)
+
+
+def test_amplifier_inverted_fails():
+    diff, diff_vout, current, level_vout, level_current = amplifier_points()
+    with pytest.raises(fit.FitError):
+        fit.fit_amplifier(diff, diff_vout, -current, level_vout, level_current)
+
+
+def test_amplifier_without_limit_fails():
+    diff, diff_vout, _, level_vout, level_current = amplifier_points()
+    with pytest.raises(fit.FitError, match="limit"):
+        fit.fit_amplifier(diff, diff_vout, 9e-6 * diff, level_vout, level_current)
+
+
+# ---- follower
+
+FOLLOWER = (6e-5, 0.12, 1.16, 0.6, 0.02)
+
+
+def follower_points(params=FOLLOWER, vt=0.025865):
+    vgs = np.tile(np.arange(-0.7, 0.6, 0.01), 3)
+    vds = np.repeat([0.75, 0.8, 0.85], len(vgs) // 3)
+    return vgs, vds, fit.follower_current(params, vgs, vds, vt), vt
+
+
+def test_follower_known_answer():
+    found, residual = fit.fit_follower(*follower_points())
+    assert found["k_pass"] == pytest.approx(6e-5, rel=0.02)
+    assert found["v_t"] == pytest.approx(0.12, abs=2e-3)
+    assert found["n"] == pytest.approx(1.16, rel=0.01)
+    assert found["sigma"] == pytest.approx(0.02, abs=2e-3)
+    assert residual["follower_log"] < 1e-3
+
+
+def test_follower_one_drain_voltage_fails():
+    vgs, vds, current, vt = follower_points()
+    with pytest.raises(fit.FitError):
+        fit.fit_follower(vgs, np.full_like(vds, 0.8), current, vt)
+
+
+def test_follower_no_current_fails():
+    vgs, vds, current, vt = follower_points()
+    with pytest.raises(fit.FitError):
+        fit.fit_follower(vgs, vds, current * 1e-9, vt)
+
+
+# ---- comparisons
+
+def test_worst_difference_both_orders():
+    pairs = {"vout_0": (1.0000, 1.0030), "vout_500u": (1.0010, 1.0000)}
+    assert fit.worst_difference(pairs) == ("vout_0", pytest.approx(-3e-3))
+    assert fit.worst_difference(dict(reversed(pairs.items()))) == ("vout_0", pytest.approx(-3e-3))
+    pairs = {"vout_0": (1.0010, 1.0000), "vout_500u": (1.0000, 1.0030)}
+    assert fit.worst_difference(pairs) == ("vout_500u", pytest.approx(-3e-3))
+    assert fit.worst_difference(dict(reversed(pairs.items()))) == ("vout_500u", pytest.approx(-3e-3))
+
+
+def test_worst_difference_bad_input_fails():
+    with pytest.raises(fit.FitError):
+        fit.worst_difference({})
+    with pytest.raises(fit.FitError):
+        fit.worst_difference({"vout_0": (float("nan"), 1.0)})
+
+
+def test_waveform_difference_known_answer():
+    time = np.linspace(0, 400e-6, 4001)
+    transistors = 1.0 + 0.0 * time
+    model = 1.0 + 2e-3 * np.exp(-((time - 150e-6) / 5e-6) ** 2) - 5e-3 * (time < 100e-6)
+    difference, when = fit.waveform_difference(time, model, time, transistors, 120e-6, 400e-6)
+    assert difference == pytest.approx(2e-3, rel=1e-3)
+    assert when == pytest.approx(150e-6, abs=0.2e-6)
+    difference, _ = fit.waveform_difference(time, transistors, time, model, 120e-6, 400e-6)
+    assert difference == pytest.approx(-2e-3, rel=1e-3)
+
+
+def test_waveform_window_not_covered_fails():
+    time = np.linspace(0, 300e-6, 301)
+    with pytest.raises(fit.FitError):
+        fit.waveform_difference(time, time, time, time, 100e-6, 400e-6)
+
+
+def test_first_rise_known_answer():
+    time = np.linspace(0, 10e-6, 11)
+    signal = np.where(time < 4.5e-6, 0.0, 1.8)
+    assert fit.first_rise(time, signal, 0.9) == pytest.approx(4.5e-6)
+    with pytest.raises(fit.FitError):
+        fit.first_rise(time, np.zeros_like(time), 0.9)
+    with pytest.raises(fit.FitError):
+        fit.first_rise(time, np.full_like(time, 1.8), 0.9)
