@@ -22,11 +22,13 @@ $(MODEL_VENV):
 
 model-prerequisites: $(MODEL_OSDI) $(MODEL_VENV)
 
-# the fit at each corner, one run folder a corner
+# The fit at each corner, one run folder a corner. The bench's whole output (parameters, residuals,
+# comparisons) follows signoff's summary; any corner that fails fails the target.
 model: model-prerequisites
-	@set -e; for c in $(CORNER); do \
-	  $(SIM) model --corner $$c --out build/model/$$c; \
-	done
+	@rc=0; for c in $(CORNER); do \
+	  $(SIM) model --corner $$c --out build/model/$$c || rc=1; \
+	  cat build/model/$$c/spec/model/$$c/command.log || rc=1; \
+	done; exit $$rc
 
 model-test: $(MODEL_VENV)
 	build/venv/bin/python -m pytest -q tests

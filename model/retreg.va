@@ -9,7 +9,7 @@
 module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CLR, HDR_B, EN_BLD, HANDOFF);
     inout VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CLR, HDR_B, EN_BLD, HANDOFF;
     electrical VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CLR, HDR_B, EN_BLD, HANDOFF;
-    electrical vref, ramp, vg, latch, rate;
+    electrical vsource, vref, ramp, vg, latch, rate;
 
     // ---- reference
     parameter real vref0   = 0.4476   from (0:1);
@@ -17,6 +17,7 @@ module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CL
     parameter real r_ref   = 60e6     from (0:inf);
     parameter real c_hold  = 20e-12   from (0:inf);
     parameter real c_dd    = 0.0      from [0:inf);
+    parameter real r_filt  = 2e6      from (0:inf);
 
     // ---- ramp
     parameter real i_ramp  = 21e-9    from (0:inf);
@@ -58,7 +59,7 @@ module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CL
     parameter real v_logic = 25e-3    from (0:inf);
 
     real vdd, half, en_bias, en_amp, en_ss, rst, clr, hdr, en_bld;
-    real set, keep, vset, drive, x, soft, i_pass, rise;
+    real set, keep, vset, drive, x, soft, i_pass;
 
     // Every internal node keeps a path to VSS at DC, so that no state floats in an operating point.
     analog begin
@@ -74,10 +75,11 @@ module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CL
         hdr     = 0.5 * (1 + tanh((V(HDR_B, VSS) - half) / v_logic));
         en_bld  = 0.5 * (1 + tanh((V(EN_BLD, VSS) - half) / v_logic));
 
-        // reference on the hold capacitor
+        // reference (vsource), its supply coupling, and the filter into the hold capacitor (vref)
+        I(vsource, VSS) <+ (V(vsource, VSS) - vref0 - k_line * (vdd - 1.8)) / r_ref;
+        I(VDD, vsource) <+ c_dd * ddt(V(VDD, vsource));
+        I(vsource, vref) <+ V(vsource, vref) / r_filt;
         I(vref, VSS) <+ c_hold * ddt(V(vref, VSS));
-        I(vref, VSS) <+ (V(vref, VSS) - vref0 - k_line * (vdd - 1.8)) / r_ref;
-        I(VDD, vref) <+ c_dd * ddt(V(VDD, vref));
 
         // ramp; its current source leaves saturation near VDD
         I(ramp, VSS) <+ c_ramp * ddt(V(ramp, VSS));
@@ -92,12 +94,13 @@ module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CL
                                                 - clr * V(latch, VSS) + 0.3 * keep);
         I(HANDOFF, VSS) <+ (V(HANDOFF, VSS) - V(latch, VSS) * vdd) / 1e3;
 
-        // Only the rising latch moves charge onto VREF: the handoff shares the amplifier input's
-        // charge with the hold, and the clear at power-down does not take it back.
+        // Only the setting latch moves charge onto VREF: the handoff shares the amplifier input's
+        // charge with the hold, and the clear at power-down does not take it back. The rate is
+        // weighted by (1 - clr), not rectified, because a rectified time derivative counts the
+        // integrator's ringing twice.
         I(rate, VSS) <+ V(rate, VSS);
         I(rate, VSS) <+ -t_latch * ddt(V(latch, VSS));
-        rise = V(rate, VSS) * 0.5 * (1 + tanh(V(rate, VSS) / 1e-3));
-        I(vref, VSS) <+ -q_ho / t_latch * rise;
+        I(vref, VSS) <+ -q_ho / t_latch * V(rate, VSS) * (1 - clr);
 
         // amplifier into Cc at VG, with the pull-down while HDR_B is high
         vset  = (1 - V(latch, VSS)) * V(ramp, VSS) + V(latch, VSS) * V(vref, VSS);

@@ -2,7 +2,6 @@
 # ---------------------------------------------------------------------------------------------------
 # model_bench.py: fit the retreg_core model and compare it with transistors
 # ---------------------------------------------------------------------------------------------------
-import math
 import os
 import re
 import subprocess
@@ -182,14 +181,18 @@ def fit_blocks(run):
     log = run.simulate("block_ss", run.body(BLOCKS / "ss.sp"), [("vref_dc", f"{vref_op:.6g}")])
     values = fit.read_values(log)
     (t_release, t_cross, v_ramp_ho, vref_pre, vref_post, vref_start, vref_end, i_settle,
-     i_onstate, i_off, c_vref) = fit.need(values, "t_release", "t_cross", "v_ramp_ho", "vref_pre",
-                                          "vref_post", "vref_start", "vref_end", "i_settle",
-                                          "i_onstate", "i_off", "c_vref")
+     i_onstate, i_off, c_vref, r_filt) = fit.need(values, "t_release", "t_cross", "v_ramp_ho",
+                                                  "vref_pre", "vref_post", "vref_start", "vref_end",
+                                                  "i_settle", "i_onstate", "i_off", "c_vref",
+                                                  "r_filt_ohm")
+    if not r_filt > 0:
+        raise fit.FitError(f"the reference filter reads {r_filt:g} ohm")
     if not t_cross > t_release:
         raise fit.FitError(f"the ramp crossed VREF at {t_cross:g} s, before its release")
     c_ramp = 4e-12
     params.update(i_ramp=c_ramp * vref_op / (t_cross - t_release), c_ramp=c_ramp,
-                  v_cmp=v_ramp_ho - vref_op, q_ho=(vref_post - vref_pre) * c_vref, c_hold=c_vref)
+                  v_cmp=v_ramp_ho - vref_op, q_ho=(vref_post - vref_pre) * c_vref, c_hold=c_vref,
+                  r_filt=r_filt)
     cycle_charge = (vref_end - vref_start) * c_vref
 
     # supply parts; currents of a source in ngspice are negative when it delivers
@@ -292,12 +295,12 @@ def pdcycle_runs(run):
     transistors = fit.read_values(run.simulate("tr_pdcycle", run.body(bench)))
     fit.need(transistors, "vref_drift_uv", "drift_uv")
     model = run.model_circuit(bench) + run.control([
-        "save v(vout) v(handoff) v(vdd) v(ndut#vref)",
+        "save v(vout) v(handoff) v(vdd) v(ndut#vsource)",
         "tran 0.2u 900u",
         "meas tran m_v1 avg v(vout) from=280u to=295u",
         "meas tran m_v3 avg v(vout) from=880u to=895u",
-        "meas tran m_r1 avg v(ndut#vref) from=280u to=295u",
-        "meas tran m_r3 avg v(ndut#vref) from=880u to=895u",
+        "meas tran m_r1 avg v(ndut#vsource) from=280u to=295u",
+        "meas tran m_r3 avg v(ndut#vsource) from=880u to=895u",
         "meas tran m_h3 find v(handoff) at=890u",
         "let drift_uv = (m_v3 - m_v1)/2*1e6",
         "let vref_drift_uv = (m_r3 - m_r1)/2*1e6",
@@ -361,10 +364,11 @@ def main():
     if bad:
         raise fit.FitError(f"the model is not regulating at {', '.join(bad)}")
     name, difference = fit.worst_difference(errors)
-    state = ", ".join(f"handoff {record['model_handoff']:.3g} V, VG {record['model_vg']:.4g} V at "
-                      f"{load * 1e6:.0f} uA" for load, record in vout.items())
+    state = "; ".join(f"{load * 1e6:.0f} uA: model handoff {record['model_handoff']:.3g} V, VG "
+                      f"{record['model_vg']:.4g} V, transistors VG {record['tr_vg']:.4g} V"
+                      for load, record in vout.items())
     print(f"vout_err_mv = {abs(difference) * 1e3:.4f}  (worst {name}, model {difference * 1e3:+.4f} mV; "
-          f"model {state})")
+          f"{state})")
 
 
 if __name__ == "__main__":

@@ -52,7 +52,11 @@ echo "i_on = $&i_on"
 echo "i_settle = $&i_settle"
 echo "i_onstate = $&i_onstate"
 echo "i_off = $&i_off"
+* the hold seen through the filter: a capacitance at 10 Hz, the filter's resistance at 1 kHz
 ac lin 1 10 10
 let c_vref = 1/(2*pi*10*abs(v(vref)))
 echo "c_vref = $&c_vref"
+ac lin 1 1k 1k
+let r_filt_ohm = real(v(vref))
+echo "r_filt_ohm = $&r_filt_ohm"
 .endc
