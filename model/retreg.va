@@ -9,7 +9,7 @@
 module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CLR, HDR_B, EN_BLD, HANDOFF);
     inout VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CLR, HDR_B, EN_BLD, HANDOFF;
     electrical VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CLR, HDR_B, EN_BLD, HANDOFF;
-    electrical vsource, vref, ramp, vg, latch, rate;
+    electrical vsource, vref, ramp, vg, latch, rate, enable;
 
     // ---- reference
     parameter real vref0   = 0.4476   from (0:1);
@@ -29,6 +29,8 @@ module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CL
     parameter real v_s     = 2e-3     from (0:inf);
     parameter real q_ho    = 0.0;
     parameter real t_latch = 10e-9    from (0:inf);
+    parameter real q_en    = 0.0;
+    parameter real q_dis   = 0.0;
 
     // ---- amplifier
     parameter real gm      = 9.5e-6   from (0:inf);
@@ -101,6 +103,13 @@ module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CL
         I(rate, VSS) <+ V(rate, VSS);
         I(rate, VSS) <+ -t_latch * ddt(V(latch, VSS));
         I(vref, VSS) <+ -q_ho / t_latch * V(rate, VSS) * (1 - clr);
+
+        // The comparator's enable kicks VREF through its input pair: q_en as it turns on before a
+        // handoff, q_dis (signed) as it turns off in ON with the latch set.
+        I(enable, VSS) <+ V(enable, VSS);
+        I(enable, VSS) <+ -t_latch * ddt(en_ss * en_bias);
+        I(vref, VSS) <+ -(q_en * (1 - V(latch, VSS)) - q_dis * V(latch, VSS)) / t_latch
+                        * V(enable, VSS);
 
         // amplifier into Cc at VG, with the pull-down while HDR_B is high
         vset  = (1 - V(latch, VSS)) * V(ramp, VSS) + V(latch, VSS) * V(vref, VSS);

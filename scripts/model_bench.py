@@ -178,13 +178,15 @@ def fit_blocks(run):
     params.update(g_pd=g_pd, r_bld=1.0 / i_bld, r_div=1.0 / i_div, beta=fb, c_c=c_c)
 
     # soft-start through one cycle
-    log = run.simulate("block_ss", run.body(BLOCKS / "ss.sp"), [("vref_dc", f"{vref_op:.6g}")])
+    lag = params["c_c"] / (params["beta"] * params["gm"])
+    log = run.simulate("block_ss", run.body(BLOCKS / "ss.sp"),
+                       [("vref_dc", f"{vref_op:.6g}"), ("r_lag", f"{lag / 1e-12:.6g}")])
     values = fit.read_values(log)
-    (t_release, t_cross, v_ramp_ho, vref_pre, vref_post, vref_start, vref_end, i_settle,
-     i_onstate, i_off, c_vref, r_filt) = fit.need(values, "t_release", "t_cross", "v_ramp_ho",
-                                                  "vref_pre", "vref_post", "vref_start", "vref_end",
-                                                  "i_settle", "i_onstate", "i_off", "c_vref",
-                                                  "r_filt_ohm")
+    (t_release, t_cross, v_ramp_ho, vref_pre, vref_post, vref_start, vref_before, vref_on_end,
+     vref_off, vref_end, i_settle, i_onstate, i_off, c_vref, r_filt) = fit.need(
+        values, "t_release", "t_cross", "v_ramp_ho", "vref_pre", "vref_post", "vref_start",
+        "vref_before", "vref_on_end", "vref_off", "vref_end", "i_settle", "i_onstate", "i_off",
+        "c_vref", "r_filt_ohm")
     if not r_filt > 0:
         raise fit.FitError(f"the reference filter reads {r_filt:g} ohm")
     if not t_cross > t_release:
@@ -192,7 +194,8 @@ def fit_blocks(run):
     c_ramp = 4e-12
     params.update(i_ramp=c_ramp * vref_op / (t_cross - t_release), c_ramp=c_ramp,
                   v_cmp=v_ramp_ho - vref_op, q_ho=(vref_post - vref_pre) * c_vref, c_hold=c_vref,
-                  r_filt=r_filt)
+                  r_filt=r_filt, q_en=(vref_before - vref_start) * c_vref,
+                  q_dis=(vref_off - vref_on_end) * c_vref)
     cycle_charge = (vref_end - vref_start) * c_vref
 
     # supply parts; currents of a source in ngspice are negative when it delivers
@@ -251,10 +254,11 @@ def wake_difference(run, record):
     half = 0.5 * run.vdd
     t_model = fit.first_rise(fit.column(model, "time"), fit.column(model, "v(handoff)"), half)
     t_tr = fit.first_rise(fit.column(transistors, "time"), fit.column(transistors, "v(handoff)"), half)
-    difference, when = fit.waveform_difference(
-        fit.column(model, "time"), fit.column(model, "v(vout)"),
-        fit.column(transistors, "time"), fit.column(transistors, "v(vout)"), max(t_model, t_tr), 400e-6)
-    return difference, when, t_model, t_tr
+    curves = (fit.column(model, "time"), fit.column(model, "v(vout)"), fit.column(transistors, "time"),
+              fit.column(transistors, "v(vout)"))
+    difference, when = fit.waveform_difference(*curves, max(t_model, t_tr), 400e-6)
+    settled, _ = fit.waveform_difference(*curves, max(t_model, t_tr) + 20e-6, 400e-6)
+    return difference, when, settled, t_model, t_tr
 
 
 def psrr_runs(run):
@@ -339,8 +343,9 @@ def main():
         say(f"vout_tr_{tag}", record["transistors"], "V")
         say(f"vg_model_{tag}", record["model_vg"], "V")
         say(f"vg_tr_{tag}", record["tr_vg"], "V")
-        difference, when, t_model, t_tr = wake_difference(run, record)
+        difference, when, settled, t_model, t_tr = wake_difference(run, record)
         say(f"wake_diff_mv_{tag}", difference * 1e3, f"largest after handoff, at {when * 1e6:.1f} us")
+        say(f"wake_settled_diff_mv_{tag}", settled * 1e3, "largest from 20 us after handoff")
         say(f"handoff_us_model_{tag}", t_model * 1e6)
         say(f"handoff_us_tr_{tag}", t_tr * 1e6)
 
