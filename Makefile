@@ -37,10 +37,12 @@ corners:
 mc:
 	$(SIM) vout --corner tt_1v80_27c --at iload=5e-4 --samples 30 --seed $(SEED)
 
-# Everything that is built from source: the sequencer's netlist and the drawn cells' GDS
+# Everything that is built from source: the sequencer's netlist, the drawn cells' GDS, the model
 build-all:
 	$(MAKE) -B seq
 	$(MAKE) gds
+	$(MAKE) -B $(MODEL_OSDI)
+	$(MAKE) $(MODEL_VENV)
 
 # The sign-off of every configuration in signoff/, drawn blocks first; what .ci/run calls
 CONFIGS := $(filter-out signoff/retreg.toml,$(filter-out %.limits.toml,$(wildcard signoff/*.toml))) signoff/retreg.toml

@@ -40,11 +40,14 @@ from VDD into VREF above the reference's pole, which the transistors have (17.6 
 reference's node, and the soft-start's filter r_filt between that node and the hold, which moved
 psrr_10k_db at ff_1v98_70c from 11.5 dB low to 4.2 dB high.
 
-**The per-cycle VREF step is not carried (open).** The transistors' pdcycle bench moves VREF by
-70.8 uV a cycle at ss_1v62_0c where the model moves it by 16.2 uV. A run of the transistors'
-pdcycle deck with VREF written out (ss_1v62_0c) splits the cycle into its edges: +150 uV when the
-comparator is enabled (BIAS), +114 uV at handoff, -177 uV when the comparator is disabled (ON) and
--9 uV at PD. The soft-start alone, with the amplifier's input following VSET, gives 17 uV at
-handoff, and the rest of the handoff step arrives over the 40 us after it, while the loop settles.
-The charge is moved by the amplifier's input pair in closed loop, which the block run does not
-reproduce. Not fixed: the model carries q_ho of the soft-start alone.
+**The per-cycle VREF step was a quarter of the transistors'.** The transistors' pdcycle bench moved
+VREF by 70.8 uV a cycle at ss_1v62_0c where the model moved it by 16.2 uV. The transistors' pdcycle
+deck with VREF written out (ss_1v62_0c) splits the cycle into its edges: +150 uV when the
+comparator is enabled (BIAS), +114 uV at handoff, -177 uV when it is disabled (ON) and -9 uV at PD.
+Causes: the model carried the handoff alone, and the soft-start's run read the handoff 5 us after
+it, with INN tied to VSET. The step reaches the VREF pin through the filter over about 40 us, and
+with INN tied to VSET the input pair's gate is bootstrapped, so the run gave 17 uV. Fix: the run
+reads each step 60 us (handoff) or 35 us (disable) after its edge, INN follows VSET through the
+closed loop's time constant Cc / (beta Gm), and the model carries the comparator's enable and
+disable charges (q_en, q_dis). The model now moves VREF by 63.9 uV a cycle at ss_1v62_0c (70.8 uV
+on transistors), 16.9 uV at tt_1v80_27c (20.65 uV) and -1.4 uV at ff_1v98_70c (-1.4 uV).

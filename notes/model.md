@@ -1,0 +1,170 @@
+# Behavioural model of retreg_core
+
+## 1. Model
+
+model/retreg.va is a Verilog-A module named retreg_core with the ports of the transistor-level
+retreg_core (VDD VSS VOUT FB INN EN_BIAS EN_AMP EN_SS RAMP_RST CLR HDR_B EN_BLD HANDOFF). OpenVAF
+compiles it to build/model/retreg.osdi (`make build/model/retreg.osdi`), and ngspice loads it with
+`pre_osdi`. A deck instantiates it as an OSDI device, `NDUT ... retreg_fit`, with the card
+model/retreg_card.spice and the parameters that the model bench writes at each corner
+(retreg_params.spice in its run folder, `.param retreg_NAME = value`).
+
+The model is continuous in time. Logic inputs are smoothed with tanh over 25 mV either side of
+VDD/2, and every state is a capacitor node. Its internal nodes are listed in the table below.
+
+| node | meaning |
+|---|---|
+| vsource | the reference's output (the VREF net of retreg_core) |
+| vref | the hold capacitor behind the soft-start's filter, the mux's VREF input |
+| ramp | the ramp capacitor |
+| latch | the HANDOFF latch, 0 to 1 |
+| vg | the follower's gate, with Cc |
+| rate, enable | time derivatives of the latch and of the comparator's enable, for the charges put on vref |
+
+## 2. Equations
+
+The equations follow the architecture's Model section. Rows marked "added" are terms that the
+block runs showed to be needed, each explained in section 6.
+
+| part | equation | parameters |
+|---|---|---|
+| reference | (vsource - vref0 - k_line (VDD - 1.8)) / r_ref into vsource, c_dd from VDD (added), r_filt from vsource to vref (added), c_hold on vref | vref0, k_line, r_ref, c_dd, r_filt, c_hold |
+| ramp | c_ramp dV(ramp)/dt = en_ss (1 - rst) i_ramp tanh((VDD - ramp)/0.1 V) - rst g_rst ramp | i_ramp, c_ramp |
+| latch | set by tanh((ramp - vref - v_cmp)/v_s) while EN_SS is high, cleared by CLR (dominant), held by a bistable term; HANDOFF = latch VDD | v_cmp |
+| charges on vref | q_ho as the latch sets (not returned when CLR clears it); q_en as the comparator is enabled, q_dis as it is disabled with the latch set (added) | q_ho, q_en, q_dis |
+| amplifier | en_amp i_max tanh(Gm (vset - V(INN) - v_os)/i_max) - vg/r_out - hdr g_pd vg into c_c, vset = (1 - latch) ramp + latch vref | gm, r_out, i_max, v_os, c_c, g_pd |
+| follower | (1 - hdr) k_pass ln^2(1 + exp((vg - VOUT - v_t + sigma (VDD - VOUT))/(2 n VT))) (1 + lambda (VDD - VOUT)) | k_pass, v_t, n, lambda, sigma (added) |
+| bleeder, divider | en_bld VOUT/r_bld, and VOUT to FB to VSS over (1 - beta) r_div and beta r_div | r_bld, r_div, beta |
+| supply | I(VDD) = en_bias i_q + en_ss i_ss (added) + i_pd + the follower's current | i_q, i_ss, i_pd |
+
+## 3. Block runs
+
+Each parameter comes from a short run of one block with its real loads, at the same corner,
+through the sign-off's header and cells (the drawn ref, bias and ea extracted). The decks are in
+model/benches/; scripts/model_bench.py runs them and scripts/model_fit.py fits them.
+
+| deck | circuit | parameters |
+|---|---|---|
+| ref.sp | reference, VREF loaded by the soft-start as in OFF, VOUT at 1 V; VDD stepped by +-0.1 V; a copy with VREF forced +-4 mV around the first; AC of VDD into the forced VREF | vref0, k_line (line fit), r_ref (slope of the forced current), c_dd (its imaginary part at 1 kHz) |
+| ea.sp | bias and amplifier, INP at VREF, OUT held; operating points over INP - INN at OUT = 1.1 V and over OUT at equal inputs; a disabled copy | r_out and v_os (output sweep), gm (+-2 mV), i_max (the two limits at +-0.1 V), i_q |
+| pass.sp | pass block with the reference's divider on VOUT = 1 V; VG swept at three supplies; header open with VG at 50 mV; bleeder on and off; divider alone | k_pass, v_t, n, lambda, sigma (log fit from 1 uA to 1 mA), g_pd, r_bld, r_div, beta, c_c (AC at VG), the pass's part of i_pd |
+| ss.sp | bias, soft-start and amplifier (VSET into INP, INN following VSET through Cc/(beta Gm)), VREF fed through 1 Tohm, one PD cycle | i_ramp (ramp time to VREF), v_cmp (ramp at handoff less VREF), q_ho, q_en, q_dis (VREF steps times the hold), c_hold, r_filt (AC at the VREF pin), i_ss, the blocks' part of i_pd |
+
+## 4. Fitted parameters
+
+The parameters below were fitted by one `make model` (run folders build/model/CORNER/spec/model/CORNER).
+
+| parameter | unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
+|---|---|---|---|---|
+| vref0 | V | 0.4475 | 0.4376 | 0.4546 |
+| k_line | V/V | 0.01914 | 0.02012 | 0.01947 |
+| r_ref | ohm | 42.5 M | 656 M | 2.02 M |
+| c_dd | F | 33.0 f | 17.6 f | 34.1 f |
+| r_filt | ohm | 5.15 M | 5.92 M | 4.38 M |
+| c_hold | F | 20.1 p | 22.5 p | 17.9 p |
+| i_ramp (c_ramp = 4 pF) | A | 20.7 n | 14.5 n | 31.3 n |
+| v_cmp | V | 5.83 m | 4.85 m | 6.09 m |
+| q_ho | C | 2.53 f | 2.34 f | 2.73 f |
+| q_en | C | 3.80 f | 3.42 f | 4.22 f |
+| q_dis | C | -4.77 f | -4.20 f | -5.50 f |
+| gm | S | 9.30 u | 7.32 u | 12.2 u |
+| r_out | ohm | 2.07 G | 2.21 G | 1.70 G |
+| i_max | A | 258 n | 223 n | 314 n |
+| v_os | V | -34.5 u | -24.3 u | -45.4 u |
+| c_c | F | 12.4 p | 13.8 p | 11.0 p |
+| g_pd | S | 445 u | 403 u | 447 u |
+| k_pass | A | 62.2 u | 61.9 u | 63.6 u |
+| v_t | V | 0.1235 | 0.1826 | 0.0520 |
+| n | | 1.163 | 1.221 | 1.119 |
+| lambda | 1/V | 0.597 | 0.692 | 0.649 |
+| sigma | V/V | 0.0207 | 0.0239 | 0.0166 |
+| r_bld | ohm | 400 k | 460 k | 340 k |
+| r_div | ohm | 5.00 M | 5.75 M | 4.25 M |
+| beta | | 0.44743 | 0.44743 | 0.44743 |
+| i_q | A | 2.06 u | 1.61 u | 2.79 u |
+| i_ss | A | 258 n | 182 n | 331 n |
+| i_pd | A | 1.36 n | 0.25 n | 60.9 n |
+
+Each fit's residual, from the same run, is given in the next table.
+
+| residual | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
+|---|---|---|---|
+| reference line, rms (V) | 18.8 u | 22.2 u | 17.0 u |
+| reference output, rms over span | 0.0063 | 0.0073 | 0.0053 |
+| amplifier transfer, rms over i_max | 0.036 | 0.044 | 0.032 |
+| amplifier output sweep, rms over span | 0.0074 | 0.0087 | 0.0089 |
+| follower, rms of ln I | 0.0146 | 0.0209 | 0.0065 |
+
+## 5. Agreement with the transistors
+
+The model bench runs the vout bench's circuit (benches/vout.sp, retreg_core with the enables in
+the sequencer's order) on transistors and on the model at 0 and 500 uA, and prints vout_err_mv,
+the worse of the two loads, beside HANDOFF and VG of both. The sign-off's row model_vout holds it
+to 4 mV at each corner. The vout bench prints VOUT to five digits, so vout_err_mv is known to about
+0.1 mV. The figures below are from the `make model` run of section 4.
+
+| corner | VOUT model, 0 / 500 uA (V) | VOUT transistors, 0 / 500 uA (V) | VG model / transistors at 500 uA (V) | vout_err_mv |
+|---|---|---|---|---|
+| tt_1v80_27c | 1.00018 / 1.00016 | 1.0003 / 1.00026 | 1.2416 / 1.2417 | 0.12 |
+| ss_1v62_0c | 0.96991 / 0.96988 | 0.97003 / 0.97000 | 1.2672 / 1.2633 | 0.118 |
+| ff_1v98_70c | 1.02344 / 1.02341 | 1.02351 / 1.02346 | 1.1980 / 1.2011 | 0.07 |
+
+The wake waveform (VOUT after the same enables) is compared on the transistors' time points from
+the later of the two handoffs to 400 us. The largest difference falls within 2 us of handoff, where
+the model's VOUT trails the transistors' during the end of the ramp. From 20 us after handoff the
+difference is under 3 mV at every corner, as the following table shows.
+
+| corner | handoff model / transistors (us) | largest after handoff, 0 / 500 uA (mV) | from 20 us after handoff, 0 / 500 uA (mV) |
+|---|---|---|---|
+| tt_1v80_27c | 123.4 / 123.6 | -2.90 / -3.07 | 0.72 / 1.20 |
+| ss_1v62_0c | 156.4 / 156.8 | -1.70 / -2.04 | 0.56 / 0.95 |
+| ff_1v98_70c | 95.2 / 95.5 | -5.29 / -5.58 | 1.65 / 2.93 |
+
+PSRR is taken at 500 uA from 10 Hz to 10 MHz (20 points a decade) on the model, and compared with
+the transistors' psrr bench (benches/psrr.sp) at the two figures that it prints and over the whole
+curve. The table below gives the comparison.
+
+| corner | psrr_10k_db model / transistors | psrr_min_db model / transistors | largest difference at the bench's points (dB) | largest over the curve (dB, at) |
+|---|---|---|---|---|
+| tt_1v80_27c | 40.49 / 40.66 | 26.12 / 25.09 | 1.03 | -3.88 at 251 kHz |
+| ss_1v62_0c | 36.31 / 36.21 | 24.99 / 24.72 | 0.27 | 7.17 at 398 Hz |
+| ff_1v98_70c | 53.19 / 48.96 | 26.54 / 25.15 | 4.23 | -4.74 at 282 kHz |
+
+The per-cycle VREF step of a PD cycle comes from the model run on the stimulus of
+benches/pdcycle.sp (three 300 us cycles at 500 uA) and is compared with what that bench prints
+on transistors (vref_drift_uv). The comparison is given below.
+
+| corner | VREF step per cycle, model / transistors (uV) | VOUT step per cycle, model / transistors (uV) |
+|---|---|---|
+| tt_1v80_27c | 16.9 / 20.65 | 42.5 / 51.5 |
+| ss_1v62_0c | 63.9 / 70.8 | 144.2 / 159.7 |
+| ff_1v98_70c | -1.4 / -1.4 | -10.5 / -10.0 |
+
+## 6. Terms beyond the architecture's equations
+
+The reference's node carries c_dd from VDD and reaches the hold through r_filt. Without them the
+model's PSRR had a notch 37 dB deep near 500 Hz at ss_1v62_0c, where the reference's line term and
+the follower's path cancel, and psrr_10k_db at ff_1v98_70c read 11.5 dB low.
+
+The follower's exponent carries sigma, a DIBL of about 20 mV/V. The native device's current rises
+by 0.99 /V of supply in weak inversion and by 0.65 /V at 500 uA, which lambda alone cannot follow.
+
+The comparator's enable moves about 150 uV onto the hold when the soft-start turns on and takes
+about 180 uV off when it turns off in ON (ss_1v62_0c), so q_en and q_dis are carried. i_ss is the
+soft-start's supply current while EN_SS is high.
+
+The handoff charge q_ho is measured with INN following VSET through the loop's time constant
+Cc / (beta Gm). With INN tied to VSET the input pair's gate is bootstrapped and the handoff moved
+17 uV onto the hold at ss_1v62_0c, where the regulator moves 114 uV.
+
+## 7. Running the model
+
+`make model` runs the model bench at each corner of CORNER (default the three):
+`signoff sim signoff/retreg.toml model --corner C` through $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
+and prints the bench's whole output. The bench's command builds the OSDI and the Python
+environment if they are missing, then runs scripts/model_bench.py. It exits non-zero when a
+simulation, a fit or a state check fails. `make model-test` runs the fit code's tests.
+
+One corner takes about 50 to 60 s of CPU (49 s at tt_1v80_27c, 53 s at ss_1v62_0c and 61 s at
+ff_1v98_70c as printed by the bench as cpu_s, 174 s for the whole `make model` by time(1)), most of
+it in the transistors' pdcycle run (18 to 22 s) and the two vout runs (8 s each).
