@@ -104,7 +104,7 @@ module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CL
         I(rate, VSS) <+ -t_latch * ddt(V(latch, VSS));
         I(vref, VSS) <+ -q_ho / t_latch * V(rate, VSS) * (1 - clr);
 
-        // The comparator's enable kicks VREF through its input pair: q_en as it turns on before a
+        // The soft-start's enable kicks VREF through the comparator: q_en as it turns on before a
         // handoff, q_dis (signed) as it turns off in ON with the latch set.
         I(enable, VSS) <+ V(enable, VSS);
         I(enable, VSS) <+ -t_latch * ddt(en_ss * en_bias);
