@@ -51,6 +51,7 @@ module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CL
     parameter real r_bld   = 400e3    from (0:inf);
     parameter real r_div   = 5e6      from (0:inf);
     parameter real beta    = 0.447    from (0:1);
+    parameter real c_fb    = 0.0      from [0:inf);
 
     // ---- supply
     parameter real i_q     = 2.2e-6   from [0:inf);
@@ -128,10 +129,11 @@ module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CL
         i_pass = (1 - hdr) * k_pass * soft * soft * (1 + lambda * V(VDD, VOUT));
         I(VDD, VOUT) <+ i_pass;
 
-        // bleeder and divider
+        // bleeder and divider; c_fb gives the tap the delay of the resistors' own capacitance
         I(VOUT, VSS) <+ en_bld * V(VOUT, VSS) / r_bld;
         I(VOUT, FB)  <+ V(VOUT, FB) / ((1 - beta) * r_div);
         I(FB, VSS)   <+ V(FB, VSS) / (beta * r_div);
+        I(FB, VSS)   <+ c_fb * ddt(V(FB, VSS));
 
         // supply current besides the follower's
         I(VDD, VSS) <+ en_bias * i_q + en_ss * i_ss + i_pd;

@@ -11,5 +11,5 @@
 + g_pd={retreg_g_pd}
 + k_pass={retreg_k_pass} v_t={retreg_v_t} n={retreg_n} lambda={retreg_lambda}
 + sigma={retreg_sigma}
-+ r_bld={retreg_r_bld} r_div={retreg_r_div} beta={retreg_beta}
++ r_bld={retreg_r_bld} r_div={retreg_r_div} beta={retreg_beta} c_fb={retreg_c_fb}
 + i_q={retreg_i_q} i_ss={retreg_i_ss} i_pd={retreg_i_pd}

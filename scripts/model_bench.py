@@ -160,8 +160,8 @@ def fit_blocks(run):
 
     # pass with the divider
     log = run.simulate("block_pass", run.body(BLOCKS / "pass.sp"))
-    g_pd, i_bld, i_pass_off, i_div, fb, c_c = fit.need(
-        fit.read_values(log), "gpd_s", "ibld_a", "ipd_a", "idiv_a", "fb_v", "cc_f")
+    g_pd, i_bld, i_pass_off, i_div, fb, c_c, tau_div = fit.need(
+        fit.read_values(log), "gpd_s", "ibld_a", "ipd_a", "idiv_a", "fb_v", "cc_f", "tau_div_s")
     iv = run.data("pass_iv.txt")
     vg = fit.column(iv, "v-sweep")
     steps = len(vg) // 3
@@ -172,10 +172,12 @@ def fit_blocks(run):
                                        fit.thermal_voltage(run.temp))
     params.update(found)
     residuals.update(residual)
-    if not (g_pd > 0 and i_bld > 0 and i_div > 0 and 0 < fb < 1 and c_c > 0):
+    if not (g_pd > 0 and i_bld > 0 and i_div > 0 and 0 < fb < 1 and c_c > 0 and tau_div >= 0):
         raise fit.FitError(f"a pass figure has the wrong sign: g_pd {g_pd:g}, bleeder {i_bld:g} A, "
-                           f"divider {i_div:g} A, FB {fb:g} V, Cc {c_c:g} F")
-    params.update(g_pd=g_pd, r_bld=1.0 / i_bld, r_div=1.0 / i_div, beta=fb, c_c=c_c)
+                           f"divider {i_div:g} A, FB {fb:g} V, Cc {c_c:g} F, tap delay {tau_div:g} s")
+    r_div = 1.0 / i_div
+    params.update(g_pd=g_pd, r_bld=1.0 / i_bld, r_div=r_div, beta=fb, c_c=c_c,
+                  c_fb=tau_div / (fb * (1 - fb) * r_div))
 
     # soft-start through one cycle
     lag = params["c_c"] / (params["beta"] * params["gm"])

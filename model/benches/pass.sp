@@ -15,7 +15,7 @@ XPASS vdd 0 vg vout hdrb enbld retreg_pass
 Vdr vddr 0 {vdd}
 XREF vddr 0 vout vref fb retreg_ref
 
-* ---- header open, bleeder on: VG pull-down, bleeder, Cc
+* ---- header open, bleeder on: VG pull-down, bleeder, Cc (AC at VG)
 Vdd2 vdd2 0 {vdd}
 Vg2 vg2 0 0.05 ac 1
 Vo2 vout2 0 1.0
@@ -31,9 +31,9 @@ Vhdr3 hdrb3 0 {vdd}
 Vbld3 enbld3 0 0
 XPASS3 vdd3 0 vg3 vout3 hdrb3 enbld3 retreg_pass
 
-* ---- divider alone
+* ---- divider alone (AC at VOUT for the tap's delay)
 Vdr4 vddr4 0 {vdd}
-Vo4 vout4 0 1.0
+Vo4 vout4 0 1.0 ac 1
 XREF4 vddr4 0 vout4 vref4 fb4 retreg_ref
 
 .control
@@ -54,6 +54,9 @@ echo "fb_v = $&fb_v"
 ac lin 1 10k 10k
 let cc_f = abs(imag(i(vg2)))/(2*pi*10e3)
 echo "cc_f = $&cc_f"
+* the divider's tap lags VOUT through the resistors' own capacitance
+let tau_div_s = -imag(v(fb4))/real(v(fb4))/(2*pi*10e3)
+echo "tau_div_s = $&tau_div_s"
 dc Vg 0.3 1.6 0.01 Vline -0.05 0.05 0.05
 wrdata pass_iv.txt i(vdd)
 .endc
