@@ -34,7 +34,7 @@ block runs showed to be needed, each explained in section 6.
 | charges on vref | q_ho as the latch sets (not returned when CLR clears it); q_en as the comparator is enabled, q_dis as it is disabled with the latch set (added) | q_ho, q_en, q_dis |
 | amplifier | en_amp i_max tanh(Gm (vset - V(INN) - v_os)/i_max) - vg/r_out - hdr g_pd vg into c_c, vset = (1 - latch) ramp + latch vref | gm, r_out, i_max, v_os, c_c, g_pd |
 | follower | (1 - hdr) k_pass ln^2(1 + exp((vg - VOUT - v_t + sigma (VDD - VOUT))/(2 n VT))) (1 + lambda (VDD - VOUT)) | k_pass, v_t, n, lambda, sigma (added) |
-| bleeder, divider | en_bld VOUT/r_bld, and VOUT to FB to VSS over (1 - beta) r_div and beta r_div | r_bld, r_div, beta |
+| bleeder, divider | en_bld VOUT/r_bld, and VOUT to FB to VSS over (1 - beta) r_div and beta r_div, c_fb on FB (added) | r_bld, r_div, beta, c_fb |
 | supply | I(VDD) = en_bias i_q + en_ss i_ss (added) + i_pd + the follower's current | i_q, i_ss, i_pd |
 
 ## 3. Block runs
@@ -47,7 +47,7 @@ model/benches/; scripts/model_bench.py runs them and scripts/model_fit.py fits t
 |---|---|---|
 | ref.sp | reference, VREF loaded by the soft-start as in OFF, VOUT at 1 V; VDD stepped by +-0.1 V; a copy with VREF forced +-4 mV around the first; AC of VDD into the forced VREF | vref0, k_line (line fit), r_ref (slope of the forced current), c_dd (its imaginary part at 1 kHz) |
 | ea.sp | bias and amplifier, INP at VREF, OUT held; operating points over INP - INN at OUT = 1.1 V and over OUT at equal inputs; a disabled copy | r_out and v_os (output sweep), gm (+-2 mV), i_max (the two limits at +-0.1 V), i_q |
-| pass.sp | pass block with the reference's divider on VOUT = 1 V; VG swept at three supplies; header open with VG at 50 mV; bleeder on and off; divider alone | k_pass, v_t, n, lambda, sigma (log fit from 1 uA to 1 mA), g_pd, r_bld, r_div, beta, c_c (AC at VG), the pass's part of i_pd |
+| pass.sp | pass block with the reference's divider on VOUT = 1 V; VG swept at three supplies; header open with VG at 50 mV; bleeder on and off; divider alone | k_pass, v_t, n, lambda, sigma (log fit from 1 uA to 1 mA), g_pd, r_bld, r_div, beta, c_c (AC at VG), c_fb (the tap's phase at 10 kHz), the pass's part of i_pd |
 | ss.sp | bias, soft-start and amplifier (VSET into INP, INN following VSET through Cc/(beta Gm)), VREF fed through 1 Tohm, one PD cycle | i_ramp (ramp time to VREF), v_cmp (ramp at handoff less VREF), q_ho, q_en, q_dis (VREF steps times the hold), c_hold, r_filt (AC at the VREF pin), i_ss, the blocks' part of i_pd |
 
 ## 4. Fitted parameters
@@ -81,6 +81,7 @@ The parameters below were fitted by one `make model` (run folders build/model/CO
 | r_bld | ohm | 400 k | 460 k | 340 k |
 | r_div | ohm | 5.00 M | 5.75 M | 4.25 M |
 | beta | | 0.44743 | 0.44743 | 0.44743 |
+| c_fb | F | 75.1 f | 86.6 f | 63.7 f |
 | i_q | A | 2.06 u | 1.61 u | 2.79 u |
 | i_ss | A | 258 n | 182 n | 331 n |
 | i_pd | A | 1.36 n | 0.25 n | 60.9 n |
@@ -111,14 +112,16 @@ to 4 mV at each corner. The vout bench prints VOUT to five digits, so vout_err_m
 
 The wake waveform (VOUT after the same enables) is compared on the transistors' time points from
 the later of the two handoffs to 400 us. The largest difference falls within 2 us of handoff, where
-the model's VOUT trails the transistors' during the end of the ramp. From 20 us after handoff the
-difference is under 3 mV at every corner, as the following table shows.
+the model's VOUT still trails the transistors' from the ramp. From 20 us after handoff the largest
+difference is the transistors' dip of about 2 mV for 1 us when RAMP_RST rises and EN_SS falls
+(ON, 300 us), which the model does not carry; elsewhere the two agree within 0.2 mV (ff_1v98_70c,
+500 uA). The following table gives both.
 
 | corner | handoff model / transistors (us) | largest after handoff, 0 / 500 uA (mV) | from 20 us after handoff, 0 / 500 uA (mV) |
 |---|---|---|---|
-| tt_1v80_27c | 123.4 / 123.6 | -2.90 / -3.07 | 0.72 / 1.20 |
-| ss_1v62_0c | 156.4 / 156.8 | -1.70 / -2.04 | 0.56 / 0.95 |
-| ff_1v98_70c | 95.2 / 95.5 | -5.29 / -5.58 | 1.65 / 2.93 |
+| tt_1v80_27c | 123.4 / 123.6 | -1.84 / -2.04 | 0.72 / 1.20 |
+| ss_1v62_0c | 156.4 / 156.8 | -0.71 / -1.07 | 0.56 / 0.95 |
+| ff_1v98_70c | 95.2 / 95.5 | -4.15 / -4.46 | 1.65 / 2.93 |
 
 PSRR is taken at 500 uA from 10 Hz to 10 MHz (20 points a decade) on the model, and compared with
 the transistors' psrr bench (benches/psrr.sp) at the two figures that it prints and over the whole
@@ -126,9 +129,13 @@ curve. The table below gives the comparison.
 
 | corner | psrr_10k_db model / transistors | psrr_min_db model / transistors | largest difference at the bench's points (dB) | largest over the curve (dB, at) |
 |---|---|---|---|---|
-| tt_1v80_27c | 40.49 / 40.66 | 26.12 / 25.09 | 1.03 | -3.88 at 251 kHz |
-| ss_1v62_0c | 36.31 / 36.21 | 24.99 / 24.72 | 0.27 | 7.17 at 398 Hz |
-| ff_1v98_70c | 53.19 / 48.96 | 26.54 / 25.15 | 4.23 | -4.74 at 282 kHz |
+| tt_1v80_27c | 40.48 / 40.66 | 25.89 / 25.09 | 0.81 | -4.14 at 251 kHz |
+| ss_1v62_0c | 36.29 / 36.21 | 24.77 / 24.72 | 0.08 | 7.17 at 398 Hz |
+| ff_1v98_70c | 53.18 / 48.96 | 26.29 / 25.15 | 4.23 | -5.01 at 282 kHz |
+
+Below 100 kHz the two curves agree within about 1 dB except near the notch where the reference's
+line term cancels the follower's path (398 Hz at ss_1v62_0c, 10 kHz at ff_1v98_70c). Near 300 kHz
+the transistors reject about 5 dB more than the model, which has no second pole in the loop.
 
 The per-cycle VREF step of a PD cycle comes from the model run on the stimulus of
 benches/pdcycle.sp (three 300 us cycles at 500 uA) and is compared with what that bench prints
@@ -149,6 +156,10 @@ the follower's path cancel, and psrr_10k_db at ff_1v98_70c read 11.5 dB low.
 The follower's exponent carries sigma, a DIBL of about 20 mV/V. The native device's current rises
 by 0.99 /V of supply in weak inversion and by 0.65 /V at 500 uA, which lambda alone cannot follow.
 
+The divider's tap lags VOUT through the resistors' own capacitance, which c_fb on FB gives back.
+Without it the model's VOUT trailed the transistors' by 5.6 mV at the end of the ramp at
+ff_1v98_70c, 500 uA.
+
 The comparator's enable moves about 150 uV onto the hold when the soft-start turns on and takes
 about 180 uV off when it turns off in ON (ss_1v62_0c), so q_en and q_dis are carried. i_ss is the
 soft-start's supply current while EN_SS is high.
@@ -165,6 +176,6 @@ and prints the bench's whole output. The bench's command builds the OSDI and the
 environment if they are missing, then runs scripts/model_bench.py. It exits non-zero when a
 simulation, a fit or a state check fails. `make model-test` runs the fit code's tests.
 
-One corner takes about 50 to 60 s of CPU (49 s at tt_1v80_27c, 53 s at ss_1v62_0c and 61 s at
-ff_1v98_70c as printed by the bench as cpu_s, 174 s for the whole `make model` by time(1)), most of
+One corner takes 50 to 60 s of CPU (50 s at tt_1v80_27c, 57 s at ss_1v62_0c and 55 s at
+ff_1v98_70c, printed by the bench as cpu_s; 174 s for the whole `make model` by time(1)), most of
 it in the transistors' pdcycle run (18 to 22 s) and the two vout runs (8 s each).
