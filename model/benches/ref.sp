@@ -9,7 +9,8 @@
 Vdd1 vdd1a 0 {vdd}
 Vline vdd1 vdd1a 0
 Vo1 vo1 0 1.0
-XREF1 vdd1 0 vo1 vref1 fb1 retreg_ref
+Vprobe vdd1 vdd1ref 0
+XREF1 vdd1ref 0 vo1 vref1 fb1 retreg_ref
 XSS1 vdd1 0 0 vdd1 vdd1 vref1 vset1 handoff1 vdd1 0 retreg_ss
 
 * ---- second copy, VREF forced around the first copy's own value
@@ -23,10 +24,10 @@ Vforce vref2 vfree 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref1) v(vref2) i(vdd1) i(vforce)
+save v(vref1) v(vref2) i(vprobe) i(vforce)
 op
 let vref_op = v(vref1)
-let iref_a = -i(vdd1)
+let iref_a = i(vprobe)
 echo "vref_op = $&vref_op"
 echo "iref_a = $&iref_a"
 dc Vline -0.1 0.1 0.02
