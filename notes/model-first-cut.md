@@ -49,5 +49,5 @@ it, with INN tied to VSET. The step reaches the VREF pin through the filter over
 with INN tied to VSET the input pair's gate is bootstrapped, so the run gave 17 uV. Fix: the run
 reads each step 60 us (handoff) or 35 us (disable) after its edge, INN follows VSET through the
 closed loop's time constant Cc / (beta Gm), and the model carries the comparator's enable and
-disable charges (q_en, q_dis). The model now moves VREF by 63.9 uV a cycle at ss_1v62_0c (70.8 uV
+disable charges (q_en, q_dis). The model now moves VREF by 64.0 uV a cycle at ss_1v62_0c (70.8 uV
 on transistors), 16.9 uV at tt_1v80_27c (20.65 uV) and -1.4 uV at ff_1v98_70c (-1.4 uV).

@@ -84,7 +84,7 @@ The parameters below were fitted by one `make model` (run folders build/model/CO
 | c_fb | F | 75.1 f | 86.6 f | 63.7 f |
 | i_q | A | 2.06 u | 1.61 u | 2.79 u |
 | i_ss | A | 258 n | 182 n | 331 n |
-| i_pd | A | 1.36 n | 0.25 n | 60.9 n |
+| i_pd | A | 1.07 n | 0.21 n | 38.7 n |
 
 Each fit's residual, from the same run, is given in the next table.
 
@@ -144,7 +144,7 @@ on transistors (vref_drift_uv). The comparison is given below.
 | corner | VREF step per cycle, model / transistors (uV) | VOUT step per cycle, model / transistors (uV) |
 |---|---|---|
 | tt_1v80_27c | 16.9 / 20.65 | 42.5 / 51.5 |
-| ss_1v62_0c | 63.9 / 70.8 | 144.2 / 159.7 |
+| ss_1v62_0c | 63.95 / 70.8 | 144.2 / 159.7 |
 | ff_1v98_70c | -1.4 / -1.4 | -10.5 / -10.0 |
 
 ## 6. Terms beyond the architecture's equations
@@ -157,8 +157,8 @@ The follower's exponent carries sigma, a DIBL of about 20 mV/V. The native devic
 by 0.99 /V of supply in weak inversion and by 0.65 /V at 500 uA, which lambda alone cannot follow.
 
 The divider's tap lags VOUT through the resistors' own capacitance, which c_fb on FB gives back.
-Without it the model's VOUT trailed the transistors' by 5.6 mV at the end of the ramp at
-ff_1v98_70c, 500 uA.
+Without it the largest wake difference after handoff was 5.6 mV at ff_1v98_70c, 500 uA, where it
+is now 4.5 mV.
 
 The comparator's enable moves about 150 uV onto the hold when the soft-start turns on and takes
 about 180 uV off when it turns off in ON (ss_1v62_0c), so q_en and q_dis are carried. i_ss is the
@@ -176,6 +176,6 @@ and prints the bench's whole output. The bench's command builds the OSDI and the
 environment if they are missing, then runs scripts/model_bench.py. It exits non-zero when a
 simulation, a fit or a state check fails. `make model-test` runs the fit code's tests.
 
-One corner takes 50 to 60 s of CPU (50 s at tt_1v80_27c, 57 s at ss_1v62_0c and 55 s at
-ff_1v98_70c, printed by the bench as cpu_s; 174 s for the whole `make model` by time(1)), most of
+One corner takes 50 to 65 s of CPU (52 s at tt_1v80_27c, 54 s at ss_1v62_0c and 63 s at
+ff_1v98_70c, printed by the bench as cpu_s; 180 s for the whole `make model` by time(1)), most of
 it in the transistors' pdcycle run (18 to 22 s) and the two vout runs (8 s each).
