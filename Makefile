@@ -17,6 +17,7 @@ LOADS := iload=0,5e-4
 -include mk/seq.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/model.mk
 
 # The whole regulator at tt_1v80_27c in one run of three benches side by side: VOUT and wake-up time
 # at 500 uA, quiescent current with no load. Both loads run for each bench, so the wall time is the
@@ -48,10 +49,12 @@ corners:
 mc:
 	$(SIM) vout --corner tt_1v80_27c --at iload=5e-4 --samples 30 --seed $(SEED)
 
-# Everything that is built from source: the sequencer's netlist and the drawn cells' GDS
+# Everything that is built from source: the sequencer's netlist, the drawn cells' GDS, the model
 build-all:
 	$(MAKE) -B seq
 	$(MAKE) gds
+	$(MAKE) -B $(MODEL_OSDI)
+	$(MAKE) $(MODEL_VENV)
 
 # The measurement scripts' tests, then the sign-off of every configuration, drawn blocks first
 CONFIGS := $(filter-out signoff/retreg.toml,$(filter-out %.limits.toml,$(wildcard signoff/*.toml))) signoff/retreg.toml
@@ -75,7 +78,7 @@ crossings:
 	  --out build/crossings/loaded
 	signoff sim crossings/retreg_crossings.toml $(CROSS_BLOCKS) $(CROSS_OPTIONS) --out build/crossings/blocks
 
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
