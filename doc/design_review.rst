@@ -35,7 +35,7 @@ are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``.
      - State SETTLE of N_SET = 32 clocks between RAMP and ON; the ramp takes about 86 us at tt. The
        wake bench prints wake_us only when VOUT stays within 2% of its final value from READY on.
      - Row wake; fault ready_at_handoff.
-     - wake_us WAKE_FIG (CI). The fault is withheld at every corner by the bench's sequence
+     - wake_us 154.5, 187.5 and 126.5 us at tt, ss and ff, the same at 0 and 500 uA (CI). The fault is withheld at every corner by the bench's sequence
        check (SETTLE 1.6 to 1.8 us).
    * - R2
      - The reference's current grows 8 to 45 times from tt to ff 70 C, so a budget set at tt broke
@@ -53,26 +53,26 @@ are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``.
      - Native follower at L = 0.9 um; UGF at least 30 kHz at ss; bleeder 2.5 uA for the no-load
        output pole. PSRR is the follower's rejection times the loop's.
      - Row psrr_10k (psrr prints follower_db); loop prints loop_10k_db.
-     - psrr_10k_db PSRR_FIG (CI).
+     - psrr_10k_db 40.7, 36.2 and 49.0 dB at tt, ss and ff (CI).
    * - R4
      - The sequencer's leakage and a free-running clock could fill the power-down budget at
        ff_1v98_70c.
      - high
      - CLK gated at the pin by raw PD and again in ON; ten flip-flops.
      - Row pd_current; pd prints iseq_na and iref_na.
-     - ipd_na PD_FIG (CI).
+     - ipd_na 10.3, 3.8 and 40.8 nA at tt, ss and ff, each at 70 C (CI).
    * - R5
      - The loop could not be opened: FB lay inside retreg_core.
      - high
      - FB and INN are separate ports, joined by a 0 V source at the top level.
      - Row phase_margin (loop by double injection, prints FB, INN, VG, VOUT).
-     - pm_deg PM_FIG (CI).
+     - pm_deg 69.3, 72.1 and 65.3 deg with no load and 83.9, 85.0 and 82.4 deg at 500 uA, at tt, ss and ff (CI).
    * - R6
      - An ideal 500 uA sink on a dead rail drove VOUT negative in OFF and BIAS.
      - medium
      - rail_load: zero at 0 V, full iload above 0.5 V, in every bench that passes through OFF.
      - wake prints vout_pd_mv and gives no figure below -10 mV.
-     - vout_pd_mv VPD_FIG (CI).
+     - vout_pd_mv 0.20 mV at most (ff_1v98_70c, no load) (CI).
    * - R7
      - First power-up undefined: random flip-flop states could give READY on a dead rail; VREF needs
        milliseconds at ss_1v62_0c.
@@ -81,7 +81,7 @@ are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``.
        measures the time VREF takes (t_por_us) and READY's highest value during the ramp.
      - powerup bench (VDD from 0 in 10 us, PD high for T_POR) and the project's row powerup_ready
        at 500 uA.
-     - POR_FIG
+     - t_por_us 3412, 42635 and 431 at tt, ss and ff, each before PD falls at 60000; ready_early 0 at every corner, READY at most 0.157 V during the ramp (CI).
    * - R8
      - A 0 to 500 uA step after READY moves VOUT by the follower's change of VGS before the loop
        can move VG.
@@ -96,7 +96,7 @@ are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``.
      - medium
      - HANDOFF latch cleared by CLR = HDR_B; EN_SS low and RAMP_RST high in ON.
      - vout bench (ON state) prints vref; iq runs in ON with the comparator off.
-     - vref VREF_FIG (CI, vout bench). The RAMP-state comparison of VREF at ff has not been run.
+     - vref 0.4476, 0.4341 and 0.4580 V at tt, ss and ff (CI, vout bench). The RAMP-state comparison of VREF at ff has not been run.
    * - R10
      - The wake row could not run at every corner inside CI's budget: the kit-cell sequencer
        miscounted, and time-step guides at every edge made each run 14 to 20 minutes of CPU.
@@ -104,15 +104,15 @@ are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``.
      - Kit cells simulated as their extracted layouts; one time-step guide on rising clock edges;
        400 us runs.
      - Row wake at every corner; ``notes/ci-time.md``.
-     - WAKE_CPU_FIG
+     - Scratch runs: 356 to 431 s of CPU a wake run (notes/ci-time.md). CI: 830 to 881 s of wall time a wake run with the machine oversubscribed, the whole CI run 38.8 minutes and 157.7 minutes of CPU.
    * - R11
      - Two planted faults could not be caught: a model-moving slip is refitted by the model, and a
        slip in a drawn block's schematic is invisible to rows that simulate its layout.
      - low
      - Circuit faults go in blocks that stay schematic; drawn blocks get layout faults.
-     - Faults pulldown_on_enbld (row vout) and divider_via_missing (lvs of retreg_ref). The
-       model-moving fault waits for the model (pending).
-     - FAULT_FIG
+     - Faults pulldown_on_enbld (row vout), bleeder_length (row phase_margin, a slip that moves the
+       model's r_bld) and divider_via_missing (lvs of retreg_ref).
+     - pulldown_on_enbld fails vout and divider_via_missing fails lvs (CI). bleeder_length fails phase_margin at 49.9 and 45.1 deg at tt and ff with no load, while the refitted model moves r_bld from 400 kohm to 1.6 Mohm (scratch run, notes/faults.md).
    * - R12
      - The model left out the VG pull-down in OFF and the charge that each handoff puts on VREF.
      - medium
@@ -133,14 +133,14 @@ are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``.
      - Every device kind drawn from the kit's layers by layout/units.py; each unit passed DRC and LVS
        before any array.
      - DRC and LVS of retreg_ref, retreg_bias and retreg_ea.
-     - DRC_FIG
+     - Zero DRC errors (KLayout deck and Magic) and an LVS match for each of the three cells (CI).
    * - P1
      - Repeated fast PD cycles walk VREF at ss_1v62_0c: each handoff moves the same small charge onto
        VREF, which the reference heals over tens of milliseconds.
      - medium
      - Break-before-make mux with a half-size dummy on the VREF side; 20 pF hold.
      - The project's row pd_cycles (pdcycle bench).
-     - drift40_mv CYCLE_FIG (CI).
+     - drift40_mv 6.4 mV at ss_1v62_0c (CI).
    * - P2
      - PSRR at 10 kHz fell to 30.5 dB at the sf_1v62_70c crossing, 500 uA (29.9 dB with no load):
        the reference runs at 41 nA there and VREF followed VDD at -35.7 dB at 10 kHz.
@@ -154,7 +154,7 @@ are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``.
      - medium
      - One finger a unit at the schematic's width.
      - The row vref of retreg_ref (extracted).
-     - VREF_BLOCK_FIG (CI).
+     - vref 0.4476, 0.4349 and 0.4581 V at tt, ss and ff (CI).
    * - P4
      - An ngspice error at the first Newton pass of an operating point (the res_xhigh_po bleeder's
        expression out of range) voids a run, although gmin stepping finds the right point.
@@ -164,4 +164,4 @@ are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``.
        VDD = 0 V, met the same error in a res_xhigh_po unit of the extracted bias and starts its
        transient from every node at 0 V instead (uic), the circuit's true state there.
      - Every bench run of the sign-off.
-     - P4_FIG
+     - No such error in the CI run: every bench gave its figure at every corner.

@@ -2,15 +2,18 @@
 
 retreg is a SKY130 hard macro that gives a 1.00 V retention rail to a processor's always-on registers
 and SRAM from a 1.62 to 1.98 V supply, for 0 to 500 uA into a 100 pF rail capacitor over 0 to 70 C.
-It draws about 8 uW while regulating and a few nanoamperes powered down, and it wakes in a clocked
-sequence that ends in READY. Its reference is a three-transistor subthreshold cell (a native and two
-thick-oxide NMOS) with no trim; a folded-cascode amplifier drives a native NMOS source follower behind
-a thick-oxide PMOS header; a soft-start ramp hands the amplifier from the ramp to the reference. The
-project's sign-off is the machine's `signoff` command: only its last line `SIGNOFF PASS` is signed
-off. Today the design is schematic only (first cut, issue 2): nothing is drawn or extracted yet, so
-the sign-off can end no better than `SIGNOFF OPEN`, with every open item in `signoff/pending`.
+It draws about 8.6 uW while regulating at typical and from 4 to 41 nA powered down (41 nA at
+ff_1v98_70c), and it wakes in a clocked sequence that ends in READY. Its reference is a
+three-transistor subthreshold cell (a native and two thick-oxide NMOS) with no trim. A folded-cascode
+amplifier drives a native NMOS source follower behind a thick-oxide PMOS header, and a soft-start ramp
+hands the amplifier from the ramp to the reference. The core (reference, bias and amplifier) is drawn,
+checked and extracted, and every row of the specification runs on it extracted.
 
-## Block diagram
+The project's sign-off is the machine's `signoff` command. Only its last line `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which
+also holds every part of the specification not built yet.
+
+## 1. Block diagram
 
 ```
  VDD --+-----------+--------------+-------------------+---------------------------+
@@ -29,52 +32,120 @@ the sign-off can end no better than `SIGNOFF OPEN`, with every open item in `sig
   +--------------------------------------------------------------------------------------+
 ```
 
-Files: one block a file in `spice/` (`retreg_ref`, `retreg_bias`, `retreg_ea`, `retreg_ss`,
-`retreg_pass`, and `retreg_seq`, generated from `rtl/retreg_seq.sv` by `make seq`), the levels above
-in `spice/retreg_core.spice` and `spice/retreg.spice`, plain ngspice benches in `benches/`, the
-sign-off configuration in `signoff/`, design notes in `notes/`.
+The blocks and their views are listed in the table below.
 
-## Results
+| block | view in the sign-off | source |
+|---|---|---|
+| retreg_ref | drawn and extracted | spice/retreg_ref.spice, layout/retreg_ref.py |
+| retreg_bias | drawn and extracted | spice/retreg_bias.spice, layout/retreg_bias.py |
+| retreg_ea | drawn and extracted | spice/retreg_ea.spice, layout/retreg_ea.py |
+| retreg_ss | schematic with estimated wire loads | spice/retreg_ss.spice |
+| retreg_pass | schematic with estimated wire loads | spice/retreg_pass.spice |
+| retreg_seq | kit cells extracted from the kit's layouts | rtl/retreg_seq.sv, spice/retreg_seq.spice by `make seq` |
 
-Every figure below is from one `signoff run signoff/retreg.toml` on 2026-12-24 (build/signoff/retreg/spec/values.csv),
-on schematics: no block is drawn or extracted yet. Worst case over the corners and loads that each row names.
+The levels above are spice/retreg_core.spice and spice/retreg.spice. The benches are plain ngspice
+decks in `benches/`, the sign-off configurations are in `signoff/`, the planted faults in
+`tests/faults/`, the design notes in `notes/` and the design review's table in
+`doc/design_review.rst`.
 
-| row | limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | status |
-|---|---|---|---|---|---|
-| vout (0 / 500 uA) | 0.90 to 1.10 V | 1.0002 / 1.0002 V | 0.9700 / 0.9700 V | 1.0237 / 1.0237 V | met on the schematic; extracted core not built |
-| vout_sigma (30 seeds, 500 uA) | at most 12 mV | 6.0 mV | | | met on the schematic; extracted core not built |
-| phase_margin (0 / 500 uA) | at least 50 deg | 70.6 / 85.3 deg | 73.1 / 86.1 deg | 66.9 / 84.2 deg | met |
-| psrr_10k (500 uA) | at least 30 dB | 40.6 dB | 36.2 dB | 38.1 dB | met |
-| wake (0 / 500 uA) | at most 250 us | 154.5 / 154.5 us | no figure | no figure | pending: the sequencer miscounts in ngspice at ss and ff; with time-step guides (too slow for CI yet) 187.5 us at ss and 126.5 us at ff (notes/seq-sim-miscount.md) |
-| quiescent_power (no load) | at most 14 uW | 8.62 uW | | | met |
-| pd_current (70 C) | at most 300 nA | 10.4 nA | 3.8 nA | 40.8 nA | met |
-| model_vout | at most 4 mV | | | | pending: the model is not built |
-| load_regulation (stretch) | at most 5 mV | 0.027 mV | 0.032 mV | 0.027 mV | met (DC) |
-| wake_overshoot (stretch) | at most 3 % | 0.07 / 0.06 % | no figure | no figure | as wake |
-| pd_cycles (the project's own) | at most 20 mV | | 6.4 mV | | met |
+## 2. Operating conditions
 
-The verdict of that run is SIGNOFF OPEN: every failing item is in `signoff/pending`, which also lists
-the parts of the specification not built yet (the drawn core, layout and extraction, the model, the
-sequencer's flow, the datasheet, the powerup and loadstep benches).
+The conditions below are those under which the results of section 3 hold.
 
-## Use
+| condition | value |
+|---|---|
+| VDD | 1.62 to 1.98 V |
+| temperature | 0 to 70 C |
+| load | 0 to 500 uA, 100 pF rail capacitor |
+| CLK | 1 MHz, from the SoC's driver |
+| first power-up | PD held high while VDD ramps and for T_POR = 60 ms after (VREF charges its 20 pF hold from 0 V, notes/powerup.md) |
 
-    make typ        # tt_1v80_27c, 500 uA: VOUT, wake-up time, and quiescent power (no load)
-    make test       # the sign-off: signoff run signoff/retreg.toml (what CI runs)
+## 3. Results
 
-Also: `make corners [CORNER=ss_1v62_0c]` (every bench at one corner, or all three), `make mc SEED=7`
-(30 mismatch samples of VOUT at typical), `make seq` (the sequencer's netlist from its RTL).
-`make layout`, `make pex`, `make model` and `make datasheet` are not built yet: they exit non-zero
-and say so.
+Every figure below is from the CI run of 2026-12-24 on a clean clone (`.ci/run`, which runs
+`signoff run` on every configuration in `signoff/`), read from build/signoff/NAME/spec/values.csv.
+"Extracted" means that the reference, bias and amplifier ran as their extracted layouts, with the
+soft-start and pass blocks as schematics with estimated wire loads and the sequencer's kit cells
+extracted from the kit's layouts. Each figure is the worst over the loads that its row names.
 
-## Tools
+The specification's rows and the project's own rows are listed in the table below.
 
-- `signoff`, the project's sign-off (on this machine's PATH). Only `SIGNOFF PASS` is signed off;
-  `SIGNOFF OPEN` means that everything that failed is on the pending list.
-- ngspice (45), with the SKY130 kit under `$PDK_ROOT` (sky130A: sky130_fd_pr models, and
-  sky130_fd_sc_hd cells for the sequencer).
-- Yosys (with read_slang built in) and Python 3 for `make seq`.
-- GNU make, patch (the planted fault), bash.
+| row | limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | view | status |
+|---|---|---|---|---|---|---|
+| vout (0 and 500 uA) | 0.90 to 1.10 V | 1.0003 V | 0.9700 V | 1.0235 V | extracted | met |
+| vout_sigma (30 seeds, 500 uA) | at most 12 mV | 5.3 mV | | | extracted | met |
+| phase_margin (0 and 500 uA) | at least 50 deg | 69.3 deg | 72.1 deg | 65.3 deg | extracted | met |
+| psrr_10k (500 uA) | at least 30 dB | 40.7 dB | 36.2 dB | 49.0 dB | extracted | met |
+| wake (0 and 500 uA) | at most 250 us | 154.5 us | 187.5 us | 126.5 us | extracted | met |
+| quiescent_power (no load) | at most 14 uW | 8.65 uW | | | extracted | met |
+| pd_current (70 C) | at most 300 nA | 10.3 nA | 3.8 nA | 40.8 nA | extracted | met |
+| bias_startup | at most 32 us | 7.4 us | 9.6 us | 5.1 us | extracted | met |
+| model_vout | at most 4 mV | | | | model against extracted | not built in that run, pending |
+| seq_selfcheck | 0 checks | | | | RTL with the model | not built in that run, pending |
+| seq_reset | 0 outputs | | | | RTL | not built in that run, pending |
+| seq_route | 0 violations | | | | routed layout | not built in that run, pending |
+| seq_setup_slack (slow and fast) | at least 0 ns | | | | routed layout | not built in that run, pending |
+| seq_hold_slack (slow and fast) | at least 0 ns | | | | routed layout | not built in that run, pending |
+| load_regulation (stretch) | at most 5 mV | 0.027 mV | 0.031 mV | 0.027 mV | extracted | met |
+| wake_overshoot (stretch) | at most 3 % | 0.077 % | 0.044 % | 0.184 % | extracted | met |
+| powerup_ready (own, 500 uA) | 0 | 0 | 0 | 0 | extracted | met |
+| loadstep_vout_min (own stretch, 500 uA) | at least 0.90 V | 0.811 V | 0.781 V | 0.831 V | extracted | missed, pending (notes/loadstep.md) |
+| loadstep_vout_max (own stretch, 500 uA) | at most 1.10 V | 1.176 V | 1.144 V | 1.203 V | extracted | missed, pending (notes/loadstep.md) |
+| pd_cycles (own, 500 uA) | at most 20 mV | | 6.4 mV | | extracted | met |
 
-`.ci/run` checks these, runs `make test`, prints `signoff/pending` and fails on `SIGNOFF FAIL` or
-`SIGNOFF ERROR`.
+The drawn blocks' own rows, from their configurations in the same run, are listed below. Each ran
+on its extracted layout and passed DRC and LVS.
+
+| configuration | row | limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | verdict |
+|---|---|---|---|---|---|---|
+| retreg_ref | vref | 0.4250 to 0.4697 V | 0.4476 V | 0.4349 V | 0.4581 V | SIGNOFF PASS |
+| retreg_bias | iu | 150 to 400 nA | 251 nA | 194 nA | 343 nA | SIGNOFF PASS |
+| retreg_ea | ea_gain | at least 60 dB | 85.7 dB | 84.1 dB | 86.3 dB | SIGNOFF PASS |
+
+The verdicts of that run are SIGNOFF PASS for retreg_ref, retreg_bias and retreg_ea and SIGNOFF OPEN
+for retreg: every item that failed is listed in `signoff/pending`, with the parts of the
+specification not built yet. The planted faults pulldown_on_enbld, ready_at_handoff and
+divider_via_missing were each caught in that run.
+
+## 4. Use
+
+The make targets are listed in the table below. Every bench runs through `signoff sim`, with the same
+header, corners and cells as the sign-off.
+
+| target | what it does |
+|---|---|
+| `make typ` | VOUT and wake-up time at 500 uA and quiescent current with no load at tt_1v80_27c, in one run |
+| `make corners [CORNER=ss_1v62_0c]` | every bench at one corner, or at all three |
+| `make mc [SEED=7]` | 30 mismatch samples of VOUT at typical, 500 uA |
+| `make seq` | the sequencer's netlist from its RTL (Yosys with read_slang) |
+| `make gds` | build/gds/CELL.gds of the three drawn cells from their klayout.db scripts |
+| `make layout` | the GDS, then DRC (KLayout deck and Magic) and LVS (Netgen) of each drawn cell |
+| `make pex` | extraction of the drawn cells, then vout, loop and psrr at typical on the schematic and on the extracted core, side by side |
+| `make layout-png` | doc/fig/CELL_layout.png of each drawn cell |
+| `make model [CORNER=ss_1v62_0c]` | the Verilog-A model fitted from block runs at each corner, compared with the transistors (notes/model.md) |
+| `make flow` | the sequencer through the kit's stock OpenROAD flow, with its violations and slacks (notes/seq-flow.md) |
+| `make flow-equiv` | the routed sequencer against the simulated netlist, by yosys-abc's dsec |
+| `make crossings` | each block's shortest bench at eight corners beyond the three, outside CI (notes/crossings.md) |
+| `make test` | the scripts' pytest tests, then `signoff run` on every configuration in `signoff/` (what CI runs) |
+
+`make datasheet` is not built yet. It exits non-zero and says so.
+
+## 5. Tools
+
+The project needs the tools below. `.ci/run` checks for each of them and fails when one is missing.
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off, on this machine's PATH |
+| ngspice (45) | every bench, with the SKY130 kit under `$PDK_ROOT` (sky130A: sky130_fd_pr models, sky130_fd_sc_hd cells) |
+| Yosys with read_slang | the sequencer's netlist (`make seq`) |
+| KLayout (Python module, `$PYTHON_EXE`) | the drawn cells' GDS and the layout figures |
+| Magic, Netgen | DRC, extraction and LVS, run by the sign-off |
+| OpenVAF | the model's OSDI for ngspice |
+| OpenROAD with the flow scripts in `$FLOW_HOME` | the sequencer's layout |
+| Icarus Verilog | the sequencer's reset test and self-checking bench |
+| scipy, matplotlib, pytest (from PyPI, in build/venv) | the model's fit, the datasheet's plots, the scripts' tests |
+| GNU make, patch, bash, Python 3 | the flow and the planted faults |
+
+`.ci/run` builds everything from source, runs `make test`, prints `signoff/pending` and fails on
+`SIGNOFF FAIL` or `SIGNOFF ERROR` or when a configuration ends in neither PASS nor OPEN.

@@ -10,6 +10,23 @@
   of about 6 minutes of CPU each beside 30 mismatch samples of vout), then the planted fault (six
   more wake runs, about 9 minutes).
 - A local `signoff run signoff/retreg.toml` before it: spec 701 s, faults 528 s.
+- `.ci/run` on a clean clone with the core drawn and every row on it extracted (2026-12-24, 8 cores,
+  shared with three other simulation jobs): 2037 s, 153.7 minutes of CPU, SIGNOFF FAIL. The powerup
+  bench gave no figure at two corners (an ngspice error at its operating point, notes/powerup.md).
+- `.ci/run` on a clean clone after the powerup bench's fix (2026-12-24, 8 cores, shared with three
+  other simulation jobs): 2330 s (38.8 minutes), 157.7 minutes of CPU (156.1 user, 1.6 system),
+  exit 0. retreg_ref, retreg_bias and retreg_ea ended SIGNOFF PASS and retreg SIGNOFF OPEN. The
+  retreg configuration took 1625 s in its spec group and 513 s in its faults. Its longest runs, by
+  wall time with the machine oversubscribed, are listed below.
+
+| run | wall |
+|---|---|
+| iq, tt_1v80_27c | 1020 s |
+| wake, six runs (each corner, 0 and 500 uA) | 830 to 881 s each |
+| powerup, three runs (500 uA) | 605 to 629 s each |
+| biasup, tt_1v80_27c | 521 s |
+| biasup, ss_1v62_0c | 325 s |
+| loadstep, tt_1v80_27c and ss_1v62_0c (500 uA) | 351 and 343 s |
 
 ## Wake runs
 
@@ -53,3 +70,5 @@ The twelve wake runs that CI holds (six for the row, six for the planted fault) 
 | loadstep | tt_1v80_27c | 500 uA | 436.1 s | vout_min_v 0.812, vout_max_v 1.175 |
 | loadstep | ss_1v62_0c | 500 uA | 399.4 s | vout_min_v 0.782, vout_max_v 1.144 |
 | loadstep | ff_1v98_70c | 500 uA | 386.8 s | vout_min_v 0.831, vout_max_v 1.203 |
+| powerup | tt_1v80_27c | 500 uA | 505.0 s | t_por_us 3412, wake_us 154.5, ready_early 0 |
+| powerup | ss_1v62_0c | 500 uA | 546.5 s | t_por_us 42635, wake_us 187.5, ready_early 0 |
