@@ -1,7 +1,5 @@
-* psrr: supply rejection of retreg_core, regulating (SETTLE outputs, as ON for the loop), at iload: ac of 1 on VDD, PSRR at 10 kHz
-* (psrr_10k_db), beside the operating point that proves regulation (vout_op, VG, HANDOFF).
-* The follower's own rejection (gm+gmb)/gds, which the loop multiplies (design review R3), is
-* printed from the pass device's operating point as follower_db.
+* psrr: supply rejection of retreg_core, regulating
+* -------------------------------------------------------------------------------------------------
 .include spice/retreg_core.spice
 .include benches/rail.spice
 .param iload=0
@@ -23,6 +21,11 @@ IL vout 0 {iload}
 * Straight to gmin stepping: the first plain Newton pass sends the res_xhigh_po bleeder's
 * voltage-coefficient expression out of range, an ngspice error, before stepping finds the same point.
 .option noopiter
+* figures
+* The enables are the SETTLE outputs, as ON for the loop, at iload. An ac of 1 on VDD gives the PSRR
+* at 10 kHz (psrr_10k_db), beside the operating point that proves regulation (vout_op, VG, HANDOFF).
+* The follower's own rejection (gm+gmb)/gds, which the loop multiplies (design review R3), is
+* printed from the pass device's operating point as follower_db.
 .control
 save v(vout) v(fb) v(handoff) v(vdd) v(xdut.vg) v(xdut.vset) @m.xdut.xpass.xnat.msky130_fd_pr__nfet_03v3_nvt[gm] @m.xdut.xpass.xnat.msky130_fd_pr__nfet_03v3_nvt[gmbs] @m.xdut.xpass.xnat.msky130_fd_pr__nfet_03v3_nvt[gds]
 op

@@ -1,5 +1,7 @@
-* rail: the bench's 100 pF rail capacitor on VOUT, as kit MIM instances (five of 100 x 100 um, about
-* 20 pF each at 2 fF/um2), shared by every bench. It is the processor's rail, not part of the macro.
+*------------------------------------------------------------------------------
+* rail.spice  the processor's 100 pF rail and its load
+*------------------------------------------------------------------------------
+* rail capacitor: five kit MIM instances of 100 x 100 um, about 20 pF each at 2 fF/um2
 .subckt rail_cap VOUT VSS
 XC1 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 mult=1
 XC2 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 mult=1

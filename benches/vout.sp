@@ -1,6 +1,5 @@
-* vout: regulated output of retreg_core after a wake in the sequencer's order (enables as PWL),
-* at iload into the 100 pF rail. Prints vout, vref and the reference current (iref_na), with the
-* state that proves regulation: HANDOFF high, VSET on VREF, VG below the rail, VOUT steady.
+* vout: regulated output of retreg_core after a wake in the sequencer's order
+* -------------------------------------------------------------------------------------------------
 .include spice/retreg_core.spice
 .include benches/rail.spice
 .param iload=0
@@ -15,6 +14,9 @@ XDUT vdd 0 vout fb inn ven ven enss rr hdrb hdrb enbld handoff retreg_core
 VFB fb inn 0
 XCL vout 0 rail_cap
 XLD vout 0 rail_load
+* figures
+* The enables are PWL sources in the sequencer's order, at iload into the 100 pF rail. Prints vout, vref and the reference current (iref_na), with the
+* state that proves regulation: HANDOFF high, VSET on VREF, VG below the rail, VOUT steady.
 .control
 save v(vout) v(handoff) v(vdd) v(xdut.vref) v(xdut.vset) v(xdut.vg) i(v.xdut.vpref)
 tran 0.2u 400u
