@@ -15,6 +15,7 @@ LOADS := iload=0,5e-4
 -include mk/seq.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/datasheet.mk
 
 # The whole regulator at tt_1v80_27c in one run of three benches side by side: VOUT and wake-up time
 # at 500 uA, quiescent current with no load. Both loads run for each bench, so the wall time is the
@@ -73,7 +74,7 @@ crossings:
 	  --out build/crossings/loaded
 	signoff sim crossings/retreg_crossings.toml $(CROSS_BLOCKS) $(CROSS_OPTIONS) --out build/crossings/blocks
 
-model datasheet:
+model:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -1,0 +1,222 @@
+# ---------------------------------------------------------------------------------------------------
+# test_datasheet.py: the datasheet's measurements and tables
+# ---------------------------------------------------------------------------------------------------
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "datasheet"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import datasheet  # noqa: E402
+from datasheet import Figure, InputError  # noqa: E402
+
+
+def figure(value, corner="tt_1v80_27c", iload=5e-4, row="row"):
+    return Figure(row, corner, {"iload": iload}, value, "V", "schematic", f"{corner} iload={iload}")
+
+
+def small_case(tmp_path):
+    for name in ("config.toml", "limits.toml", "pending", "values.csv", "table.md"):
+        shutil.copy(CASES / name, tmp_path / name)
+    spec_dir = tmp_path / "spec"
+    for bench, folder in (("vout", "tt_1v80_27c_iload_0"), ("vout", "tt_1v80_27c_iload_0.0005"),
+                          ("vout", "ss_1v62_0c_iload_0"), ("vout", "ss_1v62_0c_iload_0.0005"),
+                          ("loop", "tt_1v80_27c_iload_0"), ("loop", "tt_1v80_27c_iload_0.0005"),
+                          ("loop", "ss_1v62_0c_iload_0"), ("loop", "ss_1v62_0c_iload_0.0005"),
+                          ("wake", "tt_1v80_27c_iload_0.0005"), ("wake", "ss_1v62_0c_iload_0.0005")):
+        (spec_dir / bench / folder).mkdir(parents=True)
+        (spec_dir / bench / folder / "run.log").write_text("done\n")
+    return tmp_path, spec_dir
+
+
+def report(items=()):
+    return {"verdict": "OPEN", "checks": {"spec": {"items": list(items)}}}
+
+
+# Known answers
+def test_wake_known_answer():
+    time, (vout, ready, pd) = datasheet.read_wave(CASES / "wake_wave.txt", 3)
+    measures = datasheet.wake_measures(time, vout, ready, pd, 1.8)
+    assert measures["t_pd_us"] == pytest.approx(11.0, abs=1e-6)
+    assert measures["t_ready_us"] == pytest.approx(161.0, abs=1e-6)
+    assert measures["wake_us"] == pytest.approx(150.0, abs=1e-6)
+    assert measures["vfinal_v"] == pytest.approx(1.0, abs=1e-9)
+    assert measures["overshoot_pct"] == pytest.approx(3.0, abs=1e-6)
+    assert measures["settled_us"] == pytest.approx(147.0, abs=1e-6)
+    assert measures["ready_error_pct"] == pytest.approx(1.35, abs=1e-6)
+
+
+def test_wake_swapped_signals_fail():
+    time, (vout, ready, pd) = datasheet.read_wave(CASES / "wake_wave.txt", 3)
+    with pytest.raises(InputError):
+        datasheet.wake_measures(time, vout, pd, ready, 1.8)
+
+
+def test_loadstep_known_answer():
+    time, (vout, ready, step) = datasheet.read_wave(CASES / "loadstep_wave.txt", 3)
+    measures = datasheet.loadstep_measures(time, vout, step)
+    assert measures["t_up_us"] == pytest.approx(260.5, abs=1e-6)
+    assert measures["t_down_us"] == pytest.approx(340.5, abs=1e-6)
+    assert measures["vout_before_v"] == pytest.approx(1.0, abs=1e-9)
+    assert measures["vout_loaded_v"] == pytest.approx(0.995, abs=1e-9)
+    assert measures["droop_mv"] == pytest.approx(200.0, abs=1e-6)
+    assert measures["peak_mv"] == pytest.approx(180.0, abs=1e-6)
+    assert measures["vout_min_v"] == pytest.approx(0.8, abs=1e-9)
+    assert measures["vout_max_v"] == pytest.approx(1.18, abs=1e-9)
+    assert measures["recovery_us"] == pytest.approx(12.5, abs=1e-6)
+
+
+def test_psrr_known_answer():
+    frequency, psrr = datasheet.read_curve(CASES / "psrr_curve.txt")
+    assert datasheet.psrr_at(frequency, psrr, 1e4) == pytest.approx(20.0, abs=1e-6)
+    assert datasheet.psrr_at(frequency, psrr, 1e3) == pytest.approx(40.0, abs=1e-6)
+    with pytest.raises(InputError):
+        datasheet.psrr_at(frequency, psrr, 1.0)
+
+
+# Margins and the worst case
+def test_margin_signs():
+    assert datasheet.margin(0.95, low=0.90) == pytest.approx(0.05)
+    assert datasheet.margin(0.85, low=0.90) == pytest.approx(-0.05)
+    assert datasheet.margin(240, high=250) == pytest.approx(10)
+    assert datasheet.margin(260, high=250) == pytest.approx(-10)
+    assert datasheet.margin(1.08, low=0.90, high=1.10) == pytest.approx(0.02)
+    assert datasheet.margin(0.93, low=0.90, high=1.10) == pytest.approx(0.03)
+    assert datasheet.margin(1.2, low=0.90, high=1.10) == pytest.approx(-0.1)
+    with pytest.raises(InputError):
+        datasheet.margin(1.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_lower_limit(order):
+    figures = [figure(70.6, "tt_1v80_27c"), figure(66.9, "ff_1v98_70c")][::order]
+    assert datasheet.worst(figures, low=50).corner == "ff_1v98_70c"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_upper_limit(order):
+    figures = [figure(154.5, "tt_1v80_27c"), figure(187.5, "ss_1v62_0c")][::order]
+    assert datasheet.worst(figures, high=250).corner == "ss_1v62_0c"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_both_limits(order):
+    # 0.97 V is 0.07 V inside the lower limit, 1.0237 V is 0.0763 V inside the upper one
+    figures = [figure(1.0237, "ff_1v98_70c"), figure(0.97, "ss_1v62_0c")][::order]
+    assert datasheet.worst(figures, low=0.90, high=1.10).corner == "ss_1v62_0c"
+    figures = [figure(1.0237, "ff_1v98_70c"), figure(0.98, "ss_1v62_0c")][::order]
+    assert datasheet.worst(figures, low=0.90, high=1.10).corner == "ff_1v98_70c"
+
+
+# Rows at every corner
+def test_spec_lines_known_case(tmp_path):
+    root, spec_dir = small_case(tmp_path)
+    config = datasheet.read_config(root / "config.toml", root)
+    figures = datasheet.read_values(root / "values.csv")
+    pending = datasheet.read_pending(root / "pending")
+    lines = datasheet.spec_lines(config, figures, pending, report(), spec_dir)
+    assert len(lines) == 4 + 4 + 2 + 2
+    vout = [line for line in lines if line.row == "vout"]
+    assert [line.margin for line in vout] == pytest.approx([0.0998, 0.0998, 0.0701, 0.0699])
+    assert vout[3].run == "vout/ss_1v62_0c_iload_0.0005"
+    assert vout[3].source == "schematic"
+    model = [line for line in lines if line.row == "model_vout"]
+    assert [line.figure for line in model] == [None, None]
+    assert model[0].missing == "not built: the model and its bench are not built yet"
+    summary = datasheet.summary_table(config, lines, datasheet.read_table(root / "table.md"))
+    assert "| vout | 0.9 to 1.1 V | 0.9699 V | ss_1v62_0c, 500 uA | +0.0699 | met on the schematic |" in summary
+    assert "| wake | at most 250 us | 187.5 us | ss_1v62_0c, 500 uA | +62.5 |" in summary
+
+
+def test_missing_figure_without_reason_fails(tmp_path):
+    root, spec_dir = small_case(tmp_path)
+    config = datasheet.read_config(root / "config.toml", root)
+    figures = [f for f in datasheet.read_values(root / "values.csv") if f.row != "wake" or f.corner != "ss_1v62_0c"]
+    pending = datasheet.read_pending(root / "pending")
+    with pytest.raises(InputError, match="wake has no figure"):
+        datasheet.spec_lines(config, figures, pending, report(), spec_dir)
+    lines = datasheet.spec_lines(config, figures, pending,
+                                 report([{"name": "wake", "status": "fail", "text": "ss_1v62_0c gave no value"}]),
+                                 spec_dir)
+    assert [line.missing for line in lines if line.row == "wake"] == ["", "no figure: ss_1v62_0c gave no value"]
+
+
+def test_missing_run_folder_fails(tmp_path):
+    root, spec_dir = small_case(tmp_path)
+    shutil.rmtree(spec_dir / "loop" / "ss_1v62_0c_iload_0")
+    config = datasheet.read_config(root / "config.toml", root)
+    with pytest.raises(InputError, match="run.log is missing"):
+        datasheet.spec_lines(config, datasheet.read_values(root / "values.csv"),
+                             datasheet.read_pending(root / "pending"), report(), spec_dir)
+
+
+# Missing and garbled inputs
+def test_values_missing(tmp_path):
+    with pytest.raises(InputError, match="cannot be read"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("row,where,value,unit,netlist", "row,where,value"),
+    lambda text: text.replace("0.9699", "0.96.99"),
+    lambda text: text.replace("0.9699", "nan"),
+    lambda text: text.replace(",V,schematic\n", ",V\n", 1),
+    lambda text: text.replace("ss_1v62_0c iload=0.0005", "ss_1v62_0c iload"),
+    lambda text: text.splitlines()[0] + "\n",
+    lambda text: "",
+])
+def test_values_garbled(tmp_path, edit):
+    path = tmp_path / "values.csv"
+    path.write_text(edit((CASES / "values.csv").read_text()))
+    with pytest.raises(InputError):
+        datasheet.read_values(path)
+
+
+def test_wave_missing(tmp_path):
+    with pytest.raises(InputError, match="cannot be read"):
+        datasheet.read_wave(tmp_path / "wake_wave.txt", 3)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda lines: lines[:5],
+    lambda lines: lines[:50] + [lines[50].replace("e-", "x-", 1)] + lines[51:],
+    lambda lines: lines[:50] + [" ".join(lines[50].split()[:5])] + lines[51:],
+    lambda lines: lines[:50] + [lines[52]] + lines[51:],
+    lambda lines: [" ".join(line.split()[:2] + ["0"] + line.split()[3:]) for line in lines],
+])
+def test_wave_garbled(tmp_path, edit):
+    path = tmp_path / "wake_wave.txt"
+    path.write_text("\n".join(edit((CASES / "wake_wave.txt").read_text().splitlines())) + "\n")
+    with pytest.raises(InputError):
+        datasheet.read_wave(path, 3)
+
+
+def test_curve_garbled(tmp_path):
+    path = tmp_path / "psrr_curve.txt"
+    lines = (CASES / "psrr_curve.txt").read_text().splitlines()
+    path.write_text("\n".join(lines[:60] + ["-1.0e+00 3.0e+01"] + lines[61:]) + "\n")
+    with pytest.raises(InputError):
+        datasheet.read_curve(path)
+
+
+def test_table_garbled(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text((CASES / "table.md").read_text().replace("| met on the schematic |\n", "|\n", 1))
+    with pytest.raises(InputError):
+        datasheet.read_table(path)
+
+
+def test_command_fails_plainly(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "datasheet.py"), "--signoff",
+                           str(tmp_path / "nothing"), "--out", str(tmp_path / "datasheet.md"),
+                           "--fig", str(tmp_path / "fig")],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stderr.startswith("datasheet: ")
+    assert "report.json" in done.stderr
+    assert not (tmp_path / "datasheet.md").exists()

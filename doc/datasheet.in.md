@@ -1,0 +1,226 @@
+# retreg: 1.00 V retention regulator for SKY130
+
+## 1. Description
+
+retreg is a SKY130 hard macro that supplies a 1.00 V retention rail (VOUT) to a processor's always-on
+registers and SRAM from a 1.62 to 1.98 V supply. It regulates 0 to 500 uA into a 100 pF rail
+capacitor over 0 to 70 C, draws about 8 uW while regulating and a few tens of nanoamperes when
+powered down, and wakes in a clocked sequence that ends in READY.
+
+The reference is a three-transistor subthreshold cell (one native nfet_03v3_nvt and two thick-oxide
+nfet_g5v0d10v5) whose output is set by their threshold difference, the thermal voltage and the
+sizing. It has no trim, and every error in this datasheet is untrimmed. A res_xhigh_po divider
+(beta = 17/38) compares the rail with it. A folded-cascode error amplifier drives the gate of a
+native NMOS source follower, which sits behind a thick-oxide PMOS header. The native device conducts
+at zero gate drive, so the header, not the gate, stops the rail's current when powered down. A
+soft-start ramp brings the amplifier's input up from 0 V and a comparator hands it over to the
+reference. A sequencer written in SystemVerilog and built from sky130_fd_sc_hd cells runs the
+wake-up and power-down.
+
+The reference, the bias and the error amplifier are drawn (section 10). The pass device, the header,
+the soft-start and the capacitors stay schematic with estimated wiring.
+
+## 2. Block diagram
+
+```
+ VDD --+-----------+--------------+-------------------+---------------------------+
+       |           |              |                   |                           |
+  +----+----+ +----+----+  +------+--------+  +-------+------+   +----------------+----------+
+  | ref     | | bias    |  | ss            |  | ea           |   | pass                      |
+  | 3T VREF +-+ beta-   +--+ ramp, comp,   +->+ folded       +-->+ PMOS header (HDR_B)       |
+  | divider | | mult.   |VB| latch, mux,   |  | cascode      |VG | native follower -> VOUT --+--> VOUT
+  |         | | start-up|  | 20 pF VREF    |  | INP = VSET   |   | Cc 12 pF, bleeder, VG     |
+  +-+---+---+ +----+----+  +--+-----+------+  | INN = FB     |   | pull-down                 |
+    |   FB ---- 0 V ----------+-----+-------->+------+-------+   +----+-----------+----------+
+    | VREF -------------------+     | HANDOFF        | EN_AMP        | HDR_B     | EN_BLD
+    |              EN_BIAS    | EN_SS, RAMP_RST, CLR = HDR_B          |           |
+  +-+----------------+--------+-----+----------------+----------------+-----------+--+
+  | seq (SystemVerilog, sky130_fd_sc_hd cells at transistor level): CLK 1 MHz, PD -> READY |
+  +--------------------------------------------------------------------------------------+
+```
+
+## 3. Pins
+
+The macro's ports are those of the subcircuit retreg in spice/retreg.spice, in this order.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | |
+| VOUT | output | retention rail, 1.00 V nominal, 0 to 500 uA; the 100 pF rail capacitor is the processor's |
+| PD | input | power-down, high asserted; resets the sequencer at once |
+| CLK | input | 1 MHz sequencer clock; gated off inside while PD is high and once READY is high |
+| READY | output | high once the wake sequence has ended with VOUT within 2% of its final value |
+
+Logic levels are VDD and VSS. PD and CLK are characterised as driven by a sky130_fd_sc_hd__buf_2
+pin driver on VDD.
+
+## 4. Operating conditions
+
+Every figure in this datasheet holds under the conditions below.
+
+| Parameter | Condition |
+|---|---|
+| Supply VDD | 1.62 to 1.98 V |
+| Temperature | 0 to 70 C |
+| Load on VOUT | 0 to 500 uA, DC |
+| Rail capacitor | 100 pF of kit MIM capacitor (sky130_fd_pr__cap_mim_m3_1) |
+| CLK | 1 MHz, at least until READY rises |
+| First power-up | PD high while VDD ramps and for T_POR = 60 ms after VDD reaches 1.62 V |
+
+The process corners of the figures are tt_1v80_27c (typical, 1.80 V, 27 C), ss_1v62_0c (slow, 1.62 V,
+0 C, resistors and capacitors high) and ff_1v98_70c (fast, 1.98 V, 70 C, resistors and capacitors
+low). A load step faster than the loop moves VOUT out of its range (section 9).
+
+## 5. Electrical characteristics
+
+The figures come from the sign-off run {{SIGNOFF_RUN}}. The run folders named below lie under
+build/signoff/retreg/spec/ of that run. The drawn blocks' own sign-off runs are {{BLOCK_RUNS}}.
+
+The netlist of each figure is given as one of these:
+
+- extracted core: the reference, the bias and the error amplifier extracted from their layouts by
+  Magic, the soft-start and the pass device schematic with estimated wiring, and the sequencer's kit
+  cells extracted from the kit's layouts;
+- schematic: every analog block from its schematic;
+- extracted: every analog block extracted;
+- model: the Verilog-A model.
+
+The first table gives the worst case of each row of the specification over its corners and loads.
+The margin is positive where the row is met, in the row's unit. Rows marked stretch gate nothing.
+
+{{SUMMARY_TABLE}}
+
+The second table gives every row of the specification at every corner and load that it names.
+
+{{SPEC_TABLE}}
+
+## 6. Typical performance
+
+### 6.1 Supply rejection
+
+Supply rejection at 500 uA falls from its low-frequency value to a minimum near 1 MHz, where the
+loop has no gain left and the follower's own rejection and the rail capacitor remain. The curves
+below are from the psrr bench (an ac source of 1 V on VDD, regulating).
+
+![PSRR against frequency at 500 uA](fig/psrr.png)
+
+{{MODEL_PSRR}}
+
+The table below reads each curve at 10 kHz beside the row's figure from the sign-off run.
+
+{{PSRR_TABLE}}
+
+### 6.2 VOUT over corners and load
+
+The plot below shows the vout row's figures from the sign-off run, at each corner with no load and
+at 500 uA. The dotted lines are the limits of 0.90 and 1.10 V.
+
+![VOUT over corners and load](fig/vout_corners.png)
+
+## 7. Power-up
+
+PD must be high while VDD ramps up and for T_POR = 60 ms after VDD reaches 1.62 V. The reference
+charges its 20 pF hold capacitor with tens of picoamperes at the slow corner, so VREF takes tens of
+milliseconds to come within 0.5% of its value. With PD high the flip-flops are held in reset and READY
+stays low whatever state they start in. After T_POR the first release of PD is an ordinary wake-up
+(section 8).
+
+The powerup bench ramps VDD from 0 V in 10 us with PD high, measures the time VREF takes to come
+within 0.5% (t_por_us), then releases PD at T_POR. The table below gives its figures at 500 uA, where
+VOUT settles last. READY's highest value during the ramp must stay far below half the supply, and
+ready_early is 1 if READY rose before VOUT was within 2%.
+
+{{POWERUP_TABLE}}
+
+## 8. Wake sequence
+
+The sequencer is a Moore machine on CLK. PD is the asynchronous reset of every register, and its
+release and HANDOFF each pass a two-flop synchroniser. One five-bit counter serves both waits. The
+table below gives each state's outputs.
+
+| State | EN_BIAS | EN_AMP | EN_SS | RAMP_RST | HDR_B | EN_BLD | READY | Leaves when |
+|---|---|---|---|---|---|---|---|---|
+| OFF | 0 | 0 | 0 | 1 | 1 | 0 | 0 | PD low, at the second rising clock edge after the release |
+| BIAS | 1 | 1 | 1 | 1 | 1 | 0 | 0 | after N_REF = 32 clocks (bias, amplifier and comparator settle) |
+| RAMP | 1 | 1 | 1 | 0 | 0 | 1 | 0 | HANDOFF high, through the synchroniser (two clock edges) |
+| SETTLE | 1 | 1 | 1 | 0 | 0 | 1 | 0 | after N_SET = 32 clocks (VOUT into 2%) |
+| ON | 1 | 1 | 0 | 1 | 0 | 1 | 1 | PD high, from any state at once to OFF |
+
+READY rises on the 33rd rising clock edge after the first edge that samples HANDOFF high. The ramp
+(about IU/12 into 4 pF) takes about 86 us from 0 V to VREF at typical, and sets most of the wake-up
+time. In ON the clock is gated off and the comparator and ramp current are off. PD high opens the
+header, pulls the follower's gate to VSS and turns off the bias, the amplifier and the bleeder.
+
+The wake bench releases PD at 10 us with CLK running and measures wake_us from PD falling to READY
+rising. It gives a figure only when VOUT stays within 2% of its final value from READY to the end of
+the 400 us run and the sequence is right: BIAS lasts 32 clocks, and READY comes 33 to 35 clocks after
+HANDOFF. The table below gives the state lines of the sign-off's wake runs.
+
+{{SEQUENCE_TABLE}}
+
+The plot below shows VOUT, READY and PD during a wake-up at 500 uA at each corner (PD dotted).
+
+![Wake-up at 500 uA](fig/wake.png)
+
+The table below gives what the datasheet's generator measures on those waveforms (PD and READY at half
+the supply, VOUT's final value the mean of the last 20 us).
+
+{{WAKE_TABLE}}
+
+## 9. Load step
+
+The load must not step faster than the loop can follow. When the load steps from 0 to 500 uA after
+READY, the amplifier cannot move the gate within the step, so VOUT falls by the follower's change of
+gate-source voltage (about 0.19 V) and recovers as the amplifier slews the gate. On the step back
+VOUT rises by about as much. With 1 us edges VOUT leaves 0.90 to 1.10 V at every corner. The load slew
+that keeps VOUT within its range has not been measured. The plot below shows the loadstep bench at
+each corner (0 to 500 uA at 260 us and back at 340 us).
+
+![Load step 0 to 500 uA after READY](fig/loadstep.png)
+
+The table below gives the figures that the sign-off's loadstep runs printed.
+
+{{LOADSTEP_PRINTS}}
+
+The table below gives what the datasheet's generator measures on the waveforms of the plot.
+
+{{LOADSTEP_TABLE}}
+
+## 10. Drawn core
+
+The reference, the bias and the error amplifier are drawn by klayout.db scripts (layout/) from the
+kit's layers, checked by Magic (DRC) and netgen (LVS) and extracted by Magic. The reference's
+thick-oxide devices are interdigitated and its divider legs interleaved, and the bias's mirror and the
+amplifier's input pair are placed in common centroid with dummies.
+
+![retreg_ref layout](fig/retreg_ref_layout.png)
+
+![retreg_bias layout](fig/retreg_bias_layout.png)
+
+![retreg_ea layout](fig/retreg_ea_layout.png)
+
+The table below gives each drawn block's own row at every corner, on its extracted netlist, with its
+DRC and LVS results and its area.
+
+{{BLOCK_TABLE}}
+
+## 11. Design review
+
+The cases raised against the design, with their severity, fix and the test or run that covers each,
+are kept in the design review table (Design review of retreg, section 1, doc/design_review.rst).
+Sections 7 and 9 of this datasheet are the operating conditions that its findings R7 and R8 ask for.
+
+## 12. Sources of the figures
+
+This file is made by `make datasheet`, which runs scripts/datasheet.py on the last sign-off run in
+build/signoff (retreg and the three drawn blocks) and writes the tables above and the plots in
+doc/fig. The waveform plots need the wrdata files that the psrr, wake and loadstep benches write into
+their run folders. Where a sign-off run holds none, the generator takes them from single runs, listed
+below, and each plot's table says whether its run is older than the sign-off run of the tables.
+
+{{SINGLE_RUNS}}
+
+These parts of the specification are not built yet (signoff/pending):
+
+{{PENDING_PARTS}}

@@ -1,0 +1,5 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Regulated output VOUT | at least 0.9, at most 1.1 | 0.9699 | V | ss_1v62_0c iload=0.0005 | 0.9699 | 1.0002 | met on the schematic |
+| Loop phase margin | at least 50 | 70.6 | deg | tt_1v80_27c iload=0 | 70.6 | 86.1 | met on the schematic |
+| PD release to READY | at most 250 | 187.5 | us | ss_1v62_0c iload=0.0005 | 154.5 | 187.5 | met on the schematic |
