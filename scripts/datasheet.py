@@ -274,24 +274,27 @@ def wake_measures(time, vout, ready, pd, vdd):
 
 
 def loadstep_measures(time, vout, step):
+    # windows end where each edge starts, so the other edge's response stays out of them
     t_up = crossing(time, step, 0.5, rising=True)
     t_down = crossing(time, step, 0.5, rising=False, after=t_up)
-    before = window_mean(time, vout, t_up - 10e-6, t_up - 1e-6)
-    loaded = window_mean(time, vout, t_down - FINAL_WINDOW, t_down)
+    start_up = crossing(time, step, 0.01, rising=True)
+    start_down = crossing(time, step, 0.99, rising=False, after=t_up)
+    before = window_mean(time, vout, start_up - 10e-6, start_up)
+    loaded = window_mean(time, vout, start_down - FINAL_WINDOW, start_down)
     end = window_mean(time, vout, time[-1] - FINAL_WINDOW, time[-1])
-    during = (time >= t_up) & (time <= t_down)
-    after_down = time >= t_down
+    during = (time >= start_up) & (time <= start_down)
+    after_up = time >= start_up
     outside = during & (np.abs(vout - loaded) > SETTLE_BAND * loaded)
-    recovery = time[np.flatnonzero(outside)[-1]] - t_up if outside.any() else 0.0
+    recovery = time[np.flatnonzero(outside)[-1]] - start_up if outside.any() else 0.0
     return {
         "t_up_us": t_up * 1e6,
         "t_down_us": t_down * 1e6,
         "vout_before_v": before,
         "vout_loaded_v": loaded,
-        "vout_min_v": vout[time >= t_up].min(),
-        "vout_max_v": vout[time >= t_up].max(),
-        "droop_mv": (before - vout[time >= t_up].min()) * 1e3,
-        "peak_mv": (vout[after_down].max() - end) * 1e3,
+        "vout_min_v": vout[after_up].min(),
+        "vout_max_v": vout[after_up].max(),
+        "droop_mv": (before - vout[after_up].min()) * 1e3,
+        "peak_mv": (vout[time >= start_down].max() - end) * 1e3,
         "recovery_us": recovery * 1e6,
     }
 
@@ -342,7 +345,7 @@ def condition_text(at):
             words.append(f"VDD {value:g} V")
         else:
             words.append(f"{name} {value:g}")
-    return ", ".join(words) if words else "as the corner"
+    return ", ".join(words)
 
 
 def number_text(value, digits=4):
@@ -352,15 +355,23 @@ def number_text(value, digits=4):
     return text if "e" not in text else f"{value:.{digits - 1}e}"
 
 
+def frequency_text(value):
+    for scale, unit in ((1e6, "MHz"), (1e3, "kHz")):
+        if value >= scale:
+            return f"{value / scale:.3g} {unit}"
+    return f"{value:.3g} Hz"
+
+
 def signed_text(value, digits=3):
     return ("+" if value >= 0 else "-") + number_text(abs(value), digits)
 
 
-def expand(spec, corner_names):
+def expand(spec, corners):
     at = spec.get("at", {})
     keys = list(at)
     choices = [at[key] if isinstance(at[key], list) else [at[key]] for key in keys]
-    corners = spec.get("corners", corner_names)
+    if "corners" in spec:
+        corners = spec["corners"]
     cases = []
     for corner in corners:
         for combination in itertools.product(*choices):
@@ -416,6 +427,8 @@ class Line:
 
 def spec_lines(config, figures, pending, report, spec_dir, name=TOP):
     corner_names = [corner["name"] for corner in config["corner"]]
+    # mismatch runs at the typical corner alone
+    typical = [corner["name"] for corner in config["corner"] if corner.get("process") == "tt"]
     benches = {bench["name"] for bench in config.get("bench", [])}
     items = {item["name"]: item for item in report["checks"].get("spec", {}).get("items", [])}
     lines = []
@@ -424,7 +437,7 @@ def spec_lines(config, figures, pending, report, spec_dir, name=TOP):
         low, high = spec.get("min"), spec.get("max")
         limit = limit_text(low, high, spec.get("unit", ""))
         own = [figure for figure in figures if figure.row == row]
-        for corner, at in expand(spec, corner_names):
+        for corner, at in expand(spec, typical if spec.get("samples") else corner_names):
             line = Line(row, corner, at, limit, stretch=bool(spec.get("stretch")))
             found = [figure for figure in own if figure.corner == corner and same_at(figure.at, at)]
             if len(found) > 1:
@@ -503,7 +516,7 @@ def summary_table(config, lines, status):
             bad = worst([line.figure for line in measured], spec.get("min"), spec.get("max"))
             line = next(line for line in measured if line.figure is bad)
             figure = f"{number_text(bad.value)} {bad.unit}"
-            where = f"{bad.corner}, {condition_text(bad.at)}"
+            where = ", ".join(word for word in (bad.corner, condition_text(bad.at)) if word)
             margin_cell = signed_text(line.margin)
             state = status.get(spec.get("about", ""), "")
             if not state:
@@ -553,6 +566,8 @@ class Run:
 
     @property
     def label(self):
+        if self.source.single:
+            return f"{self.source.name}/spec/{self.bench}/{self.folder.name}"
         return f"{self.bench}/{self.folder.name}"
 
     @property
@@ -621,7 +636,7 @@ def prints_table(sources, bench, names, columns, cases, required=()):
             if name not in prints:
                 raise InputError(f"{run.folder}/run.log: no {name}")
         cells = [corner, condition_text(at)]
-        cells += [number_text(prints[name]) if name in prints else "none" for name in names]
+        cells += [number_text(prints[name]) if name in prints else "no figure" for name in names]
         rows.append(cells + [f"`{run.label}`"])
     return table(["Corner", "Condition"] + columns + ["Run"], rows)
 
@@ -684,6 +699,7 @@ def plot_loadstep(waves, path):
     for level in (0.9, 1.1):
         top.axhline(level, color="grey", linewidth=0.8, linestyle=":")
     top.set_xlim(240, 420)
+    top.set_ylim(0.7, 1.3)
     top.set_ylabel("VOUT (V)")
     bottom.set_ylabel("load (uA)")
     bottom.set_xlabel("time (us)")
@@ -776,7 +792,8 @@ def build(root, signoff_dir, single_dirs, template_path, out_path, fig_dir):
         table_cell = f"{number_text(signed[0].figure.value)} dB" if signed else "none"
         low = int(np.argmin(psrr))
         psrr_rows.append([corner, f"{psrr_at(frequency, psrr, 1e4):.2f} dB", table_cell,
-                          f"{psrr[low]:.2f} dB at {number_text(frequency[low], 3)} Hz", f"`{run.label}`",
+                          f"{psrr_at(frequency, psrr, 10.0):.2f} dB",
+                          f"{psrr[low]:.2f} dB at {frequency_text(frequency[low])}", f"`{run.label}`",
                           run_note(run, signoff_time)])
         plot_runs.append(("psrr.png", run))
     plot_psrr(curves, model_curves, fig_dir / "psrr.png")
@@ -851,8 +868,8 @@ def build(root, signoff_dir, single_dirs, template_path, out_path, fig_dir):
                                                                    "vout_min_v", "vout_max_v"],
                                         ["droop (mV)", "peak (mV)", "recovery (us)", "VOUT min (V)",
                                          "VOUT max (V)"], [(corner, PLOT_LOAD) for corner in corner_names]),
-        "PSRR_TABLE": table(["Corner", "PSRR at 10 kHz (curve)", "psrr_10k (table)", "Lowest PSRR", "Run",
-                             "Made by"], psrr_rows),
+        "PSRR_TABLE": table(["Corner", "At 10 kHz (curve)", "psrr_10k (sign-off)", "At 10 Hz", "Lowest",
+                             "Run", "Made by"], psrr_rows),
         "MODEL_PSRR": model_text,
         "WAKE_TABLE": table(["Corner", "PD to READY", "VOUT within 2 %", "VOUT final", "VOUT error at READY",
                              "Overshoot", "Run", "Made by"], wake_rows),

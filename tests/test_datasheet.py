@@ -68,7 +68,7 @@ def test_loadstep_known_answer():
     assert measures["peak_mv"] == pytest.approx(180.0, abs=1e-6)
     assert measures["vout_min_v"] == pytest.approx(0.8, abs=1e-9)
     assert measures["vout_max_v"] == pytest.approx(1.18, abs=1e-9)
-    assert measures["recovery_us"] == pytest.approx(12.5, abs=1e-6)
+    assert measures["recovery_us"] == pytest.approx(12.99, abs=1e-6)
 
 
 def test_psrr_known_answer():

@@ -99,15 +99,16 @@ The second table gives every row of the specification at every corner and load t
 
 ### 6.1 Supply rejection
 
-Supply rejection at 500 uA falls from its low-frequency value to a minimum near 1 MHz, where the
-loop has no gain left and the follower's own rejection and the rail capacitor remain. The curves
-below are from the psrr bench (an ac source of 1 V on VDD, regulating).
+The curves below are from the psrr bench (an ac source of 1 V on VDD, the regulator in regulation at
+500 uA), from 10 Hz to 10 MHz. The specification bounds the rejection at 10 kHz alone, and the
+rejection is lower at the ends of the range than at 10 kHz. The dotted lines mark 30 dB and 10 kHz.
 
 ![PSRR against frequency at 500 uA](fig/psrr.png)
 
 {{MODEL_PSRR}}
 
-The table below reads each curve at 10 kHz beside the row's figure from the sign-off run.
+The table below reads each curve at 10 kHz, beside the row's figure from the sign-off run, and at
+10 Hz, and gives its lowest value.
 
 {{PSRR_TABLE}}
 
