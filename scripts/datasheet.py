@@ -26,8 +26,9 @@ SETTLE_BAND = 0.02
 FINAL_WINDOW = 20e-6
 GENERATOR = "scripts/datasheet.py"
 
-# the model's PSRR curve, once its runs write one (one file a corner, frequency and PSRR in dB)
-MODEL_PSRR = "build/model/{corner}/psrr_curve.txt"
+# the model's PSRR curve, once its bench writes one into its run folder (frequency and PSRR in dB)
+MODEL_BENCH = "model"
+MODEL_PSRR = "model_psrr.txt"
 MODEL_PSRR_PENDING = "model_psrr"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -52,7 +53,7 @@ class Figure:
 
     @property
     def folder(self):
-        return self.where.replace(" ", "_").replace("=", "_")
+        return self.where.partition(",")[0].strip().replace(" ", "_").replace("=", "_")
 
 
 def read_text(path):
@@ -73,7 +74,8 @@ def parse_number(text, where):
 
 
 def parse_where(text, where):
-    words = text.split()
+    # "CORNER NAME=VALUE ..., a note" (the note names a statistic over samples)
+    words = text.partition(",")[0].split()
     if not words:
         raise InputError(f"{where}: empty corner")
     at = {}
@@ -615,6 +617,20 @@ def find_run(sources, bench, corner, at, needs="run.log"):
     raise InputError(f"no {bench} run at {corner} {condition_text(at)} with {needs} (looked in {places})")
 
 
+def model_curve(sources, corner):
+    # the model bench is a command, so its curve may lie in a folder of its own below the run's
+    for source in sources:
+        base = source.spec_dir / MODEL_BENCH
+        if not base.is_dir():
+            continue
+        for folder in sorted(base.iterdir()):
+            if folder.is_dir() and folder_at(folder.name, corner) == {}:
+                found = sorted(folder.rglob(MODEL_PSRR))
+                if found:
+                    return found[0]
+    return None
+
+
 def single_sources(folders):
     sources = []
     for folder in folders:
@@ -682,6 +698,7 @@ def plot_wake(waves, path):
         top.plot(time * 1e6, vout, color=COLOURS.get(corner), label=corner)
         bottom.plot(time * 1e6, ready, color=COLOURS.get(corner))
         bottom.plot(time * 1e6, pd, color=COLOURS.get(corner), linestyle=":", linewidth=0.8)
+    top.set_xlim(0, 260)
     top.set_ylabel("VOUT (V)")
     bottom.set_ylabel("READY, PD (V)")
     bottom.set_xlabel("time (us)")
@@ -785,8 +802,8 @@ def build(root, signoff_dir, single_dirs, template_path, out_path, fig_dir):
         run = find_run(sources, "psrr", corner, PLOT_LOAD, "psrr_curve.txt")
         frequency, psrr = read_curve(run.folder / "psrr_curve.txt")
         curves[corner] = (frequency, psrr)
-        model_path = root / MODEL_PSRR.format(corner=corner)
-        if model_path.exists():
+        model_path = model_curve(sources, corner)
+        if model_path is not None:
             model_curves[corner] = read_curve(model_path)
         signed = [line for line in lines if line.row == "psrr_10k" and line.corner == corner and line.figure]
         table_cell = f"{number_text(signed[0].figure.value)} dB" if signed else "none"
@@ -798,13 +815,13 @@ def build(root, signoff_dir, single_dirs, template_path, out_path, fig_dir):
         plot_runs.append(("psrr.png", run))
     plot_psrr(curves, model_curves, fig_dir / "psrr.png")
     if model_curves:
-        model_text = (f"The dashed curves are the model's ({', '.join(sorted(model_curves))}), from "
-                      f"`{MODEL_PSRR}`.")
+        model_text = (f"The dashed curves are the model's at {', '.join(model_curves)}, from the "
+                      f"{MODEL_PSRR} that its bench writes.")
     else:
         reason = pending_reason(pending, MODEL_PSRR_PENDING) or "no model curve has been written"
         model_text = (f"The model's curve, from 10 Hz to 10 MHz, is not drawn yet: {reason} "
-                      f"(signoff/pending, {MODEL_PSRR_PENDING}). Once `{MODEL_PSRR}` exists, "
-                      f"`make datasheet` draws it dashed on the same axes.")
+                      f"(signoff/pending, {MODEL_PSRR_PENDING}). Once the model bench writes {MODEL_PSRR} "
+                      f"into its run folders, `make datasheet` draws it dashed on the same axes.")
 
     waves, wake_rows = {}, []
     for corner in corner_names:

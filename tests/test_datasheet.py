@@ -31,6 +31,9 @@ def small_case(tmp_path):
                           ("wake", "tt_1v80_27c_iload_0.0005"), ("wake", "ss_1v62_0c_iload_0.0005")):
         (spec_dir / bench / folder).mkdir(parents=True)
         (spec_dir / bench / folder / "run.log").write_text("done\n")
+    for n in range(1, 31):
+        (spec_dir / "vout" / f"tt_1v80_27c_iload_0.0005_sample_{n}").mkdir()
+        (spec_dir / "vout" / f"tt_1v80_27c_iload_0.0005_sample_{n}" / "run.log").write_text("done\n")
     return tmp_path, spec_dir
 
 
@@ -120,7 +123,11 @@ def test_spec_lines_known_case(tmp_path):
     figures = datasheet.read_values(root / "values.csv")
     pending = datasheet.read_pending(root / "pending")
     lines = datasheet.spec_lines(config, figures, pending, report(), spec_dir)
-    assert len(lines) == 4 + 4 + 2 + 2
+    assert len(lines) == 4 + 1 + 4 + 2 + 2
+    sigma = [line for line in lines if line.row == "vout_sigma"]
+    assert [(line.corner, line.at) for line in sigma] == [("tt_1v80_27c", {"iload": 5e-4})]
+    assert sigma[0].margin == pytest.approx(0.0066732)
+    assert sigma[0].run == "vout/tt_1v80_27c_iload_0.0005_sample_1 to _30"
     vout = [line for line in lines if line.row == "vout"]
     assert [line.margin for line in vout] == pytest.approx([0.0998, 0.0998, 0.0701, 0.0699])
     assert vout[3].run == "vout/ss_1v62_0c_iload_0.0005"
@@ -144,6 +151,21 @@ def test_missing_figure_without_reason_fails(tmp_path):
                                  report([{"name": "wake", "status": "fail", "text": "ss_1v62_0c gave no value"}]),
                                  spec_dir)
     assert [line.missing for line in lines if line.row == "wake"] == ["", "no figure: ss_1v62_0c gave no value"]
+
+
+def test_where_with_note():
+    corner, at = datasheet.parse_where("tt_1v80_27c iload=0.0005, sigma of 30 samples", "case")
+    assert (corner, at) == ("tt_1v80_27c", {"iload": 5e-4})
+    assert figure(1.0).folder == "tt_1v80_27c_iload_0.0005"
+
+
+def test_missing_sample_folder_fails(tmp_path):
+    root, spec_dir = small_case(tmp_path)
+    shutil.rmtree(spec_dir / "vout" / "tt_1v80_27c_iload_0.0005_sample_17")
+    config = datasheet.read_config(root / "config.toml", root)
+    with pytest.raises(InputError, match="sample_17/run.log is missing"):
+        datasheet.spec_lines(config, datasheet.read_values(root / "values.csv"),
+                             datasheet.read_pending(root / "pending"), report(), spec_dir)
 
 
 def test_missing_run_folder_fails(tmp_path):

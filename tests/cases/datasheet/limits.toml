@@ -24,6 +24,16 @@ unit = "V"
 at = {iload = [0, 5e-4]}
 
 [[spec]]
+name = "vout_sigma"
+about = "Mismatch sigma of VOUT"
+figure = "vout.vout"
+max = 0.012
+unit = "V"
+samples = 30
+statistic = "sigma"
+at = {iload = 5e-4}
+
+[[spec]]
 name = "phase_margin"
 about = "Loop phase margin"
 figure = "loop.pm_deg"
