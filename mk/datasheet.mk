@@ -12,12 +12,15 @@ SIGNOFF_DIR ?= build/signoff
 # Single runs that hold the waveforms which a sign-off run made by older benches lacks
 SHEET_RUNS ?= $(wildcard build/sheet)
 SHEET_BENCHES := psrr wake loadstep
+# How the sign-off run was made, for the datasheet (SIGNOFF_ABOUT="'.ci/run' on a clean clone")
+SIGNOFF_ABOUT ?=
 
 .PHONY: datasheet datasheet-runs
 
 datasheet:
 	@test -x $(DATASHEET_PYTHON) || { echo "datasheet: $(DATASHEET_PYTHON) is missing (python3 -m venv build/venv; build/venv/bin/pip install scipy matplotlib pytest)"; exit 1; }
-	$(DATASHEET_PYTHON) scripts/datasheet.py --signoff $(SIGNOFF_DIR) $(SHEET_RUNS:%=--runs %)
+	$(DATASHEET_PYTHON) scripts/datasheet.py --signoff $(SIGNOFF_DIR) $(SHEET_RUNS:%=--runs %) \
+	  $(if $(SIGNOFF_ABOUT),--about "$(SIGNOFF_ABOUT)")
 
 # psrr, wake and loadstep at 500 uA at each corner, one run at a time (wake and loadstep take 6 to
 # 9 minutes of CPU each)

@@ -353,6 +353,8 @@ def condition_text(at):
 def number_text(value, digits=4):
     if value == 0:
         return "0"
+    if abs(value) >= 10 ** digits:
+        return f"{value:.0f}"
     text = f"{value:.{digits}g}"
     return text if "e" not in text else f"{value:.{digits - 1}e}"
 
@@ -499,7 +501,7 @@ def full_table(config, lines):
         if line.figure is None:
             figure, margin_cell, source, run = line.missing, "", "", ""
         else:
-            figure = f"{number_text(line.figure.value)} {line.figure.unit}"
+            figure = f"{number_text(line.figure.value, 5)} {line.figure.unit}"
             margin_cell = signed_text(line.margin)
             source, run = line.source, f"`{line.run}`"
         rows.append([titles[line.row], line.corner, condition_text(line.at), line.limit, figure, margin_cell,
@@ -517,7 +519,7 @@ def summary_table(config, lines, status):
         if measured:
             bad = worst([line.figure for line in measured], spec.get("min"), spec.get("max"))
             line = next(line for line in measured if line.figure is bad)
-            figure = f"{number_text(bad.value)} {bad.unit}"
+            figure = f"{number_text(bad.value, 5)} {bad.unit}"
             where = ", ".join(word for word in (bad.corner, condition_text(bad.at)) if word)
             margin_cell = signed_text(line.margin)
             state = status.get(spec.get("about", ""), "")
@@ -537,8 +539,11 @@ def block_table(blocks):
     for block in blocks:
         checks = block["report"]["checks"]
         for line in block["lines"]:
-            figure = line.missing if line.figure is None else f"{number_text(line.figure.value)} {line.figure.unit}"
-            margin_cell = "" if line.margin is None else signed_text(line.margin)
+            if line.figure is None:
+                figure, margin_cell = line.missing, ""
+            else:
+                figure = f"{number_text(line.figure.value, 5)} {line.figure.unit}"
+                margin_cell = signed_text(line.margin)
             rows.append([block["name"], line.row, line.corner, line.limit, figure, margin_cell, line.source,
                          checks.get("drc", {}).get("status", "not run"),
                          checks.get("lvs", {}).get("status", "not run"),
@@ -746,6 +751,12 @@ def plot_vout(lines, path):
 # ---------------------------------------------------------------------------------------------------
 # Datasheet
 # ---------------------------------------------------------------------------------------------------
+def signed_figure(lines, row, corner, at):
+    found = [line for line in lines if line.row == row and line.corner == corner and same_at(line.at, at)
+             and line.figure is not None]
+    return f"{number_text(found[0].figure.value, 5)} {found[0].figure.unit}" if found else "no figure"
+
+
 def run_note(run, signoff_time):
     if not run.source.single:
         return "the sign-off run"
@@ -762,7 +773,7 @@ def fill(template, fragments):
     return re.sub(r"\{\{(\w+)\}\}", lambda match: fragments[match.group(1)], template)
 
 
-def build(root, signoff_dir, single_dirs, template_path, out_path, fig_dir):
+def build(root, signoff_dir, single_dirs, template_path, out_path, fig_dir, about=""):
     root = Path(root)
     signoff_dir = Path(signoff_dir)
     top_dir = signoff_dir / TOP
@@ -832,7 +843,8 @@ def build(root, signoff_dir, single_dirs, template_path, out_path, fig_dir):
         except InputError as error:
             raise InputError(f"{run.folder}/wake_wave.txt: {error}")
         waves[corner] = (time, vout, ready, pd)
-        wake_rows.append([corner, f"{measures['wake_us']:.1f} us", f"{measures['settled_us']:.1f} us",
+        wake_rows.append([corner, f"{measures['wake_us']:.1f} us", signed_figure(lines, "wake", corner, PLOT_LOAD),
+                          f"{measures['settled_us']:.1f} us",
                           f"{measures['vfinal_v']:.4f} V", f"{measures['ready_error_pct']:.2f} %",
                           f"{measures['overshoot_pct']:.3f} %", f"`{run.label}`", run_note(run, signoff_time)])
         plot_runs.append(("wake.png", run))
@@ -848,8 +860,11 @@ def build(root, signoff_dir, single_dirs, template_path, out_path, fig_dir):
             raise InputError(f"{run.folder}/loadstep_wave.txt: {error}")
         steps[corner] = (time, vout, ready, step)
         step_rows.append([corner, f"{measures['vout_before_v']:.4f} V", f"{measures['droop_mv']:.1f} mV",
-                          f"{measures['peak_mv']:.1f} mV", f"{measures['vout_min_v']:.3f} V",
-                          f"{measures['vout_max_v']:.3f} V", f"{measures['recovery_us']:.1f} us",
+                          f"{measures['peak_mv']:.1f} mV", f"{measures['vout_min_v']:.4f} V",
+                          signed_figure(lines, "loadstep_vout_min", corner, PLOT_LOAD),
+                          f"{measures['vout_max_v']:.4f} V",
+                          signed_figure(lines, "loadstep_vout_max", corner, PLOT_LOAD),
+                          f"{measures['recovery_us']:.1f} us",
                           f"`{run.label}`", run_note(run, signoff_time)])
         plot_runs.append(("loadstep.png", run))
     plot_loadstep(steps, fig_dir / "loadstep.png")
@@ -867,7 +882,8 @@ def build(root, signoff_dir, single_dirs, template_path, out_path, fig_dir):
                                                                if spec["name"] == "wake"), corner_names)]
     fragments = {
         "SIGNOFF_RUN": (f"`signoff run signoff/{TOP}.toml` (signoff {report.get('version', '?')}), verdict "
-                        f"{report['verdict']}, report written {stamp(signoff_time)}"),
+                        f"{report['verdict']}, report written {stamp(signoff_time)}"
+                        + (f", {about}" if about else "")),
         "BLOCK_RUNS": "; ".join(f"{block['name']} {block['report']['verdict']} ({stamp(block['time'])})"
                                 for block in blocks),
         "SUMMARY_TABLE": summary_table(config, lines, status),
@@ -888,10 +904,12 @@ def build(root, signoff_dir, single_dirs, template_path, out_path, fig_dir):
         "PSRR_TABLE": table(["Corner", "At 10 kHz (curve)", "psrr_10k (sign-off)", "At 10 Hz", "Lowest",
                              "Run", "Made by"], psrr_rows),
         "MODEL_PSRR": model_text,
-        "WAKE_TABLE": table(["Corner", "PD to READY", "VOUT within 2 %", "VOUT final", "VOUT error at READY",
+        "WAKE_TABLE": table(["Corner", "PD to READY", "wake (sign-off)", "VOUT within 2 %", "VOUT final",
+                             "VOUT error at READY",
                              "Overshoot", "Run", "Made by"], wake_rows),
-        "LOADSTEP_TABLE": table(["Corner", "VOUT before", "Droop", "Peak", "VOUT min", "VOUT max", "Recovery",
-                                 "Run", "Made by"], step_rows),
+        "LOADSTEP_TABLE": table(["Corner", "VOUT before", "Droop", "Peak", "VOUT min",
+                                 "loadstep_vout_min (sign-off)", "VOUT max", "loadstep_vout_max (sign-off)",
+                                 "Recovery", "Run", "Made by"], step_rows),
         "SINGLE_RUNS": table(["Folder", "Command", "Run log written"], single_rows) if single_rows
         else "Every waveform is from the sign-off run itself.",
         "PENDING_PARTS": "\n".join(f"- {key}: {reason}" for key, reason in pending.items() if ":" not in key)
@@ -911,9 +929,10 @@ def main(argv):
     parser.add_argument("--template", default="doc/datasheet.in.md")
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--fig", default="doc/fig")
+    parser.add_argument("--about", default="", help="words on how the sign-off run was made")
     args = parser.parse_args(argv[1:])
     try:
-        build(args.root, args.signoff, args.runs, args.template, args.out, args.fig)
+        build(args.root, args.signoff, args.runs, args.template, args.out, args.fig, args.about)
     except InputError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -86,6 +86,9 @@ The netlist of each figure is given as one of these:
 - extracted: every analog block extracted;
 - model: the Verilog-A model.
 
+The sign-off's status reads "on the schematic" for every figure whose netlist holds a block that is
+not drawn, so it reads so for the extracted core as well.
+
 The first table gives the worst case of each row of the specification over its corners and loads.
 The margin is positive where the row is met, in the row's unit. Rows marked stretch gate nothing.
 
