@@ -12,7 +12,7 @@ import math
 import re
 import sys
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +22,7 @@ TOP = "retreg"
 BLOCKS = ("retreg_ref", "retreg_bias", "retreg_ea")
 ANALOG_CELLS = ("retreg_ref", "retreg_bias", "retreg_ea", "retreg_ss", "retreg_pass")
 PLOT_LOAD = {"iload": 5e-4}
+PLOTS = ("psrr.png", "vout_corners.png", "wake.png", "loadstep.png")
 SETTLE_BAND = 0.02
 FINAL_WINDOW = 20e-6
 GENERATOR = "scripts/datasheet.py"
@@ -426,7 +427,6 @@ class Line:
     source: str = ""
     run: str = ""
     missing: str = ""
-    stretch: bool = False
 
 
 def spec_lines(config, figures, pending, report, spec_dir, name=TOP):
@@ -442,7 +442,7 @@ def spec_lines(config, figures, pending, report, spec_dir, name=TOP):
         limit = limit_text(low, high, spec.get("unit", ""))
         own = [figure for figure in figures if figure.row == row]
         for corner, at in expand(spec, typical if spec.get("samples") else corner_names):
-            line = Line(row, corner, at, limit, stretch=bool(spec.get("stretch")))
+            line = Line(row, corner, at, limit)
             found = [figure for figure in own if figure.corner == corner and same_at(figure.at, at)]
             if len(found) > 1:
                 raise InputError(f"values.csv: {len(found)} figures of {row} at {corner} {at}")
@@ -803,8 +803,11 @@ def build(root, signoff_dir, single_dirs, template_path, out_path, fig_dir, abou
         blocks.append({"name": name, "report": block_report, "lines": block_lines,
                        "time": file_time(block_dir / "report.json")})
 
-    # plots
+    # plots, beside the pictures made elsewhere (make layout-png)
     fig_dir = Path(fig_dir)
+    for name in sorted(set(re.findall(r"\]\(fig/([\w.-]+)\)", template)) - set(PLOTS)):
+        if not (fig_dir / name).exists():
+            raise InputError(f"{fig_dir / name} is missing, and the template shows it")
     fig_dir.mkdir(parents=True, exist_ok=True)
     plot_runs = []
 

@@ -242,3 +242,45 @@ def test_command_fails_plainly(tmp_path):
     assert done.stderr.startswith("datasheet: ")
     assert "report.json" in done.stderr
     assert not (tmp_path / "datasheet.md").exists()
+
+
+# Run folders and printed figures
+def test_folder_names():
+    assert datasheet.folder_at("tt_1v80_27c_iload_0.0005", "tt_1v80_27c") == {"iload": 5e-4}
+    assert datasheet.folder_at("tt_1v80_27c_iload_0", "tt_1v80_27c") == {"iload": 0.0}
+    assert datasheet.folder_at("tt_1v80_27c", "tt_1v80_27c") == {}
+    assert datasheet.folder_at("ss_1v62_0c_iload_0", "tt_1v80_27c") is None
+    assert datasheet.folder_at("tt_1v80_27c_iload", "tt_1v80_27c") is None
+
+
+def test_find_run_skips_samples_and_other_loads(tmp_path):
+    for name in ("tt_1v80_27c_iload_0.0005_sample_1", "tt_1v80_27c_iload_0", "tt_1v80_27c_iload_0.0005"):
+        (tmp_path / "vout" / name).mkdir(parents=True)
+        (tmp_path / "vout" / name / "run.log").write_text("vout = 1.0\n")
+    source = datasheet.Source(tmp_path, "case")
+    run = datasheet.find_run([source], "vout", "tt_1v80_27c", {"iload": 5e-4})
+    assert run.folder.name == "tt_1v80_27c_iload_0.0005"
+    with pytest.raises(InputError, match="no vout run"):
+        datasheet.find_run([source], "vout", "ss_1v62_0c", {"iload": 5e-4})
+
+
+def test_prints(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("state: bias_us = 32.001 settle_us = 33.403 vout_pd_mv = -2.07e-06\n"
+                    "m_psrr_10k_db       =  4.066270e+01\n"
+                    "Error: 1.83309e+224, 2 out of range for ^\n"
+                    "wake_us = 154.501\n")
+    prints = datasheet.read_prints(path)
+    assert prints["bias_us"] == pytest.approx(32.001)
+    assert prints["settle_us"] == pytest.approx(33.403)
+    assert prints["vout_pd_mv"] == pytest.approx(-2.07e-6)
+    assert prints["m_psrr_10k_db"] == pytest.approx(40.6627)
+    assert prints["wake_us"] == pytest.approx(154.501)
+
+
+def test_number_text():
+    assert datasheet.number_text(42635.2) == "42635"
+    assert datasheet.number_text(0.0053268, 5) == "0.0053268"
+    assert datasheet.number_text(1.00026, 5) == "1.0003"
+    assert datasheet.signed_text(-0.1188) == "-0.119"
+    assert datasheet.signed_text(0.0) == "+0"
