@@ -4,8 +4,8 @@
 
 retreg is a SKY130 hard macro that supplies a 1.00 V retention rail (VOUT) to a processor's always-on
 registers and SRAM from a 1.62 to 1.98 V supply. It regulates 0 to 500 uA into a 100 pF rail
-capacitor over 0 to 70 C, draws about 8 uW while regulating and a few tens of nanoamperes when
-powered down, and wakes in a clocked sequence that ends in READY.
+capacitor over 0 to 70 C, draws about 9 uW while regulating and at most a few tens of nanoamperes
+when powered down, and wakes in a clocked sequence that ends in READY.
 
 The reference is a three-transistor subthreshold cell (one native nfet_03v3_nvt and two thick-oxide
 nfet_g5v0d10v5) whose output is set by their threshold difference, the thermal voltage and the
@@ -126,9 +126,8 @@ at 500 uA. The dotted lines are the limits of 0.90 and 1.10 V.
 
 PD must be high while VDD ramps up and for T_POR = 60 ms after VDD reaches 1.62 V. The reference
 charges its 20 pF hold capacitor with tens of picoamperes at the slow corner, so VREF takes tens of
-milliseconds to come within 0.5% of its value. With PD high the flip-flops are held in reset and READY
-stays low whatever state they start in. After T_POR the first release of PD is an ordinary wake-up
-(section 8).
+milliseconds to come within 0.5% of its value. With PD high the flip-flops are held in reset, so READY
+stays low during the ramp. After T_POR the first release of PD is an ordinary wake-up (section 8).
 
 The powerup bench ramps VDD from 0 V in 10 us with PD high, measures the time VREF takes to come
 within 0.5% (t_por_us), then releases PD at T_POR. The table below gives its figures at 500 uA, where

@@ -5,8 +5,8 @@
 
 retreg is a SKY130 hard macro that supplies a 1.00 V retention rail (VOUT) to a processor's always-on
 registers and SRAM from a 1.62 to 1.98 V supply. It regulates 0 to 500 uA into a 100 pF rail
-capacitor over 0 to 70 C, draws about 8 uW while regulating and a few tens of nanoamperes when
-powered down, and wakes in a clocked sequence that ends in READY.
+capacitor over 0 to 70 C, draws about 9 uW while regulating and at most a few tens of nanoamperes
+when powered down, and wakes in a clocked sequence that ends in READY.
 
 The reference is a three-transistor subthreshold cell (one native nfet_03v3_nvt and two thick-oxide
 nfet_g5v0d10v5) whose output is set by their threshold difference, the thermal voltage and the
@@ -194,9 +194,9 @@ The table below reads each curve at 10 kHz, beside the row's figure from the sig
 
 | Corner | At 10 kHz (curve) | psrr_10k (sign-off) | At 10 Hz | Lowest | Run | Made by |
 |---|---|---|---|---|---|---|
-| tt_1v80_27c | 40.66 dB | 40.66 dB | 27.37 dB | 25.09 dB at 1.12 MHz | `build/sheet/psrr_tt_1v80_27c/spec/psrr/tt_1v80_27c_iload_0.0005` | a single run of 2026-12-24 07:17 UTC, older than the sign-off run |
-| ss_1v62_0c | 36.21 dB | 36.21 dB | 29.58 dB | 24.72 dB at 1.12 MHz | `build/sheet/psrr_ss_1v62_0c/spec/psrr/ss_1v62_0c_iload_0.0005` | a single run of 2026-12-24 07:17 UTC, older than the sign-off run |
-| ff_1v98_70c | 48.96 dB | 48.96 dB | 27.21 dB | 25.15 dB at 1.41 MHz | `build/sheet/psrr_ff_1v98_70c/spec/psrr/ff_1v98_70c_iload_0.0005` | a single run of 2026-12-24 07:17 UTC, older than the sign-off run |
+| tt_1v80_27c | 40.66 dB | 40.663 dB | 27.37 dB | 25.09 dB at 1.12 MHz | `build/sheet/psrr_tt_1v80_27c/spec/psrr/tt_1v80_27c_iload_0.0005` | a single run of 2026-12-24 07:17 UTC, older than the sign-off run |
+| ss_1v62_0c | 36.21 dB | 36.206 dB | 29.58 dB | 24.72 dB at 1.12 MHz | `build/sheet/psrr_ss_1v62_0c/spec/psrr/ss_1v62_0c_iload_0.0005` | a single run of 2026-12-24 07:17 UTC, older than the sign-off run |
+| ff_1v98_70c | 48.96 dB | 48.956 dB | 27.21 dB | 25.15 dB at 1.41 MHz | `build/sheet/psrr_ff_1v98_70c/spec/psrr/ff_1v98_70c_iload_0.0005` | a single run of 2026-12-24 07:17 UTC, older than the sign-off run |
 
 ### 6.2 VOUT over corners and load
 
@@ -209,9 +209,8 @@ at 500 uA. The dotted lines are the limits of 0.90 and 1.10 V.
 
 PD must be high while VDD ramps up and for T_POR = 60 ms after VDD reaches 1.62 V. The reference
 charges its 20 pF hold capacitor with tens of picoamperes at the slow corner, so VREF takes tens of
-milliseconds to come within 0.5% of its value. With PD high the flip-flops are held in reset and READY
-stays low whatever state they start in. After T_POR the first release of PD is an ordinary wake-up
-(section 8).
+milliseconds to come within 0.5% of its value. With PD high the flip-flops are held in reset, so READY
+stays low during the ramp. After T_POR the first release of PD is an ordinary wake-up (section 8).
 
 The powerup bench ramps VDD from 0 V in 10 us with PD high, measures the time VREF takes to come
 within 0.5% (t_por_us), then releases PD at T_POR. The table below gives its figures at 500 uA, where
