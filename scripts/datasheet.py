@@ -632,8 +632,8 @@ def model_curve(sources, corner):
             if folder.is_dir() and folder_at(folder.name, corner) == {}:
                 found = sorted(folder.rglob(MODEL_PSRR))
                 if found:
-                    return found[0]
-    return None
+                    return found[0], found[0].relative_to(source.spec_dir).as_posix()
+    return None, None
 
 
 def single_sources(folders):
@@ -810,14 +810,15 @@ def build(root, signoff_dir, single_dirs, template_path, out_path, fig_dir, abou
             raise InputError(f"{fig_dir / name} is missing, and the template shows it")
     plot_runs = []
 
-    curves, model_curves, psrr_rows = {}, {}, []
+    curves, model_curves, model_files, psrr_rows = {}, {}, [], []
     for corner in corner_names:
         run = find_run(sources, "psrr", corner, PLOT_LOAD, "psrr_curve.txt")
         frequency, psrr = read_curve(run.folder / "psrr_curve.txt")
         curves[corner] = (frequency, psrr)
-        model_path = model_curve(sources, corner)
+        model_path, model_label = model_curve(sources, corner)
         if model_path is not None:
             model_curves[corner] = read_curve(model_path)
+            model_files.append(f"`{model_label}`")
         low = int(np.argmin(psrr))
         psrr_rows.append([corner, f"{psrr_at(frequency, psrr, 1e4):.2f} dB",
                           signed_figure(lines, "psrr_10k", corner, PLOT_LOAD),
@@ -826,8 +827,8 @@ def build(root, signoff_dir, single_dirs, template_path, out_path, fig_dir, abou
                           run_note(run, signoff_time)])
         plot_runs.append(("psrr.png", run))
     if model_curves:
-        model_text = (f"The dashed curves are the model's at {', '.join(model_curves)}, from the "
-                      f"{MODEL_PSRR} that its bench writes.")
+        model_text = (f"The dashed curves are the model's at {', '.join(model_curves)}, written by its bench "
+                      f"({', '.join(model_files)}).")
     else:
         reason = pending_reason(pending, MODEL_PSRR_PENDING) or "no model curve has been written"
         model_text = (f"The model's curve, from 10 Hz to 10 MHz, is not drawn yet: {reason} "

@@ -360,3 +360,13 @@ def test_whole_case_damaged(tmp_path, damage):
     assert done.stderr.startswith("datasheet: ")
     assert not (root / "doc" / "datasheet.md").exists()
     assert not (root / "doc" / "fig" / "wake.png").exists()
+
+
+def test_model_curve(tmp_path):
+    source = datasheet.Source(tmp_path, "case")
+    assert datasheet.model_curve([source], "tt_1v80_27c") == (None, None)
+    (tmp_path / "model" / "tt_1v80_27c").mkdir(parents=True)
+    shutil.copy(CASES / "psrr_curve.txt", tmp_path / "model" / "tt_1v80_27c" / "model_psrr.txt")
+    path, label = datasheet.model_curve([source], "tt_1v80_27c")
+    assert label == "model/tt_1v80_27c/model_psrr.txt"
+    assert datasheet.model_curve([source], "ss_1v62_0c") == (None, None)
