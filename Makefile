@@ -18,6 +18,7 @@ LOADS := iload=0,5e-4
 include mk/layout.mk
 include mk/flow.mk
 include mk/model.mk
+include mk/datasheet.mk
 
 # The whole regulator at tt_1v80_27c in one run of three benches side by side: VOUT and wake-up time
 # at 500 uA, quiescent current with no load. Both loads run for each bench, so the wall time is the
@@ -77,9 +78,6 @@ crossings:
 	signoff sim crossings/retreg_crossings.toml $(CROSS_LOADED) $(CROSS_OPTIONS) --at iload=0,5e-4 \
 	  --out build/crossings/loaded
 	signoff sim crossings/retreg_crossings.toml $(CROSS_BLOCKS) $(CROSS_OPTIONS) --out build/crossings/blocks
-
-datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
 	rm -rf build
