@@ -125,10 +125,12 @@ header, corners and cells as the sign-off.
 | `make model [CORNER=ss_1v62_0c]` | the Verilog-A model fitted from block runs at each corner, compared with the transistors (notes/model.md) |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow, with its violations and slacks (notes/seq-flow.md) |
 | `make flow-equiv` | the routed sequencer against the simulated netlist, by yosys-abc's dsec |
+| `make datasheet` | doc/datasheet.md and its plots in doc/fig from the last sign-off run |
 | `make crossings` | each block's shortest bench at eight corners beyond the three, outside CI (notes/crossings.md) |
 | `make test` | the scripts' pytest tests, then `signoff run` on every configuration in `signoff/` (what CI runs) |
 
-`make datasheet` is not built yet. It exits non-zero and says so.
+The datasheet is doc/datasheet.md, generated with its plots by `make datasheet` from the last
+sign-off run in build/signoff (its template is doc/datasheet.in.md).
 
 ## 5. Tools
 
