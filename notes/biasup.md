@@ -1,20 +1,28 @@
-# Bias start-up: the biasup bench
+# Bias start-up bench
 
-The bench (benches/biasup.sp) holds retreg_bias with its real loads: retreg_ea and retreg_ss in the
-BIAS state (EN_AMP and EN_SS high, RAMP_RST and HDR_B high, EN_BLD low, each from a
-sky130_fd_sc_hd__buf_1 on the bench's supply), retreg_ref driving VREF and the amplifier's INN
-through its divider, and retreg_pass with the rail capacitor holding VG and VOUT. EN_BIAS comes from
-a buf_1 as well. Two unit mirrors added by the bench (nfet w=1 l=4 under a w=1 l=1 cascode at VBN
-and VBNC, pfet w=2 l=4 under a w=2 l=1 cascode at VBP and VBPC) read the unit current, with their
-drains where the blocks' mirrors hold theirs. t_up_us is the time from EN_BIAS crossing half of VDD
-to the later of the two unit currents entering, for the last time, a band of 2% around its settled
-value (the mean of 65 to 70 us). A case gives no time unless both currents lie between 100 and
-600 nA, VBN and VDD - VBP are above 0.1 V, and the settled mean moves by less than 0.2% from the
-5 us before.
+## 1. Bench
 
-## Initial states
+The bench (benches/biasup.sp) holds retreg_bias with its real loads. retreg_ea and retreg_ss are in
+the BIAS state, with EN_AMP and EN_SS high, RAMP_RST and HDR_B high and EN_BLD low, each driven by a
+sky130_fd_sc_hd__buf_1 on the bench's supply. retreg_ref drives VREF and the amplifier's INN through
+its divider, and retreg_pass with the rail capacitor holds VG and VOUT. EN_BIAS also comes from a
+buf_1.
 
-Six transients run in one deck, each after `alterparam` and `reset`.
+Two unit mirrors added by the bench read the unit current, with their drains where the blocks'
+mirrors hold theirs. The N unit is an nfet w=1 l=4 under a w=1 l=1 cascode at VBN and VBNC, and the
+P unit is a pfet w=2 l=4 under a w=2 l=1 cascode at VBP and VBPC.
+
+## 2. Measurement
+
+t_up_us is the time from EN_BIAS crossing half of VDD to the later of the two unit currents
+entering, for the last time, a band of 2% around its settled value. The settled value is the mean
+from 65 to 70 us. A case gives no time unless both currents lie between 100 and 600 nA, VBN and
+VDD - VBP are above 0.1 V, and the settled mean moves by less than 0.2% from the 5 us before.
+
+## 3. Initial states
+
+Six transients run in one deck, each after `alterparam` and `reset`. Their supply, enable and
+initial state are given in the table below.
 
 | case | VDD | EN_BIAS | inner nodes of the bias (.ic) |
 |---|---|---|---|
@@ -25,10 +33,11 @@ Six transients run in one deck, each after `alterparam` and `reset`.
 | full_on | up | rising at 1 ns | P gates at VSS, N gates at VDD, start-up idle |
 | zero | up | rising at 1 ns | the core's zero state, start-up idle (sd high, su low) |
 
-## Results
+## 4. Results
 
-Each figure below is from `signoff sim signoff/retreg.toml biasup --corner C` on the schematic
-(the bias is not yet laid out in that configuration). The limit is 32 us at every corner.
+Each figure in the table below is from `signoff sim signoff/retreg.toml biasup --corner C` on the
+schematic, because the bias is not yet laid out in that configuration. The limit is 32 us at every
+corner.
 
 | case | tt_1v80_27c (us) | ss_1v62_0c (us) | ff_1v98_70c (us) |
 |---|---|---|---|
@@ -43,24 +52,35 @@ Each figure below is from `signoff sim signoff/retreg.toml biasup --corner C` on
 | VBN / VBP (V) | 0.638 / 0.701 | 0.661 / 0.487 | 0.614 / 0.931 |
 | CPU time of the run (s) | 160 | 177 | 192 |
 
-The same bench with the drawn bias and amplifier extracted (a scratch copy of
-signoff/retreg.toml under build/ that gives the two cells their layout keys) gave 9.64 us at
-ss_1v62_0c, again from the ramp, with the same settled currents (194.2 / 190.5 nA), in 271 s of
-CPU. The .ic lines reach the extracted bias's inner nodes because the extracted netlist keeps the
+The N unit is the later of the two in most cases, by about 0.1 us. The ramp case is the worst
+because its time starts when EN_BIAS passes half of the final VDD, 5 us before VDD is up. Every case
+settles to the same current, so the bias has no second operating point from these starts. The zero
+state restarts through the start-up's own sense as fast as from EN low.
+
+## 5. Extracted bias and amplifier
+
+The same bench was run once with the drawn bias and amplifier extracted, in a scratch copy of
+signoff/retreg.toml under build/ that gives the two cells their layout keys. Its figures are given
+in the table below.
+
+| corner | t_up_us | worst case | settled IU, N / P unit (nA) | CPU time (s) |
+|---|---|---|---|---|
+| ss_1v62_0c | 9.64 | ramp | 194.2 / 190.5 | 271 |
+
+The .ic lines reach the extracted bias's inner nodes because the extracted netlist keeps the
 schematic's net names.
 
-The N unit is the later of the two in most cases, by about 0.1 us. The ramp case is the worst because
-its time starts when EN_BIAS passes half of the final VDD, 5 us before VDD is up. Every case
-settles to the same current, so the bias has no second operating point from these starts, and the
-zero state restarts through the start-up's own sense as fast as from EN low.
+## 6. Failures met
 
-## Failures met
+### 6.1 A worst value kept in a vector was lost at the next transient
 
-**A worst value kept in a vector was lost at the next transient.** The first deck kept the worst
-case's figures with `let`; after the next `tran` the vectors belonged to an older plot, and the
-echo of the worst case failed ("no such variable"), so no figure was printed at any corner.
-Fix: the worst case's figures are kept in `set` variables, which belong to no plot.
+The first deck kept the worst case's figures with `let`. After the next `tran` the vectors belonged
+to an older plot, and the echo of the worst case failed ("no such variable"), so no figure was
+printed at any corner. The worst case's figures are now kept in `set` variables, which belong to no
+plot.
 
-**The unit N current printed negative.** The probe source runs from VDD to the cascode's drain, so
-its branch current is positive; the first deck negated it and the state check withheld the figure.
-Fix: the sign is taken as the source gives it.
+### 6.2 The unit N current printed negative
+
+The probe source runs from VDD to the cascode's drain, so its branch current is positive. The first
+deck negated it, and the state check withheld the figure. The sign is now taken as the source gives
+it.

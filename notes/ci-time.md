@@ -1,23 +1,28 @@
 # Time of the CI run
 
-## Whole runs
+## 1. Whole runs
 
-- `.ci/run` on a clean clone of the committed benches (2026-12-24, 8 cores, machine otherwise idle):
-  1164 s (19.4 minutes), SIGNOFF OPEN, exit 0. That was before the wake bench's time-step guide and
-  the extracted kit cells.
-- `.ci/run` on a clean clone (2026-12-24, 8 cores, with other simulations sharing the machine):
-  1675 s (28 minutes), SIGNOFF OPEN. The spec group takes most of it (about 12 minutes: six wake runs
-  of about 6 minutes of CPU each beside 30 mismatch samples of vout), then the planted fault (six
-  more wake runs, about 9 minutes).
-- A local `signoff run signoff/retreg.toml` before it: spec 701 s, faults 528 s.
-- `.ci/run` on a clean clone with the core drawn and every row on it extracted (2026-12-24, 8 cores,
-  shared with three other simulation jobs): 2037 s, 153.7 minutes of CPU, SIGNOFF FAIL. The powerup
-  bench gave no figure at two corners (an ngspice error at its operating point, notes/powerup.md).
-- `.ci/run` on a clean clone after the powerup bench's fix (2026-12-24, 8 cores, shared with three
-  other simulation jobs): 2330 s (38.8 minutes), 157.7 minutes of CPU (156.1 user, 1.6 system),
-  exit 0. retreg_ref, retreg_bias and retreg_ea ended SIGNOFF PASS and retreg SIGNOFF OPEN. The
-  retreg configuration took 1625 s in its spec group and 513 s in its faults. Its longest runs, by
-  wall time with the machine oversubscribed, are listed below.
+Each run in the table below is `.ci/run` on a clean clone, made on 2026-12-24 on the 8-core
+machine. The first two ran on the committed benches, the first of them before the wake bench's
+time-step guide and the extracted kit cells.
+
+| run | machine | wall | CPU | result |
+|---|---|---|---|---|
+| committed benches | otherwise idle | 1164 s (19.4 minutes) | | SIGNOFF OPEN, exit 0 |
+| committed benches | shared with other simulations | 1675 s (28 minutes) | | SIGNOFF OPEN |
+| core drawn, every row on it extracted | shared with three other simulation jobs | 2037 s | 153.7 minutes | SIGNOFF FAIL |
+| the same after the powerup bench's fix | shared with three other simulation jobs | 2330 s (38.8 minutes) | 157.7 minutes (156.1 user, 1.6 system) | exit 0 |
+
+In the second run the spec group took most of the time, about 12 minutes, in which six wake runs of
+about 6 minutes of CPU each ran beside 30 mismatch samples of vout. The planted fault followed with
+six more wake runs in about 9 minutes. A local `signoff run signoff/retreg.toml` before it took 701 s
+for the spec group and 528 s for the faults.
+
+The third run failed because the powerup bench gave no figure at two corners, from an ngspice error
+at its operating point (notes/powerup.md). In the last run retreg_ref, retreg_bias and retreg_ea
+ended SIGNOFF PASS and retreg SIGNOFF OPEN. The retreg configuration took 1625 s in its spec group
+and 513 s in its faults. Its longest runs, by wall time with the machine oversubscribed, are listed
+in the table below.
 
 | run | wall |
 |---|---|
@@ -28,22 +33,18 @@
 | biasup, ss_1v62_0c | 325 s |
 | loadstep, tt_1v80_27c and ss_1v62_0c (500 uA) | 351 and 343 s |
 
-## Wake runs
+## 2. Wake runs
 
-Each run below is one `signoff sim signoff/retreg.toml wake --corner C --at iload=I --samples 0` of
-the committed wake bench (400 us, one rising-edge time-step guide, CLK stopped after 260 clocks, the
-SoC's buf_2 driver on CLK and PD), in a scratch copy of the repository, with the analog blocks as
-schematics and the sequencer's kit cells extracted. CPU is user plus system time of the whole
-command (ngspice and the cells' extraction), with four such runs sharing the 8-core machine with
-other work. The faulted runs carry tests/faults/ready_at_handoff.patch and `make seq`.
+Each wake run below is one `signoff sim signoff/retreg.toml wake --corner C --at iload=I --samples 0`
+of the committed wake bench, in a scratch copy of the repository. The bench runs for 400 us with one
+rising-edge time-step guide, stops CLK after 260 clocks and drives CLK and PD through the SoC's
+buf_2. The analog blocks are schematics and the sequencer's kit cells are extracted. CPU is the user
+plus system time of the whole command (ngspice and the cells' extraction), with four such runs
+sharing the 8-core machine with other work. The faulted runs carry tests/faults/ready_at_handoff.patch
+and `make seq`.
 
-The ss_1v62_0c run with no load, the one that design review R10 names:
-
-| bench | corner | load | CPU | wall | figure |
-|---|---|---|---|---|---|
-| wake | ss_1v62_0c | 0 | 384.8 s (6.4 min) | 384.7 s | wake_us 187.50, overshoot_pct 0.044 |
-
-Every wake run:
+The ss_1v62_0c run with no load, the one that design review R10 names, took 384.8 s (6.4 min) of CPU.
+Every wake run is given in the table below.
 
 | bench | corner | load | CPU | wall | figure |
 |---|---|---|---|---|---|
@@ -53,17 +54,19 @@ Every wake run:
 | wake | ss_1v62_0c | 500 uA | 430.6 s | 430.9 s | wake_us 187.50, overshoot_pct 0.042 |
 | wake | ff_1v98_70c | 0 | 413.8 s | 413.7 s | wake_us 126.50, overshoot_pct 0.112 |
 | wake | ff_1v98_70c | 500 uA | 356.0 s | 356.1 s | wake_us 126.50, overshoot_pct 0.029 |
-| wake, faulted | tt_1v80_27c | 0 | 356.0 s | 355.7 s | none: SETTLE 1.60 us (VOUT at READY within 1.29%) |
-| wake, faulted | tt_1v80_27c | 500 uA | 401.3 s | 400.9 s | none: SETTLE 1.61 us (VOUT at READY within 1.61%) |
-| wake, faulted | ss_1v62_0c | 0 | 423.8 s | 423.5 s | none: SETTLE 1.57 us (VOUT at READY within 1.90%) |
-| wake, faulted | ss_1v62_0c | 500 uA | 376.8 s | 376.7 s | none: SETTLE 1.75 us (VOUT at READY 2.14% off) |
-| wake, faulted | ff_1v98_70c | 0 | 367.1 s | 367.1 s | none: SETTLE 1.81 us (VOUT at READY within 0.58%) |
-| wake, faulted | ff_1v98_70c | 500 uA | 361.3 s | 361.4 s | none: SETTLE 1.81 us (VOUT at READY within 1.08%) |
+| wake, faulted | tt_1v80_27c | 0 | 356.0 s | 355.7 s | none, SETTLE 1.60 us (VOUT at READY within 1.29%) |
+| wake, faulted | tt_1v80_27c | 500 uA | 401.3 s | 400.9 s | none, SETTLE 1.61 us (VOUT at READY within 1.61%) |
+| wake, faulted | ss_1v62_0c | 0 | 423.8 s | 423.5 s | none, SETTLE 1.57 us (VOUT at READY within 1.90%) |
+| wake, faulted | ss_1v62_0c | 500 uA | 376.8 s | 376.7 s | none, SETTLE 1.75 us (VOUT at READY 2.14% off) |
+| wake, faulted | ff_1v98_70c | 0 | 367.1 s | 367.1 s | none, SETTLE 1.81 us (VOUT at READY within 0.58%) |
+| wake, faulted | ff_1v98_70c | 500 uA | 361.3 s | 361.4 s | none, SETTLE 1.81 us (VOUT at READY within 1.08%) |
 
-The twelve wake runs that CI holds (six for the row, six for the planted fault) take about
-80 minutes of CPU together, against 6 to 7 minutes a run aimed at and 15 minutes allowed.
+The twelve wake runs that CI holds, six for the row and six for the planted fault, take about
+80 minutes of CPU together. The aim was 6 to 7 minutes a run, and 15 minutes are allowed.
 
-## Other runs of the sequenced benches
+## 3. Other runs of the sequenced benches
+
+The runs of the loadstep and powerup benches are given in the table below.
 
 | bench | corner | load | CPU | figure |
 |---|---|---|---|---|

@@ -1,9 +1,12 @@
 # Corner crossings
 
+## 1. Corners
+
 `make crossings` runs each block's shortest bench on the schematic at eight corners beyond the
-specification's three, judged by the same rows (crossings/retreg_crossings.toml includes
-signoff/retreg.toml and adds the corners and the drawn blocks' own benches). The corners are
-listed below. Skewed and typical transistors take the kit's nominal resistors and capacitors.
+specification's three, judged by the same rows. Its configuration, crossings/retreg_crossings.toml,
+includes signoff/retreg.toml and adds the corners and the drawn blocks' own benches. Skewed and
+typical transistors take the kit's nominal resistors and capacitors. The corners are listed in the
+table below.
 
 | corner | process | VDD | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -16,14 +19,14 @@ listed below. Skewed and typical transistors take the kit's nominal resistors an
 | tt_1v80_27c_rc_high | tt | 1.80 V | 27 C | high |
 | tt_1v80_27c_rc_low | tt | 1.80 V | 27 C | low |
 
-## 1. Results
+## 2. Results
 
-Every case is met. The table gives the worst figure of each bench over the eight corners, at 0 and
-500 uA where the bench takes a load, with its limit. The figures of vout, loop, psrr and the four
-block benches are from `make crossings` (build/crossings/loaded and blocks) after the reference
-filter of section 2; pd's are from the same command on pd alone (build/crossings/pd), after the
-sequencer's kit cells and the pin driver were added to the benches. The pd row holds its own
-temperature of 70 C at every corner.
+Every case is met. The figures of vout, loop, psrr and the four block benches are from
+`make crossings` (build/crossings/loaded and blocks) after the reference filter of section 3. The
+figures of pd are from the same command on pd alone (build/crossings/pd), after the sequencer's kit
+cells and the pin driver were added to the benches. The pd row holds its own temperature of 70 C at
+every corner. The table below gives the worst figure of each bench over the eight corners, at 0 and
+500 uA where the bench takes a load, with its limit.
 
 | bench (row) | limit | worst | where | best |
 |---|---|---|---|---|
@@ -43,22 +46,25 @@ so the budget moved and no limit did.
 `make crossings JOBS=6` on a fresh clone of the committed design (2026-12-24) exited 0 in 7.9 minutes
 and 45.6 minutes of CPU, with the figures of the table above.
 
-## 2. The case mended
+## 3. PSRR at sf_1v62_70c
 
-**PSRR at sf_1v62_70c.** The first crossing run gave psrr_10k 30.5 dB at 500 uA and 29.9 dB with no
-load at sf_1v62_70c (psrr bench, schematic). The reference runs at 41 nA there, its output resistance
-is near 1 Mohm, and VREF followed VDD at -32.5 dB up to 1 kHz and -35.7 dB at 10 kHz into the 20 pF
-hold (scratch copy of that psrr run with VREF printed). Through 1/beta that path alone leaves about
-29 dB at VOUT. Fix: a res_xhigh_po filter (seven units w=0.35 l=100 in series, 4.4 to 5.9 Mohm over
-the corners in the model bench's AC run) between the reference and the hold inside retreg_ss, so the
-hold, the comparator and the mux sit behind it. VSET
-then follows VDD at -50 dB, and psrr_10k is 45.2 dB at sf_1v62_70c. At the three corners of the
-specification the row moved from 40.6, 36.2 and 38.1 dB to 40.6, 36.2 and 50.2 dB at 500 uA
-(psrr bench, `signoff sim`, schematic). The case is covered by `make crossings` and by this note;
-it is not a row of the sign-off, because the sign-off's corners are the specification's three.
+The first crossing run gave psrr_10k 30.5 dB at 500 uA and 29.9 dB with no load at sf_1v62_70c
+(psrr bench, schematic). The reference runs at 41 nA there and its output resistance is near
+1 Mohm. A scratch copy of that psrr run with VREF printed showed VREF following VDD at -32.5 dB up to
+1 kHz and -35.7 dB at 10 kHz into the 20 pF hold. Through 1/beta that path alone leaves about 29 dB
+at VOUT.
 
-## 3. Not run
+The fix is a res_xhigh_po filter between the reference and the hold inside retreg_ss, so that the
+hold, the comparator and the mux sit behind it. It is seven units of w=0.35 l=100 in series, 4.4 to
+5.9 Mohm over the corners in the model bench's AC run. VSET then follows VDD at -50 dB, and psrr_10k
+is 45.2 dB at sf_1v62_70c. At the three corners of the specification the row moved from 40.6, 36.2
+and 38.1 dB to 40.6, 36.2 and 50.2 dB at 500 uA (psrr bench, `signoff sim`, schematic).
+
+The case is covered by `make crossings` and by this note. It is not a row of the sign-off, because
+the sign-off's corners are the specification's three.
+
+## 4. Not run
 
 The wake, iq, powerup and loadstep benches of the whole circuit with its sequencer were not run at
-the crossings: each takes six to seven minutes of CPU, and the sequencer's shortest bench here is pd.
-Mismatch was not drawn at the crossings.
+the crossings. Each takes six to seven minutes of CPU, and the sequencer's shortest bench here is
+pd. Mismatch was not drawn at the crossings.

@@ -1,7 +1,9 @@
 # Planted faults
 
+## 1. Faults
+
 Each planted fault is a patch in tests/faults/ that the sign-off applies to a copy of the design,
-then reruns the row that must catch it. The faults are listed in the table below.
+and the sign-off then reruns the row that must catch it. The faults are listed in the table below.
 
 | fault | kind | slip | caught by |
 |---|---|---|---|
@@ -10,11 +12,12 @@ then reruns the row that must catch it. The faults are listed in the table below
 | bleeder_length | circuit (pass), moves a figure of the model | last bleeder segment typed l=900 instead of l=90 | phase_margin |
 | divider_via_missing | layout (retreg_ref) | a via of the divider left out of the layout script | lvs of retreg_ref |
 
-## 1. bleeder_length
+## 2. bleeder_length
 
 The bleeder string becomes four times longer, so its current falls to a quarter and the no-load
 output pole moves down toward the loop's unity-gain frequency. A scratch copy with the patch applied
-gave the figures below (`signoff sim signoff/retreg.toml loop --at iload=0,5e-4`, extracted core).
+gave the figures in the table below (`signoff sim signoff/retreg.toml loop --at iload=0,5e-4`,
+extracted core).
 
 | corner | pm_deg, no load | pm_deg, 500 uA | unfaulted, no load (CI run) |
 |---|---|---|---|
