@@ -2,9 +2,9 @@
 
 ## 1. Whole runs
 
-Each run in the table below is `.ci/run` on a clean clone, made on 2026-12-24 on the 8-core
-machine. The first two ran on the committed benches, the first of them before the wake bench's
-time-step guide and the extracted kit cells.
+Each run in the table below is `.ci/run` on a clean clone, made on 2026-12-24 on the 8-core machine.
+The first two ran on the committed benches, the first of them before the wake bench's time-step
+guide and the extracted kit cells.
 
 | run | machine | wall | CPU | result |
 |---|---|---|---|---|
@@ -15,8 +15,8 @@ time-step guide and the extracted kit cells.
 
 In the second run the spec group took most of the time, about 12 minutes, in which six wake runs of
 about 6 minutes of CPU each ran beside 30 mismatch samples of vout. The planted fault followed with
-six more wake runs in about 9 minutes. A local `signoff run signoff/retreg.toml` before it took 701 s
-for the spec group and 528 s for the faults.
+six more wake runs in about 9 minutes. A local `signoff run signoff/retreg.toml` before it took 701
+s for the spec group and 528 s for the faults.
 
 The third run failed because the powerup bench gave no figure at two corners, from an ngspice error
 at its operating point (notes/powerup.md). In the last run retreg_ref, retreg_bias and retreg_ea
@@ -35,16 +35,16 @@ in the table below.
 
 ## 2. Wake runs
 
-Each wake run below is one `signoff sim signoff/retreg.toml wake --corner C --at iload=I --samples 0`
-of the committed wake bench, in a scratch copy of the repository. The bench runs for 400 us with one
-rising-edge time-step guide, stops CLK after 260 clocks and drives CLK and PD through the SoC's
+Each wake run below is one `signoff sim signoff/retreg.toml wake --corner C --at iload=I --samples
+0` of the committed wake bench, in a scratch copy of the repository. The bench runs for 400 us with
+one rising-edge time-step guide, stops CLK after 260 clocks and drives CLK and PD through the SoC's
 buf_2. The analog blocks are schematics and the sequencer's kit cells are extracted. CPU is the user
 plus system time of the whole command (ngspice and the cells' extraction), with four such runs
-sharing the 8-core machine with other work. The faulted runs carry tests/faults/ready_at_handoff.patch
-and `make seq`.
+sharing the 8-core machine with other work. The faulted runs carry
+tests/faults/ready_at_handoff.patch and `make seq`.
 
-The ss_1v62_0c run with no load, the one that design review R10 names, took 384.8 s (6.4 min) of CPU.
-Every wake run is given in the table below.
+The ss_1v62_0c run with no load, the one that design review R10 names, took 384.8 s (6.4 min) of
+CPU. Every wake run is given in the table below.
 
 | bench | corner | load | CPU | wall | figure |
 |---|---|---|---|---|---|
@@ -61,8 +61,8 @@ Every wake run is given in the table below.
 | wake, faulted | ff_1v98_70c | 0 | 367.1 s | 367.1 s | none, SETTLE 1.81 us (VOUT at READY within 0.58%) |
 | wake, faulted | ff_1v98_70c | 500 uA | 361.3 s | 361.4 s | none, SETTLE 1.81 us (VOUT at READY within 1.08%) |
 
-The twelve wake runs that CI holds, six for the row and six for the planted fault, take about
-80 minutes of CPU together. The aim was 6 to 7 minutes a run, and 15 minutes are allowed.
+The twelve wake runs that CI holds, six for the row and six for the planted fault, take about 80
+minutes of CPU together. The aim was 6 to 7 minutes a run, and 15 minutes are allowed.
 
 ## 3. Other runs of the sequenced benches
 

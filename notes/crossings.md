@@ -21,12 +21,12 @@ table below.
 
 ## 2. Results
 
-Every case is met. The figures of vout, loop, psrr and the four block benches are from
-`make crossings` (build/crossings/loaded and blocks) after the reference filter of section 3. The
-figures of pd are from the same command on pd alone (build/crossings/pd), after the sequencer's kit
-cells and the pin driver were added to the benches. The pd row holds its own temperature of 70 C at
-every corner. The table below gives the worst figure of each bench over the eight corners, at 0 and
-500 uA where the bench takes a load, with its limit.
+Every case is met. The figures of vout, loop, psrr and the four block benches are from `make
+crossings` (build/crossings/loaded and blocks) after the reference filter of section 3. The figures
+of pd are from the same command on pd alone (build/crossings/pd), after the sequencer's kit cells
+and the pin driver were added to the benches. The pd row holds its own temperature of 70 C at every
+corner. The table below gives the worst figure of each bench over the eight corners, at 0 and 500 uA
+where the bench takes a load, with its limit.
 
 | bench (row) | limit | worst | where | best |
 |---|---|---|---|---|
@@ -40,19 +40,19 @@ every corner. The table below gives the worst figure of each bench over the eigh
 | ea_gain (ea_gain of retreg_ea) | at least 60 dB | 82.0 dB | ff_1v62_70c | 86.1 dB |
 
 The reference's current reaches 40.7 nA at sf_1v62_70c (vout and pd benches), above the
-architecture's budget of 30 nA set at ff_1v98_70c. The power-down current stays at 42.1 nA there,
-so the budget moved and no limit did.
+architecture's budget of 30 nA set at ff_1v98_70c. The power-down current stays at 42.1 nA there, so
+the budget moved and no limit did.
 
-`make crossings JOBS=6` on a fresh clone of the committed design (2026-12-24) exited 0 in 7.9 minutes
-and 45.6 minutes of CPU, with the figures of the table above.
+`make crossings JOBS=6` on a fresh clone of the committed design (2026-12-24) exited 0 in 7.9
+minutes and 45.6 minutes of CPU, with the figures of the table above.
 
 ## 3. PSRR at sf_1v62_70c
 
-The first crossing run gave psrr_10k 30.5 dB at 500 uA and 29.9 dB with no load at sf_1v62_70c
-(psrr bench, schematic). The reference runs at 41 nA there and its output resistance is near
-1 Mohm. A scratch copy of that psrr run with VREF printed showed VREF following VDD at -32.5 dB up to
-1 kHz and -35.7 dB at 10 kHz into the 20 pF hold. Through 1/beta that path alone leaves about 29 dB
-at VOUT.
+The first crossing run gave psrr_10k 30.5 dB at 500 uA and 29.9 dB with no load at sf_1v62_70c (psrr
+bench, schematic). The reference runs at 41 nA there and its output resistance is near 1 Mohm. A
+scratch copy of that psrr run with VREF printed showed VREF following VDD at -32.5 dB up to 1 kHz
+and -35.7 dB at 10 kHz into the 20 pF hold. Through 1/beta that path alone leaves about 29 dB at
+VOUT.
 
 The fix is a res_xhigh_po filter between the reference and the hold inside retreg_ss, so that the
 hold, the comparator and the mux sit behind it. It is seven units of w=0.35 l=100 in series, 4.4 to

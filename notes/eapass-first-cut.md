@@ -13,23 +13,23 @@ fixes.
 
 Every instance of the native follower with l=0.908 stopped with "could not find a valid modelname".
 The model bins end at lmax = 0.90799999 um, just below 0.908, and 0.908 um is not on the 5 nm grid
-anyway. The follower uses L = 0.9 um, the longest on-grid length inside the bins. The
-architecture's L = 0.908 um (retreg: architecture and budgets, Blocks, and Design review of the
-plan, R3) reads as 0.9 um here.
+anyway. The follower uses L = 0.9 um, the longest on-grid length inside the bins. The architecture's
+L = 0.908 um (retreg: architecture and budgets, Blocks, and Design review of the plan, R3) reads as
+0.9 um here.
 
 ## 3. Input pair and tail
 
 The pfet_01v8 input pair is not in weak inversion, and at ss it has no room for a cascoded tail. At
 250 nA with the gate at 0.45 V, a w=20 l=4 pair device needs Vsg = 1.06 V at ss_1v62_0c (device
-sweep, eapass scratch). Its gm/I peaks near 40 /V only below 1 nA and is about 20 /V at 250 to
-500 nA, even for W/L = 240. The kit's pfet_01v8 threshold at these current densities is near 0.9 to
-1.0 V, not the 0.63 V quoted at the kit's test bias. With VDD = 1.62 V and a common mode of 0.45 V
-the tail gets about 0.3 V.
+sweep, eapass scratch). Its gm/I peaks near 40 /V only below 1 nA and is about 20 /V at 250 to 500
+nA, even for W/L = 240. The kit's pfet_01v8 threshold at these current densities is near 0.9 to 1.0
+V, not the 0.63 V quoted at the kit's test bias. With VDD = 1.62 V and a common mode of 0.45 V the
+tail gets about 0.3 V.
 
-The pair is therefore wide and short (w=120 l=0.5, bulk tied to its common source), with Vsg
-0.83 V. The tail is made of single units without a cascode, 0.23 V above their vdsat (saturation
-deck, ss_1v62_0c, 500 uA). The architecture's slew and UGF estimates assumed a weak-inversion pair,
-and the Gm per tail current is about two thirds of that.
+The pair is therefore wide and short (w=120 l=0.5, bulk tied to its common source), with Vsg 0.83 V.
+The tail is made of single units without a cascode, 0.23 V above their vdsat (saturation deck,
+ss_1v62_0c, 500 uA). The architecture's slew and UGF estimates assumed a weak-inversion pair, and
+the Gm per tail current is about two thirds of that.
 
 ## 4. Offset
 
@@ -44,11 +44,11 @@ time gave the figures in the table below.
 | mirror | 0.66 mV |
 
 Each sink carried more current than a pair device, and a sink's gm/I, set by VBN, is near the
-pair's, so its threshold error reached the input at more than its own size. The fix is a tail of
-4 IU and folded branches of IU/2. The sinks stay at 2.5 IU, and the cascodes are now two series
-units, so VBNC and VBPC still hold the drains at about 0.22 V. The offset is then 1.40 mV sigma with
-a mean of -0.16 mV (30 seeds, tt_1v80_27c). The supply current is still 5 IU by count, 1.15 uA
-measured (iq deck, tt_1v80_27c).
+pair's, so its threshold error reached the input at more than its own size. The fix is a tail of 4
+IU and folded branches of IU/2. The sinks stay at 2.5 IU, and the cascodes are now two series units,
+so VBNC and VBPC still hold the drains at about 0.22 V. The offset is then 1.40 mV sigma with a mean
+of -0.16 mV (30 seeds, tt_1v80_27c). The supply current is still 5 IU by count, 1.15 uA measured (iq
+deck, tt_1v80_27c).
 
 ## 5. Unity-gain frequency
 
@@ -66,10 +66,10 @@ Cc = 12 pF is kept.
 ## 6. Output cascode at ss, 500 uA
 
 With VG = 1.299 V (VDD - 0.321 V) the output PMOS cascode has 9 mV of Vds above vdsat (saturation
-deck, ss_1v62_0c). The loop still holds. VOUT moves 0.06 mV from 500 uA to 1.2 mA, where
-VG = 1.375 V = VDD - 0.245 V (swing points, ss_1v62_0c). This cut has no fix. If the drawn core's
-extraction or the real bias's VBPC makes this worse, the first fix to try is a P cascode of higher
-current density (narrower than the unit), which lifts the mirror's drains toward VDD.
+deck, ss_1v62_0c). The loop still holds. VOUT moves 0.06 mV from 500 uA to 1.2 mA, where VG = 1.375
+V = VDD - 0.245 V (swing points, ss_1v62_0c). This cut has no fix. If the drawn core's extraction or
+the real bias's VBPC makes this worse, the first fix to try is a P cascode of higher current density
+(narrower than the unit), which lifts the mirror's drains toward VDD.
 
 ## 7. Bench traps
 
@@ -87,5 +87,5 @@ nodes of the res_xhigh_po bleeder. The bleeder current is still right, 2.50 uA a
 about 400 kohm.
 
 A DC sweep of the load prints "out of range for ^" at some steps, from the voltage-coefficient
-expression of the same model. At 500 uA the sweep agrees with a plain operating point (VG
-1.29872 V), and the swing figures above are from operating points.
+expression of the same model. At 500 uA the sweep agrees with a plain operating point (VG 1.29872
+V), and the swing figures above are from operating points.

@@ -2,9 +2,9 @@
 
 ## 1. Cell
 
-layout/retreg_ea.py draws retreg_ea from layout/units.py and writes build/gds/retreg_ea.gds
-(`make gds`). The schematic, spice/retreg_ea.spice, needed no change. LVS merges the parallel
-fingers and drops the shorted dummies, so the first cut's netlist matches the drawing as it is.
+layout/retreg_ea.py draws retreg_ea from layout/units.py and writes build/gds/retreg_ea.gds (`make
+gds`). The schematic, spice/retreg_ea.spice, needed no change. LVS merges the parallel fingers and
+drops the shorted dummies, so the first cut's netlist matches the drawing as it is.
 
 The cell is 118.3 x 56.2 um, 6,641 um2 (the sign-off's retreg_ea.area_um2). With the drawn reference
 (82.2 x 62.3 um) and bias (76.1 x 66.6 um) the core holds about 16,800 um2. It fits the
@@ -13,8 +13,8 @@ amplifier turned a quarter beside them (56 x 118 um). The sinks' row alone is 10
 
 ## 2. Placement
 
-The devices sit in rows. Each row takes its source and drain strips down in met1 to one met2 track
-a net below the row, and its gate straps up in met1 to one met2 track a net above it. Every net that
+The devices sit in rows. Each row takes its source and drain strips down in met1 to one met2 track a
+net below the row, and its gate straps up in met1 to one met2 track a net above it. Every net that
 has more than one track runs up a met1 trunk left of the rows. The rows are listed in the table
 below.
 
@@ -37,19 +37,20 @@ via stacks no other net's met2 track crosses. The script moves the pair up until
 
 ## 3. Open-loop gain row
 
-benches/ea_gain.sp sweeps the differential input about a common mode of 0.45 V. The real
-retreg_bias is enabled through kit buffers. The output carries the pass follower and Cc of
-retreg_pass, built from the same kit devices and sizes (native w=240 l=0.9 nf=24, two 55 x 55 um
-MIM), with the rail on the follower's source. gain_db is 0.4 V over the input step that takes VG
-from 0.9 to 1.3 V, and the row asks at least 60 dB. The state printed beside the figure is VG at both
-ends of the sweep (below 0.3 V and above 1.4 V) and VBN and VBP of the bias.
+benches/ea_gain.sp sweeps the differential input about a common mode of 0.45 V. The real retreg_bias
+is enabled through kit buffers. The output carries the pass follower and Cc of retreg_pass, built
+from the same kit devices and sizes (native w=240 l=0.9 nf=24, two 55 x 55 um MIM), with the rail on
+the follower's source. gain_db is 0.4 V over the input step that takes VG from 0.9 to 1.3 V, and the
+row asks at least 60 dB. The state printed beside the figure is VG at both ends of the sweep (below
+0.3 V and above 1.4 V) and VBN and VBP of the bias.
 
 At 60 dB the gate's 0.4 V swing from no load to 500 uA moves the input by 0.4 mV, under a third of
 the architecture's 1.5 mV offset budget. It moves VOUT by 0.9 mV, a fifth of the 5 mV load
 regulation row.
 
 The figures in the table below come from `signoff run signoff/retreg_ea.toml` (extracted amplifier
-and bias, wiring capacitance only) and from `signoff sim signoff/retreg_ea.toml ea_gain --schematic`.
+and bias, wiring capacitance only) and from `signoff sim signoff/retreg_ea.toml ea_gain
+--schematic`.
 
 | figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
 |---|---|---|---|
@@ -60,10 +61,10 @@ and bias, wiring capacitance only) and from `signoff sim signoff/retreg_ea.toml 
 | VBN / VBP (V), extracted | 0.638 / 0.701 | 0.661 / 0.487 | 0.614 / 0.931 |
 
 The whole configuration (DRC in KLayout and Magic, LVS, extraction, and the bench at three corners)
-ended SIGNOFF PASS with zero DRC errors and an LVS match for retreg_ea and retreg_bias, with
-408.6 fF of extracted wiring on the amplifier. It took 502 s of CPU, 323 s on two cores
-(`signoff run signoff/retreg_ea.toml -j 2`), and the three DC sweeps take nearly all of it. The first
-placement gave the same gains to 0.01 dB in 505 s of CPU on one core.
+ended SIGNOFF PASS with zero DRC errors and an LVS match for retreg_ea and retreg_bias, with 408.6
+fF of extracted wiring on the amplifier. It took 502 s of CPU, 323 s on two cores (`signoff run
+signoff/retreg_ea.toml -j 2`), and the three DC sweeps take nearly all of it. The first placement
+gave the same gains to 0.01 dB in 505 s of CPU on one core.
 
 ## 4. Failures met
 

@@ -21,8 +21,8 @@ schematics and the sequencer's kit cells extracted.
 
 ## 3. Cause
 
-This is the case of design review R8. Before the step the native follower carries the bleeder's
-2.5 uA in weak inversion. At 502.5 uA it needs about n VT ln(201), near 0.19 V, more gate-source
+This is the case of design review R8. Before the step the native follower carries the bleeder's 2.5
+uA in weak inversion. At 502.5 uA it needs about n VT ln(201), near 0.19 V, more gate-source
 voltage. Within a 1 us edge the loop cannot move VG, because the UGF is about 40 kHz and the
 amplifier slews VG at some tens of millivolts a microsecond into Cc. VG stays where it was, and VOUT
 falls by the whole change of VGS. The 100 pF rail capacitor holds only 500 uA for 0.2 ns a
@@ -36,10 +36,9 @@ into Cc.
 
 The redesign is not part of this bench. The options below were weighed, not simulated.
 
-1. A load slew limit in the datasheet. The follower's VGS step is the same for any edge that is
-   fast against the loop. The loop keeps up once the edge is slower than VG's slew over 0.19 V,
-   which is some microseconds to tens of microseconds, to be measured with slower edges on this
-   bench.
+1. A load slew limit in the datasheet. The follower's VGS step is the same for any edge that is fast
+   against the loop. The loop keeps up once the edge is slower than VG's slew over 0.19 V, which is
+   some microseconds to tens of microseconds, to be measured with slower edges on this bench.
 2. A larger standing current in the follower. The droop goes with ln(I_load/I_min). A 25 uA bleeder
    would bring it to about 0.11 V, but would add about 40 uW, against the 14 uW limit of quiescent
    power.

@@ -3,8 +3,8 @@
 ## 1. Operating condition
 
 The powerup bench ramps VDD from 0 V, holds PD for T_POR = 60 ms and prints t_por_us, the time VREF
-takes to settle, which must come before PD falls. The datasheet's operating condition must state
-60 ms, not the architecture's 12 ms.
+takes to settle, which must come before PD falls. The datasheet's operating condition must state 60
+ms, not the architecture's 12 ms.
 
 The bench starts the transient from every node at 0 V (uic), the true state with VDD at 0 V. The
 flip-flops start from ngspice's own power-up state, and the bench prints READY's highest value
@@ -63,8 +63,8 @@ With a 2 us ceiling and the forced state it came out 0.737 V. The bench now adds
 
 ### 4.3 Operating point at VDD = 0 V
 
-With the core extracted, the first CI run of the bench gave no figure at two corners. At
-tt_1v80_27c the operating point's first Newton pass took a res_xhigh_po unit of the extracted bias
-out of its model's range ("out of range for ^"), an ngspice error that voids the run. At ss_1v62_0c
-the run stopped with "timestep too small" on the FB source when the header opened, 34 us after PD
-fell. The bench now starts the transient from every node at 0 V (uic).
+With the core extracted, the first CI run of the bench gave no figure at two corners. At tt_1v80_27c
+the operating point's first Newton pass took a res_xhigh_po unit of the extracted bias out of its
+model's range ("out of range for ^"), an ngspice error that voids the run. At ss_1v62_0c the run
+stopped with "timestep too small" on the FB source when the header opened, 34 us after PD fell. The
+bench now starts the transient from every node at 0 V (uic).

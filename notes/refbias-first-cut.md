@@ -25,11 +25,12 @@ The block as committed gave the figures in the table below.
 
 A 2T cell could not reach 0.40 V with a usable drift or current. Seok's cell (native gate at VSS,
 source VREF, thick-oxide diode below) with the second thick-oxide device in series (longer L)
-reached about 0.40 V at tt only with weak, long thick-oxide devices. It gave 0.399 V, 8.2% drift over
-0 to 70 C and 43 pA (size scan, tt). In parallel it stayed below 0.36 V. At the kit's thresholds the
-cell's own voltage is about 0.30 V where it is flat in temperature. More VREF comes only from the
-PTAT term ln(S_native/S_thick), which brings drift and starves the current. In this cell the two
-kinds behave as if their thresholds were about 0.6 V apart (twice the flat point), not 0.93 V.
+reached about 0.40 V at tt only with weak, long thick-oxide devices. It gave 0.399 V, 8.2% drift
+over 0 to 70 C and 43 pA (size scan, tt). In parallel it stayed below 0.36 V. At the kit's
+thresholds the cell's own voltage is about 0.30 V where it is flat in temperature. More VREF comes
+only from the PTAT term ln(S_native/S_thick), which brings drift and starves the current. In this
+cell the two kinds behave as if their thresholds were about 0.6 V apart (twice the flat point), not
+0.93 V.
 
 The second thick-oxide device is therefore a diode (XB) under the 2T cell, whose local ground it
 lifts. The native's gate goes to that node (mid), so VREF = V2T + VGS(XB), a PTAT 2T cell over a
@@ -37,13 +38,13 @@ CTAT diode. It gives 0.4476 V at tt and 4.2 mV (0.95%) over 0 to 70 C (ref_temp.
 
 ### 1.3 Native length
 
-The native's threshold steps at its bin edge. A scan of the native's L at the same W gave VREF
-0.386 V at L = 0.599 um and 0.329 V at L = 0.600 um, and below 0.6 um VREF falls by about 1 mV per
-nm of L. The step is the model's L < 0.6 um bin. The native is at L = 0.9 um, well inside the 0.6 to
-0.908 um bin, so no design point rests on the short bin.
+The native's threshold steps at its bin edge. A scan of the native's L at the same W gave VREF 0.386
+V at L = 0.599 um and 0.329 V at L = 0.600 um, and below 0.6 um VREF falls by about 1 mV per nm of
+L. The step is the model's L < 0.6 um bin. The native is at L = 0.9 um, well inside the 0.6 to 0.908
+um bin, so no design point rests on the short bin.
 
-With the sign-off's ngspice settings a literal `l=0.908` on nfet_03v3_nvt stops with "could not
-find a valid modelname", while `l={0.908}` loads. The native therefore uses l=0.9.
+With the sign-off's ngspice settings a literal `l=0.908` on nfet_03v3_nvt stops with "could not find
+a valid modelname", while `l={0.908}` loads. The native therefore uses l=0.9.
 
 ### 1.4 Reference current
 
@@ -65,15 +66,15 @@ R7) has to cover the ss figure.
 
 ### 1.5 Supply rejection
 
-VREF follows VDD. The line sensitivity is 19.2 mV/V at tt (0.4440 to 0.4509 V over 1.62 to
-1.98 V), 18.0 at ss and 21.4 at ff (ref_dc.sp). It comes from the native's DIBL at L = 0.9 um, the
-longest the models allow, and with one native there is no cascode.
+VREF follows VDD. The line sensitivity is 19.2 mV/V at tt (0.4440 to 0.4509 V over 1.62 to 1.98 V),
+18.0 at ss and 21.4 at ff (ref_dc.sp). It comes from the native's DIBL at L = 0.9 um, the longest
+the models allow, and with one native there is no cascode.
 
-Into the 5 pF hold, VDD reaches VREF at -34.4 dB at 1 Hz and -49.5 dB at 10 kHz at tt, and at
--68.9 dB at ss. At ff_1v98_70c it is only -35.7 dB at 10 kHz, because the larger current moves the
-VREF pole up (ref_psrr.sp). Through 1/beta = 2.24 (+7 dB) the reference path alone leaves about
-28.7 dB at VOUT at 10 kHz at ff, which would fail the PSRR row at ff. It is not fixed in this block,
-because the hold capacitor is in retreg_ss. A 20 pF hold gives -42.9 dB at 10 kHz at ff (ref_psrr.sp
+Into the 5 pF hold, VDD reaches VREF at -34.4 dB at 1 Hz and -49.5 dB at 10 kHz at tt, and at -68.9
+dB at ss. At ff_1v98_70c it is only -35.7 dB at 10 kHz, because the larger current moves the VREF
+pole up (ref_psrr.sp). Through 1/beta = 2.24 (+7 dB) the reference path alone leaves about 28.7 dB
+at VOUT at 10 kHz at ff, which would fail the PSRR row at ff. It is not fixed in this block, because
+the hold capacitor is in retreg_ss. A 20 pF hold gives -42.9 dB at 10 kHz at ff (ref_psrr.sp
 variant, ff), and halving the reference current gains about 3 dB.
 
 ### 1.6 Divider
@@ -81,10 +82,10 @@ variant, ff), and halving the reference current gains about 3 dB.
 The divider's operating point is right. The taps rt10 and rb8 lie within 0.02 mV of the linear
 values at every corner, and the divider current is 200 nA at tt (ref_dc.sp).
 
-A `.noise` run, though, gives 5.4 nV/rtHz at FB, where the 1.24 Mohm Thevenin resistance makes
-143 nV/rtHz and an ideal-resistor divider gives 143. The kit's res_xhigh_po body is a
-voltage-dependent resistor and is noiseless in ngspice, and only its heads make noise
-(ref_divnoise.sp, tt). Any noise figure through the divider is missing that noise.
+A `.noise` run, though, gives 5.4 nV/rtHz at FB, where the 1.24 Mohm Thevenin resistance makes 143
+nV/rtHz and an ideal-resistor divider gives 143. The kit's res_xhigh_po body is a voltage-dependent
+resistor and is noiseless in ngspice, and only its heads make noise (ref_divnoise.sp, tt). Any noise
+figure through the divider is missing that noise.
 
 ### 1.7 gmin
 
@@ -95,8 +96,8 @@ and by 1.2 mV at 0 C (ref_line_temp.sp, tt). The figures here use the default.
 
 ### 2.1 Figures
 
-The block as committed gave the figures in the table below. The unit mirrors are cascoded, with
-the N unit into VDD and the P unit into 0.8 V.
+The block as committed gave the figures in the table below. The unit mirrors are cascoded, with the
+N unit into VDD and the P unit into 0.8 V.
 
 | figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | deck |
 |---|---|---|---|---|
@@ -111,9 +112,9 @@ the N unit into VDD and the P unit into 0.8 V.
 | IU within 2% after EN rises, N / P (us) | 3.5 / 5.6 | 5.2 / 8.0 | 2.4 / 3.9 | bias_tran.sp |
 | VBPC within 1% after EN (us) | 7.7 | 10.7 | 5.5 | bias_tran.sp |
 
-The transient's output loads are stand-ins for the other blocks' mirror gates, 0.5 pF on VBP,
-0.3 pF on VBN and 0.1 pF on VBPC and VBNC. With 0.5 pF on every output the P mirror took 14 us after
-EN at tt.
+The transient's output loads are stand-ins for the other blocks' mirror gates, 0.5 pF on VBP, 0.3 pF
+on VBN and 0.1 pF on VBPC and VBNC. With 0.5 pF on every output the P mirror took 14 us after EN at
+tt.
 
 ### 2.2 Cascodes biased from the block's own outputs
 
@@ -134,13 +135,13 @@ zero state and in the cascode-limited state at all three corners, and the VDD sw
 A one-shot start-up, with a node precharged while EN was low and discharged once VBN rose, has no
 static answer in DC. A VDD sweep at ss fell into zero current at 1.84 V (bias_dc.sp, ss), and it
 would never restart a loop that collapsed with EN high. A static start-up that sensed "VBPC low"
-while itself pulling VBPC and VBP down switched off 0.1 us after EN, on its own action. The loop then
-relied on its own slow growth, and IU came within 2% only 4.3 us after EN (bias_tran.sp, tt).
+while itself pulling VBPC and VBP down switched off 0.1 us after EN, on its own action. The loop
+then relied on its own slow growth, and IU came within 2% only 4.3 us after EN (bias_tran.sp, tt).
 
 The start-up's sense sd is now an inverter of VBP, made of a small PMOS mirror and a thick-oxide
-NMOS whose source sits on the core's NMOS gate g1. That NMOS is off once the core runs, with
-VGS = VBP - g1 between 0 and 0.45 V. Its inverse su injects from VDD into g1 through an EN-gated
-pair. The start-up's currents in steady state are given in the table below (bias_tran.sp).
+NMOS whose source sits on the core's NMOS gate g1. That NMOS is off once the core runs, with VGS =
+VBP - g1 between 0 and 0.45 V. Its inverse su injects from VDD into g1 through an EN-gated pair. The
+start-up's currents in steady state are given in the table below (bias_tran.sp).
 
 | current in steady state | tt_1v80_27c | ff_1v98_70c |
 |---|---|---|
@@ -161,6 +162,6 @@ transient bench uses method=gear.
 ### 2.6 Open items
 
 Three points are open and not fixed in this cut. The P mirrors get about 2% less than the N mirrors,
-because the core's P diode works at Vsd 1.1 V and the mirrors at 0.22 V. IU rises 3.6% over VDD
-1.62 to 1.98 V, from the uncascoded core. The unit drains sit at 0.196 V at ss and 0.251 to 0.255 V
-at ff, just outside 0.2 to 0.25 V.
+because the core's P diode works at Vsd 1.1 V and the mirrors at 0.22 V. IU rises 3.6% over VDD 1.62
+to 1.98 V, from the uncascoded core. The unit drains sit at 0.196 V at ss and 0.251 to 0.255 V at
+ff, just outside 0.2 to 0.25 V.

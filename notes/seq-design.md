@@ -31,8 +31,8 @@ apart by ho_q.
 
 ## 3. Synchronisers
 
-Both asynchronous events are sampled by the one front flop sync_q, because they are never awaited
-at the same time. In OFF and BIAS its D is 1, so it samples the asynchronous end of the reset. From
+Both asynchronous events are sampled by the one front flop sync_q, because they are never awaited at
+the same time. In OFF and BIAS its D is 1, so it samples the asynchronous end of the reset. From
 RAMP on its D is HANDOFF. The second stage of the PD release synchroniser is the state register ss_q
 (OFF to BIAS), and the second stage of the HANDOFF synchroniser is ho_q (RAMP to SETTLE). In OFF and
 RAMP, where sync_q carries an asynchronous event, it decides the next value of no flip-flop but that
@@ -41,11 +41,11 @@ A dedicated pair of flip-flops for each event would make eleven.
 
 ## 4. Counts
 
-OFF to BIAS happens on the second clock edge after PD falls. BIAS lasts 32 clocks: the counter holds
-on the edge that enters BIAS, counts 0 to 31, and its carry enters RAMP. HANDOFF is sampled by sync_q
-on the next edge and by ho_q on the one after, which enters SETTLE (the counter holds on that edge).
-SETTLE then lasts 32 clocks and the carry enters ON. READY rises on the 33rd clock edge after the
-first edge that samples HANDOFF high.
+OFF to BIAS happens on the second clock edge after PD falls. BIAS lasts 32 clocks, because the
+counter holds on the edge that enters BIAS, counts 0 to 31, and its carry enters RAMP. HANDOFF is
+sampled by sync_q on the next edge and by ho_q on the one after, which enters SETTLE (the counter
+holds on that edge). SETTLE then lasts 32 clocks and the carry enters ON. READY rises on the 33rd
+clock edge after the first edge that samples HANDOFF high.
 
 ## 5. Glitch-free outputs
 
@@ -59,9 +59,9 @@ output is a unate function of bits that all fall (EN_BIAS = ss_q | hdr_q only fa
 ## 6. Clock
 
 CLK is gated at the pin by raw PD. The kit's sky130_fd_sc_hd__or2_1 holds the clock high while PD is
-high, so with PD high no node behind it toggles. An OR is used rather than an AND with the inverse of
-PD: releasing PD while CLK is high then makes no rising edge (the first edge after release is a real
-one), and the rising edge that an OR makes when PD rises while CLK is low meets registers that PD is
-clearing at the same moment. Behind it the kit's latch-based clock gate sky130_fd_sc_hd__dlclkp_1
-stops the clock in ON, where nothing counts. Its latch holds the enable while the clock is high, so
-the gated clock has no runt pulses.
+high, so with PD high no node behind it toggles. An OR is used rather than an AND with the inverse
+of PD. Releasing PD while CLK is high then makes no rising edge (the first edge after release is a
+real one), and the rising edge that an OR makes when PD rises while CLK is low meets registers that
+PD is clearing at the same moment. Behind it the kit's latch-based clock gate
+sky130_fd_sc_hd__dlclkp_1 stops the clock in ON, where nothing counts. Its latch holds the enable
+while the clock is high, so the gated clock has no runt pulses.
