@@ -8,11 +8,12 @@ Design review of retreg
 1. Cases
 --------
 
-The table below holds every case raised against the design: the design review's findings R1 to R14
-and the cases that the project met itself (P1 to P4). Each row gives the failing case, its severity,
-the fix or the reason for none, the bench, row or fault that covers it, and that cover's latest
-figure with the run that made it. Severity is high where a binding row of the specification would
-fail, medium where a budget or a condition of use would, and low for a gap in verification alone.
+The table below holds every case raised against the design. These are the design review's findings
+R1 to R14 and the cases that the project met itself (P1 to P4). Each row gives the failing case, its
+severity, the fix or the reason for none, the bench, row or fault that covers it, and that cover's
+latest figure with the run that made it. Severity is high where a binding row of the specification
+would fail, medium where a budget or a condition of use would, and low for a gap in verification
+alone.
 
 Figures marked *CI* are from the last ``.ci/run`` on a clean clone (``signoff run`` on every
 configuration, drawn core extracted), as listed in ``notes/ci-time.md``. Figures marked *crossings*
@@ -29,100 +30,108 @@ are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``.
      - Covered by
      - Latest figure
    * - R1
-     - READY rose while VOUT was 6 to 14% low, every corner at 500 uA: READY came two clocks after
-       handoff while the amplifier still slewed VG through the ramp.
+     - READY rose while VOUT was 6 to 14% low, at every corner at 500 uA. READY came two clocks
+       after handoff while the amplifier still slewed VG through the ramp.
      - high
-     - State SETTLE of N_SET = 32 clocks between RAMP and ON; the ramp takes about 86 us at tt. The
+     - State SETTLE of N_SET = 32 clocks between RAMP and ON. The ramp takes about 86 us at tt. The
        wake bench prints wake_us only when VOUT stays within 2% of its final value from READY on.
-     - Row wake; fault ready_at_handoff.
-     - wake_us 154.5, 187.5 and 126.5 us at tt, ss and ff, the same at 0 and 500 uA (CI). The fault is withheld at every corner by the bench's sequence
-       check (SETTLE 1.6 to 1.8 us).
+     - Row wake and fault ready_at_handoff.
+     - wake_us 154.5, 187.5 and 126.5 us at tt, ss and ff, the same at 0 and 500 uA (CI). The fault
+       is withheld at every corner by the bench's sequence check (SETTLE 1.6 to 1.8 us).
    * - R2
      - The reference's current grows 8 to 45 times from tt to ff 70 C, so a budget set at tt broke
        pd_current at ff_1v98_70c.
      - high
-     - Reference current set at its worst corner: 16.3 nA at ff_1v98_70c. VREF hold of 20 pF,
-       always on; first power-up waits for VREF (R7).
-     - vout and pd benches print iref_na beside their figures; crossings.
-     - iref_na 0.68 nA at tt, 0.047 nA at ss, 16.3 nA at ff (vout bench); 40.7 nA at sf_1v62_70c
+     - Reference current set at its worst corner, 16.3 nA at ff_1v98_70c. VREF hold of 20 pF, always
+       on. First power-up waits for VREF (R7).
+     - The vout and pd benches, which print iref_na beside their figures, and the crossings.
+     - iref_na 0.68 nA at tt, 0.047 nA at ss and 16.3 nA at ff (vout bench). 40.7 nA at sf_1v62_70c
        (crossings), over the 30 nA budget, with pd_current still met there.
    * - R3
-     - PSRR at 10 kHz could miss 30 dB at ss_1v62_0c, 500 uA: the follower alone gives 19 to 25 dB
+     - PSRR at 10 kHz could miss 30 dB at ss_1v62_0c, 500 uA. The follower alone gives 19 to 25 dB,
        and the loop adds too little at a low UGF.
      - high
-     - Native follower at L = 0.9 um; UGF at least 30 kHz at ss; bleeder 2.5 uA for the no-load
-       output pole. PSRR is the follower's rejection times the loop's.
-     - Row psrr_10k (psrr prints follower_db); loop prints loop_10k_db.
+     - Native follower at L = 0.9 um, UGF at least 30 kHz at ss, and a bleeder of 2.5 uA for the
+       no-load output pole. PSRR is the follower's rejection times the loop's.
+     - Row psrr_10k (psrr prints follower_db) and the loop bench, which prints loop_10k_db.
      - psrr_10k_db 40.7, 36.2 and 49.0 dB at tt, ss and ff (CI).
    * - R4
      - The sequencer's leakage and a free-running clock could fill the power-down budget at
        ff_1v98_70c.
      - high
-     - CLK gated at the pin by raw PD and again in ON; ten flip-flops.
-     - Row pd_current; pd prints iseq_na and iref_na.
+     - CLK gated at the pin by raw PD and again in ON, with ten flip-flops.
+     - Row pd_current. The pd bench prints iseq_na and iref_na.
      - ipd_na 10.3, 3.8 and 40.8 nA at tt, ss and ff, each at 70 C (CI).
    * - R5
-     - The loop could not be opened: FB lay inside retreg_core.
+     - The loop could not be opened, because FB lay inside retreg_core.
      - high
      - FB and INN are separate ports, joined by a 0 V source at the top level.
      - Row phase_margin (loop by double injection, prints FB, INN, VG, VOUT).
-     - pm_deg 69.3, 72.1 and 65.3 deg with no load and 83.9, 85.0 and 82.4 deg at 500 uA, at tt, ss and ff (CI).
+     - pm_deg 69.3, 72.1 and 65.3 deg with no load and 83.9, 85.0 and 82.4 deg at 500 uA, at tt, ss
+       and ff (CI).
    * - R6
      - An ideal 500 uA sink on a dead rail drove VOUT negative in OFF and BIAS.
      - medium
-     - rail_load: zero at 0 V, full iload above 0.5 V, in every bench that passes through OFF.
-     - wake prints vout_pd_mv and gives no figure below -10 mV.
-     - vout_pd_mv 0.20 mV at most (ff_1v98_70c, no load) (CI).
+     - rail_load, zero at 0 V and the full iload above 0.5 V, in every bench that passes through
+       OFF.
+     - The wake bench, which prints vout_pd_mv and gives no figure below -10 mV.
+     - vout_pd_mv at most 0.20 mV, at ff_1v98_70c with no load (CI).
    * - R7
-     - First power-up undefined: random flip-flop states could give READY on a dead rail; VREF needs
-       milliseconds at ss_1v62_0c.
+     - First power-up was undefined. Random flip-flop states could give READY on a dead rail, and
+       VREF needs milliseconds at ss_1v62_0c.
      - high
-     - Operating condition: PD high while VDD ramps and for T_POR = 60 ms after it; the bench
+     - Operating condition of PD high while VDD ramps and for T_POR = 60 ms after it. The bench
        measures the time VREF takes (t_por_us) and READY's highest value during the ramp.
-     - powerup bench (VDD from 0 in 10 us, PD high for T_POR) and the project's row powerup_ready
-       at 500 uA.
-     - t_por_us 3412, 42635 and 431 at tt, ss and ff, each before PD falls at 60000; ready_early 0 at every corner, READY at most 0.157 V during the ramp (CI).
+     - powerup bench (VDD from 0 in 10 us, PD high for T_POR) and the project's row powerup_ready at
+       500 uA.
+     - t_por_us 3412, 42635 and 431 at tt, ss and ff, each before PD falls at 60000. ready_early 0
+       at every corner, and READY at most 0.157 V during the ramp (CI).
    * - R8
-     - A 0 to 500 uA step after READY moves VOUT by the follower's change of VGS before the loop
-       can move VG.
+     - A 0 to 500 uA step after READY moves VOUT by the follower's change of VGS before the loop can
+       move VG.
      - medium
-     - None in this design: no row of the specification covers it. Options (load slew limit in the
-       datasheet, slew boost) are in ``notes/loadstep.md``.
-     - loadstep bench; stretch rows loadstep_vout_min and loadstep_vout_max.
-     - VOUT 0.782 to 1.203 V over the three corners (loadstep bench, schematic analog blocks):
-       outside 0.90 to 1.10 V at every corner, printed as a missed stretch row.
+     - None in this design, because no row of the specification covers it. The options (a load slew
+       limit in the datasheet, a slew boost) are in ``notes/loadstep.md``.
+     - loadstep bench, with the stretch rows loadstep_vout_min and loadstep_vout_max.
+     - VOUT 0.782 to 1.203 V over the three corners (loadstep bench, schematic analog blocks),
+       outside 0.90 to 1.10 V at every corner and printed as a missed stretch row.
    * - R9
      - The ramp ran on to VDD after handoff beside VREF, leaking into VSET and VREF at ff 70 C.
      - medium
-     - HANDOFF latch cleared by CLR = HDR_B; EN_SS low and RAMP_RST high in ON.
-     - vout bench (ON state) prints vref; iq runs in ON with the comparator off.
-     - vref 0.4476, 0.4341 and 0.4580 V at tt, ss and ff (CI, vout bench). The RAMP-state comparison of VREF at ff has not been run.
+     - HANDOFF latch cleared by CLR = HDR_B. EN_SS low and RAMP_RST high in ON.
+     - vout bench (ON state), which prints vref. iq runs in ON with the comparator off.
+     - vref 0.4476, 0.4341 and 0.4580 V at tt, ss and ff (CI, vout bench). The RAMP-state comparison
+       of VREF at ff has not been run.
    * - R10
-     - The wake row could not run at every corner inside CI's budget: the kit-cell sequencer
+     - The wake row could not run at every corner inside CI's budget. The kit-cell sequencer
        miscounted, and time-step guides at every edge made each run 14 to 20 minutes of CPU.
      - high
-     - Kit cells simulated as their extracted layouts; one time-step guide on rising clock edges;
-       400 us runs.
-     - Row wake at every corner; ``notes/ci-time.md``.
-     - Scratch runs: 356 to 431 s of CPU a wake run (notes/ci-time.md). CI: 830 to 881 s of wall time a wake run with the machine oversubscribed, the whole CI run 38.8 minutes and 157.7 minutes of CPU.
+     - Kit cells simulated as their extracted layouts, one time-step guide on rising clock edges,
+       and 400 us runs.
+     - Row wake at every corner, and ``notes/ci-time.md``.
+     - Scratch runs took 356 to 431 s of CPU a wake run (notes/ci-time.md). In CI a wake run took
+       830 to 881 s of wall time with the machine oversubscribed, and the whole CI run took 38.8
+       minutes and 157.7 minutes of CPU.
    * - R11
-     - Two planted faults could not be caught: a model-moving slip is refitted by the model, and a
+     - Two planted faults could not be caught. A model-moving slip is refitted by the model, and a
        slip in a drawn block's schematic is invisible to rows that simulate its layout.
      - low
-     - Circuit faults go in blocks that stay schematic; drawn blocks get layout faults.
+     - Circuit faults go in blocks that stay schematic, and drawn blocks get layout faults.
      - Faults pulldown_on_enbld (row vout), bleeder_length (row phase_margin, a slip that moves the
        model's r_bld) and divider_via_missing (lvs of retreg_ref).
-     - pulldown_on_enbld fails vout and divider_via_missing fails lvs (CI). bleeder_length fails phase_margin at 49.9 and 45.1 deg at tt and ff with no load, while the refitted model moves r_bld from 400 kohm to 1.6 Mohm (scratch run, notes/faults.md).
+     - pulldown_on_enbld fails vout and divider_via_missing fails lvs (CI). bleeder_length fails
+       phase_margin at 49.9 and 45.1 deg at tt and ff with no load, while the refitted model moves
+       r_bld from 400 kohm to 1.6 Mohm (scratch run, notes/faults.md).
    * - R12
      - The model left out the VG pull-down in OFF and the charge that each handoff puts on VREF.
      - medium
-     - Not built: the model is pending.
-     - Pending rows model, model_pd_cycles.
+     - Not built, because the model is pending.
+     - Pending rows model and model_pd_cycles.
      - none yet
    * - R13
      - Kit cells listed with parasitics "c" did nothing while retreg_seq was a listed cell.
      - medium
-     - retreg_seq is included by spice/retreg.spice; each kit cell it uses is a listed cell with
+     - retreg_seq is included by spice/retreg.spice, and each kit cell it uses is a listed cell with
        parasitics "c".
      - A wake run folder's cells.spice.
      - All 19 kit cells (the sequencer's 18 and the pin driver's buf_2) extracted by Magic, with
@@ -130,27 +139,28 @@ are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``.
    * - R14
      - The layout scripts could not call the kit's KLayout device cells.
      - high
-     - Every device kind drawn from the kit's layers by layout/units.py; each unit passed DRC and LVS
-       before any array.
+     - Every device kind drawn from the kit's layers by layout/units.py. Each unit passed DRC and
+       LVS before any array.
      - DRC and LVS of retreg_ref, retreg_bias and retreg_ea.
      - Zero DRC errors (KLayout deck and Magic) and an LVS match for each of the three cells (CI).
    * - P1
-     - Repeated fast PD cycles walk VREF at ss_1v62_0c: each handoff moves the same small charge onto
-       VREF, which the reference heals over tens of milliseconds.
+     - Repeated fast PD cycles walk VREF at ss_1v62_0c. Each handoff moves the same small charge
+       onto VREF, which the reference heals over tens of milliseconds.
      - medium
-     - Break-before-make mux with a half-size dummy on the VREF side; 20 pF hold.
+     - Break-before-make mux with a half-size dummy on the VREF side, and a 20 pF hold.
      - The project's row pd_cycles (pdcycle bench).
      - drift40_mv 6.4 mV at ss_1v62_0c (CI).
    * - P2
-     - PSRR at 10 kHz fell to 30.5 dB at the sf_1v62_70c crossing, 500 uA (29.9 dB with no load):
-       the reference runs at 41 nA there and VREF followed VDD at -35.7 dB at 10 kHz.
+     - PSRR at 10 kHz fell to 30.5 dB at the sf_1v62_70c crossing, 500 uA (29.9 dB with no load).
+       The reference runs at 41 nA there, and VREF followed VDD at -35.7 dB at 10 kHz.
      - high
-     - A res_xhigh_po filter of 4.4 to 5.9 Mohm between the reference and the VREF hold in retreg_ss.
-     - crossings (psrr bench); row psrr_10k at the three corners.
+     - A res_xhigh_po filter of 4.4 to 5.9 Mohm between the reference and the VREF hold in
+       retreg_ss.
+     - crossings (psrr bench) and row psrr_10k at the three corners.
      - 45.2 dB at sf_1v62_70c, worst 38.1 dB at fs_1v62_0c (crossings).
    * - P3
-     - Drawn in 10 um fingers, the reference's thick-oxide devices fell into another width bin of the
-       model and the extracted VREF was 9 mV low at tt.
+     - Drawn in 10 um fingers, the reference's thick-oxide devices fell into another width bin of
+       the model, and the extracted VREF was 9 mV low at tt.
      - medium
      - One finger a unit at the schematic's width.
      - The row vref of retreg_ref (extracted).
@@ -159,9 +169,9 @@ are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``.
      - An ngspice error at the first Newton pass of an operating point (the res_xhigh_po bleeder's
        expression out of range) voids a run, although gmin stepping finds the right point.
      - low
-     - Benches that start powered down set nodesets on the bleeder string; the loop, psrr and
+     - Benches that start powered down set nodesets on the bleeder string, and the loop, psrr and
        loadreg benches go straight to gmin stepping. The powerup bench, whose operating point is at
        VDD = 0 V, met the same error in a res_xhigh_po unit of the extracted bias and starts its
        transient from every node at 0 V instead (uic), the circuit's true state there.
      - Every bench run of the sign-off.
-     - No such error in the CI run: every bench gave its figure at every corner.
+     - No such error in the CI run, where every bench gave its figure at every corner.
