@@ -35,13 +35,13 @@ in the table below.
 
 ## 2. Wake runs
 
-Each wake run below is one `signoff sim signoff/retreg.toml wake --corner C --at iload=I --samples
-0` of the committed wake bench, in a scratch copy of the repository. The bench runs for 400 us with
-one rising-edge time-step guide, stops CLK after 260 clocks and drives CLK and PD through the SoC's
-buf_2. The analog blocks are schematics and the sequencer's kit cells are extracted. CPU is the user
-plus system time of the whole command (ngspice and the cells' extraction), with four such runs
-sharing the 8-core machine with other work. The faulted runs carry
-tests/faults/ready_at_handoff.patch and `make seq`.
+Each wake run below is one
+`signoff sim signoff/retreg.toml wake --corner C --at iload=I --samples 0` of the committed wake
+bench, in a scratch copy of the repository. The bench runs for 400 us with one rising-edge time-step
+guide, stops CLK after 260 clocks and drives CLK and PD through the SoC's buf_2. The analog blocks
+are schematics and the sequencer's kit cells are extracted. CPU is the user plus system time of the
+whole command (ngspice and the cells' extraction), with four such runs sharing the 8-core machine
+with other work. The faulted runs carry tests/faults/ready_at_handoff.patch and `make seq`.
 
 The ss_1v62_0c run with no load, the one that design review R10 names, took 384.8 s (6.4 min) of
 CPU. Every wake run is given in the table below.

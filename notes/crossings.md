@@ -21,12 +21,12 @@ table below.
 
 ## 2. Results
 
-Every case is met. The figures of vout, loop, psrr and the four block benches are from `make
-crossings` (build/crossings/loaded and blocks) after the reference filter of section 3. The figures
-of pd are from the same command on pd alone (build/crossings/pd), after the sequencer's kit cells
-and the pin driver were added to the benches. The pd row holds its own temperature of 70 C at every
-corner. The table below gives the worst figure of each bench over the eight corners, at 0 and 500 uA
-where the bench takes a load, with its limit.
+Every case is met. The figures of vout, loop, psrr and the four block benches are from
+`make crossings` (build/crossings/loaded and blocks) after the reference filter of section 3. The
+figures of pd are from the same command on pd alone (build/crossings/pd), after the sequencer's kit
+cells and the pin driver were added to the benches. The pd row holds its own temperature of 70 C at
+every corner. The table below gives the worst figure of each bench over the eight corners, at 0 and
+500 uA where the bench takes a load, with its limit.
 
 | bench (row) | limit | worst | where | best |
 |---|---|---|---|---|

@@ -2,9 +2,9 @@
 
 ## 1. Cell
 
-layout/retreg_ea.py draws retreg_ea from layout/units.py and writes build/gds/retreg_ea.gds (`make
-gds`). The schematic, spice/retreg_ea.spice, needed no change. LVS merges the parallel fingers and
-drops the shorted dummies, so the first cut's netlist matches the drawing as it is.
+layout/retreg_ea.py draws retreg_ea from layout/units.py and writes build/gds/retreg_ea.gds
+(`make gds`). The schematic, spice/retreg_ea.spice, needed no change. LVS merges the parallel
+fingers and drops the shorted dummies, so the first cut's netlist matches the drawing as it is.
 
 The cell is 118.3 x 56.2 um, 6,641 um2 (the sign-off's retreg_ea.area_um2). With the drawn reference
 (82.2 x 62.3 um) and bias (76.1 x 66.6 um) the core holds about 16,800 um2. It fits the
@@ -49,8 +49,8 @@ the architecture's 1.5 mV offset budget. It moves VOUT by 0.9 mV, a fifth of the
 regulation row.
 
 The figures in the table below come from `signoff run signoff/retreg_ea.toml` (extracted amplifier
-and bias, wiring capacitance only) and from `signoff sim signoff/retreg_ea.toml ea_gain
---schematic`.
+and bias, wiring capacitance only) and from
+`signoff sim signoff/retreg_ea.toml ea_gain --schematic`.
 
 | figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
 |---|---|---|---|
@@ -62,9 +62,9 @@ and bias, wiring capacitance only) and from `signoff sim signoff/retreg_ea.toml 
 
 The whole configuration (DRC in KLayout and Magic, LVS, extraction, and the bench at three corners)
 ended SIGNOFF PASS with zero DRC errors and an LVS match for retreg_ea and retreg_bias, with 408.6
-fF of extracted wiring on the amplifier. It took 502 s of CPU, 323 s on two cores (`signoff run
-signoff/retreg_ea.toml -j 2`), and the three DC sweeps take nearly all of it. The first placement
-gave the same gains to 0.01 dB in 505 s of CPU on one core.
+fF of extracted wiring on the amplifier. It took 502 s of CPU, 323 s on two cores
+(`signoff run signoff/retreg_ea.toml -j 2`), and the three DC sweeps take nearly all of it. The
+first placement gave the same gains to 0.01 dB in 505 s of CPU on one core.
 
 ## 4. Failures met
 
@@ -79,9 +79,9 @@ place of the bleeder.
 ### 4.2 The row was met only on the schematic
 
 The first configuration drew only retreg_ea, and the sign-off refused the extracted figure because
-the bench's bias had no layout ("retreg_bias has no layout yet; met on the schematic", `signoff run
-signoff/retreg_ea.toml`). The configuration now lists the drawn bias's layout as well, so DRC and
-LVS run on both cells and the row holds with both extracted.
+the bench's bias had no layout ("retreg_bias has no layout yet; met on the schematic",
+`signoff run signoff/retreg_ea.toml`). The configuration now lists the drawn bias's layout as well,
+so DRC and LVS run on both cells and the row holds with both extracted.
 
 ### 4.3 The first placement wasted half its box
 

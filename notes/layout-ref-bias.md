@@ -1,15 +1,16 @@
 # Layout of retreg_ref and retreg_bias
 
 The reference and the bias are drawn by layout/retreg_ref.py and layout/retreg_bias.py from the
-units of layout/units.py, with klayout.db only. `make gds` writes build/gds/CELL.gds and `make
-layout` runs DRC (the kit's KLayout deck and Magic's full rules) and LVS (Magic and netgen) through
-the sign-off. Every figure below names the run that made it.
+units of layout/units.py, with klayout.db only. `make gds` writes build/gds/CELL.gds and
+`make layout` runs DRC (the kit's KLayout deck and Magic's full rules) and LVS (Magic and netgen)
+through the sign-off. Every figure below names the run that made it.
 
 ## 1. Units
 
 Each device kind was drawn once as a tiny cell with its own schematic and run through DRC and LVS in
-a scratch configuration of kind analog under build/ (`signoff run build/units/units.toml --only
-drc,lvs`), before any array was drawn. The cells and their results are listed below.
+a scratch configuration of kind analog under build/
+(`signoff run build/units/units.toml --only drc,lvs`), before any array was drawn. The cells and
+their results are listed below.
 
 | cell | device | drawn as | DRC | LVS |
 |---|---|---|---|---|
@@ -59,9 +60,10 @@ bias's routing channels are sparse and can be packed tighter if the amplifier ne
 
 ## 3. Rows on the extracted netlist
 
-Each configuration has one row on its block alone. The figures below are from `signoff run
-signoff/retreg_ref.toml` and `signoff run signoff/retreg_bias.toml` (extracted netlists, every
-corner). The schematic figures are from `signoff sim ... --schematic` at each corner.
+Each configuration has one row on its block alone. The figures below are from
+`signoff run signoff/retreg_ref.toml` and `signoff run signoff/retreg_bias.toml` (extracted
+netlists, every corner). The schematic figures are from `signoff sim ... --schematic` at each
+corner.
 
 | row (bench) | bounds | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | schematic tt / ss / ff |
 |---|---|---|---|---|---|

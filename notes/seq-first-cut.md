@@ -2,9 +2,9 @@
 
 ## 1. Design
 
-The sequencer retreg_seq is written in `rtl/retreg_seq.sv` and synthesised by `make -f mk/seq.mk
-seq` (`scripts/seq_synth.tcl`, then `scripts/seq2spice.py`) into `spice/retreg_seq.spice`. Its
-planted fault is `tests/faults/ready_at_handoff.patch`.
+The sequencer retreg_seq is written in `rtl/retreg_seq.sv` and synthesised by
+`make -f mk/seq.mk seq` (`scripts/seq_synth.tcl`, then `scripts/seq2spice.py`) into
+`spice/retreg_seq.spice`. Its planted fault is `tests/faults/ready_at_handoff.patch`.
 
 Ten flip-flops (sky130_fd_sc_hd__dfrtp_1) hold the state. The state bits are `ss_q` (EN_SS), `hdr_q`
 (EN_BLD, with HDR_B its inverse), `rdy_q` (READY) and `ho_q` (HANDOFF seen). The others are one
