@@ -16,8 +16,8 @@ P unit is a pfet w=2 l=4 under a w=2 l=1 cascode at VBP and VBPC.
 
 t_up_us is the time from EN_BIAS crossing half of VDD to the later of the two unit currents
 entering, for the last time, a band of 2% around its settled value. The settled value is the mean
-from 65 to 70 us. A case gives no time unless both currents lie between 100 and 600 nA, VBN and VDD
-- VBP are above 0.1 V, and the settled mean moves by less than 0.2% from the 5 us before.
+from 65 to 70 us. A case gives no time unless both currents lie between 100 and 600 nA, VBN and
+`VDD - VBP` are above 0.1 V, and the settled mean moves by less than 0.2% from the 5 us before.
 
 ## 3. Initial states
 

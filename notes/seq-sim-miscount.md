@@ -47,10 +47,10 @@ copies of the wake deck, 400 us). The first whole sign-off run gave BIAS 40 cloc
 ## 4. Cause
 
 ngspice took one time step across a clock edge and the flip-flops' answer to it. A run of the
-sequencer alone at ss_1v62_0c (100 ps clock edges, default options, 50 us) counted 0 to 27 and then
-20. On the edge from 27 to 28 the solver went from the edge's start straight to 1.18 ns after it,
-    with the clock, the gated clock and the counter's outputs all switched within that one step and
-    ringing afterwards (trapezoidal ringing of 0.03 V either way on every node).
+sequencer alone at ss_1v62_0c (100 ps clock edges, default options, 50 us) counted from 0 to 27 and
+then 20. On the edge from 27 to 28 the solver went from the edge's start straight to 1.18 ns after
+it, with the clock, the gated clock and the counter's outputs all switched within that one step and
+ringing afterwards (trapezoidal ringing of 0.03 V either way on every node).
 
 Bit 3's D input has a real static hazard in that window, because bit 2 rises before the AND of bits
 0 and 1 falls. It is harmless on silicon, where the master latch has closed before it, but inside
