@@ -125,9 +125,11 @@ are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``.
    * - R12
      - The model left out the VG pull-down in OFF and the charge that each handoff puts on VREF.
      - medium
-     - Not built, because the model is pending.
-     - Pending rows model and model_pd_cycles.
-     - none yet
+     - The model carries a VG pull-down conductance g_pd while HDR_B is high, and puts the charge
+       q_ho on VREF when the handoff latch sets (with the soft-start's enable and disable charges).
+     - The model bench at every corner compares its per-cycle VREF step with the pdcycle bench's.
+     - VREF step per PD cycle, model against transistors: 16.9 and 20.7 uV at tt, 64.0 and 70.8 uV
+       at ss, -1.4 and -1.4 uV at ff (model bench runs, notes/model.md).
    * - R13
      - Kit cells listed with parasitics "c" did nothing while retreg_seq was a listed cell.
      - medium

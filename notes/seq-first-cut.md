@@ -125,8 +125,8 @@ RTL instantiates.
 
 ## 5. Not run
 
-There is no layout and no timing analysis, because the OpenROAD flow is not built yet. The schematic
-has no wire load or clock skew. Hold margins were seen only in the transient at three corners.
+This first cut had no layout and no timing analysis. Both came later with the stock flow
+(notes/seq-flow.md). The schematic has no wire load or clock skew. Hold margins were seen only in the transient at three corners.
 
 The output loads in the decks are 20 fF each. The real header gate on HDR_B, driven by an inv_1, is
 larger and its edge slower.
