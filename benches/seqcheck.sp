@@ -1,0 +1,54 @@
+* seqcheck: the sequencer's RTL co-simulated with the model of retreg_core
+* Included by the run deck that scripts/seq_check.sh writes, after the corner's header, the kit
+* cells, the fitted model parameters (.param lines) and the pin driver and rail. It runs in the run
+* folder, where the script has put the compiled model (retreg.osdi) and the compiled RTL with its
+* PD stimulus (sequencer.vvp).
+.param iload=5e-4
+Vdd vdd 0 {vdd}
+Vdrv vdrv 0 {vdd}
+
+*---------------------------------------------------------------------------------------------------
+* Pins
+*---------------------------------------------------------------------------------------------------
+Vclk clkin 0 pulse(0 {vdd} 0.5u 0.1n 0.1n 0.4999u 1u)
+XDCLK clkin clk vdrv 0 pin_drive
+XDPD pdin pd vdrv 0 pin_drive
+
+*---------------------------------------------------------------------------------------------------
+* Sequencer RTL and its stimulus in Icarus
+*---------------------------------------------------------------------------------------------------
+* Thresholds at half the supply with 1 mV of band. Bridge and co-simulation delays are set here
+* because XSPICE's default is 1 ns on each: the output delay is about dfrtp_1's clock to Q, the
+* edges about an inv_1's.
+.model to_logic adc_bridge(in_low={0.5*vdd-1m} in_high={0.5*vdd+1m} rise_delay=1e-11 fall_delay=1e-11)
+.model to_volts dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1e-10 t_fall=1e-10)
+.model rtl d_cosim(simulation="ivlng" sim_args=["sequencer.vvp"] delay=3e-10)
+ATOLOGIC [clk pd handoff] [clk_d pd_d handoff_d] to_logic
+ARTL [clk_d pd_d handoff_d]
++ [en_bias_d en_amp_d en_ss_d ramp_rst_d hdr_b_d en_bld_d ready_d pdout_d done_d] rtl
+ATOVOLTS [en_bias_d en_amp_d en_ss_d ramp_rst_d hdr_b_d en_bld_d ready_d pdout_d done_d]
++ [en_bias en_amp en_ss ramp_rst hdr_b en_bld ready pdin done] to_volts
+
+*---------------------------------------------------------------------------------------------------
+* Model of retreg_core, rail and load
+*---------------------------------------------------------------------------------------------------
+* CLR is tied to HDR_B and FB joins INN through a 0 V source, as in retreg
+NCORE vdd 0 vout fb inn en_bias en_amp en_ss ramp_rst hdr_b hdr_b en_bld handoff core
+VFB fb inn 0
+XCL vout 0 rail_cap
+XLD vout 0 rail_load
+
+.control
+set num_threads=1
+pre_osdi retreg.osdi
+save v(clk) v(pd) v(handoff) v(en_bias) v(en_amp) v(en_ss) v(ramp_rst) v(hdr_b) v(en_bld)
++ v(ready) v(vout) v(done) v(vdd)
+stop when v(done) > 1.4
+tran 20n 3m 0 100n
+set wr_singlescale
+set numdgt=12
+set wr_vecnames
+wrdata waves.txt v(clk) v(pd) v(handoff) v(en_bias) v(en_amp) v(en_ss) v(ramp_rst) v(hdr_b)
++ v(en_bld) v(ready) v(vout) v(done) v(vdd)
+.endc
+.end

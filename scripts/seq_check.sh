@@ -1,0 +1,54 @@
+#!/usr/bin/env bash
+# ---------------------------------------------------------------------------------------------------
+# seq_check.sh: the sequencer's RTL co-simulated with the model, checked
+# ---------------------------------------------------------------------------------------------------
+# Run from the repository root, by signoff (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST) or by
+# make. Arguments: the bench (seqcheck, or seqcycles for the long run), whose deck is
+# benches/BENCH.sp and whose PD stimulus is benches/BENCH_top.sv, then options of seq_check.py.
+set -euo pipefail
+
+bench=${1:-seqcheck}
+top=${bench}_top
+shift || true
+out=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+root=$PWD
+mkdir -p "$out"
+
+# ---------------------------------------------------------------------------------------------------
+# RTL and stimulus, with the kit's functional models of the RTL's two kit cells
+# ---------------------------------------------------------------------------------------------------
+iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s "$top" -o "$out/sequencer.vvp" \
+  "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v" rtl/retreg_seq.sv "benches/$top.sv"
+
+# ---------------------------------------------------------------------------------------------------
+# Model of retreg_core
+# ---------------------------------------------------------------------------------------------------
+openvaf model/retreg.va -o "$out/retreg.osdi" > "$out/openvaf.log" 2>&1 \
+  || { cat "$out/openvaf.log" >&2; exit 1; }
+bash scripts/seq_model_params.sh "$out" > "$out/model.log" 2>&1 \
+  || { cat "$out/model.log" >&2; echo "seq_check: the model's fit failed" >&2; exit 1; }
+test -s "$out/model_params.spice" || { echo "seq_check: no fitted parameters" >&2; exit 1; }
+
+# ---------------------------------------------------------------------------------------------------
+# Co-simulation
+# ---------------------------------------------------------------------------------------------------
+cat > "$out/${bench}_run.sp" <<EOF
+* $bench run at $SIGNOFF_CORNER
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $out/model_params.spice
+.include $root/benches/drive.spice
+.include $root/benches/rail.spice
+.include $root/benches/$bench.sp
+EOF
+rm -f "$out/waves.txt"
+(cd "$out" && ngspice -b ${bench}_run.sp > ngspice.log 2>&1) \
+  || { tail -20 "$out/ngspice.log" >&2; echo "seq_check: ngspice failed" >&2; exit 1; }
+if grep -q -i -E "^error|fatal" "$out/ngspice.log"; then
+  grep -i -E "^error|fatal" "$out/ngspice.log" >&2
+  echo "seq_check: ngspice reported an error" >&2
+  exit 1
+fi
+
+python3 scripts/seq_check.py "$out/waves.txt" "$@"

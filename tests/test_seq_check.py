@@ -1,0 +1,327 @@
+# ---------------------------------------------------------------------------------------------------
+# test_seq_check.py: the seqcheck checker on waveforms with known answers
+# ---------------------------------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import seq_check  # noqa: E402
+
+VDD = 1.8
+STEP = 10e-9
+US = 1e-6
+ROW = {
+    "OFF":    (0, 0, 0, 1, 1, 0, 0),
+    "BIAS":   (1, 1, 1, 1, 1, 0, 0),
+    "RAMP":   (1, 1, 1, 0, 0, 1, 0),
+    "SETTLE": (1, 1, 1, 0, 0, 1, 0),
+    "ON":     (1, 1, 0, 1, 0, 1, 1),
+}
+COLUMNS = ["clk", "pd", "handoff", "en_bias", "en_amp", "en_ss", "ramp_rst", "hdr_b", "en_bld",
+           "ready", "vout", "done", "vdd"]
+
+
+# ---------------------------------------------------------------------------------------------------
+# Waveforms by hand
+# ---------------------------------------------------------------------------------------------------
+
+def first_edge_after(t):
+    """Rising CLK edges are at 0.5 us past each whole microsecond."""
+    return (math.floor(t / US - 0.5) + 1.5) * US
+
+
+def wake(release, handoff_after_ramp=23.7 * US):
+    """Output rows of one wake by the state table, from PD falling at release."""
+    bias = first_edge_after(release) + 1 * US
+    ramp = bias + 32 * US
+    handoff = ramp + handoff_after_ramp
+    settle = first_edge_after(handoff) + 1 * US
+    on = settle + 32 * US
+    return {"BIAS": bias, "RAMP": ramp, "handoff": handoff, "SETTLE": settle, "ON": on}
+
+
+def build(end, pd_steps, rows, handoffs, vout=None):
+    """pd_steps [(t, level)], rows [(t, state name)], handoffs [(rise, fall)]; sampled every STEP."""
+    time = np.arange(0, end, STEP)
+    waves = {"time": time}
+    waves["clk"] = np.where(np.mod(time / US, 1.0) >= 0.5, VDD, 0.0)
+    pd = np.zeros_like(time)
+    for t, value in pd_steps:
+        pd[time >= t] = VDD * value
+    waves["pd"] = pd
+    handoff = np.zeros_like(time)
+    for rise, fall in handoffs:
+        handoff[(time >= rise) & (time < fall)] = VDD
+    waves["handoff"] = handoff
+    outputs = np.zeros((7, len(time)))
+    for t, name in rows:
+        outputs[:, time >= t] = np.array(ROW[name])[:, None] * VDD
+    for i, name in enumerate(COLUMNS[3:10]):
+        waves[name] = outputs[i]
+    waves["vout"] = np.full_like(time, 1.0) if vout is None else vout(time)
+    waves["done"] = np.zeros_like(time)
+    waves["vdd"] = np.full_like(time, VDD)
+    return waves
+
+
+def one_wake(**changes):
+    """PD high from 10 ns, released at 3.25 us, then ON to 300 us."""
+    w = wake(3.25 * US)
+    w.update(changes)
+    rows = [(10e-9, "OFF"), (w["BIAS"], "BIAS"), (w["RAMP"], "RAMP"), (w["SETTLE"], "SETTLE"),
+            (w["ON"], "ON")]
+    return w, rows
+
+
+def write(path, waves, columns=COLUMNS):
+    names = ["time"] + [f"v({name})" for name in columns]
+    data = np.column_stack([waves["time"]] + [waves[name] for name in columns])
+    np.savetxt(path, data, header=" ".join(names), comments="", fmt="%.12e")
+    return path
+
+
+# ---------------------------------------------------------------------------------------------------
+# One wake
+# ---------------------------------------------------------------------------------------------------
+
+def test_wake_by_the_table_has_no_errors():
+    w, rows = one_wake()
+    result = seq_check.check(build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
+                                   [(w["handoff"], 1)]))
+    assert result["errors"] == 0, result["failures"]
+    assert result["visits"] == [1, 1, 1, 1, 1]
+    assert result["ready_rises"] == 1
+    assert result["vout_final"] == pytest.approx(1.0)
+
+
+def test_ready_at_handoff_fails_every_settle_clock():
+    # ON entered where SETTLE should be: 32 mid-cycle samples in SETTLE, READY with no end of
+    # SETTLE, and an end of SETTLE with no READY
+    w, _ = one_wake()
+    rows = [(10e-9, "OFF"), (w["BIAS"], "BIAS"), (w["RAMP"], "RAMP"), (w["SETTLE"], "ON")]
+    result = seq_check.check(build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
+                                   [(w["handoff"], 1)]))
+    assert result["errors"] == 32 + 2
+
+
+def test_ready_one_clock_late():
+    w, rows = one_wake()
+    rows[-1] = (w["ON"] + 1 * US, "ON")
+    result = seq_check.check(build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
+                                   [(w["handoff"], 1)]))
+    assert result["errors"] == 1 + 2
+
+
+def test_bias_one_clock_short():
+    w, rows = one_wake()
+    rows[2] = (w["RAMP"] - 1 * US, "RAMP")
+    result = seq_check.check(build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
+                                   [(w["handoff"], 1)]))
+    assert result["errors"] == 1
+
+
+def test_handoff_needs_two_edges():
+    # SETTLE taken on the first edge that samples HANDOFF: RAMP and SETTLE share their outputs,
+    # so only READY one clock early shows, in one sample and in both READY checks
+    w, rows = one_wake()
+    rows[3] = (w["SETTLE"] - 1 * US, "SETTLE")
+    rows[4] = (w["ON"] - 1 * US, "ON")
+    result = seq_check.check(build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
+                                   [(w["handoff"], 1)]))
+    assert result["errors"] == 1 + 2
+
+
+@pytest.mark.parametrize("late, errors", [(0.6 * US, 0), (1.5 * US, 1)])
+def test_off_within_one_clock(late, errors):
+    # PD cut in ON at 200.25 us (CLK low); OFF follows late
+    w, rows = one_wake()
+    cut = 200.25 * US
+    rows.append((cut + late, "OFF"))
+    waves = build(260 * US, [(10e-9, 1), (3.25 * US, 0), (cut, 1), (250.25 * US, 0)], rows,
+                  [(w["handoff"], cut + late)])
+    result = seq_check.check(waves)
+    assert sum("after PD rose" in what for _, what in result["failures"]) == errors
+    assert result["cuts"][-1][1] == seq_check.ON
+    assert result["cuts"][-1][2] is False
+
+
+def test_cut_phase_is_read_from_clk():
+    w, rows = one_wake()
+    waves = build(260 * US, [(10e-9, 1), (3.25 * US, 0), (200.75 * US, 1)], rows + [
+        (200.75 * US, "OFF")], [(w["handoff"], 200.75 * US)])
+    assert seq_check.check(waves)["cuts"][-1][2] is True
+
+
+# ---------------------------------------------------------------------------------------------------
+# VOUT at READY
+# ---------------------------------------------------------------------------------------------------
+
+def vout_step(at_ready, later=1.0):
+    """VOUT at_ready from just before READY for 5 us, then later until 20 us, then 1.0 V."""
+    w, _ = one_wake()
+    t_ready = w["ON"] - 50e-9
+
+    def vout(time):
+        v = np.full_like(time, 1.0)
+        v[(time >= t_ready) & (time < t_ready + 5 * US)] = at_ready
+        v[(time >= t_ready + 5 * US) & (time < t_ready + 20 * US)] = later
+        return v
+    return vout
+
+
+@pytest.mark.parametrize("at_ready, errors", [(0.975, 2), (0.985, 0), (1.025, 2), (1.015, 0)])
+def test_vout_within_two_percent_at_ready(at_ready, errors):
+    w, rows = one_wake()
+    waves = build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows, [(w["handoff"], 1)],
+                  vout_step(at_ready))
+    assert seq_check.check(waves)["errors"] == errors
+
+
+@pytest.mark.parametrize("first, second", [(0.97, 1.04), (1.04, 0.97)])
+def test_worst_vout_while_ready_either_order(first, second):
+    w, rows = one_wake()
+    waves = build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows, [(w["handoff"], 1)],
+                  vout_step(first, second))
+    messages = [what for _, what in seq_check.check(waves)["failures"] if "while READY" in what]
+    assert messages == ["VOUT 40.0 mV from final while READY was high"]
+
+
+def test_no_final_vout_without_a_long_on():
+    w, rows = one_wake()
+    waves = build(w["ON"] + 50 * US, [(10e-9, 1), (3.25 * US, 0)], rows, [(w["handoff"], 1)])
+    result = seq_check.check(waves)
+    assert result["vout_final"] is None
+    assert any("no final VOUT" in what for what in seq_check.coverage(result))
+
+
+# ---------------------------------------------------------------------------------------------------
+# Coverage and the figure
+# ---------------------------------------------------------------------------------------------------
+
+def every_cut(fault=None):
+    """PD cut into each state with CLK high and low, then a last long ON; fault='ready_at_handoff'
+    raises READY where SETTLE begins."""
+    pd_steps = [(10e-9, 1)]
+    rows = [(10e-9, "OFF")]
+    handoffs = []
+    start = 5 * US
+    for state, cycles in [("OFF", 0), ("BIAS", 10), ("RAMP", 10), ("SETTLE", 10), ("ON", 5)]:
+        for cut_high in (True, False):
+            release = math.floor(start / US) * US + (0.75 if cut_high else 0.25) * US
+            w = wake(release)
+            pd_steps.append((release, 0))
+            if state == "OFF":
+                entered = first_edge_after(release)
+            else:
+                entered = w[state]
+            cut = entered + cycles * US + (0.25 if cut_high else 0.75) * US
+            for name in ["BIAS", "RAMP", "SETTLE", "ON"]:
+                if w[name] < cut:
+                    shown = "ON" if fault and name == "SETTLE" else name
+                    if not (fault and name == "ON"):
+                        rows.append((w[name], shown))
+            if w["handoff"] < cut:
+                handoffs.append((w["handoff"], cut))
+            pd_steps.append((cut, 1))
+            rows.append((cut, "OFF"))
+            start = cut + 6 * US
+    release = math.floor(start / US) * US + 0.25 * US
+    w = wake(release)
+    pd_steps.append((release, 0))
+    for name in ["BIAS", "RAMP", "SETTLE", "ON"]:
+        shown = "ON" if fault and name == "SETTLE" else name
+        if not (fault and name == "ON"):
+            rows.append((w[name], shown))
+    handoffs.append((w["handoff"], 1))
+    return build(w["ON"] + 150 * US, pd_steps, rows, handoffs)
+
+
+def test_every_cut_prints_zero_errors():
+    result = seq_check.check(every_cut())
+    assert seq_check.coverage(result) == []
+    lines = seq_check.report(result)
+    assert "errors = 0" in lines
+    assert lines[1] == ("state: PD cuts with CLK high/low OFF=1/1 BIAS=1/1 RAMP=1/1 SETTLE=1/1 "
+                        "ON=1/1")
+
+
+def test_every_cut_with_ready_at_handoff_prints_errors():
+    lines = seq_check.report(seq_check.check(every_cut("ready_at_handoff")))
+    figure = [line for line in lines if line.startswith("errors = ")]
+    assert figure and int(figure[0].split("=")[1]) > 0
+
+
+def test_one_wake_prints_no_figure():
+    w, rows = one_wake()
+    lines = seq_check.report(seq_check.check(build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
+                                                   [(w["handoff"], 1)])))
+    assert not any(line.startswith("errors") for line in lines)
+    assert "no figure: no PD cut in BIAS with CLK high" in lines
+
+
+# ---------------------------------------------------------------------------------------------------
+# Files
+# ---------------------------------------------------------------------------------------------------
+
+def test_file_round_trip(tmp_path):
+    w, rows = one_wake()
+    path = write(tmp_path / "waves.txt", build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
+                                               [(w["handoff"], 1)]))
+    assert seq_check.check(seq_check.load_waveforms(path))["errors"] == 0
+
+
+def test_missing_vector_fails(tmp_path, capsys):
+    w, rows = one_wake()
+    columns = [name for name in COLUMNS if name != "ready"]
+    path = write(tmp_path / "waves.txt", build(300 * US, [(10e-9, 1)], rows, []), columns)
+    with pytest.raises(seq_check.WaveformError, match="no vector ready"):
+        seq_check.load_waveforms(path)
+    assert seq_check.main([str(path)]) == 1
+    assert "errors" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", ["", "time v(clk)\n", "time v(clk)\n0 1\n1e-9 x\n",
+                                  "v(clk) time\n0 0\n1 1\n", "time v(clk)\n0 0\n1e-9\n"])
+def test_garbled_file_fails(tmp_path, text):
+    path = tmp_path / "waves.txt"
+    path.write_text(text)
+    with pytest.raises(seq_check.WaveformError):
+        seq_check.load_waveforms(path)
+
+
+def test_time_going_back_fails(tmp_path):
+    w, rows = one_wake()
+    waves = build(20 * US, [(10e-9, 1)], rows, [])
+    waves["time"] = waves["time"][::-1].copy()
+    with pytest.raises(seq_check.WaveformError, match="time goes back"):
+        seq_check.load_waveforms(write(tmp_path / "waves.txt", waves))
+
+
+def test_missing_file_fails(tmp_path):
+    assert seq_check.main([str(tmp_path / "none.txt")]) == 1
+
+
+# ---------------------------------------------------------------------------------------------------
+# HANDOFF at a clock edge
+# ---------------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sampled_at, errors", [(0, 0), (1, 0), (2, 3)])
+def test_handoff_two_nanoseconds_before_an_edge(sampled_at, errors):
+    # HANDOFF crosses half the supply 2 ns before the edge 20 us into RAMP: the sequencer may take
+    # it on that edge or the next, but not later
+    w, _ = one_wake()
+    edge = w["RAMP"] + 20 * US
+    settle = edge + (1 + sampled_at) * US
+    rows = [(10e-9, "OFF"), (w["BIAS"], "BIAS"), (w["RAMP"], "RAMP"), (settle, "SETTLE"),
+            (settle + 32 * US, "ON")]
+    waves = build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows, [(edge, 1)])
+    index = int(np.searchsorted(waves["time"], edge - STEP / 2))
+    waves["handoff"][index - 1] = 0.0
+    waves["handoff"][index] = 1.125
+    result = seq_check.check(waves)
+    assert result["ambiguous_edges"] == 1
+    assert result["errors"] == errors
