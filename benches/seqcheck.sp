@@ -41,14 +41,15 @@ XLD vout 0 rail_load
 .control
 set num_threads=1
 pre_osdi retreg.osdi
-save v(clk) v(pd) v(handoff) v(en_bias) v(en_amp) v(en_ss) v(ramp_rst) v(hdr_b) v(en_bld)
-+ v(ready) v(vout) v(done) v(vdd)
+save v(vout) v(done)
 stop when v(done) > 1.4
-tran 20n 3m 0 100n
+tran 100n 3m 0 100n
+eprvcd clk_d pd_d handoff_d en_bias_d en_amp_d en_ss_d ramp_rst_d hdr_b_d en_bld_d ready_d done_d
++ > events.vcd
+linearize v(vout)
 set wr_singlescale
-set numdgt=12
 set wr_vecnames
-wrdata waves.txt v(clk) v(pd) v(handoff) v(en_bias) v(en_amp) v(en_ss) v(ramp_rst) v(hdr_b)
-+ v(en_bld) v(ready) v(vout) v(done) v(vdd)
+set numdgt=12
+wrdata vout.txt v(vout)
 .endc
 .end

@@ -2,13 +2,14 @@
 # ---------------------------------------------------------------------------------------------------
 # seq_check.py: sequencer co-simulation checked against the state table
 # ---------------------------------------------------------------------------------------------------
-"""Check a seqcheck waveform (ngspice wrdata, one time column, vector names on the first line).
+"""Check a seqcheck run: the digital nodes of the co-simulation as VCD (ngspice eprvcd) and VOUT
+as a table (ngspice wrdata, one time column, vector names on the first line).
 
-Usage: seq_check.py WAVEFORM.txt [--cycles]
+Usage: seq_check.py EVENTS.vcd VOUT.txt [--cycles]
 
-A reference of the state table runs on the pins' own CLK, PD and HANDOFF and the sequencer's
-outputs are held to it. Prints the state line and `errors = N`; with --cycles, the spread of VOUT
-at READY as well. Exits 1 on a missing or unreadable waveform.
+A reference of the state table runs on the CLK, PD and HANDOFF that the sequencer saw, and the
+sequencer's outputs are held to it. Prints the state line and `errors = N`; with --cycles, the
+spread of VOUT at READY as well. Exits 1 on a missing or unreadable file.
 """
 
 import argparse
@@ -38,10 +39,10 @@ PERIOD = 1e-6
 VOUT_BAND = 0.02
 FINAL_WINDOW = 20e-6
 FINAL_ON_LEAST = 100e-6
-# A HANDOFF or PD-release edge this close to a CLK edge may be sampled either way
-AMBIGUOUS = 5e-9
-AMBIGUOUS_MOST = 6
-REQUIRED = ["clk", "pd", "handoff", "vout", "vdd"] + OUTPUTS
+# A HANDOFF or PD-release event this close to a CLK edge may be sampled either way
+AMBIGUOUS = 2e-12
+AMBIGUOUS_MOST = 8
+SIGNALS = ["clk", "pd", "handoff", "done"] + OUTPUTS
 
 
 class WaveformError(Exception):
@@ -49,51 +50,116 @@ class WaveformError(Exception):
 
 
 # ---------------------------------------------------------------------------------------------------
-# Waveforms
+# Files
 # ---------------------------------------------------------------------------------------------------
 
-def load_waveforms(path):
-    """Columns of an ngspice wrdata file by vector name, v(x) read as x; time as 'time'."""
+class Waves:
+    """Logic signals as transitions (value 1, 0, or -1 for x and z) and VOUT as samples."""
+
+    def __init__(self, signals, vout_time, vout):
+        self.signals = signals
+        self.end = signals["done"][0][np.argmax(signals["done"][1] == 1)] \
+            if np.any(signals["done"][1] == 1) else None
+        if self.end is None:
+            self.end = max(float(times[-1]) for times, _ in signals.values())
+            self.end = max(self.end, float(vout_time[-1]))
+        keep = vout_time <= self.end
+        self.vout_time = vout_time[keep]
+        self.vout = vout[keep]
+
+    def at(self, name, times):
+        changes, values = self.signals[name]
+        index = np.searchsorted(changes, np.atleast_1d(times), side="right") - 1
+        return np.where(index >= 0, values[np.maximum(index, 0)], -1)
+
+    def rises(self, name):
+        changes, values = self.signals[name]
+        before = np.concatenate(([-1], values[:-1]))
+        return changes[(values == 1) & (before != 1)]
+
+    def falls(self, name):
+        changes, values = self.signals[name]
+        before = np.concatenate(([-1], values[:-1]))
+        return changes[(values == 0) & (before == 1)]
+
+
+def read_vcd(path):
+    """Single-bit signals of a VCD file: {name without a _d suffix: (times in s, values)}."""
+    try:
+        lines = open(path).read().split("\n")
+    except OSError as error:
+        raise WaveformError(f"{path}: {error}") from error
+    scale = None
+    codes = {}
+    changes = {}
+    now = None
+    definitions = True
+    units = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        if definitions:
+            if words[0] == "$timescale":
+                text = "".join(words[1:-1])
+                digits = text.rstrip("munpfs")
+                unit = text[len(digits):]
+                if not digits.isdigit() or unit not in units:
+                    raise WaveformError(f"{path}:{number}: timescale '{text}'")
+                scale = int(digits) * units[unit]
+            elif words[0] == "$var":
+                if len(words) < 6 or words[2] != "1":
+                    raise WaveformError(f"{path}:{number}: not a one-bit $var")
+                name = words[4]
+                codes[words[3]] = name[:-2] if name.endswith("_d") else name
+                changes[codes[words[3]]] = []
+            elif words[0] == "$enddefinitions":
+                definitions = False
+            continue
+        if words[0] in ("$dumpvars", "$end"):
+            continue
+        if words[0].startswith("#"):
+            if not words[0][1:].isdigit():
+                raise WaveformError(f"{path}:{number}: time '{words[0]}'")
+            now = int(words[0][1:]) * scale
+            continue
+        value, code = words[0][0], words[0][1:]
+        if value not in "01xXzZ" or code not in codes or len(words) != 1:
+            raise WaveformError(f"{path}:{number}: value change '{line}'")
+        changes[codes[code]].append((0.0 if now is None else now,
+                                     1 if value == "1" else 0 if value == "0" else -1))
+    if scale is None or definitions:
+        raise WaveformError(f"{path}: no $timescale or $enddefinitions")
+    missing = [name for name in SIGNALS if not changes.get(name)]
+    if not codes:
+        raise WaveformError(f"{path}: no signals")
+    if missing:
+        raise WaveformError(f"{path}: no signal {', '.join(missing)}")
+    signals = {}
+    for name, pairs in changes.items():
+        times = np.array([t for t, _ in pairs])
+        if np.any(np.diff(times) < 0):
+            raise WaveformError(f"{path}: {name} goes back in time")
+        signals[name] = (times, np.array([v for _, v in pairs]))
+    return signals
+
+
+def read_vout(path):
     try:
         with open(path) as handle:
             header = handle.readline().split()
             data = np.loadtxt(handle, ndmin=2)
     except (OSError, ValueError) as error:
         raise WaveformError(f"{path}: {error}") from error
-    if not header or header[0] != "time":
-        raise WaveformError(f"{path}: no vector names on the first line")
-    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-             for name in header]
-    if data.shape[0] < 2 or data.shape[1] != len(names):
-        raise WaveformError(f"{path}: {data.shape[1] if data.size else 0} columns of data "
-                            f"under {len(names)} names")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise WaveformError(f"{path}: time goes back or values are not finite")
-    # points closer than the printed digits share a time: keep the last of each
-    keep = np.append(np.diff(data[:, 0]) > 0, True)
-    data = data[keep]
-    waves = {name: data[:, i] for i, name in enumerate(names)}
-    missing = [name for name in REQUIRED if name not in waves]
-    if missing:
-        raise WaveformError(f"{path}: no vector {', '.join(missing)}")
-    return waves
+    if header != ["time", "v(vout)"] or data.shape[0] < 2 or data.shape[1] != 2:
+        raise WaveformError(f"{path}: not a table of time and v(vout)")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise WaveformError(f"{path}: time is not increasing or values are not finite")
+    return data[:, 0], data[:, 1]
 
 
-def crossings(time, values, threshold, rising):
-    """Times where values cross threshold upward (rising) or downward, linearly interpolated."""
-    above = values > threshold
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = values[index], values[index + 1]
-    return time[index] + (threshold - v0) / (v1 - v0) * (time[index + 1] - time[index])
-
-
-def level(time, values, at, vdd):
-    """Logic level at the given times: 1, 0, or -1 where the value is between 20% and 80%."""
-    v = np.interp(at, time, values)
-    return np.where(v > 0.8 * vdd, 1, np.where(v < 0.2 * vdd, 0, -1))
+def load(vcd_path, vout_path):
+    return Waves(read_vcd(vcd_path), *read_vout(vout_path))
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -101,9 +167,9 @@ def level(time, values, at, vdd):
 # ---------------------------------------------------------------------------------------------------
 
 def reference(edges, pd_rises, pd_falls, handoff_at_edge, flips):
-    """State timeline [(time, state)] from the pins: PD rising sets OFF at once; the rest moves on
-    rising CLK edges. handoff_at_edge[k] is HANDOFF sampled at edge k; flips holds edges whose
-    sampled HANDOFF is to be taken the other way (for edges too close to call)."""
+    """State timeline [(time, state)]: PD rising sets OFF at once, the rest moves on rising CLK
+    edges. handoff_at_edge[k] is HANDOFF at edge k; flips holds edges whose HANDOFF is to be taken
+    the other way (an event too close to call)."""
     events = [(t, 0, None) for t in pd_rises] + [(t, 1, None) for t in pd_falls]
     events += [(t, 2, k) for k, t in enumerate(edges)]
     events.sort(key=lambda event: (event[0], event[1]))
@@ -138,8 +204,6 @@ def reference(edges, pd_rises, pd_falls, handoff_at_edge, flips):
             state, count = ON, 0
         elif state == ON:
             count = 0
-        else:
-            continue
         if not timeline or timeline[-1][1] != state:
             timeline.append((t, state))
     return timeline
@@ -148,7 +212,7 @@ def reference(edges, pd_rises, pd_falls, handoff_at_edge, flips):
 def state_at(timeline, times):
     starts = np.array([t for t, _ in timeline])
     states = np.array([s for _, s in timeline])
-    index = np.searchsorted(starts, times, side="right") - 1
+    index = np.searchsorted(starts, np.atleast_1d(times), side="right") - 1
     return np.where(index >= 0, states[np.maximum(index, 0)], -1)
 
 
@@ -157,25 +221,19 @@ def state_at(timeline, times):
 # ---------------------------------------------------------------------------------------------------
 
 def check(waves):
-    time = waves["time"]
-    vdd = float(np.median(waves["vdd"]))
-    half = 0.5 * vdd
-    edges = crossings(time, waves["clk"], half, True)
-    pd_rises = crossings(time, waves["pd"], half, True)
-    pd_falls = crossings(time, waves["pd"], half, False)
-    handoff_rises = crossings(time, waves["handoff"], half, True)
-    ready_rises = crossings(time, waves["ready"], half, True)
-    handoff_at_edge = level(time, waves["handoff"], edges, vdd) == 1
-    if waves["pd"][0] > half:
-        pd_rises = np.concatenate(([time[0]], pd_rises))
+    edges = waves.rises("clk")
+    pd_rises = waves.rises("pd")
+    pd_falls = waves.falls("pd")
+    handoff_at_edge = waves.at("handoff", edges) == 1
 
-    # HANDOFF or PD-release edges too close to a CLK edge to call: each is tried both ways
+    # HANDOFF or PD-release events too close to a CLK edge to call: each is tried both ways
     close = []
-    for t in handoff_rises:
+    for t in waves.rises("handoff"):
         close += [("handoff", int(k)) for k in np.nonzero(np.abs(edges - t) < AMBIGUOUS)[0]]
     for i, t in enumerate(pd_falls):
         close += [("pd", i, int(k)) for k in np.nonzero(np.abs(edges - t) < AMBIGUOUS)[0]]
-    close = close[:AMBIGUOUS_MOST]
+    if len(close) > AMBIGUOUS_MOST:
+        return {"too_close": len(close)}
 
     best = None
     for choice in itertools.product([False, True], repeat=len(close)):
@@ -188,36 +246,30 @@ def check(waves):
                 flips.add(item[1])
             else:
                 _, i, k = item
-                falls[i] = edges[k] + (1e-12 if falls[i] < edges[k] else -1e-12)
-        result = check_against(waves, vdd, edges, pd_rises, falls, ready_rises,
-                               reference(edges, pd_rises, falls, handoff_at_edge, flips))
+                falls[i] = edges[k] + (1e-13 if falls[i] <= edges[k] else -1e-13)
+        timeline = reference(edges, pd_rises, falls, handoff_at_edge, flips)
+        result = check_against(waves, edges, pd_rises, falls, timeline)
         if best is None or result["errors"] < best["errors"]:
             best = result
     best["ambiguous_edges"] = len(close)
     return best
 
 
-def check_against(waves, vdd, edges, pd_rises, pd_falls, ready_rises, timeline):
-    time = waves["time"]
-    vout = waves["vout"]
+def check_against(waves, edges, pd_rises, pd_falls, timeline):
     failures = []
 
     def fail(t, what):
-        failures.append((t, what))
-
-    outputs = np.array([level(time, waves[name], time, vdd) for name in OUTPUTS])
+        failures.append((float(t), what))
 
     def outputs_at(t):
-        return tuple(int(level(time, waves[name], t, vdd)) for name in OUTPUTS)
+        return tuple(int(waves.at(name, t)[0]) for name in OUTPUTS)
 
     # outputs held to the state table mid-cycle, except within one clock after PD rises
-    starts = timeline[0][0] if timeline else np.inf
+    start = timeline[0][0] if timeline else np.inf
     samples = edges + 0.5 * PERIOD
-    samples = samples[(samples > starts) & (samples < time[-1])]
-    expected = state_at(timeline, samples)
-    for t, state in zip(samples, expected):
-        recent = pd_rises[(pd_rises <= t) & (pd_rises > t - PERIOD)]
-        if len(recent):
+    samples = samples[(samples > start) & (samples < waves.end)]
+    for t, state in zip(samples, state_at(timeline, samples)):
+        if np.any((pd_rises <= t) & (pd_rises > t - PERIOD)):
             continue
         seen = outputs_at(t)
         if seen != ROWS[int(state)]:
@@ -226,15 +278,16 @@ def check_against(waves, vdd, edges, pd_rises, pd_falls, ready_rises, timeline):
     # OFF within one clock after PD rises
     cuts = []
     for t in pd_rises:
-        before = state_at(timeline, np.array([t - 1e-12]))[0]
-        clk_high = int(level(time, waves["clk"], t, vdd)) == 1
-        cuts.append((t, int(before), clk_high))
-        falls = pd_falls[pd_falls > t]
-        at = min(t + PERIOD, falls[0] - 1e-9 if len(falls) else np.inf, time[-1])
+        before = int(state_at(timeline, t - 1e-13)[0])
+        clk_high = bool(waves.at("clk", t)[0] == 1)
+        cuts.append((float(t), before, clk_high))
+        later = pd_falls[pd_falls > t]
+        at = min(t + PERIOD, later[0] - 1e-12 if len(later) else np.inf, waves.end)
         if outputs_at(at) != ROWS[OFF]:
-            fail(at, f"not OFF {at - t:.2e} s after PD rose")
+            fail(at, f"not OFF {(at - t) * 1e6:.3f} us after PD rose")
 
     # READY at the end of SETTLE only, and each end of SETTLE gives READY
+    ready_rises = waves.rises("ready")
     on_entries = np.array([t for t, state in timeline if state == ON])
     for t in ready_rises:
         if not len(on_entries) or np.min(np.abs(on_entries - t)) > 0.25 * PERIOD:
@@ -244,64 +297,72 @@ def check_against(waves, vdd, edges, pd_rises, pd_falls, ready_rises, timeline):
             fail(t, "SETTLE ended without READY")
 
     # final VOUT, from the last stretch of ON
-    ready_high = outputs[OUTPUTS.index("ready")] == 1
-    final_on = time[-1] - FINAL_ON_LEAST
     vout_final = None
-    if len(ready_rises) and ready_rises[-1] <= final_on and np.all(ready_high[time >= ready_rises[-1] + 1e-8]):
-        window = time >= time[-1] - FINAL_WINDOW
-        vout_final = float(np.mean(vout[window]))
+    ready_falls = waves.falls("ready")
+    if len(ready_rises) and ready_rises[-1] <= waves.end - FINAL_ON_LEAST \
+            and not np.any(ready_falls > ready_rises[-1]):
+        window = waves.vout_time >= waves.end - FINAL_WINDOW
+        if np.any(window):
+            vout_final = float(np.mean(waves.vout[window]))
 
     # VOUT within 2% of its final value at READY and while READY stays high
     at_ready = []
     if vout_final is not None:
+        band = VOUT_BAND * vout_final
         for t in ready_rises:
-            v = float(np.interp(t, time, vout))
+            v = float(np.interp(t, waves.vout_time, waves.vout))
             at_ready.append(v)
-            if abs(v - vout_final) > VOUT_BAND * vout_final:
+            if abs(v - vout_final) > band:
                 fail(t, f"VOUT {v:.4f} V at READY, final {vout_final:.4f} V")
-            later = pd_rises[pd_rises > t]
-            end = later[0] if len(later) else time[-1]
-            span = (time >= t) & (time <= end)
-            worst = float(np.max(np.abs(vout[span] - vout_final)))
-            if worst > VOUT_BAND * vout_final:
+            later = ready_falls[ready_falls > t]
+            end = later[0] if len(later) else waves.end
+            span = (waves.vout_time >= t) & (waves.vout_time <= end)
+            worst = float(np.max(np.abs(waves.vout[span] - vout_final), initial=0.0))
+            if worst > band:
                 fail(t, f"VOUT {worst * 1e3:.1f} mV from final while READY was high")
 
-    visits = [sum(1 for _, state in timeline if state == s) for s in range(5)]
-    seen_rows = dut_visits(outputs)
     return {
         "errors": len(failures),
         "failures": failures,
-        "visits": visits,
-        "dut_visits": seen_rows,
+        "visits": [sum(1 for _, state in timeline if state == s) for s in range(5)],
+        "dut_visits": dut_visits(waves),
         "cuts": cuts,
         "ready_rises": len(ready_rises),
         "on_entries": len(on_entries),
         "vout_final": vout_final,
         "vout_at_ready": at_ready,
-        "end": float(time[-1]),
+        "end": float(waves.end),
     }
 
 
-def dut_visits(outputs):
+def dut_visits(waves):
     """Entries of the sequencer's outputs into each row (RAMP and SETTLE share one)."""
+    times = np.unique(np.concatenate([waves.signals[name][0] for name in OUTPUTS]))
     rows = {ROWS[OFF]: "OFF", ROWS[BIAS]: "BIAS", ROWS[RAMP]: "RAMP or SETTLE", ROWS[ON]: "ON"}
     counts = {name: 0 for name in rows.values()}
+    columns = np.array([waves.at(name, times) for name in OUTPUTS]).T
     previous = None
-    for column in outputs.T:
+    for column in columns:
         name = rows.get(tuple(int(x) for x in column))
         if name is not None and name != previous:
             counts[name] += 1
+        if name is not None:
             previous = name
     return counts
 
 
 def coverage(result):
-    """What the run left out: states not visited, or PD not cut into a state in both clock halves."""
+    """What the run left out: a state not visited, PD not cut into a state in both clock halves,
+    no final VOUT, or events too close to call."""
+    if "too_close" in result:
+        return [f"{result['too_close']} HANDOFF or PD events at a CLK edge, more than "
+                f"{AMBIGUOUS_MOST} to try both ways"]
     missing = [f"{STATE_NAMES[s]} not visited" for s in range(5) if result["visits"][s] == 0]
     for s in range(5):
         for clk_high in (True, False):
             if not any(before == s and high == clk_high for _, before, high in result["cuts"]):
-                missing.append(f"no PD cut in {STATE_NAMES[s]} with CLK {'high' if clk_high else 'low'}")
+                missing.append(f"no PD cut in {STATE_NAMES[s]} with CLK "
+                               f"{'high' if clk_high else 'low'}")
     if result["vout_final"] is None:
         missing.append(f"no final VOUT (ON for {FINAL_ON_LEAST * 1e6:.0f} us at the end)")
     elif not 0.9 <= result["vout_final"] <= 1.1:
@@ -314,27 +375,28 @@ def coverage(result):
 # ---------------------------------------------------------------------------------------------------
 
 def report(result, cycles=False):
-    lines = []
+    missing = coverage(result)
+    if "too_close" in result:
+        return [f"no figure: {what}" for what in missing]
     visits = " ".join(f"{STATE_NAMES[s]}={result['visits'][s]}" for s in range(5))
     cut_counts = " ".join(
         f"{STATE_NAMES[s]}={sum(1 for _, b, h in result['cuts'] if b == s and h)}"
         f"/{sum(1 for _, b, h in result['cuts'] if b == s and not h)}" for s in range(5))
     dut = " ".join(f"{name.replace(' ', '_')}={n}" for name, n in result["dut_visits"].items())
     final = "none" if result["vout_final"] is None else f"{result['vout_final']:.5f}"
-    lines.append(f"state: visits {visits}")
-    lines.append(f"state: PD cuts with CLK high/low {cut_counts}")
-    lines.append(f"state: sequencer rows entered {dut}")
-    lines.append(f"state: ready_rises = {result['ready_rises']} settle_ends = {result['on_entries']} "
-                 f"vout_final = {final} ambiguous_edges = {result['ambiguous_edges']} "
-                 f"end_us = {result['end'] * 1e6:.1f}")
-    for t, what in result["failures"][:20]:
-        lines.append(f"failed at {t * 1e6:.3f} us: {what}")
+    lines = [
+        f"state: visits {visits}",
+        f"state: PD cuts with CLK high/low {cut_counts}",
+        f"state: sequencer rows entered {dut}",
+        f"state: ready_rises = {result['ready_rises']} settle_ends = {result['on_entries']} "
+        f"vout_final = {final} ambiguous_edges = {result['ambiguous_edges']} "
+        f"end_us = {result['end'] * 1e6:.1f}",
+    ]
+    lines += [f"failed at {t * 1e6:.3f} us: {what}" for t, what in result["failures"][:20]]
     if len(result["failures"]) > 20:
         lines.append(f"failed: {len(result['failures']) - 20} more")
-    missing = coverage(result)
     if missing:
-        lines.extend(f"no figure: {what}" for what in missing)
-        return lines
+        return lines + [f"no figure: {what}" for what in missing]
     lines.append(f"errors = {result['errors']}")
     if cycles and result["vout_at_ready"]:
         at_ready = np.array(result["vout_at_ready"])
@@ -346,11 +408,12 @@ def report(result, cycles=False):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("waveform")
+    parser.add_argument("events")
+    parser.add_argument("vout")
     parser.add_argument("--cycles", action="store_true")
     args = parser.parse_args(argv)
     try:
-        waves = load_waveforms(args.waveform)
+        waves = load(args.events, args.vout)
     except WaveformError as error:
         print(f"seq_check: {error}", file=sys.stderr)
         return 1

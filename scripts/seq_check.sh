@@ -42,7 +42,7 @@ cat > "$out/${bench}_run.sp" <<EOF
 .include $root/benches/rail.spice
 .include $root/benches/$bench.sp
 EOF
-rm -f "$out/waves.txt"
+rm -f "$out/events.vcd" "$out/vout.txt"
 (cd "$out" && ngspice -b ${bench}_run.sp > ngspice.log 2>&1) \
   || { tail -20 "$out/ngspice.log" >&2; echo "seq_check: ngspice failed" >&2; exit 1; }
 if grep -q -i -E "^error|fatal" "$out/ngspice.log"; then
@@ -51,4 +51,4 @@ if grep -q -i -E "^error|fatal" "$out/ngspice.log"; then
   exit 1
 fi
 
-python3 scripts/seq_check.py "$out/waves.txt" "$@"
+python3 scripts/seq_check.py "$out/events.vcd" "$out/vout.txt" "$@"

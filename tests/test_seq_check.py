@@ -11,9 +11,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import seq_check  # noqa: E402
 
-VDD = 1.8
-STEP = 10e-9
 US = 1e-6
+VOUT_STEP = 100e-9
 ROW = {
     "OFF":    (0, 0, 0, 1, 1, 0, 0),
     "BIAS":   (1, 1, 1, 1, 1, 0, 0),
@@ -21,12 +20,12 @@ ROW = {
     "SETTLE": (1, 1, 1, 0, 0, 1, 0),
     "ON":     (1, 1, 0, 1, 0, 1, 1),
 }
-COLUMNS = ["clk", "pd", "handoff", "en_bias", "en_amp", "en_ss", "ramp_rst", "hdr_b", "en_bld",
-           "ready", "vout", "done", "vdd"]
+OUTPUTS = ["en_bias", "en_amp", "en_ss", "ramp_rst", "hdr_b", "en_bld", "ready"]
+NODES = ["clk", "pd", "handoff"] + OUTPUTS + ["done"]
 
 
 # ---------------------------------------------------------------------------------------------------
-# Waveforms by hand
+# Runs by hand
 # ---------------------------------------------------------------------------------------------------
 
 def first_edge_after(t):
@@ -35,7 +34,7 @@ def first_edge_after(t):
 
 
 def wake(release, handoff_after_ramp=23.7 * US):
-    """Output rows of one wake by the state table, from PD falling at release."""
+    """Times of one wake by the state table, from PD falling at release."""
     bias = first_edge_after(release) + 1 * US
     ramp = bias + 32 * US
     handoff = ramp + handoff_after_ramp
@@ -44,28 +43,27 @@ def wake(release, handoff_after_ramp=23.7 * US):
     return {"BIAS": bias, "RAMP": ramp, "handoff": handoff, "SETTLE": settle, "ON": on}
 
 
+def transitions(pairs):
+    pairs = sorted(pairs, key=lambda pair: pair[0])
+    return np.array([t for t, _ in pairs]), np.array([v for _, v in pairs])
+
+
 def build(end, pd_steps, rows, handoffs, vout=None):
-    """pd_steps [(t, level)], rows [(t, state name)], handoffs [(rise, fall)]; sampled every STEP."""
-    time = np.arange(0, end, STEP)
-    waves = {"time": time}
-    waves["clk"] = np.where(np.mod(time / US, 1.0) >= 0.5, VDD, 0.0)
-    pd = np.zeros_like(time)
-    for t, value in pd_steps:
-        pd[time >= t] = VDD * value
-    waves["pd"] = pd
-    handoff = np.zeros_like(time)
+    """pd_steps [(t, level)], rows [(t, state name)], handoffs [(rise, fall)]: the run's signals,
+    every node 0 at time 0 as in the co-simulation, and VOUT every 100 ns."""
+    periods = int(end / US) + 1
+    clk = [(0.0, 0)] + [((k + 0.5) * US, 1) for k in range(periods)] \
+        + [((k + 1.0) * US, 0) for k in range(periods)]
+    signals = {"clk": transitions(clk), "pd": transitions([(0.0, 0)] + pd_steps)}
+    ho = [(0.0, 0)]
     for rise, fall in handoffs:
-        handoff[(time >= rise) & (time < fall)] = VDD
-    waves["handoff"] = handoff
-    outputs = np.zeros((7, len(time)))
-    for t, name in rows:
-        outputs[:, time >= t] = np.array(ROW[name])[:, None] * VDD
-    for i, name in enumerate(COLUMNS[3:10]):
-        waves[name] = outputs[i]
-    waves["vout"] = np.full_like(time, 1.0) if vout is None else vout(time)
-    waves["done"] = np.zeros_like(time)
-    waves["vdd"] = np.full_like(time, VDD)
-    return waves
+        ho += [(rise, 1), (fall, 0)]
+    signals["handoff"] = transitions(ho)
+    for i, name in enumerate(OUTPUTS):
+        signals[name] = transitions([(0.0, 0)] + [(t, ROW[state][i]) for t, state in rows])
+    signals["done"] = transitions([(0.0, 0), (end, 1)])
+    time = np.arange(0, end + VOUT_STEP, VOUT_STEP)
+    return seq_check.Waves(signals, time, np.full_like(time, 1.0) if vout is None else vout(time))
 
 
 def one_wake(**changes):
@@ -77,11 +75,24 @@ def one_wake(**changes):
     return w, rows
 
 
-def write(path, waves, columns=COLUMNS):
-    names = ["time"] + [f"v({name})" for name in columns]
-    data = np.column_stack([waves["time"]] + [waves[name] for name in columns])
-    np.savetxt(path, data, header=" ".join(names), comments="", fmt="%.12e")
-    return path
+def write(folder, waves, nodes=NODES):
+    """The run as ngspice writes it: events.vcd (1 ps) and vout.txt."""
+    codes = {name: chr(33 + i) for i, name in enumerate(nodes)}
+    lines = ["$timescale 1 ps $end"]
+    lines += [f"$var wire 1 {codes[name]} {name}_d $end" for name in nodes]
+    lines += ["$enddefinitions $end"]
+    changes = sorted((int(round(t * 1e12)), name, int(v)) for name in nodes
+                     for t, v in zip(*waves.signals[name]))
+    now = None
+    for ps, name, value in changes:
+        if ps != now:
+            lines.append(f"#{ps}")
+            now = ps
+        lines.append(f"{value}{codes[name]}")
+    (folder / "events.vcd").write_text("\n".join(lines) + "\n")
+    data = np.column_stack([waves.vout_time, waves.vout])
+    np.savetxt(folder / "vout.txt", data, header="time v(vout)", comments="", fmt="%.12e")
+    return folder / "events.vcd", folder / "vout.txt"
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -163,7 +174,7 @@ def test_cut_phase_is_read_from_clk():
 def vout_step(at_ready, later=1.0):
     """VOUT at_ready from just before READY for 5 us, then later until 20 us, then 1.0 V."""
     w, _ = one_wake()
-    t_ready = w["ON"] - 50e-9
+    t_ready = w["ON"] - 200e-9
 
     def vout(time):
         v = np.full_like(time, 1.0)
@@ -269,40 +280,63 @@ def test_one_wake_prints_no_figure():
 
 def test_file_round_trip(tmp_path):
     w, rows = one_wake()
-    path = write(tmp_path / "waves.txt", build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
-                                               [(w["handoff"], 1)]))
-    assert seq_check.check(seq_check.load_waveforms(path))["errors"] == 0
+    events, vout = write(tmp_path, build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
+                                         [(w["handoff"], 1)]))
+    result = seq_check.check(seq_check.load(events, vout))
+    assert result["errors"] == 0
+    assert result["ready_rises"] == 1
+    assert result["end"] == pytest.approx(300 * US)
 
 
-def test_missing_vector_fails(tmp_path, capsys):
+def test_missing_node_fails(tmp_path, capsys):
     w, rows = one_wake()
-    columns = [name for name in COLUMNS if name != "ready"]
-    path = write(tmp_path / "waves.txt", build(300 * US, [(10e-9, 1)], rows, []), columns)
-    with pytest.raises(seq_check.WaveformError, match="no vector ready"):
-        seq_check.load_waveforms(path)
-    assert seq_check.main([str(path)]) == 1
+    nodes = [name for name in NODES if name != "ready"]
+    events, vout = write(tmp_path, build(300 * US, [(10e-9, 1)], rows, []), nodes)
+    with pytest.raises(seq_check.WaveformError, match="no signal ready"):
+        seq_check.load(events, vout)
+    assert seq_check.main([str(events), str(vout)]) == 1
     assert "errors" not in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("text", ["", "time v(clk)\n", "time v(clk)\n0 1\n1e-9 x\n",
-                                  "v(clk) time\n0 0\n1 1\n", "time v(clk)\n0 0\n1e-9\n"])
-def test_garbled_file_fails(tmp_path, text):
-    path = tmp_path / "waves.txt"
+@pytest.mark.parametrize("old, new, message", [
+    ("$timescale 1 ps $end", "$timescale 1 parsec $end", "timescale"),
+    ("$enddefinitions $end", "", "no \\$timescale or \\$enddefinitions"),
+    ("$var wire 1 ! clk_d $end", "$var wire 4 ! clk_d $end", "not a one-bit"),
+    ("\n#10000\n", "\n#1x000\n", "time '#1x000'"),
+    ("\n1\"\n", "\n2\"\n", "value change '2\""),
+    ("\n1\"\n", "\n1?\n", "value change '1\\?'"),
+    ("\n#3250000\n", "\n#3\n", "goes back in time"),
+])
+def test_garbled_events_fail(tmp_path, old, new, message):
+    w, rows = one_wake()
+    events, _ = write(tmp_path, build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
+                                      [(w["handoff"], 1)]))
+    text = events.read_text()
+    assert old in text
+    events.write_text(text.replace(old, new, 1))
+    with pytest.raises(seq_check.WaveformError, match=message):
+        seq_check.read_vcd(events)
+
+
+def test_empty_events_fail(tmp_path):
+    path = tmp_path / "events.vcd"
+    path.write_text("")
+    with pytest.raises(seq_check.WaveformError):
+        seq_check.read_vcd(path)
+
+
+@pytest.mark.parametrize("text", ["", "time v(vout)\n", "time v(vout)\n0 1\n1e-9 x\n",
+                                  "time v(vdd)\n0 1\n1e-7 1\n", "time v(vout)\n0 1\n1e-7\n",
+                                  "time v(vout)\n1e-7 1\n0 1\n"])
+def test_garbled_vout_fails(tmp_path, text):
+    path = tmp_path / "vout.txt"
     path.write_text(text)
     with pytest.raises(seq_check.WaveformError):
-        seq_check.load_waveforms(path)
-
-
-def test_time_going_back_fails(tmp_path):
-    w, rows = one_wake()
-    waves = build(20 * US, [(10e-9, 1)], rows, [])
-    waves["time"] = waves["time"][::-1].copy()
-    with pytest.raises(seq_check.WaveformError, match="time goes back"):
-        seq_check.load_waveforms(write(tmp_path / "waves.txt", waves))
+        seq_check.read_vout(path)
 
 
 def test_missing_file_fails(tmp_path):
-    assert seq_check.main([str(tmp_path / "none.txt")]) == 1
+    assert seq_check.main([str(tmp_path / "none.vcd"), str(tmp_path / "none.txt")]) == 1
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -310,18 +344,28 @@ def test_missing_file_fails(tmp_path):
 # ---------------------------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("sampled_at, errors", [(0, 0), (1, 0), (2, 3)])
-def test_handoff_two_nanoseconds_before_an_edge(sampled_at, errors):
-    # HANDOFF crosses half the supply 2 ns before the edge 20 us into RAMP: the sequencer may take
-    # it on that edge or the next, but not later
+def test_handoff_at_the_same_time_as_an_edge(sampled_at, errors):
+    # HANDOFF rises with the edge 20 us into RAMP: the sequencer may take it on that edge or the
+    # next, but not later
     w, _ = one_wake()
     edge = w["RAMP"] + 20 * US
     settle = edge + (1 + sampled_at) * US
     rows = [(10e-9, "OFF"), (w["BIAS"], "BIAS"), (w["RAMP"], "RAMP"), (settle, "SETTLE"),
             (settle + 32 * US, "ON")]
-    waves = build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows, [(edge, 1)])
-    index = int(np.searchsorted(waves["time"], edge - STEP / 2))
-    waves["handoff"][index - 1] = 0.0
-    waves["handoff"][index] = 1.125
-    result = seq_check.check(waves)
+    result = seq_check.check(build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows, [(edge, 1)]))
     assert result["ambiguous_edges"] == 1
     assert result["errors"] == errors
+
+
+@pytest.mark.parametrize("offset, counted", [(-1e-9, True), (1e-9, False)])
+def test_handoff_a_nanosecond_from_an_edge(offset, counted):
+    # one nanosecond is no tie: HANDOFF before the edge is taken on it, after it on the next
+    w, _ = one_wake()
+    edge = w["RAMP"] + 20 * US
+    settle = edge + (1 if counted else 2) * US
+    rows = [(10e-9, "OFF"), (w["BIAS"], "BIAS"), (w["RAMP"], "RAMP"), (settle, "SETTLE"),
+            (settle + 32 * US, "ON")]
+    result = seq_check.check(build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
+                                   [(edge + offset, 1)]))
+    assert result["ambiguous_edges"] == 0
+    assert result["errors"] == 0
