@@ -10,9 +10,10 @@ SIM := signoff sim $(CONFIG)
 LOADED := vout loop wake
 LOADS := iload=0,5e-4
 
-.PHONY: typ corners mc test build-all seq model datasheet crossings clean
+.PHONY: typ corners mc test build-all seq seqcycles model datasheet crossings clean
 
 -include mk/seq.mk
+include mk/seqviews.mk
 include mk/layout.mk
 
 # The whole regulator at tt_1v80_27c: VOUT at 500 uA, wake-up time at 500 uA, and quiescent power

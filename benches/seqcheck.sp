@@ -1,8 +1,9 @@
 * seqcheck: the sequencer's RTL co-simulated with the model of retreg_core
 * Included by the run deck that scripts/seq_check.sh writes, after the corner's header, the kit
-* cells, the fitted model parameters (.param lines) and the pin driver and rail. It runs in the run
-* folder, where the script has put the compiled model (retreg.osdi) and the compiled RTL with its
-* PD stimulus (sequencer.vvp).
+* cells, the fitted model, the pin driver and rail, the PD source VPD into node pdin (joined to the
+* RTL stimulus's pd_request, or a seeded PWL), and the run's length (run_step, run_stop). It runs
+* in the run folder, where the script has put the compiled model (retreg.osdi) and the compiled
+* RTL with its stimulus (sequencer.vvp). The run ends at run_stop or when the stimulus raises DONE.
 .param iload=5e-4
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
@@ -27,7 +28,7 @@ ATOLOGIC [clk pd handoff] [clk_d pd_d handoff_d] to_logic
 ARTL [clk_d pd_d handoff_d]
 + [en_bias_d en_amp_d en_ss_d ramp_rst_d hdr_b_d en_bld_d ready_d pdout_d done_d] rtl
 ATOVOLTS [en_bias_d en_amp_d en_ss_d ramp_rst_d hdr_b_d en_bld_d ready_d pdout_d done_d]
-+ [en_bias en_amp en_ss ramp_rst hdr_b en_bld ready pdin done] to_volts
++ [en_bias en_amp en_ss ramp_rst hdr_b en_bld ready pd_request done] to_volts
 
 *---------------------------------------------------------------------------------------------------
 * Model of retreg_core, rail and load
@@ -43,7 +44,7 @@ set num_threads=1
 pre_osdi retreg.osdi
 save v(vout) v(done)
 stop when v(done) > 1.4
-tran 100n 3m 0 100n
+tran $run_step $run_stop 0 100n
 eprvcd clk_d pd_d handoff_d en_bias_d en_amp_d en_ss_d ramp_rst_d hdr_b_d en_bld_d ready_d done_d
 + > events.vcd
 linearize v(vout)

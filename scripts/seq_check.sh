@@ -3,8 +3,8 @@
 # seq_check.sh: the sequencer's RTL co-simulated with the model, checked
 # ---------------------------------------------------------------------------------------------------
 # Run from the repository root, by signoff (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST) or by
-# make. Arguments: the bench (seqcheck, or seqcycles for the long run), whose deck is
-# benches/BENCH.sp and whose PD stimulus is benches/BENCH_top.sv, then options of seq_check.py.
+# make. Arguments: the bench (seqcheck, or seqcycles for the long run), then options of
+# seq_check.py. Both run the deck benches/seqcheck.sp with the RTL under benches/BENCH_top.sv.
 set -euo pipefail
 
 bench=${1:-seqcheck}
@@ -14,6 +14,20 @@ out=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 root=$PWD
 mkdir -p "$out"
+
+# PD from the stimulus in Icarus, or from seeded PWL cycles
+case $bench in
+  seqcheck)
+    run_step=100n
+    run_stop=3m
+    echo "VPD pdin pd_request 0" > "$out/pd.spice"
+    ;;
+  seqcycles)
+    run_step=250n
+    run_stop=$(python3 scripts/seq_cycles_pd.py "$out/pd.spice" --cycles 1000 --seed 7)
+    ;;
+  *) echo "seq_check: no bench $bench" >&2; exit 1 ;;
+esac
 
 # ---------------------------------------------------------------------------------------------------
 # RTL and stimulus, with the kit's functional models of the RTL's two kit cells
@@ -40,7 +54,12 @@ cat > "$out/${bench}_run.sp" <<EOF
 .include $out/model_params.spice
 .include $root/benches/drive.spice
 .include $root/benches/rail.spice
-.include $root/benches/$bench.sp
+.include $out/pd.spice
+.control
+set run_step = $run_step
+set run_stop = $run_stop
+.endc
+.include $root/benches/seqcheck.sp
 EOF
 rm -f "$out/events.vcd" "$out/vout.txt"
 (cd "$out" && ngspice -b ${bench}_run.sp > ngspice.log 2>&1) \

@@ -1,0 +1,11 @@
+# mk/seqviews.mk: the sequencer's thousand PD cycles with the model, outside CI.
+# Included by the Makefile. The run folder is build/seqcycles/ (not committed).
+
+# keep the including Makefile's default goal
+SEQVIEWS_SAVED_GOAL := $(.DEFAULT_GOAL)
+
+.PHONY: seqcycles
+seqcycles:
+	signoff sim cycles/retreg_cycles.toml seqcycles --corner tt_1v80_27c --out build/seqcycles
+
+.DEFAULT_GOAL := $(SEQVIEWS_SAVED_GOAL)
