@@ -39,6 +39,8 @@ PERIOD = 1e-6
 VOUT_BAND = 0.02
 FINAL_WINDOW = 20e-6
 FINAL_ON_LEAST = 100e-6
+# An output may move this long after a rising CLK edge or PD rising (bridges and co-simulation)
+CAUSE_WINDOW = 5e-9
 # A HANDOFF or PD-release event this close to a CLK edge may be sampled either way
 AMBIGUOUS = 2e-12
 AMBIGUOUS_MOST = 8
@@ -252,7 +254,32 @@ def check(waves):
         if best is None or result["errors"] < best["errors"]:
             best = result
     best["ambiguous_edges"] = len(close)
+    moves = unclocked_moves(waves, edges, pd_rises)
+    best["failures"] = sorted(best["failures"] + moves)
+    best["errors"] += len(moves)
     return best
+
+
+def unclocked_moves(waves, edges, pd_rises):
+    """Output moves that no rising CLK edge or PD rise just before explains, and second moves of an
+    output after one cause (a glitch)."""
+    causes = np.sort(np.concatenate((edges, pd_rises)))
+    failures = []
+    start = pd_rises[0] if len(pd_rises) else np.inf
+    for name in OUTPUTS:
+        changes, values = waves.signals[name]
+        before = np.concatenate(([-2], values[:-1]))
+        moves = changes[(values != before) & (changes > start + CAUSE_WINDOW)]
+        # a cause at the same time as the move, to a picosecond, counts
+        index = np.searchsorted(causes, moves + 1e-12, side="right") - 1
+        last_cause = None
+        for t, i in zip(moves, index):
+            if i < 0 or t - causes[i] > CAUSE_WINDOW:
+                failures.append((float(t), f"{name} moved with no clock edge or PD rise"))
+            elif i == last_cause:
+                failures.append((float(t), f"{name} moved twice after one edge"))
+            last_cause = i
+    return failures
 
 
 def check_against(waves, edges, pd_rises, pd_falls, timeline):

@@ -146,18 +146,39 @@ def test_handoff_needs_two_edges():
     assert result["errors"] == 1 + 2
 
 
-@pytest.mark.parametrize("late, errors", [(0.6 * US, 0), (1.5 * US, 1)])
+@pytest.mark.parametrize("late, errors", [(0.25 * US, 0), (1.25 * US, 1)])
 def test_off_within_one_clock(late, errors):
-    # PD cut in ON at 200.25 us (CLK low); OFF follows late
+    # PD cut in ON at 200.25 us (CLK low); OFF follows late, on a clock edge
     w, rows = one_wake()
     cut = 200.25 * US
     rows.append((cut + late, "OFF"))
-    waves = build(260 * US, [(10e-9, 1), (3.25 * US, 0), (cut, 1), (250.25 * US, 0)], rows,
+    waves = build(260 * US, [(10e-9, 1), (3.25 * US, 0), (cut, 1)], rows,
                   [(w["handoff"], cut + late)])
     result = seq_check.check(waves)
+    assert result["errors"] == errors
     assert sum("after PD rose" in what for _, what in result["failures"]) == errors
     assert result["cuts"][-1][1] == seq_check.ON
     assert result["cuts"][-1][2] is False
+
+
+@pytest.mark.parametrize("offset, errors", [(0.0, 1), (3e-9, 1), (10e-9, 2), (0.3 * US, 2)])
+def test_output_moves_only_on_a_cause(offset, errors):
+    # EN_SS falls and rises again offset after the edge 10 us into BIAS: just after the edge the
+    # second move is a glitch of one cause, later neither move has a cause
+    w, rows = one_wake()
+    edge = w["BIAS"] + 10 * US
+    waves = build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows, [(w["handoff"], 1)])
+    times, values = waves.signals["en_ss"]
+    extra = [(edge + offset, 0), (edge + offset + 1e-9, 1)]
+    pairs = sorted(list(zip(times, values)) + extra, key=lambda pair: pair[0])
+    waves.signals["en_ss"] = (np.array([t for t, _ in pairs]), np.array([v for _, v in pairs]))
+    result = seq_check.check(waves)
+    moved = [what for _, what in result["failures"] if "moved" in what]
+    if offset <= 3e-9:
+        assert moved == ["en_ss moved twice after one edge"]
+    else:
+        assert moved == ["en_ss moved with no clock edge or PD rise"] * errors
+    assert result["errors"] == len(moved)
 
 
 def test_cut_phase_is_read_from_clk():
