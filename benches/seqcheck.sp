@@ -12,6 +12,8 @@ Vdrv vdrv 0 {vdd}
 * Pins
 *---------------------------------------------------------------------------------------------------
 Vclk clkin 0 pulse(0 {vdd} 0.5u 0.1n 0.1n 0.4999u 1u)
+* a quarter period after each CLK edge, for the stimulus's timing only
+Vquarter quarter 0 pulse(0 {vdd} 0.75u 0.1n 0.1n 0.2499u 0.5u)
 XDCLK clkin clk vdrv 0 pin_drive
 XDPD pdin pd vdrv 0 pin_drive
 
@@ -24,8 +26,8 @@ XDPD pdin pd vdrv 0 pin_drive
 .model to_logic adc_bridge(in_low={0.5*vdd-1m} in_high={0.5*vdd+1m} rise_delay=1e-11 fall_delay=1e-11)
 .model to_volts dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1e-10 t_fall=1e-10)
 .model rtl d_cosim(simulation="ivlng" sim_args=["sequencer.vvp"] delay=3e-10)
-ATOLOGIC [clk pd handoff] [clk_d pd_d handoff_d] to_logic
-ARTL [clk_d pd_d handoff_d]
+ATOLOGIC [clk pd handoff quarter] [clk_d pd_d handoff_d quarter_d] to_logic
+ARTL [clk_d pd_d handoff_d quarter_d]
 + [en_bias_d en_amp_d en_ss_d ramp_rst_d hdr_b_d en_bld_d ready_d pdout_d done_d] rtl
 ATOVOLTS [en_bias_d en_amp_d en_ss_d ramp_rst_d hdr_b_d en_bld_d ready_d pdout_d done_d]
 + [en_bias en_amp en_ss ramp_rst hdr_b en_bld ready pd_request done] to_volts

@@ -6,11 +6,14 @@
 
 // d_cosim (Icarus) takes the ports of this top in order: inputs to its input vector, outputs to its
 // output vector. CLK and PD come back from the SoC driver in the deck, so the sequencer sees the
-// pins' real edges; PD_OUT is the stimulus's request that the driver repeats.
+// pins' real edges; PD_OUT is the stimulus's request that the driver repeats. QUARTER rises a
+// quarter period after each CLK edge and times the stimulus: a delay timed inside Icarus runs
+// ahead of a SPICE step that is then cut back ("time reversal" from the Icarus shim).
 module seqcheck_top (
     input  logic CLK,
     input  logic PD,
     input  logic HANDOFF,
+    input  logic QUARTER,
     output logic EN_BIAS,
     output logic EN_AMP,
     output logic EN_SS,
@@ -64,14 +67,21 @@ module seqcheck_top (
     end
   endtask
 
+  // the next rising edge of QUARTER in the high (or low) half of the clock
+  task automatic wait_quarter(bit high_half);
+    do @(posedge QUARTER); while (CLK !== high_half);
+  endtask
+
   // PD released in the other half of the clock from the one that the cut falls in
   task automatic release_pd(bit cut_high);
     @(posedge CLK);
-    #(cut_high ? 750 : 250) PD_OUT = 1'b0;
+    wait_quarter(!cut_high);
+    PD_OUT = 1'b0;
   endtask
 
   task automatic cut_pd(bit cut_high);
-    #(cut_high ? 250 : 750) PD_OUT = 1'b1;
+    wait_quarter(cut_high);
+    PD_OUT = 1'b1;
     wait_edges(6);
   endtask
 

@@ -4,13 +4,14 @@
 
 `timescale 1ns / 1ps
 
-// The ports of seqcheck_top, so that both share benches/seqcheck.sp. PD comes from a PWL source in
-// the deck: a stimulus timed inside Icarus runs ahead of a SPICE step that is then cut back
-// ("time reversal" from the Icarus shim), and at a thousand random edges that happens often.
+// The ports of seqcheck_top, so that both share benches/seqcheck.sp. PD comes from a seeded PWL
+// source in the deck, since a stimulus timed inside Icarus runs ahead of a SPICE step that is then
+// cut back ("time reversal" from the Icarus shim).
 module seqcycles_top (
     input  logic CLK,
     input  logic PD,
     input  logic HANDOFF,
+    input  logic QUARTER,
     output logic EN_BIAS,
     output logic EN_AMP,
     output logic EN_SS,
