@@ -1,9 +1,10 @@
 * seqcheck: the sequencer's RTL co-simulated with the model of retreg_core
 * Included by the run deck that scripts/seq_check.sh writes, after the corner's header, the kit
-* cells, the fitted model, the pin driver and rail, the PD source VPD into node pdin (joined to the
-* RTL stimulus's pd_request, or a seeded PWL), and the run's length (run_step, run_stop). It runs
-* in the run folder, where the script has put the compiled model (retreg.osdi) and the compiled
-* RTL with its stimulus (sequencer.vvp). The run ends at run_stop or when the stimulus raises DONE.
+* cells, the model's card (retreg_fit) with its fitted parameters and the compiled model, the pin
+* driver and rail, the PD source VPD into node pdin (joined to the RTL stimulus's pd_request, or a
+* seeded PWL), and the run's length (run_step, run_stop). It runs in the run folder, where the
+* script has put the compiled RTL with its stimulus (sequencer.vvp). The run ends at run_stop or
+* when the stimulus raises DONE.
 .param iload=5e-4
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
@@ -36,14 +37,13 @@ ATOVOLTS [en_bias_d en_amp_d en_ss_d ramp_rst_d hdr_b_d en_bld_d ready_d pdout_d
 * Model of retreg_core, rail and load
 *---------------------------------------------------------------------------------------------------
 * CLR is tied to HDR_B and FB joins INN through a 0 V source, as in retreg
-NCORE vdd 0 vout fb inn en_bias en_amp en_ss ramp_rst hdr_b hdr_b en_bld handoff core
+NCORE vdd 0 vout fb inn en_bias en_amp en_ss ramp_rst hdr_b hdr_b en_bld handoff retreg_fit
 VFB fb inn 0
 XCL vout 0 rail_cap
 XLD vout 0 rail_load
 
 .control
 set num_threads=1
-pre_osdi retreg.osdi
 save v(vout) v(done)
 stop when v(done) > 1.4
 tran $run_step $run_stop 0 100n

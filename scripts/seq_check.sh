@@ -36,13 +36,13 @@ iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s "$top" -o "$out/sequencer.vvp" \
   "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v" rtl/retreg_seq.sv "benches/$top.sv"
 
 # ---------------------------------------------------------------------------------------------------
-# Model of retreg_core
+# Model of retreg_core, fitted at the corner by the model bench's block runs
 # ---------------------------------------------------------------------------------------------------
-openvaf model/retreg.va -o "$out/retreg.osdi" > "$out/openvaf.log" 2>&1 \
-  || { cat "$out/openvaf.log" >&2; exit 1; }
-bash scripts/seq_model_params.sh "$out" > "$out/model.log" 2>&1 \
+make -s model-prerequisites > "$out/model.log" 2>&1 \
+  || { cat "$out/model.log" >&2; echo "seq_check: the model's build failed" >&2; exit 1; }
+build/venv/bin/python scripts/seq_model_fit.py >> "$out/model.log" 2>&1 \
   || { cat "$out/model.log" >&2; echo "seq_check: the model's fit failed" >&2; exit 1; }
-test -s "$out/model_params.spice" || { echo "seq_check: no fitted parameters" >&2; exit 1; }
+test -s "$out/retreg_params.spice" || { echo "seq_check: no fitted parameters" >&2; exit 1; }
 
 # ---------------------------------------------------------------------------------------------------
 # Co-simulation
@@ -51,11 +51,13 @@ cat > "$out/${bench}_run.sp" <<EOF
 * $bench run at $SIGNOFF_CORNER
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $out/model_params.spice
+.include $out/retreg_params.spice
+.include $root/model/retreg_card.spice
 .include $root/benches/drive.spice
 .include $root/benches/rail.spice
 .include $out/pd.spice
 .control
+pre_osdi $root/build/model/retreg.osdi
 set run_step = $run_step
 set run_stop = $run_stop
 .endc
