@@ -1,0 +1,165 @@
+# Sequencer views: reset test and self-checking bench
+
+The sequencer's RTL (rtl/retreg_seq.sv) is checked in two views besides its transistor netlist. The
+reset test runs the RTL alone in Icarus and counts outputs left unknown after PD. The self-checking
+bench runs the same RTL inside ngspice (d_cosim with Icarus) against the Verilog-A model of
+retreg_core, the 100 pF rail and the SoC's pin driver, and counts the checks that the state table
+fails. Both compile the RTL with the kit's functional Verilog of the two kit cells that it
+instantiates (sky130_fd_sc_hd__or2_1 and dlclkp_1, from primitives.v and sky130_fd_sc_hd.v with
+FUNCTIONAL defined).
+
+## 1. Reset test (seqreset)
+
+### 1.1 Stimulus
+
+tests/seq_reset.sv holds 77 copies of the sequencer, one for each pair of a state and a clock mode
+below. Each copy starts with every register unknown, raises PD once from that power-up state, then
+releases PD, drives the sequencer into its state by the state table's clock counts and raises PD
+again. The states are the following.
+
+| state before PD | how it is reached |
+|---|---|
+| OFF | PD released, no clock edge yet |
+| OFF, release sampled | one edge after the release (the synchroniser's first stage set) |
+| BIAS at count 0, 16 and 31 | 2, 18 and 33 edges after the release |
+| RAMP | the 32nd edge of BIAS |
+| RAMP, HANDOFF sampled | one edge after HANDOFF rises |
+| SETTLE at count 0, 16 and 31 | 2, 18 and 33 edges after HANDOFF rises |
+| ON | 4 edges after READY |
+
+PD rises in seven clock modes: CLK stopped low, CLK stopped high, and CLK running with PD 2, 250,
+500 and 750 ns after the last rising edge or at the next rising edge (where the count may first
+move on by one). HANDOFF falls when HDR_B rises, as the latch in ss does.
+
+### 1.2 Checks and figure
+
+After each PD rise the outputs are sampled 1 ns later and at the end of a 5 us hold, with CLK in its
+mode. Each output that is X or Z in a sample counts in unknown_outputs. A known output that is not
+at its OFF value, or any output move during the hold, counts as a wrong output. After the second
+PD the copy is released once more and must reach BIAS on the second edge.
+
+The test prints a line for each case, a state line (cases, resets, resets that reached OFF, wrong
+outputs, cases that missed their state before PD, restarts, cases by state) and
+`unknown_outputs = N`. A zero is printed only when every case reached its state and every known
+output was at OFF; a count above zero is always printed.
+
+### 1.3 Runs
+
+The runs below were made from the repository root; the slip was made in a scratch copy and not
+kept.
+
+| run | command | figure | CPU |
+|---|---|---|---|
+| as committed | `signoff sim signoff/retreg.toml seqreset --corner tt_1v80_27c` | unknown_outputs = 0 (154 resets reached OFF, 77 restarts) | 1.4 s |
+| rdy_q left out of the reset | `bash scripts/seq_reset.sh` in the copy | unknown_outputs = 308 (0 resets reached OFF, 441 missed drive steps) | 0.3 s |
+
+## 2. Self-checking bench (seqcheck)
+
+### 2.1 Circuit
+
+benches/seqcheck.sp holds the circuit, run by scripts/seq_check.sh. The sequencer and its PD
+stimulus (benches/seqcheck_top.sv) run in Icarus through d_cosim. CLK (1 MHz) and PD reach it
+through the SoC driver of benches/drive.spice (a kit buf_2 on its own supply with 20 fF), through
+adc_bridge thresholds at half the supply; its outputs drive the model through dac_bridges. The
+model of retreg_core (model/retreg.va, compiled by OpenVAF) takes its parameters from a fit at the
+corner in the same run. CLR is tied to HDR_B and FB joins INN through 0 V, as in retreg. The rail is
+benches/rail.spice (100 pF of kit MIM) with its 500 uA load that is zero on a dead rail.
+
+The model's parameters are fitted in each run, at the corner that signoff gives.
+scripts/seq_model_fit.py runs the model bench's block runs and fits (scripts/model_bench.py: ref,
+ea with the bias, pass with the divider, ss through one cycle, on $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST) and writes retreg_params.spice for model/retreg_card.spice. The model bench's
+comparisons with the transistors are not run here. The bench therefore lists the five analog blocks
+in its cells, and the drawn ones run extracted.
+
+XSPICE gives each bridge and d_cosim a 1 ns delay unless told otherwise. The deck sets the
+co-simulation's output delay to 0.3 ns (about dfrtp_1's clock to Q), the dac_bridge edges to
+0.1 ns and the adc_bridge delays to 10 ps.
+
+### 2.2 Stimulus
+
+The stimulus cuts a wake by PD in each state, once with PD rising while CLK is high (250 ns after a
+rising edge) and once while it is low (750 ns), and then holds PD high for six clocks. The cuts are
+timed by the state table's counts from PD's release and from the first edge that samples HANDOFF
+high, as follows.
+
+| cut in | PD low for |
+|---|---|
+| OFF | 1 edge |
+| BIAS | 12 edges |
+| RAMP | 44 edges |
+| SETTLE | 34 edges, HANDOFF, then 11 edges |
+| ON | 34 edges, HANDOFF, then 38 edges |
+
+A last wake stays in ON for 150 clocks, and the run ends there. Its stimulus is timed by a second
+input (QUARTER, a quarter period after each CLK edge), not by delays inside Icarus: an output that
+Icarus schedules by itself runs ahead of a SPICE step that is then cut back, and the Icarus shim
+reports a time reversal.
+
+### 2.3 Checks and figure
+
+scripts/seq_check.py reads the co-simulation's digital nodes (ngspice eprvcd) and VOUT on a 100 ns
+grid. A reference of the state table runs on the CLK, PD and HANDOFF that the sequencer saw: PD
+rising gives OFF at once, BIAS follows the second edge after PD falls, RAMP 32 edges later, SETTLE
+on the second consecutive edge that samples HANDOFF high, ON 32 edges later. The failed checks are
+counted as follows.
+
+| check | counts one error for |
+|---|---|
+| outputs held to the state table | each mid-cycle sample whose outputs are not the reference state's row, except within one clock after PD rises |
+| OFF within one clock | each PD rise after which the outputs are not OFF one clock later |
+| READY after 32 clocks of SETTLE | each READY rise more than 250 ns from an end of SETTLE, and each end of SETTLE without READY |
+| VOUT at READY | each READY rise with VOUT more than 2% from its final value |
+| VOUT while READY | each stretch of READY in which VOUT leaves 2% of its final value |
+| outputs move only on a cause | each output move more than 5 ns after every rising CLK edge and PD rise, and each second move after one cause |
+
+The final VOUT is the mean of the last 20 us of the last wake, which must have been in ON for at
+least 100 us. A HANDOFF or PD release within 2 ps of a CLK edge could be sampled either way, so both
+are tried and the fewer errors kept. The script prints the visits of each reference state, the PD
+cuts by state and clock half, the sequencer's own row entries, READY rises, the final VOUT, and
+`errors = N`. It prints no figure unless every state was visited, PD was cut into every state in
+both clock halves, and the final VOUT lies within 0.90 to 1.10 V. tests/test_seq_check.py holds
+its tests.
+
+### 2.4 Runs
+
+Both runs below are `signoff sim signoff/retreg.toml seqcheck --corner tt_1v80_27c` (after
+`make gds`), with the model fitted at tt_1v80_27c. The planted fault is
+tests/faults/ready_at_handoff.patch applied to a scratch copy of the repository. CPU is user plus
+system time of the whole command, of which the fit takes 12 to 13 s.
+
+| run | figure | state | CPU |
+|---|---|---|---|
+| as committed | errors = 0 | visits OFF 11, BIAS 9, RAMP 7, SETTLE 5, ON 3; one cut in each state with CLK high and one with CLK low; 3 READY rises at 3 ends of SETTLE; final VOUT 1.00029 V | 33 s |
+| ready_at_handoff | errors = 125 | visits and cuts as above; 5 READY rises against 3 ends of SETTLE | 46 s |
+
+In the committed run VOUT was 1.00031 to 1.00036 V at each READY, and stayed within 0.1 mV of its
+final value while READY was high. Under the fault, 117 mid-cycle samples show ON where the state
+table has SETTLE, 5 READY rises come with no end of SETTLE and 3 ends of SETTLE have no READY. VOUT
+at the early READY was 0.9807 V, 1.95% below its final value: at typical and 500 uA the model is
+already inside the 2% band at handoff, so this fault is caught by the clock count and not by VOUT.
+
+## 3. Thousand PD cycles (seqcycles)
+
+`make seqcycles` runs the same deck with a passive top (benches/seqcycles_top.sv) and PD from a PWL
+source that scripts/seq_cycles_pd.py writes from seed 7: after 4 us high, each of 1000 cycles holds
+PD low for 0.3 to 200 us and high for 0.3 to 20 us (uniform), and the last release holds it low
+for 600 us. About a quarter of the wakes reach ON at typical. The checker is the one of seqcheck,
+with the spread of VOUT at READY added. It runs through cycles/retreg_cycles.toml, not a sign-off
+configuration, and CI does not run it.
+
+## 4. Traps met
+
+- A PD that is high from time 0 is no event for the RTL's asynchronous reset (as in the first cut's
+  bench). The first long run's PWL held PD high from time 0, and every output stayed at 0 until PD
+  first fell; the checker counted those samples as errors. PD now rises at 10 ns. In seqcheck the
+  stimulus raises PD at time 0 from the operating point's 0, and the pin reaches half the supply
+  at 1.25 ns.
+- A stimulus timed by delays inside Icarus made the Icarus shim print "time reversal" four times in
+  30 seeded cycles (Icarus 10 to 75 ns ahead of SPICE after a cut-back step), and the script fails
+  a run whose log holds an error. The long run's PD is a PWL source, and seqcheck's stimulus waits
+  for QUARTER edges. Neither has shown the message since.
+- d_cosim prints one warning at the first PD rise ("output scheduled with impossible delay
+  (-7.02e-10) at 1.002e-09"); the outputs reach OFF 0.3 ns after PD crosses, and the run goes on.
+- XSPICE's wrdata keeps eight digits by default, so points 1 ps apart printed the same time; the
+  bench writes VOUT on a 100 ns grid (linearize) with twelve digits and reads the logic as VCD.
