@@ -1,7 +1,8 @@
-# mk/seqviews.mk: the sequencer's thousand PD cycles with the model, outside CI.
-# Included by the Makefile. The run folder is build/seqcycles/ (not committed).
+# ---------------------------------------------------------------------------------------------------
+# mk/seqviews.mk: the sequencer's thousand PD cycles, outside CI
+# ---------------------------------------------------------------------------------------------------
+# Included by the Makefile. The run folder is build/seqcycles/.
 
-# keep the including Makefile's default goal
 SEQVIEWS_SAVED_GOAL := $(.DEFAULT_GOAL)
 
 .PHONY: seqcycles

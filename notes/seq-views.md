@@ -161,5 +161,5 @@ configuration, and CI does not run it.
   for QUARTER edges. Neither has shown the message since.
 - d_cosim prints one warning at the first PD rise ("output scheduled with impossible delay
   (-7.02e-10) at 1.002e-09"); the outputs reach OFF 0.3 ns after PD crosses, and the run goes on.
-- XSPICE's wrdata keeps eight digits by default, so points 1 ps apart printed the same time; the
+- ngspice's wrdata keeps eight digits by default, so points 1 ps apart printed the same time; the
   bench writes VOUT on a 100 ns grid (linearize) with twelve digits and reads the logic as VCD.
