@@ -5,11 +5,12 @@
 """Check a seqcheck run: the digital nodes of the co-simulation as VCD (ngspice eprvcd) and VOUT
 as a table (ngspice wrdata, one time column, vector names on the first line).
 
-Usage: seq_check.py EVENTS.vcd VOUT.txt [--cycles]
+Usage: seq_check.py EVENTS.vcd VOUT.txt [EVENTS.vcd VOUT.txt ...] [--cycles]
 
 A reference of the state table runs on the CLK, PD and HANDOFF that the sequencer saw, and the
-sequencer's outputs are held to it. Prints the state line and `errors = N`; with --cycles, the
-spread of VOUT at READY as well. Exits 1 on a missing or unreadable file.
+sequencer's outputs are held to it. Several runs (segments of one long stimulus) are checked each
+against its own final VOUT and counted together. Prints the state line and `errors = N`; with
+--cycles, the spread of VOUT at READY as well. Exits 1 on a missing or unreadable file.
 """
 
 import argparse
@@ -378,6 +379,30 @@ def dut_visits(waves):
     return counts
 
 
+def combine(results):
+    """Segments' results counted together; each segment keeps its own final VOUT."""
+    if len(results) == 1:
+        return results[0]
+    if any("too_close" in result for result in results):
+        return {"too_close": sum(result.get("too_close", 0) for result in results)}
+    finals = [result["vout_final"] for result in results]
+    combined = {
+        "errors": sum(result["errors"] for result in results),
+        "failures": [(t, f"segment {k + 1}: {what}") for k, result in enumerate(results)
+                     for t, what in result["failures"]],
+        "visits": [sum(result["visits"][s] for result in results) for s in range(5)],
+        "dut_visits": {name: sum(result["dut_visits"][name] for result in results)
+                       for name in results[0]["dut_visits"]},
+        "cuts": [cut for result in results for cut in result["cuts"]],
+        "vout_at_ready": [v for result in results for v in result["vout_at_ready"]],
+        "vout_finals": finals,
+        "vout_final": None if None in finals else float(np.mean(finals)),
+    }
+    for key in ("ready_rises", "on_entries", "ambiguous_edges", "end"):
+        combined[key] = sum(result[key] for result in results)
+    return combined
+
+
 def coverage(result):
     """What the run left out: a state not visited, PD not cut into a state in both clock halves,
     no final VOUT, or events too close to call."""
@@ -390,10 +415,11 @@ def coverage(result):
             if not any(before == s and high == clk_high for _, before, high in result["cuts"]):
                 missing.append(f"no PD cut in {STATE_NAMES[s]} with CLK "
                                f"{'high' if clk_high else 'low'}")
-    if result["vout_final"] is None:
-        missing.append(f"no final VOUT (ON for {FINAL_ON_LEAST * 1e6:.0f} us at the end)")
-    elif not 0.9 <= result["vout_final"] <= 1.1:
-        missing.append(f"final VOUT {result['vout_final']:.4f} V is not regulated")
+    for final in result.get("vout_finals", [result["vout_final"]]):
+        if final is None:
+            missing.append(f"no final VOUT (ON for {FINAL_ON_LEAST * 1e6:.0f} us at the end)")
+        elif not 0.9 <= final <= 1.1:
+            missing.append(f"final VOUT {final:.4f} V is not regulated")
     return missing
 
 
@@ -410,13 +436,19 @@ def report(result, cycles=False):
         f"{STATE_NAMES[s]}={sum(1 for _, b, h in result['cuts'] if b == s and h)}"
         f"/{sum(1 for _, b, h in result['cuts'] if b == s and not h)}" for s in range(5))
     dut = " ".join(f"{name.replace(' ', '_')}={n}" for name, n in result["dut_visits"].items())
-    final = "none" if result["vout_final"] is None else f"{result['vout_final']:.5f}"
+    finals = [v for v in result.get("vout_finals", [result["vout_final"]]) if v is not None]
+    if not finals:
+        final = "vout_final none"
+    elif len(finals) == 1:
+        final = f"vout_final = {finals[0]:.5f}"
+    else:
+        final = f"vout_final_min = {min(finals):.5f} vout_final_max = {max(finals):.5f}"
     lines = [
         f"state: visits {visits}",
         f"state: PD cuts with CLK high/low {cut_counts}",
         f"state: sequencer rows entered {dut}",
         f"state: ready_rises = {result['ready_rises']} settle_ends = {result['on_entries']} "
-        f"vout_final = {final} ambiguous_edges = {result['ambiguous_edges']} "
+        f"{final} ambiguous_edges = {result['ambiguous_edges']} "
         f"end_us = {result['end'] * 1e6:.1f}",
     ]
     lines += [f"failed at {t * 1e6:.3f} us: {what}" for t, what in result["failures"][:20]]
@@ -435,16 +467,21 @@ def report(result, cycles=False):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("events")
-    parser.add_argument("vout")
+    parser.add_argument("files", nargs="+", metavar="EVENTS.vcd VOUT.txt")
     parser.add_argument("--cycles", action="store_true")
     args = parser.parse_args(argv)
-    try:
-        waves = load(args.events, args.vout)
-    except WaveformError as error:
-        print(f"seq_check: {error}", file=sys.stderr)
+    if len(args.files) % 2:
+        print("seq_check: files come in pairs of events and VOUT", file=sys.stderr)
         return 1
-    for line in report(check(waves), args.cycles):
+    results = []
+    for events, vout in zip(args.files[::2], args.files[1::2]):
+        try:
+            waves = load(events, vout)
+        except WaveformError as error:
+            print(f"seq_check: {error}", file=sys.stderr)
+            return 1
+        results.append(check(waves))
+    for line in report(combine(results), args.cycles):
         print(line)
     return 0
 

@@ -14,18 +14,8 @@ out=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 root=$PWD
 mkdir -p "$out"
-
-# PD from the stimulus in Icarus, or from seeded PWL cycles
 case $bench in
-  seqcheck)
-    run_step=100n
-    run_stop=3m
-    echo "VPD pdin pd_request 0" > "$out/pd.spice"
-    ;;
-  seqcycles)
-    run_step=250n
-    run_stop=$(python3 scripts/seq_cycles_pd.py "$out/pd.spice" --cycles 1000 --seed 7)
-    ;;
+  seqcheck | seqcycles) ;;
   *) echo "seq_check: no bench $bench" >&2; exit 1 ;;
 esac
 
@@ -47,29 +37,53 @@ test -s "$out/retreg_params.spice" || { echo "seq_check: no fitted parameters" >
 # ---------------------------------------------------------------------------------------------------
 # Co-simulation
 # ---------------------------------------------------------------------------------------------------
-cat > "$out/${bench}_run.sp" <<EOF
-* $bench run at $SIGNOFF_CORNER
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.include $out/retreg_params.spice
-.include $root/model/retreg_card.spice
-.include $root/benches/drive.spice
-.include $root/benches/rail.spice
-.include $out/pd.spice
-.control
-pre_osdi $root/build/model/retreg.osdi
-set run_step = $run_step
-set run_stop = $run_stop
-.endc
-.include $root/benches/seqcheck.sp
-EOF
-rm -f "$out/events.vcd" "$out/vout.txt"
-(cd "$out" && ngspice -b ${bench}_run.sp > ngspice.log 2>&1) \
-  || { tail -20 "$out/ngspice.log" >&2; echo "seq_check: ngspice failed" >&2; exit 1; }
-if grep -q -i -E "^error|fatal" "$out/ngspice.log"; then
-  grep -i -E "^error|fatal" "$out/ngspice.log" >&2
-  echo "seq_check: ngspice reported an error" >&2
-  exit 1
+# run_cosim FOLDER RUN_STEP RUN_STOP: the deck in FOLDER, whose pd.spice holds the PD source
+run_cosim() {
+  local folder=$1
+  {
+    echo "* $bench run at $SIGNOFF_CORNER"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".include $out/retreg_params.spice"
+    echo ".include $root/model/retreg_card.spice"
+    echo ".include $root/benches/drive.spice"
+    echo ".include $root/benches/rail.spice"
+    echo ".include $folder/pd.spice"
+    echo ".control"
+    echo "pre_osdi $root/build/model/retreg.osdi"
+    echo "set run_step = $2"
+    echo "set run_stop = $3"
+    echo ".endc"
+    echo ".include $root/benches/seqcheck.sp"
+  } > "$folder/${bench}_run.sp"
+  [ "$folder" = "$out" ] || cp "$out/sequencer.vvp" "$folder/"
+  rm -f "$folder/events.vcd" "$folder/vout.txt"
+  (cd "$folder" && ngspice -b "${bench}_run.sp" > ngspice.log 2>&1) \
+    || { tail -20 "$folder/ngspice.log" >&2; echo "seq_check: ngspice failed in $folder" >&2; exit 1; }
+  if grep -q -i -E "^error|fatal|time reversal|behind vtime" "$folder/ngspice.log"; then
+    grep -i -E "^error|fatal|time reversal|behind vtime" "$folder/ngspice.log" | head -5 >&2
+    echo "seq_check: ngspice reported an error in $folder" >&2
+    exit 1
+  fi
+}
+
+# PD from the stimulus in Icarus; or seeded PWL cycles in four segments of 250, since d_cosim with
+# Icarus loses step with SPICE past 62.5 ms ("XSPICE time is behind vtime", then a time step too
+# small) and the thousand cycles take about 111 ms.
+files=()
+if [ "$bench" = seqcheck ]; then
+  echo "VPD pdin pd_request 0" > "$out/pd.spice"
+  run_cosim "$out" 100n 3m
+  files=("$out/events.vcd" "$out/vout.txt")
+else
+  for segment in 0 1 2 3; do
+    folder=$out/segment_$segment
+    mkdir -p "$folder"
+    stop=$(python3 scripts/seq_cycles_pd.py "$folder/pd.spice" --cycles 1000 --seed 7 \
+      --first $((segment * 250)) --count 250)
+    run_cosim "$folder" 250n "$stop"
+    files+=("$folder/events.vcd" "$folder/vout.txt")
+  done
 fi
 
-python3 scripts/seq_check.py "$out/events.vcd" "$out/vout.txt" "$@"
+python3 scripts/seq_check.py "${files[@]}" "$@"

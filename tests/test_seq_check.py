@@ -390,3 +390,37 @@ def test_handoff_a_nanosecond_from_an_edge(offset, counted):
                                    [(edge + offset, 1)]))
     assert result["ambiguous_edges"] == 0
     assert result["errors"] == 0
+
+
+# ---------------------------------------------------------------------------------------------------
+# Segments
+# ---------------------------------------------------------------------------------------------------
+
+def test_segments_count_together():
+    w, rows = one_wake()
+    good = seq_check.check(build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
+                                 [(w["handoff"], 1)]))
+    late = rows[:-1] + [(w["ON"] + 1 * US, "ON")]
+    bad = seq_check.check(build(300 * US, [(10e-9, 1), (3.25 * US, 0)], late,
+                                [(w["handoff"], 1)]))
+    for first, second in [(good, bad), (bad, good)]:
+        combined = seq_check.combine([first, second])
+        assert combined["errors"] == 3
+        assert combined["visits"] == [2, 2, 2, 2, 2]
+        assert combined["ready_rises"] == 2
+        assert combined["end"] == pytest.approx(600 * US)
+        assert all(what.startswith("segment ") for _, what in combined["failures"])
+
+
+def test_segment_without_final_vout_prints_no_figure():
+    w, rows = one_wake()
+    good = seq_check.check(every_cut())
+    short = seq_check.check(build(w["ON"] + 50 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
+                                  [(w["handoff"], 1)]))
+    lines = seq_check.report(seq_check.combine([good, short]))
+    assert not any(line.startswith("errors") for line in lines)
+    assert "no figure: no final VOUT (ON for 100 us at the end)" in lines
+
+
+def test_odd_file_count_fails(tmp_path):
+    assert seq_check.main([str(tmp_path / "events.vcd")]) == 1

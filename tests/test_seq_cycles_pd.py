@@ -50,3 +50,22 @@ def test_source_starts_low_and_ends_low(tmp_path, capsys):
 
 def test_no_cycles_fails(tmp_path):
     assert seq_cycles_pd.main([str(tmp_path / "pd.spice"), "--cycles", "0"]) == 1
+
+
+def test_segments_hold_the_same_cycles():
+    pairs, last_fall = seq_cycles_pd.schedule(1000, 7)
+    part, end = seq_cycles_pd.segment(pairs, last_fall, 250, 250)
+    shift = 4e-6 - pairs[250][0]
+    assert len(part) == 250
+    assert part[0][0] == pytest.approx(4e-6)
+    assert [rise - fall for fall, rise in part] == pytest.approx(
+        [rise - fall for fall, rise in pairs[250:500]])
+    assert end == pytest.approx(pairs[500][0] + shift)
+    last, end = seq_cycles_pd.segment(pairs, last_fall, 750, 250)
+    assert end == pytest.approx(last_fall + 4e-6 - pairs[750][0])
+
+
+@pytest.mark.parametrize("first, count", [(900, 200), (-1, 10), (0, 0)])
+def test_segment_outside_the_schedule_fails(tmp_path, first, count):
+    assert seq_cycles_pd.main([str(tmp_path / "pd.spice"), "--first", str(first), "--count",
+                               str(count)]) == 1
