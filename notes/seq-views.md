@@ -40,8 +40,8 @@ PD the copy is released once more and must reach BIAS on the second edge.
 
 The test prints a line for each case, a state line (cases, resets, resets that reached OFF, wrong
 outputs, cases that missed their state before PD, restarts, cases by state) and
-`unknown_outputs = N`. A zero is printed only when every case reached its state and every known
-output was at OFF; a count above zero is always printed.
+`unknown_outputs = N`. A zero is printed only when every case reached its state, every known
+output was at OFF and every copy woke again; a count above zero is always printed.
 
 ### 1.3 Runs
 
@@ -143,23 +143,50 @@ already inside the 2% band at handoff, so this fault is caught by the clock coun
 
 `make seqcycles` runs the same deck with a passive top (benches/seqcycles_top.sv) and PD from a PWL
 source that scripts/seq_cycles_pd.py writes from seed 7: after 4 us high, each of 1000 cycles holds
-PD low for 0.3 to 200 us and high for 0.3 to 20 us (uniform), and the last release holds it low
-for 600 us. About a quarter of the wakes reach ON at typical. The checker is the one of seqcheck,
-with the spread of VOUT at READY added. It runs through cycles/retreg_cycles.toml, not a sign-off
-configuration, and CI does not run it.
+PD low for 0.3 to 200 us and high for 0.3 to 20 us (uniform), and a last release holds it low for
+600 us. About a quarter of the wakes reach ON at typical. The thousand cycles take about 111 ms,
+and d_cosim with Icarus loses step with SPICE past 62.5 ms (section 4), so the run is made in four
+segments of 250 consecutive cycles of that one schedule, each from a fresh operating point and each
+ending in its own long ON. The checker is the one of seqcheck; it counts the segments together,
+holds each to its own final VOUT, and adds the spread of VOUT at READY. The model's VREF heals with
+r_ref times c_hold, about 0.85 ms at typical by the fit, so each 28 ms segment reaches the steady
+state of the handoff charge many times over. The run goes through cycles/retreg_cycles.toml, which
+is not a sign-off configuration, and CI does not run it.
+
+One run of `make seqcycles` (after `make gds`), with the model fitted at tt_1v80_27c, gave the
+figures below. CPU is user plus system time of the whole command, of which the fit takes 12 s.
+
+| figure | value |
+|---|---|
+| errors | 0 |
+| VOUT at READY, lowest and highest | 0.99973 V, 1.00043 V |
+| VOUT at READY, standard deviation | 0.061 mV |
+| final VOUT of the four segments | 1.00022 to 1.00027 V |
+| READY rises, ends of SETTLE | 241, 241 |
+| visits OFF, BIAS, RAMP, SETTLE, ON | 1004, 997, 838, 404, 241 |
+| PD cuts with CLK high/low in OFF, BIAS, RAMP, SETTLE, ON | 1/6, 70/89, 225/209, 81/82, 112/125 |
+| simulated time, CPU | 113.3 ms, 1305 s (22 minutes) |
 
 ## 4. Traps met
 
 - A PD that is high from time 0 is no event for the RTL's asynchronous reset (as in the first cut's
-  bench). The first long run's PWL held PD high from time 0, and every output stayed at 0 until PD
-  first fell; the checker counted those samples as errors. PD now rises at 10 ns. In seqcheck the
+  bench). A 30-cycle trial of the long run, with a stand-in for the model, held PD high from time 0
+  in its PWL, and every output stayed at 0 until PD first fell; the checker counted those samples
+  as errors. PD now rises at 10 ns. In seqcheck the
   stimulus raises PD at time 0 from the operating point's 0, and the pin reaches half the supply
   at 1.25 ns.
 - A stimulus timed by delays inside Icarus made the Icarus shim print "time reversal" four times in
-  30 seeded cycles (Icarus 10 to 75 ns ahead of SPICE after a cut-back step), and the script fails
+  a 30-cycle trial (Icarus 10 to 75 ns ahead of SPICE after a cut-back step), and the script fails
   a run whose log holds an error. The long run's PD is a PWL source, and seqcheck's stimulus waits
   for QUARTER edges. Neither has shown the message since.
-- d_cosim prints one warning at the first PD rise ("output scheduled with impossible delay
-  (-7.02e-10) at 1.002e-09"); the outputs reach OFF 0.3 ns after PD crosses, and the run goes on.
+- In seqcheck, d_cosim prints one warning at the first PD rise ("output scheduled with impossible
+  delay (-7.02e-10) at 1.002e-09"); the outputs reach OFF 0.3 ns after PD crosses, and the run
+  goes on. The long run's segments, whose PD rises at 10 ns, print no warning.
+- d_cosim with Icarus (ngspice 45, Icarus 13) loses step with SPICE past 62.5 ms. The first long
+  run, in one piece, printed "XSPICE time is behind vtime" at every clock edge from 62.501 ms on,
+  with both times equal to the printed digits, and stopped at 62.646 ms with a time step too small
+  (1.25e-19 s) at a PD edge. The messages start at 2^-4 s, where the spacing of double-precision
+  numbers doubles. The script fails a run whose log holds either message, and the long run is
+  made in segments.
 - ngspice's wrdata keeps eight digits by default, so points 1 ps apart printed the same time; the
   bench writes VOUT on a 100 ns grid (linearize) with twelve digits and reads the logic as VCD.
