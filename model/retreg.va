@@ -9,7 +9,7 @@
 module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CLR, HDR_B, EN_BLD, HANDOFF);
     inout VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CLR, HDR_B, EN_BLD, HANDOFF;
     electrical VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CLR, HDR_B, EN_BLD, HANDOFF;
-    electrical vref, ramp, vg, latch, rate;
+    electrical vsource, vref, ramp, vg, latch, rate, enable;
 
     // ---- reference
     parameter real vref0   = 0.4476   from (0:1);
@@ -17,6 +17,7 @@ module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CL
     parameter real r_ref   = 60e6     from (0:inf);
     parameter real c_hold  = 20e-12   from (0:inf);
     parameter real c_dd    = 0.0      from [0:inf);
+    parameter real r_filt  = 2e6      from (0:inf);
 
     // ---- ramp
     parameter real i_ramp  = 21e-9    from (0:inf);
@@ -28,6 +29,8 @@ module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CL
     parameter real v_s     = 2e-3     from (0:inf);
     parameter real q_ho    = 0.0;
     parameter real t_latch = 10e-9    from (0:inf);
+    parameter real q_en    = 0.0;
+    parameter real q_dis   = 0.0;
 
     // ---- amplifier
     parameter real gm      = 9.5e-6   from (0:inf);
@@ -48,6 +51,7 @@ module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CL
     parameter real r_bld   = 400e3    from (0:inf);
     parameter real r_div   = 5e6      from (0:inf);
     parameter real beta    = 0.447    from (0:1);
+    parameter real c_fb    = 0.0      from [0:inf);
 
     // ---- supply
     parameter real i_q     = 2.2e-6   from [0:inf);
@@ -58,7 +62,7 @@ module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CL
     parameter real v_logic = 25e-3    from (0:inf);
 
     real vdd, half, en_bias, en_amp, en_ss, rst, clr, hdr, en_bld;
-    real set, keep, vset, drive, x, soft, i_pass, rise;
+    real set, keep, vset, drive, x, soft, i_pass;
 
     // Every internal node keeps a path to VSS at DC, so that no state floats in an operating point.
     analog begin
@@ -74,10 +78,11 @@ module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CL
         hdr     = 0.5 * (1 + tanh((V(HDR_B, VSS) - half) / v_logic));
         en_bld  = 0.5 * (1 + tanh((V(EN_BLD, VSS) - half) / v_logic));
 
-        // reference on the hold capacitor
+        // reference (vsource), its supply coupling, and the filter into the hold capacitor (vref)
+        I(vsource, VSS) <+ (V(vsource, VSS) - vref0 - k_line * (vdd - 1.8)) / r_ref;
+        I(VDD, vsource) <+ c_dd * ddt(V(VDD, vsource));
+        I(vsource, vref) <+ V(vsource, vref) / r_filt;
         I(vref, VSS) <+ c_hold * ddt(V(vref, VSS));
-        I(vref, VSS) <+ (V(vref, VSS) - vref0 - k_line * (vdd - 1.8)) / r_ref;
-        I(VDD, vref) <+ c_dd * ddt(V(VDD, vref));
 
         // ramp; its current source leaves saturation near VDD
         I(ramp, VSS) <+ c_ramp * ddt(V(ramp, VSS));
@@ -92,12 +97,20 @@ module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CL
                                                 - clr * V(latch, VSS) + 0.3 * keep);
         I(HANDOFF, VSS) <+ (V(HANDOFF, VSS) - V(latch, VSS) * vdd) / 1e3;
 
-        // Only the rising latch moves charge onto VREF: the handoff shares the amplifier input's
-        // charge with the hold, and the clear at power-down does not take it back.
+        // Only the setting latch moves charge onto VREF: the handoff shares the amplifier input's
+        // charge with the hold, and the clear at power-down does not take it back. The rate is
+        // weighted by (1 - clr), not rectified, because a rectified time derivative counts the
+        // integrator's ringing twice.
         I(rate, VSS) <+ V(rate, VSS);
         I(rate, VSS) <+ -t_latch * ddt(V(latch, VSS));
-        rise = V(rate, VSS) * 0.5 * (1 + tanh(V(rate, VSS) / 1e-3));
-        I(vref, VSS) <+ -q_ho / t_latch * rise;
+        I(vref, VSS) <+ -q_ho / t_latch * V(rate, VSS) * (1 - clr);
+
+        // The soft-start's enable kicks VREF through the comparator: q_en as it turns on before a
+        // handoff, q_dis (signed) as it turns off in ON with the latch set.
+        I(enable, VSS) <+ V(enable, VSS);
+        I(enable, VSS) <+ -t_latch * ddt(en_ss * en_bias);
+        I(vref, VSS) <+ -(q_en * (1 - V(latch, VSS)) - q_dis * V(latch, VSS)) / t_latch
+                        * V(enable, VSS);
 
         // amplifier into Cc at VG, with the pull-down while HDR_B is high
         vset  = (1 - V(latch, VSS)) * V(ramp, VSS) + V(latch, VSS) * V(vref, VSS);
@@ -116,10 +129,11 @@ module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CL
         i_pass = (1 - hdr) * k_pass * soft * soft * (1 + lambda * V(VDD, VOUT));
         I(VDD, VOUT) <+ i_pass;
 
-        // bleeder and divider
+        // bleeder and divider; c_fb gives the tap the delay of the resistors' own capacitance
         I(VOUT, VSS) <+ en_bld * V(VOUT, VSS) / r_bld;
         I(VOUT, FB)  <+ V(VOUT, FB) / ((1 - beta) * r_div);
         I(FB, VSS)   <+ V(FB, VSS) / (beta * r_div);
+        I(FB, VSS)   <+ c_fb * ddt(V(FB, VSS));
 
         // supply current besides the follower's
         I(VDD, VSS) <+ en_bias * i_q + en_ss * i_ss + i_pd;

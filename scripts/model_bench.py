@@ -2,7 +2,6 @@
 # ---------------------------------------------------------------------------------------------------
 # model_bench.py: fit the retreg_core model and compare it with transistors
 # ---------------------------------------------------------------------------------------------------
-import math
 import os
 import re
 import subprocess
@@ -161,8 +160,8 @@ def fit_blocks(run):
 
     # pass with the divider
     log = run.simulate("block_pass", run.body(BLOCKS / "pass.sp"))
-    g_pd, i_bld, i_pass_off, i_div, fb, c_c = fit.need(
-        fit.read_values(log), "gpd_s", "ibld_a", "ipd_a", "idiv_a", "fb_v", "cc_f")
+    g_pd, i_bld, i_pass_off, i_div, fb, c_c, tau_div = fit.need(
+        fit.read_values(log), "gpd_s", "ibld_a", "ipd_a", "idiv_a", "fb_v", "cc_f", "tau_div_s")
     iv = run.data("pass_iv.txt")
     vg = fit.column(iv, "v-sweep")
     steps = len(vg) // 3
@@ -173,23 +172,32 @@ def fit_blocks(run):
                                        fit.thermal_voltage(run.temp))
     params.update(found)
     residuals.update(residual)
-    if not (g_pd > 0 and i_bld > 0 and i_div > 0 and 0 < fb < 1 and c_c > 0):
+    if not (g_pd > 0 and i_bld > 0 and i_div > 0 and 0 < fb < 1 and c_c > 0 and tau_div >= 0):
         raise fit.FitError(f"a pass figure has the wrong sign: g_pd {g_pd:g}, bleeder {i_bld:g} A, "
-                           f"divider {i_div:g} A, FB {fb:g} V, Cc {c_c:g} F")
-    params.update(g_pd=g_pd, r_bld=1.0 / i_bld, r_div=1.0 / i_div, beta=fb, c_c=c_c)
+                           f"divider {i_div:g} A, FB {fb:g} V, Cc {c_c:g} F, tap delay {tau_div:g} s")
+    r_div = 1.0 / i_div
+    params.update(g_pd=g_pd, r_bld=1.0 / i_bld, r_div=r_div, beta=fb, c_c=c_c,
+                  c_fb=tau_div / (fb * (1 - fb) * r_div))
 
     # soft-start through one cycle
-    log = run.simulate("block_ss", run.body(BLOCKS / "ss.sp"), [("vref_dc", f"{vref_op:.6g}")])
+    lag = params["c_c"] / (params["beta"] * params["gm"])
+    log = run.simulate("block_ss", run.body(BLOCKS / "ss.sp"),
+                       [("vref_dc", f"{vref_op:.6g}"), ("r_lag", f"{lag / 1e-12:.6g}")])
     values = fit.read_values(log)
-    (t_release, t_cross, v_ramp_ho, vref_pre, vref_post, vref_start, vref_end, i_settle,
-     i_onstate, i_off, c_vref) = fit.need(values, "t_release", "t_cross", "v_ramp_ho", "vref_pre",
-                                          "vref_post", "vref_start", "vref_end", "i_settle",
-                                          "i_onstate", "i_off", "c_vref")
+    (t_release, t_cross, v_ramp_ho, vref_pre, vref_post, vref_start, vref_before, vref_on_end,
+     vref_off, vref_end, i_settle, i_onstate, i_off, c_vref, r_filt) = fit.need(
+        values, "t_release", "t_cross", "v_ramp_ho", "vref_pre", "vref_post", "vref_start",
+        "vref_before", "vref_on_end", "vref_off", "vref_end", "i_settle", "i_onstate", "i_off",
+        "c_vref", "r_filt_ohm")
+    if not r_filt > 0:
+        raise fit.FitError(f"the reference filter reads {r_filt:g} ohm")
     if not t_cross > t_release:
         raise fit.FitError(f"the ramp crossed VREF at {t_cross:g} s, before its release")
     c_ramp = 4e-12
     params.update(i_ramp=c_ramp * vref_op / (t_cross - t_release), c_ramp=c_ramp,
-                  v_cmp=v_ramp_ho - vref_op, q_ho=(vref_post - vref_pre) * c_vref, c_hold=c_vref)
+                  v_cmp=v_ramp_ho - vref_op, q_ho=(vref_post - vref_pre) * c_vref, c_hold=c_vref,
+                  r_filt=r_filt, q_en=(vref_before - vref_start) * c_vref,
+                  q_dis=(vref_off - vref_on_end) * c_vref)
     cycle_charge = (vref_end - vref_start) * c_vref
 
     # supply parts; currents of a source in ngspice are negative when it delivers
@@ -248,10 +256,11 @@ def wake_difference(run, record):
     half = 0.5 * run.vdd
     t_model = fit.first_rise(fit.column(model, "time"), fit.column(model, "v(handoff)"), half)
     t_tr = fit.first_rise(fit.column(transistors, "time"), fit.column(transistors, "v(handoff)"), half)
-    difference, when = fit.waveform_difference(
-        fit.column(model, "time"), fit.column(model, "v(vout)"),
-        fit.column(transistors, "time"), fit.column(transistors, "v(vout)"), max(t_model, t_tr), 400e-6)
-    return difference, when, t_model, t_tr
+    curves = (fit.column(model, "time"), fit.column(model, "v(vout)"), fit.column(transistors, "time"),
+              fit.column(transistors, "v(vout)"))
+    difference, when = fit.waveform_difference(*curves, max(t_model, t_tr), 400e-6)
+    settled, _ = fit.waveform_difference(*curves, max(t_model, t_tr) + 20e-6, 400e-6)
+    return difference, when, settled, t_model, t_tr
 
 
 def psrr_runs(run):
@@ -292,12 +301,12 @@ def pdcycle_runs(run):
     transistors = fit.read_values(run.simulate("tr_pdcycle", run.body(bench)))
     fit.need(transistors, "vref_drift_uv", "drift_uv")
     model = run.model_circuit(bench) + run.control([
-        "save v(vout) v(handoff) v(vdd) v(ndut#vref)",
+        "save v(vout) v(handoff) v(vdd) v(ndut#vsource)",
         "tran 0.2u 900u",
         "meas tran m_v1 avg v(vout) from=280u to=295u",
         "meas tran m_v3 avg v(vout) from=880u to=895u",
-        "meas tran m_r1 avg v(ndut#vref) from=280u to=295u",
-        "meas tran m_r3 avg v(ndut#vref) from=880u to=895u",
+        "meas tran m_r1 avg v(ndut#vsource) from=280u to=295u",
+        "meas tran m_r3 avg v(ndut#vsource) from=880u to=895u",
         "meas tran m_h3 find v(handoff) at=890u",
         "let drift_uv = (m_v3 - m_v1)/2*1e6",
         "let vref_drift_uv = (m_r3 - m_r1)/2*1e6",
@@ -336,8 +345,9 @@ def main():
         say(f"vout_tr_{tag}", record["transistors"], "V")
         say(f"vg_model_{tag}", record["model_vg"], "V")
         say(f"vg_tr_{tag}", record["tr_vg"], "V")
-        difference, when, t_model, t_tr = wake_difference(run, record)
+        difference, when, settled, t_model, t_tr = wake_difference(run, record)
         say(f"wake_diff_mv_{tag}", difference * 1e3, f"largest after handoff, at {when * 1e6:.1f} us")
+        say(f"wake_settled_diff_mv_{tag}", settled * 1e3, "largest from 20 us after handoff")
         say(f"handoff_us_model_{tag}", t_model * 1e6)
         say(f"handoff_us_tr_{tag}", t_tr * 1e6)
 
@@ -361,10 +371,11 @@ def main():
     if bad:
         raise fit.FitError(f"the model is not regulating at {', '.join(bad)}")
     name, difference = fit.worst_difference(errors)
-    state = ", ".join(f"handoff {record['model_handoff']:.3g} V, VG {record['model_vg']:.4g} V at "
-                      f"{load * 1e6:.0f} uA" for load, record in vout.items())
+    state = "; ".join(f"{load * 1e6:.0f} uA: model handoff {record['model_handoff']:.3g} V, VG "
+                      f"{record['model_vg']:.4g} V, transistors VG {record['tr_vg']:.4g} V"
+                      for load, record in vout.items())
     print(f"vout_err_mv = {abs(difference) * 1e3:.4f}  (worst {name}, model {difference * 1e3:+.4f} mV; "
-          f"model {state})")
+          f"{state})")
 
 
 if __name__ == "__main__":
