@@ -126,18 +126,20 @@ its tests.
 Both runs below are `signoff sim signoff/retreg.toml seqcheck --corner tt_1v80_27c` (after
 `make gds`), with the model fitted at tt_1v80_27c. The planted fault is
 tests/faults/ready_at_handoff.patch applied to a scratch copy of the repository. CPU is user plus
-system time of the whole command, of which the fit takes 12 to 13 s.
+system time of the whole command, of which the fit takes 12 to 14 s.
 
 | run | figure | state | CPU |
 |---|---|---|---|
-| as committed | errors = 0 | visits OFF 11, BIAS 9, RAMP 7, SETTLE 5, ON 3; one cut in each state with CLK high and one with CLK low; 3 READY rises at 3 ends of SETTLE; final VOUT 1.00029 V | 33 s |
-| ready_at_handoff | errors = 125 | visits and cuts as above; 5 READY rises against 3 ends of SETTLE | 46 s |
+| as committed | errors = 0 | visits OFF 11, BIAS 9, RAMP 7, SETTLE 5, ON 3; one cut in each state with CLK high and one with CLK low; 3 READY rises at 3 ends of SETTLE; final VOUT 1.00045 V | 32 s |
+| ready_at_handoff | errors = 125 | visits and cuts as above; 5 READY rises against 3 ends of SETTLE; final VOUT 1.00050 V | 28 s |
 
-In the committed run VOUT was 1.00031 to 1.00036 V at each READY, and stayed within 0.1 mV of its
+In the committed run VOUT was 1.00097 to 1.00108 V at each READY, and stayed within 0.62 mV of its
 final value while READY was high. Under the fault, 117 mid-cycle samples show ON where the state
 table has SETTLE, 5 READY rises come with no end of SETTLE and 3 ends of SETTLE have no READY. VOUT
-at the early READY was 0.9807 V, 1.95% below its final value: at typical and 500 uA the model is
-already inside the 2% band at handoff, so this fault is caught by the clock count and not by VOUT.
+at the early READY was 0.9816 to 0.9818 V, 1.9% below its final value: at typical and 500 uA the
+model is already inside the 2% band at handoff, so this fault is caught by the clock count and not
+by VOUT. The faulted copy shared the repository's Python environment; a copy that builds its own
+(make model-prerequisites) took 46 s in an earlier run.
 
 ## 3. Thousand PD cycles (seqcycles)
 
