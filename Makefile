@@ -12,9 +12,10 @@ SIM := signoff sim $(CONFIG)
 LOADED := vout loop wake
 LOADS := iload=0,5e-4
 
-.PHONY: typ corners mc test build-all seq flow flow-equiv model datasheet crossings clean
+.PHONY: typ corners mc test build-all seq seqcycles flow flow-equiv model datasheet crossings clean
 
 -include mk/seq.mk
+include mk/seqviews.mk
 include mk/layout.mk
 include mk/flow.mk
 include mk/model.mk

@@ -35,9 +35,10 @@ are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``.
      - high
      - State SETTLE of N_SET = 32 clocks between RAMP and ON. The ramp takes about 86 us at tt. The
        wake bench prints wake_us only when VOUT stays within 2% of its final value from READY on.
-     - Row wake and fault ready_at_handoff.
-     - wake_us 154.5, 187.5 and 126.5 us at tt, ss and ff, the same at 0 and 500 uA (CI). The fault
-       is withheld at every corner by the bench's sequence check (SETTLE 1.6 to 1.8 us).
+     - Row wake, and fault ready_at_handoff on the row seq_selfcheck (the sequencer's
+       self-checking bench with the model).
+     - wake_us 154.5, 187.5 and 126.5 us at tt, ss and ff, the same at 0 and 500 uA (CI). Under the
+       fault the self-checking bench counts 125 failed checks (scratch run, notes/seq-views.md).
    * - R2
      - The reference's current grows 8 to 45 times from tt to ff 70 C, so a budget set at tt broke
        pd_current at ff_1v98_70c.

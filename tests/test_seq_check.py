@@ -1,0 +1,426 @@
+# ---------------------------------------------------------------------------------------------------
+# test_seq_check.py: the seqcheck checker on waveforms with known answers
+# ---------------------------------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import seq_check  # noqa: E402
+
+US = 1e-6
+VOUT_STEP = 100e-9
+ROW = {
+    "OFF":    (0, 0, 0, 1, 1, 0, 0),
+    "BIAS":   (1, 1, 1, 1, 1, 0, 0),
+    "RAMP":   (1, 1, 1, 0, 0, 1, 0),
+    "SETTLE": (1, 1, 1, 0, 0, 1, 0),
+    "ON":     (1, 1, 0, 1, 0, 1, 1),
+}
+OUTPUTS = ["en_bias", "en_amp", "en_ss", "ramp_rst", "hdr_b", "en_bld", "ready"]
+NODES = ["clk", "pd", "handoff"] + OUTPUTS + ["done"]
+
+
+# ---------------------------------------------------------------------------------------------------
+# Runs by hand
+# ---------------------------------------------------------------------------------------------------
+
+def first_edge_after(t):
+    """Rising CLK edges are at 0.5 us past each whole microsecond."""
+    return (math.floor(t / US - 0.5) + 1.5) * US
+
+
+def wake(release, handoff_after_ramp=23.7 * US):
+    """Times of one wake by the state table, from PD falling at release."""
+    bias = first_edge_after(release) + 1 * US
+    ramp = bias + 32 * US
+    handoff = ramp + handoff_after_ramp
+    settle = first_edge_after(handoff) + 1 * US
+    on = settle + 32 * US
+    return {"BIAS": bias, "RAMP": ramp, "handoff": handoff, "SETTLE": settle, "ON": on}
+
+
+def transitions(pairs):
+    pairs = sorted(pairs, key=lambda pair: pair[0])
+    return np.array([t for t, _ in pairs]), np.array([v for _, v in pairs])
+
+
+def build(end, pd_steps, rows, handoffs, vout=None):
+    """pd_steps [(t, level)], rows [(t, state name)], handoffs [(rise, fall)]: the run's signals,
+    every node 0 at time 0 as in the co-simulation, and VOUT every 100 ns."""
+    periods = int(end / US) + 1
+    clk = [(0.0, 0)] + [((k + 0.5) * US, 1) for k in range(periods)] \
+        + [((k + 1.0) * US, 0) for k in range(periods)]
+    signals = {"clk": transitions(clk), "pd": transitions([(0.0, 0)] + pd_steps)}
+    ho = [(0.0, 0)]
+    for rise, fall in handoffs:
+        ho += [(rise, 1), (fall, 0)]
+    signals["handoff"] = transitions(ho)
+    for i, name in enumerate(OUTPUTS):
+        signals[name] = transitions([(0.0, 0)] + [(t, ROW[state][i]) for t, state in rows])
+    signals["done"] = transitions([(0.0, 0), (end, 1)])
+    time = np.arange(0, end + VOUT_STEP, VOUT_STEP)
+    return seq_check.Waves(signals, time, np.full_like(time, 1.0) if vout is None else vout(time))
+
+
+def one_wake(**changes):
+    """PD high from 10 ns, released at 3.25 us, then ON to 300 us."""
+    w = wake(3.25 * US)
+    w.update(changes)
+    rows = [(10e-9, "OFF"), (w["BIAS"], "BIAS"), (w["RAMP"], "RAMP"), (w["SETTLE"], "SETTLE"),
+            (w["ON"], "ON")]
+    return w, rows
+
+
+def write(folder, waves, nodes=NODES):
+    """The run as ngspice writes it: events.vcd (1 ps) and vout.txt."""
+    codes = {name: chr(33 + i) for i, name in enumerate(nodes)}
+    lines = ["$timescale 1 ps $end"]
+    lines += [f"$var wire 1 {codes[name]} {name}_d $end" for name in nodes]
+    lines += ["$enddefinitions $end"]
+    changes = sorted((int(round(t * 1e12)), name, int(v)) for name in nodes
+                     for t, v in zip(*waves.signals[name]))
+    now = None
+    for ps, name, value in changes:
+        if ps != now:
+            lines.append(f"#{ps}")
+            now = ps
+        lines.append(f"{value}{codes[name]}")
+    (folder / "events.vcd").write_text("\n".join(lines) + "\n")
+    data = np.column_stack([waves.vout_time, waves.vout])
+    np.savetxt(folder / "vout.txt", data, header="time v(vout)", comments="", fmt="%.12e")
+    return folder / "events.vcd", folder / "vout.txt"
+
+
+# ---------------------------------------------------------------------------------------------------
+# One wake
+# ---------------------------------------------------------------------------------------------------
+
+def test_wake_by_the_table_has_no_errors():
+    w, rows = one_wake()
+    result = seq_check.check(build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
+                                   [(w["handoff"], 1)]))
+    assert result["errors"] == 0, result["failures"]
+    assert result["visits"] == [1, 1, 1, 1, 1]
+    assert result["ready_rises"] == 1
+    assert result["vout_final"] == pytest.approx(1.0)
+
+
+def test_ready_at_handoff_fails_every_settle_clock():
+    # ON entered where SETTLE should be: 32 mid-cycle samples in SETTLE, READY with no end of
+    # SETTLE, and an end of SETTLE with no READY
+    w, _ = one_wake()
+    rows = [(10e-9, "OFF"), (w["BIAS"], "BIAS"), (w["RAMP"], "RAMP"), (w["SETTLE"], "ON")]
+    result = seq_check.check(build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
+                                   [(w["handoff"], 1)]))
+    assert result["errors"] == 32 + 2
+
+
+def test_ready_one_clock_late():
+    w, rows = one_wake()
+    rows[-1] = (w["ON"] + 1 * US, "ON")
+    result = seq_check.check(build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
+                                   [(w["handoff"], 1)]))
+    assert result["errors"] == 1 + 2
+
+
+def test_bias_one_clock_short():
+    w, rows = one_wake()
+    rows[2] = (w["RAMP"] - 1 * US, "RAMP")
+    result = seq_check.check(build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
+                                   [(w["handoff"], 1)]))
+    assert result["errors"] == 1
+
+
+def test_handoff_needs_two_edges():
+    # SETTLE taken on the first edge that samples HANDOFF: RAMP and SETTLE share their outputs,
+    # so only READY one clock early shows, in one sample and in both READY checks
+    w, rows = one_wake()
+    rows[3] = (w["SETTLE"] - 1 * US, "SETTLE")
+    rows[4] = (w["ON"] - 1 * US, "ON")
+    result = seq_check.check(build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
+                                   [(w["handoff"], 1)]))
+    assert result["errors"] == 1 + 2
+
+
+@pytest.mark.parametrize("late, errors", [(0.25 * US, 0), (1.25 * US, 1)])
+def test_off_within_one_clock(late, errors):
+    # PD cut in ON at 200.25 us (CLK low); OFF follows late, on a clock edge
+    w, rows = one_wake()
+    cut = 200.25 * US
+    rows.append((cut + late, "OFF"))
+    waves = build(260 * US, [(10e-9, 1), (3.25 * US, 0), (cut, 1)], rows,
+                  [(w["handoff"], cut + late)])
+    result = seq_check.check(waves)
+    assert result["errors"] == errors
+    assert sum("after PD rose" in what for _, what in result["failures"]) == errors
+    assert result["cuts"][-1][1] == seq_check.ON
+    assert result["cuts"][-1][2] is False
+
+
+@pytest.mark.parametrize("offset, errors", [(0.0, 1), (3e-9, 1), (10e-9, 2), (0.3 * US, 2)])
+def test_output_moves_only_on_a_cause(offset, errors):
+    # EN_SS falls and rises again offset after the edge 10 us into BIAS: just after the edge the
+    # second move is a glitch of one cause, later neither move has a cause
+    w, rows = one_wake()
+    edge = w["BIAS"] + 10 * US
+    waves = build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows, [(w["handoff"], 1)])
+    times, values = waves.signals["en_ss"]
+    extra = [(edge + offset, 0), (edge + offset + 1e-9, 1)]
+    pairs = sorted(list(zip(times, values)) + extra, key=lambda pair: pair[0])
+    waves.signals["en_ss"] = (np.array([t for t, _ in pairs]), np.array([v for _, v in pairs]))
+    result = seq_check.check(waves)
+    moved = [what for _, what in result["failures"] if "moved" in what]
+    if offset <= 3e-9:
+        assert moved == ["en_ss moved twice after one edge"]
+    else:
+        assert moved == ["en_ss moved with no clock edge or PD rise"] * errors
+    assert result["errors"] == len(moved)
+
+
+def test_cut_phase_is_read_from_clk():
+    w, rows = one_wake()
+    waves = build(260 * US, [(10e-9, 1), (3.25 * US, 0), (200.75 * US, 1)], rows + [
+        (200.75 * US, "OFF")], [(w["handoff"], 200.75 * US)])
+    assert seq_check.check(waves)["cuts"][-1][2] is True
+
+
+# ---------------------------------------------------------------------------------------------------
+# VOUT at READY
+# ---------------------------------------------------------------------------------------------------
+
+def vout_step(at_ready, later=1.0):
+    """VOUT at_ready from just before READY for 5 us, then later until 20 us, then 1.0 V."""
+    w, _ = one_wake()
+    t_ready = w["ON"] - 200e-9
+
+    def vout(time):
+        v = np.full_like(time, 1.0)
+        v[(time >= t_ready) & (time < t_ready + 5 * US)] = at_ready
+        v[(time >= t_ready + 5 * US) & (time < t_ready + 20 * US)] = later
+        return v
+    return vout
+
+
+@pytest.mark.parametrize("at_ready, errors", [(0.975, 2), (0.985, 0), (1.025, 2), (1.015, 0)])
+def test_vout_within_two_percent_at_ready(at_ready, errors):
+    w, rows = one_wake()
+    waves = build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows, [(w["handoff"], 1)],
+                  vout_step(at_ready))
+    assert seq_check.check(waves)["errors"] == errors
+
+
+@pytest.mark.parametrize("first, second", [(0.97, 1.04), (1.04, 0.97)])
+def test_worst_vout_while_ready_either_order(first, second):
+    w, rows = one_wake()
+    waves = build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows, [(w["handoff"], 1)],
+                  vout_step(first, second))
+    messages = [what for _, what in seq_check.check(waves)["failures"] if "while READY" in what]
+    assert messages == ["VOUT 40.0 mV from final while READY was high"]
+
+
+def test_no_final_vout_without_a_long_on():
+    w, rows = one_wake()
+    waves = build(w["ON"] + 50 * US, [(10e-9, 1), (3.25 * US, 0)], rows, [(w["handoff"], 1)])
+    result = seq_check.check(waves)
+    assert result["vout_final"] is None
+    assert any("no final VOUT" in what for what in seq_check.coverage(result))
+
+
+# ---------------------------------------------------------------------------------------------------
+# Coverage and the figure
+# ---------------------------------------------------------------------------------------------------
+
+def every_cut(fault=None):
+    """PD cut into each state with CLK high and low, then a last long ON; fault='ready_at_handoff'
+    raises READY where SETTLE begins."""
+    pd_steps = [(10e-9, 1)]
+    rows = [(10e-9, "OFF")]
+    handoffs = []
+    start = 5 * US
+    for state, cycles in [("OFF", 0), ("BIAS", 10), ("RAMP", 10), ("SETTLE", 10), ("ON", 5)]:
+        for cut_high in (True, False):
+            release = math.floor(start / US) * US + (0.75 if cut_high else 0.25) * US
+            w = wake(release)
+            pd_steps.append((release, 0))
+            if state == "OFF":
+                entered = first_edge_after(release)
+            else:
+                entered = w[state]
+            cut = entered + cycles * US + (0.25 if cut_high else 0.75) * US
+            for name in ["BIAS", "RAMP", "SETTLE", "ON"]:
+                if w[name] < cut:
+                    shown = "ON" if fault and name == "SETTLE" else name
+                    if not (fault and name == "ON"):
+                        rows.append((w[name], shown))
+            if w["handoff"] < cut:
+                handoffs.append((w["handoff"], cut))
+            pd_steps.append((cut, 1))
+            rows.append((cut, "OFF"))
+            start = cut + 6 * US
+    release = math.floor(start / US) * US + 0.25 * US
+    w = wake(release)
+    pd_steps.append((release, 0))
+    for name in ["BIAS", "RAMP", "SETTLE", "ON"]:
+        shown = "ON" if fault and name == "SETTLE" else name
+        if not (fault and name == "ON"):
+            rows.append((w[name], shown))
+    handoffs.append((w["handoff"], 1))
+    return build(w["ON"] + 150 * US, pd_steps, rows, handoffs)
+
+
+def test_every_cut_prints_zero_errors():
+    result = seq_check.check(every_cut())
+    assert seq_check.coverage(result) == []
+    lines = seq_check.report(result)
+    assert "errors = 0" in lines
+    assert lines[1] == ("state: PD cuts with CLK high/low OFF=1/1 BIAS=1/1 RAMP=1/1 SETTLE=1/1 "
+                        "ON=1/1")
+
+
+def test_every_cut_with_ready_at_handoff_prints_errors():
+    lines = seq_check.report(seq_check.check(every_cut("ready_at_handoff")))
+    figure = [line for line in lines if line.startswith("errors = ")]
+    assert figure and int(figure[0].split("=")[1]) > 0
+
+
+def test_one_wake_prints_no_figure():
+    w, rows = one_wake()
+    lines = seq_check.report(seq_check.check(build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
+                                                   [(w["handoff"], 1)])))
+    assert not any(line.startswith("errors") for line in lines)
+    assert "no figure: no PD cut in BIAS with CLK high" in lines
+
+
+# ---------------------------------------------------------------------------------------------------
+# Files
+# ---------------------------------------------------------------------------------------------------
+
+def test_file_round_trip(tmp_path):
+    w, rows = one_wake()
+    events, vout = write(tmp_path, build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
+                                         [(w["handoff"], 1)]))
+    result = seq_check.check(seq_check.load(events, vout))
+    assert result["errors"] == 0
+    assert result["ready_rises"] == 1
+    assert result["end"] == pytest.approx(300 * US)
+
+
+def test_missing_node_fails(tmp_path, capsys):
+    w, rows = one_wake()
+    nodes = [name for name in NODES if name != "ready"]
+    events, vout = write(tmp_path, build(300 * US, [(10e-9, 1)], rows, []), nodes)
+    with pytest.raises(seq_check.WaveformError, match="no signal ready"):
+        seq_check.load(events, vout)
+    assert seq_check.main([str(events), str(vout)]) == 1
+    assert "errors" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("$timescale 1 ps $end", "$timescale 1 parsec $end", "timescale"),
+    ("$enddefinitions $end", "", "no \\$timescale or \\$enddefinitions"),
+    ("$var wire 1 ! clk_d $end", "$var wire 4 ! clk_d $end", "not a one-bit"),
+    ("\n#10000\n", "\n#1x000\n", "time '#1x000'"),
+    ("\n1\"\n", "\n2\"\n", "value change '2\""),
+    ("\n1\"\n", "\n1?\n", "value change '1\\?'"),
+    ("\n#3250000\n", "\n#3\n", "goes back in time"),
+])
+def test_garbled_events_fail(tmp_path, old, new, message):
+    w, rows = one_wake()
+    events, _ = write(tmp_path, build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
+                                      [(w["handoff"], 1)]))
+    text = events.read_text()
+    assert old in text
+    events.write_text(text.replace(old, new, 1))
+    with pytest.raises(seq_check.WaveformError, match=message):
+        seq_check.read_vcd(events)
+
+
+def test_empty_events_fail(tmp_path):
+    path = tmp_path / "events.vcd"
+    path.write_text("")
+    with pytest.raises(seq_check.WaveformError):
+        seq_check.read_vcd(path)
+
+
+@pytest.mark.parametrize("text", ["", "time v(vout)\n", "time v(vout)\n0 1\n1e-9 x\n",
+                                  "time v(vdd)\n0 1\n1e-7 1\n", "time v(vout)\n0 1\n1e-7\n",
+                                  "time v(vout)\n1e-7 1\n0 1\n"])
+def test_garbled_vout_fails(tmp_path, text):
+    path = tmp_path / "vout.txt"
+    path.write_text(text)
+    with pytest.raises(seq_check.WaveformError):
+        seq_check.read_vout(path)
+
+
+def test_missing_file_fails(tmp_path):
+    assert seq_check.main([str(tmp_path / "none.vcd"), str(tmp_path / "none.txt")]) == 1
+
+
+# ---------------------------------------------------------------------------------------------------
+# HANDOFF at a clock edge
+# ---------------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sampled_at, errors", [(0, 0), (1, 0), (2, 3)])
+def test_handoff_at_the_same_time_as_an_edge(sampled_at, errors):
+    # HANDOFF rises with the edge 20 us into RAMP: the sequencer may take it on that edge or the
+    # next, but not later
+    w, _ = one_wake()
+    edge = w["RAMP"] + 20 * US
+    settle = edge + (1 + sampled_at) * US
+    rows = [(10e-9, "OFF"), (w["BIAS"], "BIAS"), (w["RAMP"], "RAMP"), (settle, "SETTLE"),
+            (settle + 32 * US, "ON")]
+    result = seq_check.check(build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows, [(edge, 1)]))
+    assert result["ambiguous_edges"] == 1
+    assert result["errors"] == errors
+
+
+@pytest.mark.parametrize("offset, counted", [(-1e-9, True), (1e-9, False)])
+def test_handoff_a_nanosecond_from_an_edge(offset, counted):
+    # one nanosecond is no tie: HANDOFF before the edge is taken on it, after it on the next
+    w, _ = one_wake()
+    edge = w["RAMP"] + 20 * US
+    settle = edge + (1 if counted else 2) * US
+    rows = [(10e-9, "OFF"), (w["BIAS"], "BIAS"), (w["RAMP"], "RAMP"), (settle, "SETTLE"),
+            (settle + 32 * US, "ON")]
+    result = seq_check.check(build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
+                                   [(edge + offset, 1)]))
+    assert result["ambiguous_edges"] == 0
+    assert result["errors"] == 0
+
+
+# ---------------------------------------------------------------------------------------------------
+# Segments
+# ---------------------------------------------------------------------------------------------------
+
+def test_segments_count_together():
+    w, rows = one_wake()
+    good = seq_check.check(build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
+                                 [(w["handoff"], 1)]))
+    late = rows[:-1] + [(w["ON"] + 1 * US, "ON")]
+    bad = seq_check.check(build(300 * US, [(10e-9, 1), (3.25 * US, 0)], late,
+                                [(w["handoff"], 1)]))
+    for first, second in [(good, bad), (bad, good)]:
+        combined = seq_check.combine([first, second])
+        assert combined["errors"] == 3
+        assert combined["visits"] == [2, 2, 2, 2, 2]
+        assert combined["ready_rises"] == 2
+        assert combined["end"] == pytest.approx(600 * US)
+        assert all(what.startswith("segment ") for _, what in combined["failures"])
+
+
+def test_segment_without_final_vout_prints_no_figure():
+    w, rows = one_wake()
+    good = seq_check.check(every_cut())
+    short = seq_check.check(build(w["ON"] + 50 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
+                                  [(w["handoff"], 1)]))
+    lines = seq_check.report(seq_check.combine([good, short]))
+    assert not any(line.startswith("errors") for line in lines)
+    assert "no figure: no final VOUT (ON for 100 us at the end)" in lines
+
+
+def test_odd_file_count_fails(tmp_path):
+    assert seq_check.main([str(tmp_path / "events.vcd")]) == 1
