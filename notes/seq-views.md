@@ -150,24 +150,25 @@ PD low for 0.3 to 200 us and high for 0.3 to 20 us (uniform), and a last release
 and d_cosim with Icarus loses step with SPICE past 62.5 ms (section 4), so the run is made in four
 segments of 250 consecutive cycles of that one schedule, each from a fresh operating point and each
 ending in its own long ON. The checker is the one of seqcheck; it counts the segments together,
-holds each to its own final VOUT, and adds the spread of VOUT at READY. The model's VREF heals with
-r_ref times c_hold, about 0.85 ms at typical by the fit, so each 28 ms segment reaches the steady
-state of the handoff charge many times over. The run goes through cycles/retreg_cycles.toml, which
+holds each to its own final VOUT, and adds the spread of VOUT at READY. Each segment starts the
+model's VREF from its operating point, so the charge that handoffs leave on VREF builds up over
+250 cycles (about 28 ms) at most, not over a thousand. The run goes through cycles/retreg_cycles.toml, which
 is not a sign-off configuration, and CI does not run it.
 
 One run of `make seqcycles` (after `make gds`), with the model fitted at tt_1v80_27c, gave the
 figures below. CPU is user plus system time of the whole command, of which the fit takes 12 s.
+The lowest VOUT at READY is 0.38% under the final value of its segment (the second).
 
 | figure | value |
 |---|---|
 | errors | 0 |
-| VOUT at READY, lowest and highest | 0.99973 V, 1.00043 V |
-| VOUT at READY, standard deviation | 0.061 mV |
-| final VOUT of the four segments | 1.00022 to 1.00027 V |
+| VOUT at READY, lowest and highest | 0.99609 V, 1.00107 V |
+| VOUT at READY, standard deviation | 0.629 mV |
+| final VOUT of the four segments | 0.99977 to 1.00017 V |
 | READY rises, ends of SETTLE | 241, 241 |
 | visits OFF, BIAS, RAMP, SETTLE, ON | 1004, 997, 838, 404, 241 |
 | PD cuts with CLK high/low in OFF, BIAS, RAMP, SETTLE, ON | 1/6, 70/89, 225/209, 81/82, 112/125 |
-| simulated time, CPU | 113.3 ms, 1305 s (22 minutes) |
+| simulated time, CPU | 113.3 ms, 1229 s (20.5 minutes) |
 
 ## 4. Traps met
 
