@@ -23,7 +23,7 @@ $(MODEL_VENV):
 model-prerequisites: $(MODEL_OSDI) $(MODEL_VENV)
 
 # The fit at each corner, one run folder a corner, then the thousand PD cycles of the sequencer with
-# the model at typical (about 22 minutes of CPU). The bench's whole output (parameters, residuals,
+# the model at typical (about 21 minutes of CPU). The bench's whole output (parameters, residuals,
 # comparisons) follows signoff's summary; any corner that fails fails the target.
 model: model-prerequisites
 	@rc=0; for c in $(CORNER); do \

@@ -173,14 +173,15 @@ the supply, VOUT's final value the mean of the last 20 us).
 
 The sequencer's RTL was also run against the model for a thousand PD cycles with seeded timing (PD
 low for 0.3 to 200 us and high for 0.3 to 20 us, seed 7, `make seqcycles` with the model fitted at
-tt_1v80_27c, recorded in notes/seq-views.md). The table below gives that run's figures.
+tt_1v80_27c, recorded in notes/seq-views.md). The run is made in four segments of 250 cycles, because
+the co-simulation loses step with ngspice past 62.5 ms. The table below gives that run's figures.
 
 | Figure | Value |
 |---|---|
 | Failed checks of the state table, READY and OFF | 0 |
 | Wakes that reached READY | 241 |
-| VOUT at READY, lowest and highest | 0.99973 V, 1.00043 V |
-| VOUT at READY, standard deviation | 0.061 mV |
+| VOUT at READY, lowest and highest | 0.99609 V, 1.00107 V |
+| VOUT at READY, standard deviation | 0.629 mV |
 
 ## 9. Load step
 
