@@ -185,12 +185,15 @@ def read_prints(path):
     return prints
 
 
-def read_columns(path, columns, least_rows=10):
+def read_columns(path, columns, least_rows=10, names=None):
     rows = []
     for number, line in enumerate(read_text(path).splitlines(), start=1):
         if not line.strip():
             continue
         words = line.split()
+        # wrdata with wr_vecnames heads the columns with the vectors' names
+        if names is not None and not rows and words == names:
+            continue
         if len(words) != columns:
             raise InputError(f"{path}:{number}: {len(words)} columns, expected {columns}")
         rows.append([parse_number(word, f"{path}:{number}") for word in words])
@@ -212,7 +215,7 @@ def read_wave(path, signals):
 
 
 def read_curve(path):
-    data = read_columns(path, 2)
+    data = read_columns(path, 2, names=["frequency", "psrr"])
     frequency, psrr = data[:, 0], data[:, 1]
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise InputError(f"{path}: frequency is not positive and increasing")
@@ -398,7 +401,18 @@ def cell_sources(cells_path):
     return extracted, schematic
 
 
-def source_text(run_folder, netlist):
+# benches whose figure is not a transistor netlist's, whatever cells their run holds
+BENCH_SOURCES = {
+    "model":    "model against the extracted core",
+    "seqcheck": "RTL with the model",
+    "seqreset": "RTL",
+    "seqflow":  "routed layout",
+}
+
+
+def source_text(run_folder, netlist, bench=None):
+    if bench in BENCH_SOURCES:
+        return BENCH_SOURCES[bench]
     if netlist == "model":
         return "model"
     cells_path = Path(run_folder) / "cells.spice"
@@ -456,11 +470,12 @@ def spec_lines(config, figures, pending, report, spec_dir, name=TOP):
                     runs = [runs[0].with_name(f"{figure.folder}_sample_{n}") for n in range(1, spec["samples"] + 1)]
                     label = f"{bench}/{figure.folder}_sample_1 to _{spec['samples']}"
                 for run in runs:
-                    if not (run / "run.log").exists():
+                    # a deck's run writes run.log, a command bench's command.log
+                    if not ((run / "run.log").exists() or (run / "command.log").exists()):
                         raise InputError(f"{run}/run.log is missing (a run of {row} at {figure.where})")
                 line.figure = figure
                 line.margin = margin(figure.value, low, high)
-                line.source = source_text(runs[0], figure.netlist)
+                line.source = source_text(runs[0], figure.netlist, bench)
                 line.run = label
             else:
                 reason = pending_reason(pending, f"{name}:spec:{row}")

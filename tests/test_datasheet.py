@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -226,6 +227,24 @@ def test_curve_garbled(tmp_path):
         datasheet.read_curve(path)
 
 
+def test_curve_named_columns(tmp_path):
+    path = tmp_path / "model_psrr.txt"
+    lines = (CASES / "psrr_curve.txt").read_text().splitlines()
+    path.write_text("\n".join([" frequency         psrr"] + lines) + "\n")
+    frequency, psrr = datasheet.read_curve(path)
+    plain_frequency, plain_psrr = datasheet.read_curve(CASES / "psrr_curve.txt")
+    assert np.array_equal(frequency, plain_frequency) and np.array_equal(psrr, plain_psrr)
+
+
+@pytest.mark.parametrize("head", [" frequency  vout", " psrr  frequency", " frequency"])
+def test_curve_wrong_names(tmp_path, head):
+    path = tmp_path / "model_psrr.txt"
+    lines = (CASES / "psrr_curve.txt").read_text().splitlines()
+    path.write_text("\n".join([head] + lines) + "\n")
+    with pytest.raises(InputError):
+        datasheet.read_curve(path)
+
+
 def test_table_garbled(tmp_path):
     path = tmp_path / "table.md"
     path.write_text((CASES / "table.md").read_text().replace("| met on the schematic |\n", "|\n", 1))
@@ -370,3 +389,13 @@ def test_model_curve(tmp_path):
     path, label = datasheet.model_curve([source], "tt_1v80_27c")
     assert label == "model/tt_1v80_27c/model_psrr.txt"
     assert datasheet.model_curve([source], "ss_1v62_0c") == (None, None)
+
+
+@pytest.mark.parametrize("bench, expected", [
+    ("model", "model against the extracted core"),
+    ("seqcheck", "RTL with the model"),
+    ("seqreset", "RTL"),
+    ("seqflow", "routed layout"),
+])
+def test_source_of_command_benches(tmp_path, bench, expected):
+    assert datasheet.source_text(tmp_path, "schematic", bench) == expected

@@ -123,6 +123,7 @@ header, corners and cells as the sign-off.
 | `make pex` | extraction of the drawn cells, then vout, loop and psrr at typical on the schematic and on the extracted core, side by side |
 | `make layout-png` | doc/fig/CELL_layout.png of each drawn cell |
 | `make model [CORNER=ss_1v62_0c]` | the Verilog-A model fitted from block runs at each corner, compared with the transistors (notes/model.md) |
+| `make seqcycles` | the sequencer's RTL with the model through a thousand seeded PD cycles, outside CI (notes/seq-views.md); `make model` runs it too |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow, with its violations and slacks (notes/seq-flow.md) |
 | `make flow-equiv` | the routed sequencer against the simulated netlist, by yosys-abc's dsec |
 | `make datasheet` | doc/datasheet.md and its plots in doc/fig from the last sign-off run |

@@ -75,8 +75,8 @@ low). A load step faster than the loop moves VOUT out of its range (section 9).
 
 ## 5. Electrical characteristics
 
-The figures come from the sign-off run `signoff run signoff/retreg.toml` (signoff 1.6c), verdict OPEN, report written 2026-12-24 07:53 UTC, made by .ci/run on a clean clone of commit 6b26c0f, which holds no seqflow bench yet. The run folders named below lie under
-build/signoff/retreg/spec/ of that run. The drawn blocks' own sign-off runs are retreg_ref PASS (2026-12-24 07:17 UTC); retreg_bias PASS (2026-12-24 07:14 UTC); retreg_ea PASS (2026-12-24 07:17 UTC).
+The figures come from the sign-off run `signoff run signoff/retreg.toml` (signoff 1.6c), verdict PASS, report written 2026-12-24 09:18 UTC, '.ci/run' on a clean clone of commit ded11fd. The run folders named below lie under
+build/signoff/retreg/spec/ of that run. The drawn blocks' own sign-off runs are retreg_ref PASS (2026-12-24 09:18 UTC); retreg_bias PASS (2026-12-24 09:18 UTC); retreg_ea PASS (2026-12-24 09:18 UTC).
 
 The netlist of each figure is given as one of these:
 
@@ -102,13 +102,13 @@ The margin is positive where the row is met, in the row's unit. Rows marked stre
 | wake | at most 250 us | 187.5 us | ss_1v62_0c, 0 uA | +62.5 | met on the schematic |
 | quiescent_power | at most 14 uW | 8.6484 uW | tt_1v80_27c | +5.35 | met on the schematic |
 | pd_current | at most 300 nA | 40.846 nA | ff_1v98_70c, 70 C | +259 | met on the schematic |
-| model_vout | at most 4 mV | none |  |  | not built: the Verilog-A model and its bench (model.vout_err_mv) are not built yet |
+| model_vout | at most 4 mV | 0.12 mV | tt_1v80_27c | +3.88 | met on the schematic |
 | bias_startup | at most 32 us | 9.6454 us | ss_1v62_0c | +22.4 | met on the schematic |
-| seq_selfcheck | at most 0 checks | none |  |  | not built: the sequencer's self-checking bench (seqcheck, co-simulated with the model) is not built yet |
-| seq_reset | at most 0 outputs | none |  |  | not built: the sequencer's reset test in Icarus (seqreset) is not built yet |
-| seq_route | at most 0 violations | none |  |  | no figure: there is no [[bench]] named seqflow yet |
-| seq_setup_slack | at least 0 ns | none |  |  | no figure: there is no [[bench]] named seqflow yet |
-| seq_hold_slack | at least 0 ns | none |  |  | no figure: there is no [[bench]] named seqflow yet |
+| seq_selfcheck | at most 0 checks | 0 checks | tt_1v80_27c | +0 | met on the schematic |
+| seq_reset | at most 0 outputs | 0 outputs | tt_1v80_27c | +0 | met |
+| seq_route | at most 0 violations | 0 violations | tt_1v80_27c | +0 | met |
+| seq_setup_slack | at least 0 ns | 9.0288 ns | tt_1v80_27c | +9.03 | met |
+| seq_hold_slack | at least 0 ns | 0.28916 ns | tt_1v80_27c | +0.289 | met |
 | load_regulation (stretch) | at most 5 mV | 0.031004 mV | ss_1v62_0c | +4.97 | met on the schematic (stretch) |
 | wake_overshoot (stretch) | at most 3 % | 0.18404 % | ff_1v98_70c, 0 uA | +2.82 | met on the schematic (stretch) |
 | powerup_ready | at most 0 flag | 0 flag | tt_1v80_27c, 500 uA | +0 | met on the schematic |
@@ -146,17 +146,17 @@ The second table gives every row of the specification at every corner and load t
 | pd_current | tt_1v80_27c | 70 C | at most 300 nA | 10.349 nA | +290 | extracted core | `pd/tt_1v80_27c_temp_70` |
 | pd_current | ss_1v62_0c | 70 C | at most 300 nA | 3.8267 nA | +296 | extracted core | `pd/ss_1v62_0c_temp_70` |
 | pd_current | ff_1v98_70c | 70 C | at most 300 nA | 40.846 nA | +259 | extracted core | `pd/ff_1v98_70c_temp_70` |
-| model_vout | tt_1v80_27c |  | at most 4 mV | not built: the Verilog-A model and its bench (model.vout_err_mv) are not built yet |  |  |  |
-| model_vout | ss_1v62_0c |  | at most 4 mV | not built: the Verilog-A model and its bench (model.vout_err_mv) are not built yet |  |  |  |
-| model_vout | ff_1v98_70c |  | at most 4 mV | not built: the Verilog-A model and its bench (model.vout_err_mv) are not built yet |  |  |  |
+| model_vout | tt_1v80_27c |  | at most 4 mV | 0.12 mV | +3.88 | model against the extracted core | `model/tt_1v80_27c` |
+| model_vout | ss_1v62_0c |  | at most 4 mV | 0.118 mV | +3.88 | model against the extracted core | `model/ss_1v62_0c` |
+| model_vout | ff_1v98_70c |  | at most 4 mV | 0.07 mV | +3.93 | model against the extracted core | `model/ff_1v98_70c` |
 | bias_startup | tt_1v80_27c |  | at most 32 us | 7.3868 us | +24.6 | extracted core | `biasup/tt_1v80_27c` |
 | bias_startup | ss_1v62_0c |  | at most 32 us | 9.6454 us | +22.4 | extracted core | `biasup/ss_1v62_0c` |
 | bias_startup | ff_1v98_70c |  | at most 32 us | 5.0819 us | +26.9 | extracted core | `biasup/ff_1v98_70c` |
-| seq_selfcheck | tt_1v80_27c |  | at most 0 checks | not built: the sequencer's self-checking bench (seqcheck, co-simulated with the model) is not built yet |  |  |  |
-| seq_reset | tt_1v80_27c |  | at most 0 outputs | not built: the sequencer's reset test in Icarus (seqreset) is not built yet |  |  |  |
-| seq_route | tt_1v80_27c |  | at most 0 violations | no figure: there is no [[bench]] named seqflow yet |  |  |  |
-| seq_setup_slack | tt_1v80_27c |  | at least 0 ns | no figure: there is no [[bench]] named seqflow yet |  |  |  |
-| seq_hold_slack | tt_1v80_27c |  | at least 0 ns | no figure: there is no [[bench]] named seqflow yet |  |  |  |
+| seq_selfcheck | tt_1v80_27c |  | at most 0 checks | 0 checks | +0 | RTL with the model | `seqcheck/tt_1v80_27c` |
+| seq_reset | tt_1v80_27c |  | at most 0 outputs | 0 outputs | +0 | RTL | `seqreset/tt_1v80_27c` |
+| seq_route | tt_1v80_27c |  | at most 0 violations | 0 violations | +0 | routed layout | `seqflow/tt_1v80_27c` |
+| seq_setup_slack | tt_1v80_27c |  | at least 0 ns | 9.0288 ns | +9.03 | routed layout | `seqflow/tt_1v80_27c` |
+| seq_hold_slack | tt_1v80_27c |  | at least 0 ns | 0.28916 ns | +0.289 | routed layout | `seqflow/tt_1v80_27c` |
 | load_regulation (stretch) | tt_1v80_27c |  | at most 5 mV | 0.026982 mV | +4.97 | extracted core | `loadreg/tt_1v80_27c` |
 | load_regulation (stretch) | ss_1v62_0c |  | at most 5 mV | 0.031004 mV | +4.97 | extracted core | `loadreg/ss_1v62_0c` |
 | load_regulation (stretch) | ff_1v98_70c |  | at most 5 mV | 0.026881 mV | +4.97 | extracted core | `loadreg/ff_1v98_70c` |
@@ -187,16 +187,16 @@ rejection is lower at the ends of the range than at 10 kHz. The dotted lines mar
 
 ![PSRR against frequency at 500 uA](fig/psrr.png)
 
-The model's curve, from 10 Hz to 10 MHz, is not drawn yet: the model's PSRR from 10 Hz to 10 MHz is not built yet (signoff/pending, model_psrr). Once the model bench writes model_psrr.txt into its run folders, `make datasheet` draws it dashed on the same axes.
+The dashed curves are the model's at tt_1v80_27c, ss_1v62_0c, ff_1v98_70c, written by its bench (`model/tt_1v80_27c/model_psrr.txt`, `model/ss_1v62_0c/model_psrr.txt`, `model/ff_1v98_70c/model_psrr.txt`).
 
 The table below reads each curve at 10 kHz, beside the row's figure from the sign-off run, and at
 10 Hz, and gives its lowest value.
 
 | Corner | At 10 kHz (curve) | psrr_10k (sign-off) | At 10 Hz | Lowest | Run | Made by |
 |---|---|---|---|---|---|---|
-| tt_1v80_27c | 40.66 dB | 40.663 dB | 27.37 dB | 25.09 dB at 1.12 MHz | `build/sheet/psrr_tt_1v80_27c/spec/psrr/tt_1v80_27c_iload_0.0005` | a single run of 2026-12-24 07:17 UTC, older than the sign-off run |
-| ss_1v62_0c | 36.21 dB | 36.206 dB | 29.58 dB | 24.72 dB at 1.12 MHz | `build/sheet/psrr_ss_1v62_0c/spec/psrr/ss_1v62_0c_iload_0.0005` | a single run of 2026-12-24 07:17 UTC, older than the sign-off run |
-| ff_1v98_70c | 48.96 dB | 48.956 dB | 27.21 dB | 25.15 dB at 1.41 MHz | `build/sheet/psrr_ff_1v98_70c/spec/psrr/ff_1v98_70c_iload_0.0005` | a single run of 2026-12-24 07:17 UTC, older than the sign-off run |
+| tt_1v80_27c | 40.66 dB | 40.663 dB | 27.37 dB | 25.09 dB at 1.12 MHz | `psrr/tt_1v80_27c_iload_0.0005` | the sign-off run |
+| ss_1v62_0c | 36.21 dB | 36.206 dB | 29.58 dB | 24.72 dB at 1.12 MHz | `psrr/ss_1v62_0c_iload_0.0005` | the sign-off run |
+| ff_1v98_70c | 48.96 dB | 48.956 dB | 27.21 dB | 25.15 dB at 1.41 MHz | `psrr/ff_1v98_70c_iload_0.0005` | the sign-off run |
 
 ### 6.2 VOUT over corners and load
 
@@ -265,9 +265,21 @@ the supply, VOUT's final value the mean of the last 20 us).
 
 | Corner | PD to READY | wake (sign-off) | VOUT within 2 % | VOUT final | VOUT error at READY | Overshoot | Run | Made by |
 |---|---|---|---|---|---|---|---|---|
-| tt_1v80_27c | 154.5 us | 154.5 us | 122.0 us | 1.0003 V | 0.06 % | 0.060 % | `build/sheet/wake_tt_1v80_27c/spec/wake/tt_1v80_27c_iload_0.0005` | a single run of 2026-12-24 07:23 UTC, older than the sign-off run |
-| ss_1v62_0c | 187.5 us | 187.5 us | 156.0 us | 0.9700 V | 0.04 % | 0.044 % | `build/sheet/wake_ss_1v62_0c/spec/wake/ss_1v62_0c_iload_0.0005` | a single run of 2026-12-24 07:30 UTC, older than the sign-off run |
-| ff_1v98_70c | 126.5 us | 126.5 us | 93.4 us | 1.0237 V | 0.05 % | 0.059 % | `build/sheet/wake_ff_1v98_70c/spec/wake/ff_1v98_70c_iload_0.0005` | a single run of 2026-12-24 07:35 UTC, older than the sign-off run |
+| tt_1v80_27c | 154.5 us | 154.5 us | 122.0 us | 1.0003 V | 0.06 % | 0.060 % | `wake/tt_1v80_27c_iload_0.0005` | the sign-off run |
+| ss_1v62_0c | 187.5 us | 187.5 us | 156.0 us | 0.9700 V | 0.04 % | 0.044 % | `wake/ss_1v62_0c_iload_0.0005` | the sign-off run |
+| ff_1v98_70c | 126.5 us | 126.5 us | 93.4 us | 1.0237 V | 0.05 % | 0.059 % | `wake/ff_1v98_70c_iload_0.0005` | the sign-off run |
+
+The sequencer's RTL was also run against the model for a thousand PD cycles with seeded timing (PD
+low for 0.3 to 200 us and high for 0.3 to 20 us, seed 7, `make seqcycles` with the model fitted at
+tt_1v80_27c, recorded in notes/seq-views.md). The run is made in four segments of 250 cycles, because
+the co-simulation loses step with ngspice past 62.5 ms. The table below gives that run's figures.
+
+| Figure | Value |
+|---|---|
+| Failed checks of the state table, READY and OFF | 0 |
+| Wakes that reached READY | 241 |
+| VOUT at READY, lowest and highest | 0.99609 V, 1.00107 V |
+| VOUT at READY, standard deviation | 0.629 mV |
 
 ## 9. Load step
 
@@ -292,9 +304,9 @@ The table below gives what the datasheet's generator measures on the waveforms o
 
 | Corner | VOUT before | Droop | Peak | VOUT min | loadstep_vout_min (sign-off) | VOUT max | loadstep_vout_max (sign-off) | Recovery | Run | Made by |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_27c | 1.0004 V | 189.2 mV | 175.5 mV | 0.8112 V | 0.81123 V | 1.1759 V | 1.1759 V | 10.7 us | `build/sheet/loadstep_tt_1v80_27c/spec/loadstep/tt_1v80_27c_iload_0.0005` | a single run of 2026-12-24 07:23 UTC, older than the sign-off run |
-| ss_1v62_0c | 0.9701 V | 188.8 mV | 174.3 mV | 0.7812 V | 0.78124 V | 1.1444 V | 1.1444 V | 14.5 us | `build/sheet/loadstep_ss_1v62_0c/spec/loadstep/ss_1v62_0c_iload_0.0005` | a single run of 2026-12-24 07:30 UTC, older than the sign-off run |
-| ff_1v98_70c | 1.0237 V | 192.6 mV | 179.4 mV | 0.8311 V | 0.83107 V | 1.2030 V | 1.203 V | 8.1 us | `build/sheet/loadstep_ff_1v98_70c/spec/loadstep/ff_1v98_70c_iload_0.0005` | a single run of 2026-12-24 07:35 UTC, older than the sign-off run |
+| tt_1v80_27c | 1.0004 V | 189.2 mV | 175.5 mV | 0.8112 V | 0.81123 V | 1.1759 V | 1.1759 V | 10.7 us | `loadstep/tt_1v80_27c_iload_0.0005` | the sign-off run |
+| ss_1v62_0c | 0.9701 V | 188.8 mV | 174.3 mV | 0.7812 V | 0.78124 V | 1.1444 V | 1.1444 V | 14.5 us | `loadstep/ss_1v62_0c_iload_0.0005` | the sign-off run |
+| ff_1v98_70c | 1.0237 V | 192.6 mV | 179.4 mV | 0.8311 V | 0.83107 V | 1.2030 V | 1.203 V | 8.1 us | `loadstep/ff_1v98_70c_iload_0.0005` | the sign-off run |
 
 ## 10. Drawn core
 
@@ -338,25 +350,8 @@ doc/fig. The waveform plots need the wrdata files that the psrr, wake and loadst
 their run folders. Where a sign-off run holds none, the generator takes them from single runs, listed
 below, and each plot's table says whether its run is older than the sign-off run of the tables.
 
-| Folder | Command | Run log written |
-|---|---|---|
-| `build/sheet/loadstep_ff_1v98_70c` | `signoff sim signoff/retreg.toml loadstep --corner ff_1v98_70c --at iload=0.0005 --out build/sheet/loadstep_ff_1v98_70c` | 2026-12-24 07:35 UTC |
-| `build/sheet/loadstep_ss_1v62_0c` | `signoff sim signoff/retreg.toml loadstep --corner ss_1v62_0c --at iload=0.0005 --out build/sheet/loadstep_ss_1v62_0c` | 2026-12-24 07:30 UTC |
-| `build/sheet/loadstep_tt_1v80_27c` | `signoff sim signoff/retreg.toml loadstep --corner tt_1v80_27c --at iload=0.0005 --out build/sheet/loadstep_tt_1v80_27c` | 2026-12-24 07:23 UTC |
-| `build/sheet/psrr_ff_1v98_70c` | `signoff sim signoff/retreg.toml psrr --corner ff_1v98_70c --at iload=0.0005 --out build/sheet/psrr_ff_1v98_70c` | 2026-12-24 07:17 UTC |
-| `build/sheet/psrr_ss_1v62_0c` | `signoff sim signoff/retreg.toml psrr --corner ss_1v62_0c --at iload=0.0005 --out build/sheet/psrr_ss_1v62_0c` | 2026-12-24 07:17 UTC |
-| `build/sheet/psrr_tt_1v80_27c` | `signoff sim signoff/retreg.toml psrr --corner tt_1v80_27c --at iload=0.0005 --out build/sheet/psrr_tt_1v80_27c` | 2026-12-24 07:17 UTC |
-| `build/sheet/wake_ff_1v98_70c` | `signoff sim signoff/retreg.toml wake --corner ff_1v98_70c --at iload=0.0005 --out build/sheet/wake_ff_1v98_70c` | 2026-12-24 07:35 UTC |
-| `build/sheet/wake_ss_1v62_0c` | `signoff sim signoff/retreg.toml wake --corner ss_1v62_0c --at iload=0.0005 --out build/sheet/wake_ss_1v62_0c` | 2026-12-24 07:30 UTC |
-| `build/sheet/wake_tt_1v80_27c` | `signoff sim signoff/retreg.toml wake --corner tt_1v80_27c --at iload=0.0005 --out build/sheet/wake_tt_1v80_27c` | 2026-12-24 07:23 UTC |
+Every waveform is from the sign-off run itself.
 
 These parts of the specification are not built yet (signoff/pending):
 
-- model: the Verilog-A model compiled with OpenVAF, fitted from block runs, and its bench printing model.vout_err_mv are not built yet
-- model_psrr: the model's PSRR from 10 Hz to 10 MHz is not built yet
-- model_pd_cycles: the model's thousand PD cycles are not built yet
-- seq_selfcheck: the sequencer's self-checking bench, co-simulated with the model in ngspice, is not built yet
-- datasheet: make datasheet and the datasheet with its plots are not built yet
-- fault_model_figure: the second circuit fault, a slip in pass or ss that moves a figure of the model and is caught by a transistor row, is not built yet (it needs the model)
-- pytest: the measurement scripts' pytest tests are not built yet (the model fit and the datasheet's tables are their first scripts)
 - loadstep_hold: VOUT leaves 0.90 to 1.10 V in the 0 to 500 uA step after READY (0.782 to 1.203 V over the three corners, loadstep bench); the analysis and the options are in notes/loadstep.md
