@@ -38,7 +38,7 @@ are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``.
      - Row wake, and fault ready_at_handoff on the row seq_selfcheck (the sequencer's
        self-checking bench with the model).
      - wake_us 154.5, 187.5 and 126.5 us at tt, ss and ff, the same at 0 and 500 uA (CI). Under the
-       fault the self-checking bench counts 125 failed checks (scratch run, notes/seq-views.md).
+       fault the self-checking bench counts 125 failed checks (CI).
    * - R2
      - The reference's current grows 8 to 45 times from tt to ff 70 C, so a budget set at tt broke
        pd_current at ff_1v98_70c.
@@ -91,11 +91,13 @@ are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``.
      - A 0 to 500 uA step after READY moves VOUT by the follower's change of VGS before the loop can
        move VG.
      - medium
-     - None in this design, because no row of the specification covers it. The options (a load slew
-       limit in the datasheet, a slew boost) are in ``notes/loadstep.md``.
+     - None in this design, because no row of the specification covers it. Three attempts (more
+       bleeder current, half Cc, a wider follower) and the analysis in ``notes/loadstep.md`` show
+       that 1 us steps need a slew-boosted amplifier. The datasheet states that 20 us edges are
+       still too fast.
      - loadstep bench, with the stretch rows loadstep_vout_min and loadstep_vout_max.
-     - VOUT 0.782 to 1.203 V over the three corners (loadstep bench, schematic analog blocks),
-       outside 0.90 to 1.10 V at every corner and printed as a missed stretch row.
+     - VOUT 0.781 to 1.203 V over the three corners (CI, extracted core), outside 0.90 to 1.10 V
+       at every corner and printed as a missed stretch row. Best attempt 0.815 V at ss_1v62_0c.
    * - R9
      - The ramp ran on to VDD after handoff beside VREF, leaking into VSET and VREF at ff 70 C.
      - medium
@@ -111,8 +113,9 @@ are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``.
        and 400 us runs.
      - Row wake at every corner, and ``notes/ci-time.md``.
      - Scratch runs took 356 to 431 s of CPU a wake run (notes/ci-time.md). In CI a wake run took
-       830 to 881 s of wall time with the machine oversubscribed, and the whole CI run took 38.8
-       minutes and 157.7 minutes of CPU.
+       279 to 317 s of wall time, and the last CI run took 34.1 minutes and 141.1 minutes of CPU
+       with scratch runs sharing the machine (18.0 minutes and 104.6 minutes of CPU in the run
+       before it).
    * - R11
      - Two planted faults could not be caught. A model-moving slip is refitted by the model, and a
        slip in a drawn block's schematic is invisible to rows that simulate its layout.
@@ -120,9 +123,10 @@ are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``.
      - Circuit faults go in blocks that stay schematic, and drawn blocks get layout faults.
      - Faults pulldown_on_enbld (row vout), bleeder_length (row phase_margin, a slip that moves the
        model's r_bld) and divider_via_missing (lvs of retreg_ref).
-     - pulldown_on_enbld fails vout and divider_via_missing fails lvs (CI). bleeder_length fails
-       phase_margin at 49.9 and 45.1 deg at tt and ff with no load, while the refitted model moves
-       r_bld from 400 kohm to 1.6 Mohm (scratch run, notes/faults.md).
+     - pulldown_on_enbld fails vout (0.029 V at ss), divider_via_missing fails lvs, and
+       bleeder_length fails phase_margin (45.1 deg at ff with no load), all in CI. Under
+       bleeder_length the refitted model moves r_bld from 400 kohm to 1.6 Mohm and model_vout stays
+       met at 0.13 mV (scratch run, notes/faults.md).
    * - R12
      - The model left out the VG pull-down in OFF and the charge that each handoff puts on VREF.
      - medium

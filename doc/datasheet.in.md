@@ -188,8 +188,10 @@ the co-simulation loses step with ngspice past 62.5 ms. The table below gives th
 The load must not step faster than the loop can follow. When the load steps from 0 to 500 uA after
 READY, the amplifier cannot move the gate within the step, so VOUT falls by the follower's change of
 gate-source voltage (about 0.19 V) and recovers as the amplifier slews the gate. On the step back
-VOUT rises by about as much. With 1 us edges VOUT leaves 0.90 to 1.10 V at every corner. The load slew
-that keeps VOUT within its range has not been measured. The plot below shows the loadstep bench at
+VOUT rises by about as much. With 1 us edges VOUT leaves 0.90 to 1.10 V at every corner. With 20 us edges VOUT
+still reaches 0.888 V and 1.072 V at ss_1v62_0c (scratch run of the loadstep bench with slower
+edges, notes/loadstep.md), so the load's slew must be slower than that. The slew that keeps VOUT
+within its range at every corner has not been measured. The plot below shows the loadstep bench at
 each corner (0 to 500 uA at 260 us and back at 340 us).
 
 ![Load step 0 to 500 uA after READY](fig/loadstep.png)
