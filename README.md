@@ -108,8 +108,11 @@ specification is met, and only the project's two stretch rows of the load step a
 nothing, and `signoff/pending` lists them). The four planted faults were each caught in that run:
 pulldown_on_enbld by vout, bleeder_length by phase_margin (45.1 deg at ff_1v98_70c with no load),
 ready_at_handoff by seq_selfcheck (125 failed checks) and divider_via_missing by the LVS of
-retreg_ref. The release check (`signoff run --release`) ended SIGNOFF PASS for retreg_ref,
-retreg_bias and retreg_ea; RELEASE_RETREG
+retreg_ref.
+
+The release check, `signoff run --release`, ended SIGNOFF PASS on every configuration. For retreg it
+ran on the clone of that CI run (1067 s). For retreg_ref, retreg_bias and retreg_ea it ran on an
+earlier commit, whose drawn blocks and benches differ from these in comments only.
 
 ## 4. Use
 

@@ -238,6 +238,6 @@ below, and each plot's table says whether its run is older than the sign-off run
 
 {{SINGLE_RUNS}}
 
-These parts of the specification are not built yet (signoff/pending):
+The items below stay open, each with its reason (signoff/pending):
 
 {{PENDING_PARTS}}

@@ -75,8 +75,8 @@ low). A load step faster than the loop moves VOUT out of its range (section 9).
 
 ## 5. Electrical characteristics
 
-The figures come from the sign-off run `signoff run signoff/retreg.toml` (signoff 1.6c), verdict PASS, report written 2026-12-24 09:18 UTC, '.ci/run' on a clean clone of commit ded11fd. The run folders named below lie under
-build/signoff/retreg/spec/ of that run. The drawn blocks' own sign-off runs are retreg_ref PASS (2026-12-24 09:18 UTC); retreg_bias PASS (2026-12-24 09:18 UTC); retreg_ea PASS (2026-12-24 09:18 UTC).
+The figures come from the sign-off run `signoff run signoff/retreg.toml` (signoff 1.6c), verdict PASS, report written 2026-12-24 10:20 UTC, signoff run --release on a clean clone of commit 24cf977, after its CI run. The run folders named below lie under
+build/signoff/retreg/spec/ of that run. The drawn blocks' own sign-off runs are retreg_ref PASS (2026-12-24 09:24 UTC); retreg_bias PASS (2026-12-24 09:22 UTC); retreg_ea PASS (2026-12-24 09:24 UTC).
 
 The netlist of each figure is given as one of these:
 
@@ -286,8 +286,10 @@ the co-simulation loses step with ngspice past 62.5 ms. The table below gives th
 The load must not step faster than the loop can follow. When the load steps from 0 to 500 uA after
 READY, the amplifier cannot move the gate within the step, so VOUT falls by the follower's change of
 gate-source voltage (about 0.19 V) and recovers as the amplifier slews the gate. On the step back
-VOUT rises by about as much. With 1 us edges VOUT leaves 0.90 to 1.10 V at every corner. The load slew
-that keeps VOUT within its range has not been measured. The plot below shows the loadstep bench at
+VOUT rises by about as much. With 1 us edges VOUT leaves 0.90 to 1.10 V at every corner. With 20 us edges VOUT
+still reaches 0.888 V and 1.072 V at ss_1v62_0c (scratch run of the loadstep bench with slower
+edges, notes/loadstep.md), so the load's slew must be slower than that. The slew that keeps VOUT
+within its range at every corner has not been measured. The plot below shows the loadstep bench at
 each corner (0 to 500 uA at 260 us and back at 340 us).
 
 ![Load step 0 to 500 uA after READY](fig/loadstep.png)
@@ -352,6 +354,6 @@ below, and each plot's table says whether its run is older than the sign-off run
 
 Every waveform is from the sign-off run itself.
 
-These parts of the specification are not built yet (signoff/pending):
+The items below stay open, each with its reason (signoff/pending):
 
-- loadstep_hold: VOUT leaves 0.90 to 1.10 V in the 0 to 500 uA step after READY (0.782 to 1.203 V over the three corners, loadstep bench); the analysis and the options are in notes/loadstep.md
+- loadstep_hold: VOUT leaves 0.90 to 1.10 V in the 1 us 0 to 500 uA step after READY (best 0.781 to 1.203 V over the three corners as built); three recorded attempts (bleeder current, Cc, follower width) and the analysis in notes/loadstep.md show it out of reach without a slew-boosted amplifier
