@@ -2,12 +2,12 @@
 
 retreg is a SKY130 hard macro that gives a 1.00 V retention rail to a processor's always-on registers
 and SRAM from a 1.62 to 1.98 V supply, for 0 to 500 uA into a 100 pF rail capacitor over 0 to 70 C.
-It draws about 8.6 uW while regulating at typical and from 4 to 41 nA powered down (41 nA at
+It draws about 8.6 uW while regulating at typical and 4 to 41 nA powered down at 70 C (41 nA at
 ff_1v98_70c), and it wakes in a clocked sequence that ends in READY. Its reference is a
 three-transistor subthreshold cell (a native and two thick-oxide NMOS) with no trim. A folded-cascode
 amplifier drives a native NMOS source follower behind a thick-oxide PMOS header, and a soft-start ramp
 hands the amplifier from the ramp to the reference. The core (reference, bias and amplifier) is drawn,
-checked and extracted, and every row of the specification runs on it extracted.
+checked and extracted, and every transistor-level row of the specification runs on it extracted.
 
 The project's sign-off is the machine's `signoff` command. Only its last line `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which
