@@ -112,10 +112,9 @@ are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``.
      - Kit cells simulated as their extracted layouts, one time-step guide on rising clock edges,
        and 400 us runs.
      - Row wake at every corner, and ``notes/ci-time.md``.
-     - Scratch runs took 356 to 431 s of CPU a wake run (notes/ci-time.md). In CI a wake run took
-       279 to 317 s of wall time, and the last CI run took 34.1 minutes and 141.1 minutes of CPU
-       with scratch runs sharing the machine (18.0 minutes and 104.6 minutes of CPU in the run
-       before it).
+     - Scratch runs took 356 to 431 s of CPU a wake run (notes/ci-time.md). In the last CI run a
+       wake run took 289 to 371 s of wall time, and the whole run 21.5 minutes and 118.6 minutes
+       of CPU.
    * - R11
      - Two planted faults could not be caught. A model-moving slip is refitted by the model, and a
        slip in a drawn block's schematic is invisible to rows that simulate its layout.

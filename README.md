@@ -63,9 +63,9 @@ The conditions below are those under which the results of section 3 hold.
 ## 3. Results
 
 Every figure below is from the CI run of 2026-12-24 on a clean clone of the design as committed
-here (`.ci/run`, which runs `signoff run` on every configuration in `signoff/`, 34 minutes), read
-from build/signoff/NAME/spec/values.csv. The run before it, on the same circuits, gave the same
-figures. "Extracted" means that the reference, bias and amplifier ran as their extracted layouts, with the
+here (`.ci/run`, which runs `signoff run` on every configuration in `signoff/`, 21.5 minutes and
+118.6 minutes of CPU), read from build/signoff/NAME/spec/values.csv. The run before it, on the same
+circuits, gave the same figures. "Extracted" means that the reference, bias and amplifier ran as their extracted layouts, with the
 soft-start and pass blocks as schematics with estimated wire loads and the sequencer's kit cells
 extracted from the kit's layouts. Each figure is the worst over the loads that its row names.
 
@@ -111,8 +111,9 @@ ready_at_handoff by seq_selfcheck (125 failed checks) and divider_via_missing by
 retreg_ref.
 
 The release check, `signoff run --release`, ended SIGNOFF PASS on every configuration. For retreg it
-ran on the clone of that CI run (1067 s). For retreg_ref, retreg_bias and retreg_ea it ran on an
-earlier commit, whose drawn blocks and benches differ from these in comments only.
+ran in the clone of the CI run before that one, on the same circuits (1067 s). For retreg_ref,
+retreg_bias and retreg_ea it ran on an earlier commit, whose drawn blocks and benches differ from
+these in comments only.
 
 ## 4. Use
 

@@ -14,6 +14,7 @@ guide and the extracted kit cells.
 | the same after the powerup bench's fix | shared with three other simulation jobs | 2330 s (38.8 minutes) | 157.7 minutes (156.1 user, 1.6 system) | exit 0 |
 | the model, the sequencer's views and flow, ready_at_handoff on the self-checking bench | other work on the machine not recorded | 1079 s (18.0 minutes) | 104.6 minutes (103.8 user, 0.8 system) | every configuration SIGNOFF PASS, exit 1 from make datasheet |
 | the same with the datasheet generator mended | shared with four scratch load-step runs | 2047 s (34.1 minutes) | 141.1 minutes (140.1 user, 1.0 system) | every configuration SIGNOFF PASS, exit 0 |
+| the same with the load-step attempts recorded and the documents updated | otherwise idle | 1292 s (21.5 minutes) | 118.6 minutes (117.7 user, 0.9 system) | every configuration SIGNOFF PASS, exit 0 |
 
 In the second run the spec group took most of the time, about 12 minutes, in which six wake runs of
 about 6 minutes of CPU each ran beside 30 mismatch samples of vout. The planted fault followed with
@@ -23,9 +24,9 @@ s for the spec group and 528 s for the faults.
 Moving the planted fault ready_at_handoff from the wake row to the sequencer's self-checking bench
 took six wake runs out of the faults group, which fell from 513 s to 30 s. In the fifth run the
 datasheet's generator stopped on the model bench's run folder, which holds command.log and not
-run.log; the sign-off itself had passed. The last run is the one that the README's results come
-from. Its wall time grew against the fifth because four load-step and eight iq runs of scratch
-copies shared the machine for most of it.
+run.log; the sign-off itself had passed. The sixth run's wall time grew against the fifth because four load-step and eight iq runs of
+scratch copies shared the machine for most of it. The last run, on an otherwise idle machine, gave
+the same figures as the sixth and is the one that the README's results come from.
 
 The longest runs of the fifth run, by wall time (from each run folder's first and last file), are
 listed in the table below. The spec group took 860 s and the faults 30 s.
