@@ -22,8 +22,8 @@ XBBLD 0 0 0 vdd vdd en_bld sky130_fd_sc_hd__buf_1
 
 * ---- the bias, and its loads holding each other's inputs as in the regulator ---------------
 XBIAS vdd 0 en_bias vbp vbpc vbn vbnc retreg_bias
-XREF vdd 0 vout vref fb retreg_ref
-XSS vdd 0 en_ss ramp_rst hdr_b vref vset handoff vbp vbn retreg_ss
+XREF vdd 0 vout vref fb bo retreg_ref
+XSS vdd 0 en_ss ramp_rst hdr_b vref vset handoff vrefh vbp vbn retreg_ss
 XEA vdd 0 en_amp vset fb vg vbp vbpc vbn vbnc retreg_ea
 XPASS vdd 0 vg vout hdr_b en_bld retreg_pass
 XCL vout 0 rail_cap

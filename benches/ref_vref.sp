@@ -6,7 +6,7 @@
 * ---- supply, with a probe for the reference current
 Vdd vdd 0 {vdd}
 Vpr vdd vddr 0
-XREF vddr 0 vout vref fb retreg_ref
+XREF vddr 0 vout vref fb bo retreg_ref
 
 * ---- rail: the regulated 1.00 V, through 100 ohm
 Vrail rail 0 1.0

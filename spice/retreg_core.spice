@@ -7,9 +7,9 @@
 * The reference's supply goes through the 0 V probe VPREF (read as i(v.xdut.vpref)). Benches
 * .include this level: it is not a listed cell of the sign-off.
 VPREF VDD VDDREF 0
-XREF VDDREF VSS VOUT VREF FB retreg_ref
+XREF VDDREF VSS VOUT VREF FB BO retreg_ref
 XBIAS VDD VSS EN_BIAS VBP VBPC VBN VBNC retreg_bias
-XSS VDD VSS EN_SS RAMP_RST CLR VREF VSET HANDOFF VBP VBN retreg_ss
+XSS VDD VSS EN_SS RAMP_RST CLR VREF VSET HANDOFF VREFH VBP VBN retreg_ss
 XEA VDD VSS EN_AMP VSET INN VG VBP VBPC VBN VBNC retreg_ea
 XPASS VDD VSS VG VOUT HDR_B EN_BLD retreg_pass
 .ends retreg_core

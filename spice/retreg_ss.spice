@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * retreg_ss.spice  soft-start ramp, comparator, handoff latch, mux
 *------------------------------------------------------------------------------
-.subckt retreg_ss VDD VSS EN RAMP_RST CLR VREF VSET HANDOFF VBP VBN
+.subckt retreg_ss VDD VSS EN RAMP_RST CLR VREF VSET HANDOFF VREFH VBP VBN
 
 * EN low: ramp current and comparator off, latch kept. CLR high clears the latch and wins over a set.
 * Capacitors marked "wire" are estimated wire loads.

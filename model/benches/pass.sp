@@ -13,7 +13,7 @@ Vhdr hdrb 0 0
 Vbld enbld 0 {vdd}
 XPASS vdd 0 vg vout hdrb enbld retreg_pass
 Vdr vddr 0 {vdd}
-XREF vddr 0 vout vref fb retreg_ref
+XREF vddr 0 vout vref fb bo retreg_ref
 
 * ---- header open, bleeder on: VG pull-down, bleeder, Cc (AC at VG)
 Vdd2 vdd2 0 {vdd}
@@ -34,7 +34,7 @@ XPASS3 vdd3 0 vg3 vout3 hdrb3 enbld3 retreg_pass
 * ---- divider alone (AC at VOUT for the tap's delay)
 Vdr4 vddr4 0 {vdd}
 Vo4 vout4 0 1.0 ac 1
-XREF4 vddr4 0 vout4 vref4 fb4 retreg_ref
+XREF4 vddr4 0 vout4 vref4 fb4 bo4 retreg_ref
 
 .control
 set wr_singlescale

@@ -10,14 +10,14 @@ Vdd1 vdd1a 0 {vdd}
 Vline vdd1 vdd1a 0
 Vo1 vo1 0 1.0
 Vprobe vdd1 vdd1ref 0
-XREF1 vdd1ref 0 vo1 vref1 fb1 retreg_ref
-XSS1 vdd1 0 0 vdd1 vdd1 vref1 vset1 handoff1 vdd1 0 retreg_ss
+XREF1 vdd1ref 0 vo1 vref1 fb1 bo1 retreg_ref
+XSS1 vdd1 0 0 vdd1 vdd1 vref1 vset1 handoff1 vrefh1 vdd1 0 retreg_ss
 
 * ---- second copy, VREF forced around the first copy's own value
 Vdd2 vdd2 0 {vdd} ac 1
 Vo2 vo2 0 1.0
-XREF2 vdd2 0 vo2 vref2 fb2 retreg_ref
-XSS2 vdd2 0 0 vdd2 vdd2 vref2 vset2 handoff2 vdd2 0 retreg_ss
+XREF2 vdd2 0 vo2 vref2 fb2 bo2 retreg_ref
+XSS2 vdd2 0 0 vdd2 vdd2 vref2 vset2 handoff2 vrefh2 vdd2 0 retreg_ss
 Efree vfree 0 vref1 0 1
 Vforce vref2 vfree 0
 

@@ -18,7 +18,7 @@ Vclr clr 0 pwl(0 {vdd} 40u {vdd} 40.01u 0 300u 0 300.01u {vdd})
 Vref vsrc 0 {vref_dc}
 Rfeed vsrc vref 1e12
 XBIAS vdd 0 en vbp vbpc vbn vbnc retreg_bias
-XSS vdd 0 enss rr clr vref vset handoff vbp vbn retreg_ss
+XSS vdd 0 enss rr clr vref vset handoff vrefh vbp vbn retreg_ss
 XEA vdd 0 en vset inn vg vbp vbpc vbn vbnc retreg_ea
 Einn innr 0 vset 0 1
 Rlag innr inn {r_lag}
