@@ -50,7 +50,7 @@ ROW_B = [
     T_SUB,
     ("XSD",   HV, 0.42, 4, 1, ["g1", "sd"], "VBP"),
 ]
-# XP1 and XP2 side by side, between units of the same size
+# XP1 and XP2 side by side, a shorted dummy of the same size on each side
 ROW_C = [
     T_WELL,
     ("XE1",   P, 0.42, 0.5, 1, ["VDD", "VBP"], "EN"),
@@ -60,8 +60,10 @@ ROW_C = [
     ("XSP",   P, 0.42, 4, 1, ["VDD", "sd"], "VBP"),
     T_WELL,
     ("XP3",   P, 2, 4, 1, ["VDD", "VBN"], "VBP"),
+    ("DL",    P, 2, 4, 1, ["VDD", "VDD"], "VDD"),
     ("XP1",   P, 2, 4, 1, ["VDD", "g1"], "VBP"),
     ("XP2",   P, 2, 4, 1, ["VDD", "VBP"], "VBP"),
+    ("DR",    P, 2, 4, 1, ["VDD", "VDD"], "VDD"),
     T_WELL,
     ("XP4",   P, 2, 4, 4, ["VDD", None, None, None, "VBNC"], "VBP"),
     ("XQ",    P, 2, 1, 4, ["rp", None, None, None, "VBPC"], "VBPC"),
@@ -274,6 +276,16 @@ for net, runs in tracks.items():
     if net not in trunk_x:
         for y_track, x1, x2 in runs:
             u.wire(top, "met2", x1, y_track, x2, y_track)
+
+# ==============================================================================================
+# Matching
+# ==============================================================================================
+# the units of XN1 and of XN2a..d, told apart by their drains
+k_row = {"g1": [], "VBP": []}
+for spec, unit in row_a:
+    if spec[5][1] in k_row:
+        k_row[spec[5][1]].append(unit.centre())
+u.check_centroids("the bias's K row (XN1 among XN2a..d)", {"XN1": k_row["g1"], "XN2": k_row["VBP"]})
 
 # ==============================================================================================
 # Ports

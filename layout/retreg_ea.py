@@ -243,12 +243,15 @@ while any(crossed(net, y_line) for net, y_line in pair_levels(pair_y)):
     pair_y += 100
 edge_x = pair_x - 1000
 pair_units = []
+pair_fingers = {"A": [], "B": []}
 for pattern, strips in PAIR_ROWS:
     tap_unit = Tap(pair_x, pair_y, w_pair, "n")
     left = u.mos(top, P, pair_x + 410 + DEVICE_GAP, pair_y, PAIR_W, PAIR_L, 1, well=False)
     x = left.x0 + left.width + DEVICE_GAP
     sides = ["top" if side == "A" else "bottom" for side in pattern]
     fingers = u.mos_split(top, P, x, pair_y, PAIR_W, PAIR_L, sides, well=False)
+    for side, centre in zip(pattern, fingers.finger_centres()):
+        pair_fingers[side].append(centre)
     x = fingers.x0 + fingers.width + DEVICE_GAP
     right = u.mos(top, P, x, pair_y, PAIR_W, PAIR_L, 1, well=False)
     for dummy in (left, right):
@@ -321,6 +324,22 @@ for net, runs in tracks.items():
     if net not in trunk_x:
         for y_track, x1, x2 in runs:
             u.wire(top, "met2", x1, y_track, x2, y_track)
+
+# ==============================================================================================
+# Matching
+# ==============================================================================================
+# A sink string's side is the net of its outer strip, as the vssa strips lie between strings.
+sinks = [unit for spec, unit in row_sink if spec[0] == "XS"][0]
+strings = {"a": [], "b": []}
+for k in range(len(SINK_STRIPS) // 2):
+    net = [n for n in SINK_STRIPS[2 * k:2 * k + 3:2] if n != "vssa"][0]
+    strings[net].append((sinks.columns[2 * k + 1], sinks.y0 + sinks.w // 2))
+u.check_centroids("the amplifier's input pair (XPP and XPN)",
+                  {"XPP": pair_fingers["A"], "XPN": pair_fingers["B"]})
+# Five strings a side on ten places leave at least a fifth of a string's pitch between centroids.
+string_pitch = sinks.columns[2] - sinks.columns[0]
+u.check_centroids("the amplifier's folding sinks (XSA and XSB)",
+                  {"XSA": strings["a"], "XSB": strings["b"]}, limit=string_pitch // 5)
 
 # ==============================================================================================
 # Ports

@@ -24,14 +24,18 @@ ROW2 = "DNNNND"
 THICK_W, THICK_L, THICK_NF = 40, 0.5, 1
 NATIVE_W, NATIVE_L, NATIVE_NF = 12, 0.9, 1
 ROW1_GAP = 1000
-ROW2_GAP = 1200   # keeps the natives' HVNTM and LVTN apart by their spacing rules
+ROW2_GAP = 1200   # keeps the natives' LVTN apart by its spacing rule
 ROW2_Y = 45000
 
-# Divider, right of the rows: 38 strips and a dummy at each end, stacked on a 1 um pitch. T is a unit of the leg
-# VOUT -> FB (21), B of the leg FB -> VSS (17); the centroids lie 0.05 pitch apart.
-DIVIDER = "D" + "TBTBTBTBTTBTBTBTBTBTTBTBTBTBTTBTBTBTBT" + "D"
-RES_W, RES_L = 0.69, 41.7
+# Divider, right of the rows: 59 rows on a 1 um pitch, bottom to top, each of two units end to end,
+# joined in the middle. T is a row of the leg VOUT -> FB (63 units), B of the leg FB -> VSS (51), M
+# holds the last T unit (left) and the first B unit (right), joined in the middle by FB, and D two
+# dummies. The row sums put both legs' centroids on one height; M leaves them 0.35 um apart across.
+DIVIDER = "DM" + "TBTBTBTTBTBTBTBTBTTBTBTBTBTTBTBTBTBTBTTBTBTBTBTTBTBTBTBT" + "D"
+ROW_UNITS = {"T": "TT", "B": "BB", "M": "TB", "D": "DD"}
+RES_W, RES_L = 0.69, 13.9
 RES_PITCH = 1000
+COLUMN_GAP = 1500  # poly to poly between the two units of a row
 
 # Vertical trunks (met1)
 VSS_X = -2000
@@ -60,7 +64,9 @@ unit_width = THICK_NF * u.nm(THICK_L) + (THICK_NF + 1) * u.SD
 row1_x = [i * (unit_width + ROW1_GAP) for i in range(len(ROW1))]
 row1_right = row1_x[-1] + unit_width
 MID_X = row1_right + 2000
-row1 = [u.mos(top, "nfet_g5v0d10v5", x, 0, THICK_W, THICK_L, THICK_NF, hvi=False) for x in row1_x]
+row1 = [u.mos(top, "nfet_g5v0d10v5", x, 0, THICK_W, THICK_L, THICK_NF, hvi=False, tip=False)
+        for x in row1_x]
+u.tip_implant(top, row1)
 w1 = u.nm(THICK_W)
 top1 = row1[0].top
 
@@ -94,8 +100,9 @@ native_width = NATIVE_NF * u.nm(NATIVE_L) + (NATIVE_NF + 1) * u.SD
 row2_span = len(ROW2) * (native_width + ROW2_GAP) - ROW2_GAP
 row2_left = (row1_right - row2_span) // 2
 row2_x = [row2_left + i * (native_width + ROW2_GAP) for i in range(len(ROW2))]
-row2 = [u.mos(top, "nfet_03v3_nvt", x, ROW2_Y, NATIVE_W, NATIVE_L, NATIVE_NF, hvi=False)
+row2 = [u.mos(top, "nfet_03v3_nvt", x, ROW2_Y, NATIVE_W, NATIVE_L, NATIVE_NF, hvi=False, tip=False)
         for x in row2_x]
+u.tip_implant(top, row2)
 top2 = row2[0].top
 
 Y2_VREF, Y2_VSS, Y2_VDD = ROW2_Y + 2000, ROW2_Y + 6000, ROW2_Y + 10000
@@ -150,71 +157,121 @@ for y in (Y_MID, Y_GMID, Y2_GMID):
     drop(MID_X, y)
 
 # ==============================================================================================
-# Divider: one column of strips, legs joined in series on met2 tracks beside the heads
+# Divider: two columns of strips, rows joined in series on met2 tracks beside the outer heads
 # ==============================================================================================
 DIVIDER_VSS_X = MID_X + 1500
-RES_X = DIVIDER_VSS_X + u.RES_HEAD + 2300
-RES_Y = 0
-strips = [u.res_xhigh_po(top, RES_X, RES_Y + i * RES_PITCH, RES_W, RES_L)
-          for i in range(len(DIVIDER))]
 res_l = u.nm(RES_L)
-left_head = RES_X - u.RES_HEAD
-right_head = RES_X + res_l + u.RES_HEAD
+RES_X = [DIVIDER_VSS_X + u.RES_HEAD + 2300]
+RES_X.append(RES_X[0] + res_l + 2 * u.RES_HEAD + COLUMN_GAP)
+RES_Y = 0
+strips = [[u.res_xhigh_po(top, x, RES_Y + i * RES_PITCH, RES_W, RES_L) for x in RES_X]
+          for i in range(len(DIVIDER))]
+left_head = RES_X[0] - u.RES_HEAD
+right_head = RES_X[1] + res_l + u.RES_HEAD
 TRACK = {("T", 0): left_head - 700, ("B", 0): left_head - 1500,
          ("T", 1): right_head + 700, ("B", 1): right_head + 1500}
-FB_X = right_head + 2300
-VSS_RIGHT_X = right_head + 3100
+VSS_RIGHT_X = right_head + 2300
+VSS_TRUNK = {0: DIVIDER_VSS_X, 1: VSS_RIGHT_X}
 
-# implants over the whole column, so no slivers are left between strips
+# implants over the whole block, so no slivers are left between strips
 y_low = RES_Y - 110
 y_high = RES_Y + (len(DIVIDER) - 1) * RES_PITCH + u.nm(RES_W) + 110
 u.box(top, "psdm", left_head - 110, y_low, right_head + 110, y_high)
 u.box(top, "npc", left_head - 95, y_low + 15, right_head + 95, y_high - 15)
 
 
-def head_to(strip, side, x):
-    """met1 from a strip's head to a track at x, with a via when the track is met2."""
-    hx, hy = strip.ends[side]
+def head_to(point, x):
+    """met1 from a strip's head to x; return the head's height."""
+    hx, hy = point
     u.wire(top, "met1", hx, hy, x, hy)
     return hy
 
 
-def chain(leg, first_side):
-    """Join a leg's units in series, alternating sides; return its first and last free ends."""
-    members = [strips[i] for i, kind in enumerate(DIVIDER) if kind == leg]
-    side = 1 - first_side
-    for a, b in zip(members, members[1:]):
+def outer(row, side):
+    """The outer head of a row on a side: the left unit's left head or the right unit's right."""
+    return strips[row][side].ends[side]
+
+
+def middle(row):
+    """met1 joining a row's two units; return its centre."""
+    (xa, ya), (xb, _) = strips[row][0].ends[1], strips[row][1].ends[0]
+    u.wire(top, "met1", xa, ya, xb, ya)
+    return ((xa + xb) // 2, ya)
+
+
+def chain(leg, rows, side):
+    """Join a leg's rows in series from M, alternating sides; return the free side of the last."""
+    for a, b in zip(rows, rows[1:]):
         x = TRACK[(leg, side)]
-        ya = head_to(a, side, x)
-        yb = head_to(b, side, x)
+        ya = head_to(outer(a, side), x)
+        yb = head_to(outer(b, side), x)
         u.wire(top, "met2", x, ya, x, yb)
         u.via1(top, x, ya)
         u.via1(top, x, yb)
         side = 1 - side
-    return members[0], members[-1], side
+    return side
 
 
-first_t, last_t, t_exit = chain("T", 0)
-first_b, last_b, b_exit = chain("B", 1)
+joins = [middle(i) for i in range(len(DIVIDER))]
+mixed = DIVIDER.index("M")
+rows_t = [mixed] + [i for i, kind in enumerate(DIVIDER) if kind == "T"]
+rows_b = [mixed] + [i for i, kind in enumerate(DIVIDER) if kind == "B"]
+t_exit = chain("T", rows_t, 0)
+b_exit = chain("B", rows_b, 1)
 
-# VOUT at the first T unit's left head; FB joins the last T and first B units on the right
-vout_x, vout_y = first_t.ends[0]
-y_fb_t = head_to(last_t, 1, FB_X)
-y_fb_b = head_to(first_b, 1, FB_X)
-u.wire(top, "met2", FB_X, y_fb_t, FB_X, y_fb_b)
-u.via1(top, FB_X, y_fb_t)
-u.via1(top, FB_X, y_fb_b)
+# FB joins the last T unit and the first B unit in M. BO, two units above FB, is the middle of the
+# T row next to M in the chain.
+fb_x, fb_y = joins[mixed]
+bo_x, bo_y = joins[rows_t[1]]
+vout_x, vout_y = outer(rows_t[-1], t_exit)
 
-# VSS: the last B unit's far end and both ends of each dummy strip, straight onto met1 trunks
-head_to(last_b, b_exit, DIVIDER_VSS_X if b_exit == 0 else VSS_RIGHT_X)
-for i, kind in enumerate(DIVIDER):
-    if kind == "D":
-        head_to(strips[i], 0, DIVIDER_VSS_X)
-        head_to(strips[i], 1, VSS_RIGHT_X)
+# VSS: the last B unit's far end and both outer heads of each dummy row, straight onto met1 trunks
+head_to(outer(rows_b[-1], b_exit), VSS_TRUNK[b_exit])
+dummies = [i for i, kind in enumerate(DIVIDER) if kind == "D"]
+for i in dummies:
+    for side in (0, 1):
+        head_to(outer(i, side), VSS_TRUNK[side])
 u.tap(top, DIVIDER_VSS_X - 200, TAP1_Y, VSS_RIGHT_X + 200, TAP1_Y + 410)
 u.wire(top, "met1", row1_right + 1010, TAP1_Y + 205, DIVIDER_VSS_X, TAP1_Y + 205)
 for x in (DIVIDER_VSS_X, VSS_RIGHT_X):
     u.wire(top, "met1", x, TAP1_Y + 205, x, y_high)
+
+# ==============================================================================================
+# Guard ring around the reference and the divider, on its own strap to VSS
+# ==============================================================================================
+RING_CLEAR = 1000  # outside every shape, the thick-oxide marker included
+inner = top.bbox()
+ring = (inner.left - RING_CLEAR - u.RING, inner.bottom - RING_CLEAR - u.RING,
+        inner.right + RING_CLEAR + u.RING, inner.top + RING_CLEAR + u.RING)
+u.guard_ring(top, *ring)
+ring_bottom = ring[1] + u.RING // 2
+ring_top = ring[3] - u.RING // 2
+u.wire(top, "met1", VSS_X, ring_bottom, VSS_X, TAP1_Y + 205)
+
+# The dummy rows' middle joins reach VSS on met2, the lowest at the divider's tap and the highest at
+# the ring.
+for i, y_to in ((dummies[0], TAP1_Y + 205), (dummies[-1], ring_top)):
+    x, y = joins[i]
+    u.wire(top, "met2", x, y, x, y_to)
+    u.via1(top, x, y)
+    u.via1(top, x, y_to)
+
+# ==============================================================================================
+# Matching
+# ==============================================================================================
+row1_units = {kind: [unit.centre() for k, unit in zip(ROW1, row1) if k == kind] for kind in "AB"}
+u.check_centroids("the reference's row 1 (XA among XB)", {"XA": row1_units["A"],
+                                                         "XB": row1_units["B"]})
+u.check_centroids("the reference's rows (native on the axis of XA and XB)",
+                  {"native": [unit.centre() for k, unit in zip(ROW2, row2) if k == "N"],
+                   "XA and XB": row1_units["A"] + row1_units["B"]}, axis="x")
+legs = {"T": [], "B": []}
+for i, kind in enumerate(DIVIDER):
+    for leg, strip in zip(ROW_UNITS[kind], strips[i]):
+        if leg in legs:
+            legs[leg].append(strip.centre())
+u.check_centroids("the divider", {"VOUT to FB": legs["T"], "FB to VSS": legs["B"]},
+                  limit=RES_PITCH // 2)
 
 # ==============================================================================================
 # Ports
@@ -223,7 +280,8 @@ u.label(top, "met1", VSS_X, TAP1_Y + 205, "VSS")
 u.label(top, "met2", MID_X + 1000, Y2_VDD, "VDD")
 u.label(top, "met1", VREF_X, (Y_VREF + Y2_VREF) // 2, "VREF")
 u.label(top, "met1", vout_x, vout_y, "VOUT")
-u.label(top, "met2", FB_X, (y_fb_t + y_fb_b) // 2, "FB")
+u.label(top, "met1", fb_x, fb_y, "FB")
+u.label(top, "met1", bo_x, bo_y, "BO")
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------------------------
 # units.py: SKY130 device units and their wiring, klayout.db
 # ----------------------------------------------------------------------------------------------
+import math
+
 import klayout.db as db
 
 # ==============================================================================================
@@ -172,16 +174,25 @@ class Mos:
     def sources(self):
         return self.columns[0::2]
 
+    def finger_centres(self):
+        """(x, y) of each gate's centre over the diffusion, left to right."""
+        pitch = self.l + SD
+        return [(self.x0 + SD + i * pitch + self.l // 2, self.y0 + self.w // 2)
+                for i in range(self.nf)]
+
+    def centre(self):
+        return (self.x0 + self.width // 2, self.y0 + self.w // 2)
+
     def drains(self):
         return self.columns[1::2]
 
 
-def mos(cell, kind, x0, y0, w, l, nf=1, well=True, hvi=True):
+def mos(cell, kind, x0, y0, w, l, nf=1, well=True, hvi=True, tip=True):
     """One MOS unit of nf fingers with shared diffusion; lower-left of the diffusion at (x0, y0).
 
     w and l are per finger, in um. The gates are joined by an li and met1 strap above the
-    diffusion; the strips are met1, to be joined by the caller. well and hvi draw the device's own
-    n-well and thick-oxide marker; an array draws one around all its units instead.
+    diffusion; the strips are met1, to be joined by the caller. well, hvi and tip draw the device's
+    own n-well, thick-oxide marker and tip implant; an array draws one around all its units instead.
     """
     implant, thick, native, nwell = MOS_KINDS[kind]
     w, l = nm(w), nm(l)
@@ -214,9 +225,10 @@ def mos(cell, kind, x0, y0, w, l, nf=1, well=True, hvi=True):
     # markers
     if thick and hvi:
         hv_marker(cell, x0, y0 - ENDCAP, x0 + unit.width, y0 + w + HEAD)
+    if thick and implant == "nsdm" and tip:
+        tip_implant(cell, [unit])
     if native:
         box(cell, "lvtn", unit.gate_x1 - 180, y0 - 180, unit.gate_x2 + 180, y0 + w + 180)
-        box(cell, "hvntm", x0 - 185, y0 - 185, x0 + unit.width + 185, y0 + w + 185)
         for i in range(nf):
             gx = x0 + SD + i * pitch
             box(cell, "lvid", gx - 100, y0 - 100, gx + l + 100, y0 + w + 100)
@@ -230,6 +242,20 @@ def hv_marker(cell, x1, y1, x2, y2):
     box(cell, "hvi", x1 - HVI_MARGIN, y1 - HVI_MARGIN, x2 + HVI_MARGIN, y2 + HVI_MARGIN)
 
 
+# Magic's tech grows the tip implant 185 nm around thick-oxide n-diffusion only when it writes GDS,
+# and neither DRC deck asks for it on a GDS written here. Draw it, one piece over a row.
+TIP_ENCLOSURE = 185
+
+
+def tip_implant(cell, units):
+    """Tip implant (HVNTM) over a row of thick-oxide NMOS units, 185 nm around their diffusion."""
+    box(cell, "hvntm",
+        min(unit.x0 for unit in units) - TIP_ENCLOSURE,
+        min(unit.y0 for unit in units) - TIP_ENCLOSURE,
+        max(unit.x0 + unit.width for unit in units) + TIP_ENCLOSURE,
+        max(unit.y0 + unit.w for unit in units) + TIP_ENCLOSURE)
+
+
 # ==============================================================================================
 # res_xhigh_po straight unit
 # ==============================================================================================
@@ -240,6 +266,10 @@ class Res:
         self.ends = ends
         self.width = width
         self.length = length
+
+    def centre(self):
+        (xa, ya), (xb, yb) = self.ends
+        return ((xa + xb) // 2, (ya + yb) // 2)
 
 
 RES_HEAD = 2080   # poly from the body to the end of each head: the 2.0 um contact slot and 0.08
@@ -315,6 +345,72 @@ def tap(cell, x1, y1, x2, y2, kind="p", hv=False):
         box(cell, "nwell", x1 - 180, y1 - 180, x2 + 180, y2 + 180)
     if hv:
         hv_marker(cell, x1, y1, x2, y2)
+
+
+RING = 410  # width of a guard ring's tap, as a tap strip
+
+
+def guard_ring(cell, x1, y1, x2, y2):
+    """A closed substrate tap ring of outer edge (x1, y1, x2, y2), with li and met1 all round.
+
+    The ring's met1 runs along its centre line, RING / 2 inside the outer edge.
+    """
+    x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
+    half = RING // 2
+    xl, xr, yb, yt = x1 + half, x2 - half, y1 + half, y2 - half
+
+    # tap and implant, four sides
+    for name, grow in (("tap", 0), ("psdm", 125)):
+        box(cell, name, x1 - grow, y1 - grow, x2 + grow, y1 + RING + grow)
+        box(cell, name, x1 - grow, y2 - RING - grow, x2 + grow, y2 + grow)
+        box(cell, name, x1 - grow, y1 - grow, x1 + RING + grow, y2 + grow)
+        box(cell, name, x2 - RING - grow, y1 - grow, x2 + grow, y2 + grow)
+
+    # li and met1 on the centre line, square corners
+    for name, half_width in (("li", 85), ("met1", 145)):
+        box(cell, name, xl - half_width, yb - half_width, xr + half_width, yb + half_width)
+        box(cell, name, xl - half_width, yt - half_width, xr + half_width, yt + half_width)
+        box(cell, name, xl - half_width, yb - half_width, xl + half_width, yt + half_width)
+        box(cell, name, xr - half_width, yb - half_width, xr + half_width, yt + half_width)
+
+    # Cuts of the sides stop 170 (licon) and 190 (mcon) short of the top and bottom rows' cuts.
+    for y in (yb, yt):
+        licons(cell, x1 + 200, y - 85, x2 - 200, y + 85)
+        mcons(cell, x1 + 200, y - 85, x2 - 200, y + 85)
+    for x in (xl, xr):
+        licons(cell, x - 85, yb + 255, x + 85, yt - 255)
+        mcons(cell, x - 85, yb + 275, x + 85, yt - 275)
+
+
+# ==============================================================================================
+# Matching
+# ==============================================================================================
+class CentroidError(Exception):
+    pass
+
+
+def check_centroids(pattern, groups, limit=0, axis="xy"):
+    """Raise when the centroids of a matched pattern's groups lie more than limit nm apart.
+
+    groups maps a name to the (x, y) centres of its placed units; axis "x" compares x only, for
+    rows that share one axis. Offsets are judged to the nm.
+    """
+    centres = {}
+    for name, points in groups.items():
+        if not points:
+            raise CentroidError("centroid of %s: %s has no units" % (pattern, name))
+        centres[name] = (sum(x for x, _ in points) / len(points),
+                         sum(y for _, y in points) / len(points))
+    names = list(centres)
+    for i, a in enumerate(names):
+        for b in names[i + 1:]:
+            dx = centres[a][0] - centres[b][0]
+            dy = centres[a][1] - centres[b][1] if axis == "xy" else 0.0
+            offset = math.hypot(dx, dy)
+            if round(offset) > limit:
+                raise CentroidError("centroid of %s: %s lies %d nm from %s (dx %d, dy %d), "
+                                    "%d nm allowed" % (pattern, a, round(offset), b, round(dx),
+                                                       round(dy), limit))
 
 
 # ==============================================================================================

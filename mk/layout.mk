@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------------------------
 # mk/layout.mk: drawn core GDS, DRC and LVS
 # ----------------------------------------------------------------------------------------------
-# Included by the Makefile. build/gds/CELL.gds comes from layout/CELL.py (klayout.db); DRC and
-# LVS run through the sign-off, one configuration a drawn cell.
+# Included by the Makefile. build/gds/CELL.gds comes from layout/CELL.py (klayout.db), which also
+# checks the centroids of its matched patterns, and then passes the tip implant check. DRC and LVS
+# run through the sign-off, one configuration a drawn cell.
 
 # keep the including Makefile's default goal
 LAYOUT_SAVED_GOAL := $(.DEFAULT_GOAL)
@@ -16,12 +17,16 @@ LAYOUT_CONFIGS := $(LAYOUT_CELLS:%=signoff/%.toml)
 
 gds: $(LAYOUT_GDS)
 
-build/gds/%.gds: layout/%.py layout/units.py
+# A GDS whose thick-oxide NMOS lack the tip implant is deleted, so no later step takes it.
+build/gds/%.gds: layout/%.py layout/units.py layout/hvntm_check.py
 	@mkdir -p build/gds
 	$(LAYOUT_PYTHON) $<
+	$(LAYOUT_PYTHON) layout/hvntm_check.py $@ || { rm -f $@; exit 1; }
 
+# The tip implant over thick-oxide NMOS, which neither DRC deck asks of a GDS written here, then
 # DRC and LVS of every drawn cell; a missing configuration fails
 layout: gds
+	$(LAYOUT_PYTHON) layout/hvntm_check.py $(LAYOUT_GDS)
 	@set -e; for config in $(LAYOUT_CONFIGS); do \
 	  signoff run $$config --only drc,lvs; \
 	done

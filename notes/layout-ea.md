@@ -7,9 +7,10 @@ layout/retreg_ea.py draws retreg_ea from layout/units.py and writes build/gds/re
 fingers and drops the shorted dummies, so the first cut's netlist matches the drawing as it is.
 
 The cell is 118.3 x 56.2 um, 6,641 um2 (the sign-off's retreg_ea.area_um2). With the drawn reference
-(82.2 x 62.3 um) and bias (76.1 x 66.6 um) the core holds about 16,800 um2. It fits the
-architecture's 150 x 150 um with the reference and the bias stacked (about 82 x 129 um) and the
-amplifier turned a quarter beside them (56 x 118 um). The sinks' row alone is 104 um long.
+(76.2 x 65.4 um, its guard ring included) and bias (84.5 x 67.4 um) the core holds about 17,300
+um2. It fits the architecture's 150 x 150 um with the reference and the bias stacked (84.5 x 132.8
+um) and the amplifier turned a quarter beside them (56.2 x 118.3 um), 140.7 x 132.8 um in all. The
+sinks' row alone is 104 um long.
 
 ## 2. Placement
 
@@ -34,6 +35,19 @@ n-well on VDD. The pair's gates are contacted per finger, A above the row and B 
 
 The pair sits right of the PMOS rows, and its five nets leave on met3 to the outermost trunks, whose
 via stacks no other net's met2 track crosses. The script moves the pair up until that holds.
+
+The script computes the centroids of its matched patterns from the placed units' coordinates and
+stops `make gds` with CentroidError when two lie further apart than the pattern allows
+(layout/units.py). The patterns checked are listed in the table below.
+
+| pattern | groups | allowed offset | as drawn |
+|---|---|---|---|
+| input pair | XPP's six fingers, XPN's six, over both rows | 0 | 0 |
+| folding sinks | the five strings on a, the five on b | 1716 nm, a fifth of a string's pitch | 1716 nm |
+
+Five strings a side on ten places cannot bring the two centroids closer than a fifth of a string's
+pitch. The mirror's two strings and the cascodes' two sides stand side by side and are not checked.
+The amplifier has no thick-oxide NMOS, and the tip implant check of `make layout` finds none in it.
 
 ## 3. Open-loop gain row
 
@@ -64,7 +78,9 @@ The whole configuration (DRC in KLayout and Magic, LVS, extraction, and the benc
 ended SIGNOFF PASS with zero DRC errors and an LVS match for retreg_ea and retreg_bias, with 408.6
 fF of extracted wiring on the amplifier. It took 502 s of CPU, 323 s on two cores
 (`signoff run signoff/retreg_ea.toml -j 2`), and the three DC sweeps take nearly all of it. The
-first placement gave the same gains to 0.01 dB in 505 s of CPU on one core.
+first placement gave the same gains to 0.01 dB in 505 s of CPU on one core. With the bias's XP1
+and XP2 between dummies and the tip implant on XSD, the same command again ended SIGNOFF PASS with
+the gains of the table to 0.01 dB, in 545 s of CPU and 345 s on two cores.
 
 ## 4. Failures met
 
