@@ -8,11 +8,13 @@ CORNERS := tt_1v80_27c ss_1v62_0c ff_1v98_70c
 CORNER ?= $(CORNERS)
 SEED ?= 7
 SIM := signoff sim $(CONFIG)
+comma := ,
+space := $(subst ,, )
 # benches that take the load from iload, and the loads of their rows
 LOADED := vout loop wake
 LOADS := iload=0,5e-4
 
-.PHONY: typ corners mc test build-all seq seqcycles flow flow-equiv model datasheet crossings clean
+.PHONY: typ corners mc pdpulse test build-all seq seqcycles flow flow-equiv model datasheet crossings clean
 
 -include mk/seq.mk
 include mk/seqviews.mk
@@ -21,24 +23,30 @@ include mk/flow.mk
 include mk/model.mk
 include mk/datasheet.mk
 
-# The whole regulator at tt_1v80_27c in one run of three benches side by side: VOUT and wake-up time
-# at 500 uA, quiescent current with no load. Both loads run for each bench, so the wall time is the
-# wake run's.
+# The whole regulator at tt_1v80_27c: VOUT and the wake-up time at 500 uA and the quiescent current
+# with no load, three runs side by side, each in its own folder under build/typ. A run that gives no
+# figure fails the target and its log's last lines are printed.
 TYP_VIEW := ref, bias and ea extracted, ss and pass schematic
-typ:
-	@mkdir -p build
-	$(SIM) vout wake iq --corner tt_1v80_27c --at $(LOADS) --samples 0 -j 6 --out build/typ > build/typ.log 2>&1
-	@awk -v view="$(TYP_VIEW)" ' \
-	  $$1 == "vout" && $$3 == "iload=0.0005:" { if (match($$0, / vout=[-0-9.e]+/)) vout = substr($$0, RSTART + 6, RLENGTH - 6) } \
-	  $$1 == "wake" && $$3 == "iload=0.0005:" { if (match($$0, / wake_us=[-0-9.e]+/)) wake = substr($$0, RSTART + 9, RLENGTH - 9) } \
-	  $$1 == "iq" && $$3 == "iload=0.0:" { if (match($$0, / iq_ua=[-0-9.e]+/)) iq = substr($$0, RSTART + 7, RLENGTH - 7) } \
-	  END { if (vout == "" || wake == "" || iq == "") { print "typ: a bench gave no figure (build/typ.log)"; exit 1 } \
-	    printf "VOUT                %8s V   at 500 uA, %s\n", vout, view; \
-	    printf "wake-up time        %8s us  at 500 uA, %s\n", wake, view; \
-	    printf "quiescent current   %8s uA  no load,   %s\n", iq, view }' build/typ.log
+TYP_RUNS := vout:5e-4:vout wake:5e-4:wake_us iq:0:iq_ua
+typ: gds
+	@rm -rf build/typ; mkdir -p build/typ
+	@pids=""; for run in $(TYP_RUNS); do IFS=: read bench load figure <<< "$$run"; \
+	  $(SIM) $$bench --corner tt_1v80_27c --at iload=$$load --samples 0 --out build/typ/$$bench \
+	    > build/typ/$$bench.log 2>&1 & pids="$$pids $$!"; \
+	 done; for pid in $$pids; do wait $$pid || true; done
+	@rc=0; for run in $(TYP_RUNS); do IFS=: read bench load figure <<< "$$run"; \
+	  value=$$(sed -n "s/^$$bench tt_1v80_27c .*[:,] $$figure=\([-0-9.e+]*\).*/\1/p" build/typ/$$bench.log); \
+	  if [ -z "$$value" ]; then rc=1; \
+	    echo "typ: the $$bench bench gave no $$figure; the end of build/typ/$$bench.log:"; \
+	    tail -n 12 build/typ/$$bench.log | sed 's/^/    /'; \
+	  else echo "$$value" > build/typ/$$bench.figure; fi; \
+	 done; exit $$rc
+	@printf "VOUT                %8s V   at 500 uA, %s\n" "$$(cat build/typ/vout.figure)" "$(TYP_VIEW)"
+	@printf "wake-up time        %8s us  at 500 uA, %s\n" "$$(cat build/typ/wake.figure)" "$(TYP_VIEW)"
+	@printf "quiescent current   %8s uA  no load,   %s\n" "$$(cat build/typ/iq.figure)" "$(TYP_VIEW)"
 
 # Every bench at one corner (CORNER=...), or at all three.
-corners:
+corners: gds
 	@set -e; for c in $(CORNER); do \
 	  for b in $(LOADED); do $(SIM) $$b --corner $$c --at $(LOADS) --samples 0; done; \
 	  $(SIM) psrr --corner $$c --at iload=5e-4; \
@@ -48,7 +56,7 @@ corners:
 	done
 
 # The short fixed-seed mismatch run of VOUT: 30 samples at typical, 500 uA.
-mc:
+mc: gds
 	$(SIM) vout --corner tt_1v80_27c --at iload=5e-4 --samples 30 --seed $(SEED)
 
 # Everything that is built from source: the sequencer's netlist, the drawn cells' GDS, the model
@@ -67,6 +75,12 @@ test: build-all
 	@rc=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; signoff run $$config || rc=$$?; \
 	done; exit $$rc
+
+# PD pulses of 3 us in BIAS, RAMP and SETTLE on the whole circuit at 500 uA, one run a corner side by
+# side (CI runs ss_1v62_0c alone; notes/pd-edges.md)
+pdpulse: gds
+	$(SIM) pdpulse --corner $(subst $(space),$(comma),$(strip $(CORNER))) --at iload=5e-4 --samples 0 -j 3 \
+	  --out build/pdpulse
 
 # Corner crossings of the operating range, outside CI: each block's shortest bench on the schematic
 # at the corners of crossings/retreg_crossings.toml, judged by the specification's rows

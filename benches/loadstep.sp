@@ -15,7 +15,14 @@ Vpd pdin 0 pwl(0 {vdd} 10u {vdd} 10.0001u 0)
 XDCLK clkin clk vdrv 0 pin_drive
 XDPD pdin pd vdrv 0 pin_drive
 
-XDUT vdd 0 vout pd clk ready retreg
+* time-step guides
+* Breakpoints after each rising clock edge and through PD's falling edge, as in the wake bench, so
+* that no solver step spans an edge and the flip-flops' answer.
+VGUIDE guide 0 pulse(0 1 0.5001u 0.3n 4.8n 1.2n 1u 250)
+XGPD guide_pd pd_edge_guide t=10u
+
+XDUT vdd 0 vout pd clk ready bor retreg
+XRX bor vdrv 0 pin_receiver
 XCL vout 0 rail_cap
 
 * stepped load
@@ -33,11 +40,16 @@ BLS vout 0 I = {iload}*v(step)*min(max(v(vout)/0.5, 0), 1)
 * load then steps from 0 to iload at 260 us and back at 340 us, each edge 1 us (design review R8).
 * droop_mv is the fall of VOUT below its value before the step, peak_mv the rise above its final
 * value after the step down, recovery_us the time from the step up until VOUT stays within 2% of its
-* loaded value (the mean of 320 to 340 us). vout_min_v and vout_max_v span both steps.
+* loaded value (the mean of 320 to 340 us). vout_min_v and vout_max_v span both steps. The sequence is
+* checked as in the wake bench (BIAS 32 clocks, READY 33 to 35 clocks after HANDOFF).
 .control
 set num_threads=1
-save v(vout) v(ready) v(vdd) v(step)
+save v(vout) v(ready) v(vdd) v(step) v(xdut.en_bias) v(xdut.hdr_b) v(xdut.handoff)
 tran 0.2u 420u
+meas tran m_t_ready when v(ready)=0.9 rise=1
+meas tran m_t_bias when v(xdut.en_bias)=0.9 rise=1
+meas tran m_t_ramp when v(xdut.hdr_b)=0.9 fall=1
+meas tran m_t_ho when v(xdut.handoff)=0.9 rise=1
 meas tran m_ready_step find v(ready) at=259u
 meas tran m_vdd_v find v(vdd) at=419u
 
@@ -57,14 +69,19 @@ let recovery_us = (vecmax(out_band*time) - 260e-6)*1e6
 let recovery_us = max(recovery_us, 0)
 let vout_min_v = m_vmin
 let vout_max_v = m_vmax
-echo "state: ready_at_step = $&m_ready_step v_before = $&m_v0 v_loaded = $&m_vload v_end = $&m_vend"
+let bias_us = (m_t_ramp - m_t_bias)*1e6
+let settle_us = (m_t_ready - m_t_ho)*1e6
+echo "state: ready_at_step = $&m_ready_step v_before = $&m_v0 v_loaded = $&m_vload v_end = $&m_vend bias_us = $&bias_us settle_us = $&settle_us"
+let seq_ok = (abs(bias_us - 32) lt 0.2) and (settle_us gt 32.5) and (settle_us lt 35.5)
 if m_ready_step gt 0.5*m_vdd_v
   if m_v0 gt 0.9
-    echo "droop_mv = $&droop_mv"
-    echo "peak_mv = $&peak_mv"
-    echo "recovery_us = $&recovery_us"
-    echo "vout_min_v = $&vout_min_v"
-    echo "vout_max_v = $&vout_max_v"
+    if seq_ok
+      echo "droop_mv = $&droop_mv"
+      echo "peak_mv = $&peak_mv"
+      echo "recovery_us = $&recovery_us"
+      echo "vout_min_v = $&vout_min_v"
+      echo "vout_max_v = $&vout_max_v"
+    end
   end
 end
 .endc

@@ -14,7 +14,7 @@ Vss enss 0 {vdd}
 Vrr rr 0 0
 Vhdr hdrb 0 0
 Vbld enbld 0 {vdd}
-XDUT vdd 0 vout fb inn ven ven enss rr hdrb hdrb enbld handoff retreg_core
+XDUT vdd 0 vout fb inn ven ven enss rr hdrb hdrb enbld handoff 0 bor retreg_core
 * the injection point: Vi from INN (+) to FB (-), Ii into FB
 Vi inn fb dc 0 ac 0
 Ii 0 fb dc 0 ac 0

@@ -14,7 +14,8 @@ Vpd pdin 0 {vdd}
 XDCLK clkin clk vdrv 0 pin_drive
 XDPD pdin pd vdrv 0 pin_drive
 
-XDUT vdd 0 vout pd clk ready retreg
+XDUT vdd 0 vout pd clk ready bor retreg
+XRX bor vdrv 0 pin_receiver
 XCL vout 0 rail_cap
 XLD vout 0 rail_load
 
@@ -27,10 +28,10 @@ XLD vout 0 rail_load
 * at 1 MHz into the gated clock pin. The run starts from the powered-down operating point and the
 * current is averaged over 20 to 60 us. Beside ipd_na: the sequencer's own current (iseq_na) and the
 * reference's (iref_na) through their 0 V probes (design review R2, R4), and the state: READY low,
-* header open (HDR_B high), VG pulled down.
+* header open (HDR_B high), VG pulled down, BOR low.
 .control
 set num_threads=1
-save v(vout) v(ready) v(vdd) v(xdut.hdr_b) v(xdut.xcore.vg) i(vdd) i(v.xdut.vpseq) i(v.xdut.xcore.vpref)
+save v(vout) v(ready) v(vdd) v(bor) v(xdut.hdr_b) v(xdut.xcore.vg) i(vdd) i(v.xdut.vpseq) i(v.xdut.xcore.vpref)
 tran 0.1u 60u
 meas tran m_idd avg i(vdd) from=20u to=60u
 meas tran m_iseq avg i(v.xdut.vpseq) from=20u to=60u
@@ -39,13 +40,14 @@ meas tran m_ready_max max v(ready) from=20u to=60u
 meas tran m_hdrb_min min v(xdut.hdr_b) from=20u to=60u
 meas tran m_vg_max max v(xdut.xcore.vg) from=20u to=60u
 meas tran m_vdd_v find v(vdd) at=59u
+meas tran m_bor_off max v(bor) from=20u to=60u
 let ipd_na = -m_idd*1e9
 let iseq_na = m_iseq*1e9
 let iref_na = m_iref*1e9
-echo "state: ready_max = $&m_ready_max hdrb_min = $&m_hdrb_min vg_max = $&m_vg_max"
+echo "state: ready_max = $&m_ready_max hdrb_min = $&m_hdrb_min vg_max = $&m_vg_max bor_off = $&m_bor_off"
 if m_ready_max lt 0.1*m_vdd_v
   if m_hdrb_min gt 0.9*m_vdd_v
-    if m_vg_max lt 0.05
+    if (m_vg_max lt 0.05) and (m_bor_off lt 0.1*m_vdd_v)
       echo "ipd_na = $&ipd_na"
       echo "iseq_na = $&iseq_na"
       echo "iref_na = $&iref_na"

@@ -14,7 +14,7 @@ Vss enss 0 pulse(0 {vdd} 20u 10n 10n 200u 300u)
 Vrr rr 0 pulse({vdd} 0 52u 10n 10n 168u 300u)
 Vhdr hdrb 0 pulse({vdd} 0 52u 10n 10n 248u 300u)
 Vbld enbld 0 pulse(0 {vdd} 52u 10n 10n 248u 300u)
-XDUT vdd 0 vout fb inn ven ven enss rr hdrb hdrb enbld handoff retreg_core
+XDUT vdd 0 vout fb inn ven ven enss rr hdrb hdrb enbld handoff 0 bor retreg_core
 VFB fb inn 0
 XCL vout 0 rail_cap
 XLD vout 0 rail_load

@@ -9,7 +9,7 @@
 * VDD at ss_1v62_0c, where the reference's current is tens of picoamperes into the 20 pF hold.
 .param tpor=60m
 .param trel={10u + tpor}
-.param tstop={trel + 420u}
+.param tstop={trel + 300u}
 .csparam tpor={tpor}
 .csparam trel={trel}
 .csparam tstop={tstop}
@@ -28,14 +28,17 @@ XDPD pdin pd vdrv 0 pin_drive
 
 * time-step guides
 * Breakpoints 0.1, 0.4, 1.6 and 6.4 ns after each rising clock edge, as in the wake bench, so that
-* no solver step spans an edge and the flip-flops' answer. The step ceiling is 10 us for the quiet
+* no solver step spans an edge and the flip-flops' answer. The step ceiling is 50 us for the quiet
 * milliseconds of T_POR; from 5 us before PD falls to the end, breakpoints every 0.2 us hold the
 * steps to the wake bench's ceiling, because with steps of microseconds the loop's settling after
 * READY came out wrong (VOUT's final value 0.74 and 1.13 V at ss_1v62_0c against 0.97 V).
 VGUIDE guide 0 pulse(0 1 {trel - 5.5u + 0.1n} 0.3n 4.8n 1.2n 1u 300)
-VDENSE dense 0 pulse(0 1 {trel - 5u} 0.2u 0.2u 1n 0.401u 1060)
+VDENSE dense 0 pulse(0 1 {trel - 5u} 0.2u 0.2u 1n 0.401u 760)
+* PD's falling edge gets its own guide, because the flip-flops can leave reset inside one long step
+XGPD guide_pd pd_edge_guide t={trel}
 
-XDUT vdd 0 vout pd clk ready retreg
+XDUT vdd 0 vout pd clk ready bor retreg
+XRX bor vdrv 0 pin_receiver
 XCL vout 0 rail_cap
 XLD vout 0 rail_load
 
@@ -55,12 +58,13 @@ XLD vout 0 rail_load
 * VDD and the SoC's PD driver ramp from 0 to the corner's supply in 10 us with PD high. PD is held
 * high for T_POR (tpor) after VDD reaches its value, then falls. t_por_us is the time from VDD
 * reaching its value to VREF staying within 0.5% of its final value (the mean of the last 20 us) and
-* must come before PD falls. ready_early is 1 if READY was ever above half the supply before VOUT
-* stayed within 2% of its final value, else 0 (design review R7).
+* must come before PD falls. The run ends 300 us after PD falls, over 100 us after READY at every
+* corner. ready_early is 1 if READY was ever above half the supply before VOUT stayed within 2% of
+* its final value, else 0 (design review R7).
 .control
 set num_threads=1
 save v(vout) v(ready) v(pd) v(vdd) v(xdut.xcore.vref) v(xdut.en_bias) v(xdut.hdr_b) v(xdut.handoff)
-tran 10u $&tstop uic
+tran 50u $&tstop uic
 meas tran m_t_pd when v(pd)=0.9 fall=1
 meas tran m_t_ready when v(ready)=0.9 rise=1 td=$&trel
 meas tran m_t_bias when v(xdut.en_bias)=0.9 rise=1 td=$&trel

@@ -14,7 +14,7 @@ Vss enss 0 {vdd}
 Vrr rr 0 0
 Vhdr hdrb 0 0
 Vbld enbld 0 {vdd}
-XDUT vdd 0 vout fb inn ven ven enss rr hdrb hdrb enbld handoff retreg_core
+XDUT vdd 0 vout fb inn ven ven enss rr hdrb hdrb enbld handoff 0 bor retreg_core
 VFB fb inn 0
 XCL vout 0 rail_cap
 IL vout 0 {iload}

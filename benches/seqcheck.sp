@@ -13,8 +13,8 @@ Vdrv vdrv 0 {vdd}
 * Pins
 *---------------------------------------------------------------------------------------------------
 Vclk clkin 0 pulse(0 {vdd} 0.5u 0.1n 0.1n 0.4999u 1u)
-* a quarter period after each CLK edge, for the stimulus's timing only
-Vquarter quarter 0 pulse(0 {vdd} 0.75u 0.1n 0.1n 0.2499u 0.5u)
+* rises a quarter period after each CLK edge and falls 200 ns later, for the stimulus's timing only
+Vquarter quarter 0 pulse(0 {vdd} 0.75u 0.1n 0.1n 0.1999u 0.5u)
 XDCLK clkin clk vdrv 0 pin_drive
 XDPD pdin pd vdrv 0 pin_drive
 

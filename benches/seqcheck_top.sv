@@ -7,8 +7,9 @@
 // d_cosim (Icarus) takes the ports of this top in order: inputs to its input vector, outputs to its
 // output vector. CLK and PD come back from the SoC driver in the deck, so the sequencer sees the
 // pins' real edges; PD_OUT is the stimulus's request that the driver repeats. QUARTER rises a
-// quarter period after each CLK edge and times the stimulus: a delay timed inside Icarus runs
-// ahead of a SPICE step that is then cut back ("time reversal" from the Icarus shim).
+// quarter period after each CLK edge, falls 200 ns later, and times the stimulus: a delay timed
+// inside Icarus runs ahead of a SPICE step that is then cut back ("time reversal" from the Icarus
+// shim).
 module seqcheck_top (
     input  logic CLK,
     input  logic PD,
@@ -85,6 +86,14 @@ module seqcheck_top (
     wait_edges(6);
   endtask
 
+  // PD high for 200 ns between two clock edges, from a QUARTER rise to its fall
+  task automatic pulse_pd(bit cut_high);
+    wait_quarter(cut_high);
+    PD_OUT = 1'b1;
+    @(negedge QUARTER);
+    PD_OUT = 1'b0;
+  endtask
+
   initial begin
     int found;
 
@@ -112,6 +121,40 @@ module seqcheck_top (
         endcase
         cut_pd(half);
       end
+    end
+
+    // Edge cases, in each clock half: a cut one edge after HANDOFF is first sampled (the
+    // synchroniser's first stage set), cuts on the counter's 31st edge of BIAS and of SETTLE, and
+    // 200 ns PD pulses in BIAS and in SETTLE, after which the wake starts again and is cut in BIAS.
+    for (int half = 1; half >= 0; half--) begin
+      release_pd(half);
+      wait_edges(2 + 32);
+      wait_handoff(found);
+      cut_pd(half);
+
+      release_pd(half);
+      wait_edges(2 + 31);
+      cut_pd(half);
+
+      release_pd(half);
+      wait_edges(2 + 32);
+      wait_handoff(found);
+      wait_edges(1 + 31);
+      cut_pd(half);
+
+      release_pd(half);
+      wait_edges(2 + 10);
+      pulse_pd(half);
+      wait_edges(2 + 5);
+      cut_pd(half);
+
+      release_pd(half);
+      wait_edges(2 + 32);
+      wait_handoff(found);
+      wait_edges(1 + 10);
+      pulse_pd(half);
+      wait_edges(2 + 5);
+      cut_pd(half);
     end
 
     // the last wake stays in ON long enough to know VOUT's final value

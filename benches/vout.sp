@@ -10,7 +10,7 @@ Vss enss 0 pwl(0 0 2u 0 2.01u {vdd} 300u {vdd} 300.01u 0)
 Vrr rr 0 pwl(0 {vdd} 36u {vdd} 36.01u 0 300u 0 300.01u {vdd})
 Vhdr hdrb 0 pwl(0 {vdd} 36u {vdd} 36.01u 0)
 Vbld enbld 0 pwl(0 0 36u 0 36.01u {vdd})
-XDUT vdd 0 vout fb inn ven ven enss rr hdrb hdrb enbld handoff retreg_core
+XDUT vdd 0 vout fb inn ven ven enss rr hdrb hdrb enbld handoff 0 bor retreg_core
 VFB fb inn 0
 XCL vout 0 rail_cap
 XLD vout 0 rail_load

@@ -22,15 +22,14 @@ $(MODEL_VENV):
 
 model-prerequisites: $(MODEL_OSDI) $(MODEL_VENV)
 
-# The fit at each corner, one run folder a corner, then the thousand PD cycles of the sequencer with
-# the model at typical (about 21 minutes of CPU). The bench's whole output (parameters, residuals,
-# comparisons) follows signoff's summary; any corner that fails fails the target.
-model: model-prerequisites
+# The fit at each corner, one run folder a corner, in about a minute a corner. The bench's whole
+# output (parameters, residuals, comparisons) follows signoff's summary; any corner that fails fails
+# the target. The thousand PD cycles have their own target (make seqcycles).
+model: gds model-prerequisites
 	@rc=0; for c in $(CORNER); do \
 	  $(SIM) model --corner $$c --out build/model/$$c || rc=1; \
 	  cat build/model/$$c/spec/model/$$c/command.log || rc=1; \
 	done; [ $$rc = 0 ] || exit $$rc
-	$(MAKE) -s seqcycles
 
 model-test: $(MODEL_VENV)
 	build/venv/bin/python -m pytest -q tests

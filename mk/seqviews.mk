@@ -6,7 +6,7 @@
 SEQVIEWS_SAVED_GOAL := $(.DEFAULT_GOAL)
 
 .PHONY: seqcycles
-seqcycles:
+seqcycles: gds model-prerequisites
 	signoff sim cycles/retreg_cycles.toml seqcycles --corner tt_1v80_27c --out build/seqcycles
 
 .DEFAULT_GOAL := $(SEQVIEWS_SAVED_GOAL)

@@ -11,55 +11,58 @@ module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CL
     electrical VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CLR, HDR_B, EN_BLD, HANDOFF;
     electrical vsource, vref, ramp, vg, latch, rate, enable;
 
+    // Every parameter defaults to a value outside its range, so that a card that leaves one out
+    // stops the simulation ("out of bounds") instead of running on a default.
+
     // ---- reference
-    parameter real vref0   = 0.4476   from (0:1);
-    parameter real k_line  = 0.0;
-    parameter real r_ref   = 60e6     from (0:inf);
-    parameter real c_hold  = 20e-12   from (0:inf);
-    parameter real c_dd    = 0.0      from [0:inf);
-    parameter real r_filt  = 2e6      from (0:inf);
+    parameter real vref0   = -1       from (0:1);
+    parameter real k_line  = 1        from [-0.5:0.5];
+    parameter real r_ref   = -1       from (0:inf);
+    parameter real c_hold  = -1       from (0:inf);
+    parameter real c_dd    = -1       from [0:inf);
+    parameter real r_filt  = -1       from (0:inf);
 
     // ---- ramp
-    parameter real i_ramp  = 21e-9    from (0:inf);
-    parameter real c_ramp  = 4e-12    from (0:inf);
-    parameter real g_rst   = 1e-5     from (0:inf);
+    parameter real i_ramp  = -1       from (0:inf);
+    parameter real c_ramp  = -1       from (0:inf);
+    parameter real g_rst   = -1       from (0:inf);
 
     // ---- comparator and handoff latch
-    parameter real v_cmp   = 0.0;
-    parameter real v_s     = 2e-3     from (0:inf);
-    parameter real q_ho    = 0.0;
-    parameter real t_latch = 10e-9    from (0:inf);
-    parameter real q_en    = 0.0;
-    parameter real q_dis   = 0.0;
+    parameter real v_cmp   = 1        from [-0.1:0.1];
+    parameter real v_s     = -1       from (0:inf);
+    parameter real t_latch = -1       from (0:inf);
+    parameter real q_ho    = 1        from [-1e-12:1e-12];
+    parameter real q_en    = 1        from [-1e-12:1e-12];
+    parameter real q_dis   = 1        from [-1e-12:1e-12];
 
     // ---- amplifier
-    parameter real gm      = 9.5e-6   from (0:inf);
-    parameter real r_out   = 1e9      from (0:inf);
-    parameter real i_max   = 0.5e-6   from (0:inf);
-    parameter real v_os    = 0.0;
-    parameter real c_c     = 12e-12   from (0:inf);
-    parameter real g_pd    = 1e-4     from [0:inf);
+    parameter real gm      = -1       from (0:inf);
+    parameter real r_out   = -1       from (0:inf);
+    parameter real i_max   = -1       from (0:inf);
+    parameter real v_os    = 1        from [-0.1:0.1];
+    parameter real c_c     = -1       from (0:inf);
+    parameter real g_pd    = -1       from [0:inf);
 
     // ---- follower
-    parameter real k_pass  = 5e-4     from (0:inf);
-    parameter real v_t     = 0.2;
-    parameter real n       = 1.4      from (0:inf);
-    parameter real lambda  = 0.02     from [0:inf);
-    parameter real sigma   = 0.0      from [0:inf);
+    parameter real k_pass  = -1       from (0:inf);
+    parameter real v_t     = 9        from [-1:1.5];
+    parameter real n       = -1       from (0:inf);
+    parameter real lambda  = -1       from [0:inf);
+    parameter real sigma   = -1       from [0:inf);
 
     // ---- bleeder and divider
-    parameter real r_bld   = 400e3    from (0:inf);
-    parameter real r_div   = 5e6      from (0:inf);
-    parameter real beta    = 0.447    from (0:1);
-    parameter real c_fb    = 0.0      from [0:inf);
+    parameter real r_bld   = -1       from (0:inf);
+    parameter real r_div   = -1       from (0:inf);
+    parameter real beta    = -1       from (0:1);
+    parameter real c_fb    = -1       from [0:inf);
 
     // ---- supply
-    parameter real i_q     = 2.2e-6   from [0:inf);
-    parameter real i_ss    = 0.0      from [0:inf);
-    parameter real i_pd    = 50e-9    from [0:inf);
+    parameter real i_q     = -1       from [0:inf);
+    parameter real i_ss    = -1       from [0:inf);
+    parameter real i_pd    = -1       from [0:inf);
 
     // ---- logic smoothing
-    parameter real v_logic = 25e-3    from (0:inf);
+    parameter real v_logic = -1       from (0:inf);
 
     real vdd, half, en_bias, en_amp, en_ss, rst, clr, hdr, en_bld;
     real set, keep, vset, drive, x, soft, i_pass;

@@ -2,7 +2,9 @@
 * retreg_card.spice: model card of retreg_core from fitted parameters
 * ---------------------------------------------------------------------------------------------------
 * The .param values come from retreg_params.spice, which the model bench writes at each corner.
+* The model has no defaults, so the card must give every parameter.
 .model retreg_fit retreg_core
+* fitted at the corner
 + vref0={retreg_vref0} k_line={retreg_k_line} r_ref={retreg_r_ref} c_hold={retreg_c_hold}
 + c_dd={retreg_c_dd} r_filt={retreg_r_filt}
 + i_ramp={retreg_i_ramp} c_ramp={retreg_c_ramp}
@@ -13,3 +15,7 @@
 + sigma={retreg_sigma}
 + r_bld={retreg_r_bld} r_div={retreg_r_div} beta={retreg_beta} c_fb={retreg_c_fb}
 + i_q={retreg_i_q} i_ss={retreg_i_ss} i_pd={retreg_i_pd}
+* Set, not fitted. The ramp's reset empties 4 pF within a clock (0.4 us), the comparator's
+* decision width and the latch's time are far below any figure the model is compared on, and the
+* logic inputs switch within 25 mV of half the supply.
++ g_rst=10u     v_s=2m        t_latch=10n   v_logic=25m

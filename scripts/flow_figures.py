@@ -12,6 +12,8 @@ PLATFORM = "sky130hd"
 VARIANT = "base"
 CORNERS = ("slow", "fast")
 DERATE = {"early": 0.95, "late": 1.05}
+# CLK is 1 MHz: a longer period in the flow's constraints would time a slower clock
+PERIOD_MOST_NS = 1000.0
 
 # OpenSTA reports a slack of about 1e30 where no path was timed
 UNTIMED = 1e29
@@ -85,6 +87,28 @@ def derates(sdc_path):
     return found
 
 
+def clock_period(sdc_path):
+    """CLK's period in the SDC that the flow wrote from flow/retreg_seq.sdc, in ns."""
+    try:
+        text = Path(sdc_path).read_text()
+    except OSError as error:
+        raise ReportError(f"{sdc_path}: {error}")
+    lines = re.findall(r"^create_clock\s.*$", text, re.MULTILINE)
+    if len(lines) != 1:
+        raise ReportError(f"{sdc_path}: {len(lines)} create_clock lines")
+    match = re.search(r"\s-period\s+(\S+)", lines[0])
+    try:
+        period = float(match[1]) if match else math.nan
+    except ValueError:
+        period = math.nan
+    if not math.isfinite(period) or period <= 0:
+        raise ReportError(f"{sdc_path}: no clock period in {lines[0]!r}")
+    if period > PERIOD_MOST_NS:
+        raise ReportError(f"{sdc_path}: clock period {period:g} ns, longer than CLK's "
+                          f"{PERIOD_MOST_NS:g} ns")
+    return period
+
+
 def figures(work, design):
     logs = Path(work) / "logs" / PLATFORM / design / VARIANT
     results = Path(work) / "results" / PLATFORM / design / VARIANT
@@ -96,9 +120,11 @@ def figures(work, design):
     drc = count(route, "detailedroute__route__drc_errors", route_path)
     antenna = count(route, "detailedroute__antenna__violating__nets", route_path)
     derate = derates(results / "6_final.sdc")
+    period = clock_period(results / "6_final.sdc")
 
     return [
         ("corners", corners(logs / "6_report.log")),
+        ("clock_period_ns", period),
         ("derate_early", derate["early"]),
         ("derate_late", derate["late"]),
         ("drc_errors", drc),

@@ -23,7 +23,8 @@ LOADS = (0.0, 5e-4)
 # ngspice lines that void a run; measures are listed apart, since every one here is needed
 FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector"
                    r"|is not a valid|unable to open|could not find a valid modelname"
-                   r"|^\s*too (few|many) parameters|^\s*undefined parameter|no such command", re.I | re.M)
+                   r"|^\s*too (few|many) parameters|^\s*undefined parameter|no such command|out of bounds",
+                   re.I | re.M)
 FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+\S+|\.?meas\w*\s+\w+\s+\S+.*failed!)", re.I | re.M)
 
 
@@ -222,7 +223,7 @@ def vout_runs(run):
     bench = ROOT / "benches" / "vout.sp"
     result = {}
     for load in LOADS:
-        tag = "0" if load == 0 else f"{load * 1e6:.0f}u"
+        tag = load_tag(load)
         model = run.model_circuit(bench) + run.control([
             "save v(vout) v(handoff) v(vdd) v(ndut#vg) v(ndut#vref)",
             "tran 0.2u 400u",
@@ -234,20 +235,14 @@ def vout_runs(run):
             'echo "vout = $&m_vout"', 'echo "vout_350 = $&m_vout_350"', 'echo "vg = $&m_vg"',
             'echo "handoff_v = $&m_handoff_v"', 'echo "vdd_v = $&m_vdd_v"',
             f"wrdata model_vout_{tag}.txt v(vout) v(handoff)"])
-        values = fit.read_values(run.simulate(f"model_vout_{tag}", model, [("iload", load)], False))
-        vout, vout_350, vg, handoff, vdd = fit.need(values, "vout", "vout_350", "vg", "handoff_v",
-                                                     "vdd_v")
-        model_ok = handoff > 0.5 * vdd and vg < vdd - 0.05 and abs(vout - vout_350) < 2e-3
+        model_values = fit.read_values(run.simulate(f"model_vout_{tag}", model, [("iload", load)],
+                                                    False))
 
         lines = run.with_output(bench, [f"wrdata tr_vout_{tag}.txt v(vout) v(handoff)"])
-        values = fit.read_values(run.simulate(f"tr_vout_{tag}", lines, [("iload", load)]))
-        if "vout" not in values:
-            raise fit.FitError(f"the transistors' vout run at {load:g} A printed no vout: it did not "
-                               "reach regulation")
-        result[load] = {"model": vout, "transistors": values["vout"], "model_vg": vg,
-                        "tr_vg": values["vg"], "model_handoff": handoff, "model_ok": model_ok,
-                        "model_wave": run.data(f"model_vout_{tag}.txt"),
-                        "tr_wave": run.data(f"tr_vout_{tag}.txt")}
+        tr_values = fit.read_values(run.simulate(f"tr_vout_{tag}", lines, [("iload", load)]))
+        result[load] = vout_record(load, model_values, tr_values)
+        result[load].update(model_wave=run.data(f"model_vout_{tag}.txt"),
+                            tr_wave=run.data(f"tr_vout_{tag}.txt"))
     return result
 
 
@@ -287,13 +282,9 @@ def psrr_runs(run):
         raise fit.FitError(f"the model's PSRR run is not regulating (handoff {handoff:g} V, VG {vg:g} V)")
     points = {name: (values[name], transistors[name]) for name in ("psrr_10k_db", "psrr_min_db")}
     curve_model, curve_tr = run.data("model_psrr.txt"), run.data("tr_psrr.txt")
-    frequency = fit.column(curve_tr, "frequency")
-    if len(frequency) != len(fit.column(curve_model, "frequency")) or not np.allclose(
-            frequency, fit.column(curve_model, "frequency")):
-        raise fit.FitError("the two PSRR runs have different frequencies")
-    curve = fit.column(curve_model, "psrr") - fit.column(curve_tr, "psrr")
-    k = int(np.argmax(np.abs(curve)))
-    return points, (float(curve[k]), float(frequency[k])), values, transistors
+    curve = psrr_curve_difference(fit.column(curve_model, "frequency"), fit.column(curve_model, "psrr"),
+                                  fit.column(curve_tr, "frequency"), fit.column(curve_tr, "psrr"))
+    return points, curve, values, transistors
 
 
 def pdcycle_runs(run):
@@ -320,6 +311,131 @@ def pdcycle_runs(run):
 
 
 # ---------------------------------------------------------------------------------------------------
+# figures
+# ---------------------------------------------------------------------------------------------------
+
+def load_tag(load):
+    return "0" if load == 0 else f"{load * 1e6:.0f}u"
+
+
+def model_regulating(values):
+    """The model's vout run ended in regulation: handoff high, VG below the supply, VOUT settled."""
+    vout, vout_350, vg, handoff, vdd = fit.need(values, "vout", "vout_350", "vg", "handoff_v",
+                                                 "vdd_v")
+    return handoff > 0.5 * vdd and vg < vdd - 0.05 and abs(vout - vout_350) < 2e-3
+
+
+def transistor_vout(values, load):
+    """VOUT and VG of the transistors' vout run, which prints them only in regulation."""
+    if "vout" not in values or "vg" not in values:
+        raise fit.FitError(f"the transistors' vout run at {load:g} A printed no vout: it did not "
+                           "reach regulation")
+    return fit.need(values, "vout", "vg")
+
+
+def vout_record(load, model_values, tr_values):
+    """The figures of one load's two vout runs, model and transistors."""
+    vout, vg, handoff = fit.need(model_values, "vout", "vg", "handoff_v")
+    tr_vout, tr_vg = transistor_vout(tr_values, load)
+    return {"model": vout, "transistors": tr_vout, "model_vg": vg, "tr_vg": tr_vg,
+            "model_handoff": handoff, "model_ok": model_regulating(model_values)}
+
+
+def vout_error(records):
+    """(load, model - transistors) of the load with the larger VOUT difference; every load's model
+    run must be regulating."""
+    if not records:
+        raise fit.FitError("no vout runs")
+    bad = [f"{load:g} A" for load, record in records.items() if not record["model_ok"]]
+    if bad:
+        raise fit.FitError(f"the model is not regulating at {', '.join(bad)}")
+    name, difference = fit.worst_difference({load: (record["model"], record["transistors"])
+                                             for load, record in records.items()})
+    return name, difference
+
+
+def vg_error(records, load=5e-4):
+    """Model VG less the transistors' VG at one load."""
+    if load not in records:
+        raise fit.FitError(f"no vout run at {load:g} A")
+    return records[load]["model_vg"] - records[load]["tr_vg"]
+
+
+def worst_of(differences):
+    """(key, value) of largest magnitude from {key: value}."""
+    if not differences:
+        raise fit.FitError("nothing to compare")
+    for key, value in differences.items():
+        if not np.isfinite(value):
+            raise fit.FitError(f"{key}: not a number")
+    key = max(differences, key=lambda name: abs(differences[name]))
+    return key, differences[key]
+
+
+def psrr_curve_difference(frequency_model, psrr_model, frequency_tr, psrr_tr):
+    """(model - transistors in dB, frequency) where the two PSRR curves differ most, on the
+    transistors' points."""
+    frequency_model, psrr_model, frequency_tr, psrr_tr = map(
+        np.asarray, (frequency_model, psrr_model, frequency_tr, psrr_tr))
+    if len(frequency_tr) < 2 or len(frequency_tr) != len(frequency_model) \
+            or not np.allclose(frequency_tr, frequency_model, rtol=1e-6):
+        raise fit.FitError("the two PSRR runs have different frequencies")
+    if len(psrr_model) != len(frequency_model) or len(psrr_tr) != len(frequency_tr):
+        raise fit.FitError("a PSRR curve and its frequencies differ in length")
+    curve = psrr_model - psrr_tr
+    if not np.all(np.isfinite(curve)):
+        raise fit.FitError("a PSRR curve holds a value that is not finite")
+    k = int(np.argmax(np.abs(curve)))
+    return float(curve[k]), float(frequency_tr[k])
+
+
+def vref_step_ratio(model_step, tr_step):
+    """The model's VREF step per PD cycle over the transistors'."""
+    if not (np.isfinite(model_step) and np.isfinite(tr_step)):
+        raise fit.FitError("a VREF step per cycle is not a number")
+    if tr_step == 0:
+        raise fit.FitError("the transistors' VREF step per cycle is zero")
+    return model_step / tr_step
+
+
+def judged_figures(vout, settled, psrr_curve, model_psrr, model_cycle, tr_cycle):
+    """The lines of the figures that the sign-off judges, each after the state it was taken in.
+
+    vout: {load: record of vout_runs}; settled: {load: settled wake difference in V}; psrr_curve:
+    (model - transistors in dB, frequency); model_psrr: values of the model's PSRR run;
+    model_cycle, tr_cycle: values of the two PD-cycle runs.
+    """
+    lines = []
+    load, difference = vout_error(vout)
+    state = "; ".join(f"{load * 1e6:.0f} uA: model handoff {record['model_handoff']:.3g} V, VG "
+                      f"{record['model_vg']:.4g} V, transistors VG {record['tr_vg']:.4g} V"
+                      for load, record in vout.items())
+    lines.append(f"state: {state}")
+    lines.append(f"vout_err_mv = {abs(difference) * 1e3:.4f}  (worst vout_{load_tag(load)}, model "
+                 f"{difference * 1e3:+.4f} mV)")
+    difference = vg_error(vout)
+    lines.append(f"vg_err_mv = {abs(difference) * 1e3:.4f}  (500 uA, model {difference * 1e3:+.4f} mV)")
+    load, difference = worst_of(settled)
+    lines.append(f"wake_settled_err_mv = {abs(difference) * 1e3:.4f}  (worst {load_tag(load)}, model "
+                 f"{difference * 1e3:+.4f} mV, from 20 us after handoff to 400 us)")
+
+    vg, handoff, vdd = fit.need(model_psrr, "vg", "handoff_v", "vdd_v")
+    if not (handoff > 0.5 * vdd and vg < vdd - 0.05):
+        raise fit.FitError(f"the model's PSRR run is not regulating (handoff {handoff:g} V, VG {vg:g} V)")
+    difference, at = psrr_curve
+    lines.append(f"state: PSRR at 500 uA, model handoff {handoff:.3g} V, VG {vg:.4g} V")
+    lines.append(f"psrr_curve_err_db = {abs(difference):.4f}  (model {difference:+.4f} dB at "
+                 f"{at:.3g} Hz, largest from 10 Hz to 10 MHz)")
+
+    model_step, handoff = fit.need(model_cycle, "vref_drift_uv", "handoff_v")
+    tr_step, = fit.need(tr_cycle, "vref_drift_uv")
+    lines.append(f"state: PD cycles, model handoff {handoff:.3g} V at the third")
+    lines.append(f"vref_step_ratio = {vref_step_ratio(model_step, tr_step):.4f}  (model "
+                 f"{model_step:.4g} uV, transistors {tr_step:.4g} uV per PD cycle)")
+    return lines
+
+
+# ---------------------------------------------------------------------------------------------------
 # main
 # ---------------------------------------------------------------------------------------------------
 
@@ -337,17 +453,16 @@ def main():
     say("q_cycle_ss", extra["cycle_charge"], "C, net VREF charge of one PD cycle of ss alone")
 
     vout = vout_runs(run)
-    errors = {}
+    settled = {}
     for load, record in vout.items():
-        tag = "0" if load == 0 else f"{load * 1e6:.0f}u"
-        errors[f"vout_{tag}"] = (record["model"], record["transistors"])
+        tag = load_tag(load)
         say(f"vout_model_{tag}", record["model"], "V")
         say(f"vout_tr_{tag}", record["transistors"], "V")
         say(f"vg_model_{tag}", record["model_vg"], "V")
         say(f"vg_tr_{tag}", record["tr_vg"], "V")
-        difference, when, settled, t_model, t_tr = wake_difference(run, record)
+        difference, when, settled[load], t_model, t_tr = wake_difference(run, record)
         say(f"wake_diff_mv_{tag}", difference * 1e3, f"largest after handoff, at {when * 1e6:.1f} us")
-        say(f"wake_settled_diff_mv_{tag}", settled * 1e3, "largest from 20 us after handoff")
+        say(f"wake_settled_diff_mv_{tag}", settled[load] * 1e3, "largest from 20 us after handoff")
         say(f"handoff_us_model_{tag}", t_model * 1e6)
         say(f"handoff_us_tr_{tag}", t_tr * 1e6)
 
@@ -357,7 +472,6 @@ def main():
         say(f"{name}_tr", transistors)
     name, difference = fit.worst_difference(points)
     say("psrr_diff_db", difference, f"largest at the psrr bench's points, {name}")
-    say("psrr_curve_diff_db", curve_difference, f"largest from 10 Hz to 10 MHz, at {at:.3g} Hz")
 
     model_cycle, tr_cycle = pdcycle_runs(run)
     say("vref_step_uv_model", model_cycle["vref_drift_uv"], "per PD cycle")
@@ -367,15 +481,10 @@ def main():
 
     print("cpu of each run (s): " + ", ".join(f"{name} {used:.1f}" for name, used in run.cpu_runs.items()))
     print(f"cpu_s = {time.process_time() - start + run.cpu:.1f}")
-    bad = [f"{load:g} A" for load, record in vout.items() if not record["model_ok"]]
-    if bad:
-        raise fit.FitError(f"the model is not regulating at {', '.join(bad)}")
-    name, difference = fit.worst_difference(errors)
-    state = "; ".join(f"{load * 1e6:.0f} uA: model handoff {record['model_handoff']:.3g} V, VG "
-                      f"{record['model_vg']:.4g} V, transistors VG {record['tr_vg']:.4g} V"
-                      for load, record in vout.items())
-    print(f"vout_err_mv = {abs(difference) * 1e3:.4f}  (worst {name}, model {difference * 1e3:+.4f} mV; "
-          f"{state})")
+
+    for line in judged_figures(vout, settled, (curve_difference, at), model_psrr, model_cycle,
+                               tr_cycle):
+        print(line)
 
 
 if __name__ == "__main__":

@@ -42,6 +42,8 @@ FINAL_WINDOW = 20e-6
 FINAL_ON_LEAST = 100e-6
 # An output may move this long after a rising CLK edge or PD rising (bridges and co-simulation)
 CAUSE_WINDOW = 5e-9
+# PD is the asynchronous reset: the outputs must be OFF this long after it rises, with no clock
+OFF_WITHIN = 5e-9
 # A HANDOFF or PD-release event this close to a CLK edge may be sampled either way
 AMBIGUOUS = 2e-12
 AMBIGUOUS_MOST = 8
@@ -169,10 +171,12 @@ def load(vcd_path, vout_path):
 # Reference
 # ---------------------------------------------------------------------------------------------------
 
-def reference(edges, pd_rises, pd_falls, handoff_at_edge, flips):
+def reference(edges, pd_rises, pd_falls, handoff_at_edge, flips, marks=None):
     """State timeline [(time, state)]: PD rising sets OFF at once, the rest moves on rising CLK
     edges. handoff_at_edge[k] is HANDOFF at edge k; flips holds edges whose HANDOFF is to be taken
-    the other way (an event too close to call)."""
+    the other way (an event too close to call). marks, if given, gets (time, state, count) after
+    every edge and PD event, where count is the state's clock count (in RAMP, the edges in a row
+    that sampled HANDOFF high)."""
     events = [(t, 0, None) for t in pd_rises] + [(t, 1, None) for t in pd_falls]
     events += [(t, 2, k) for k, t in enumerate(edges)]
     events.sort(key=lambda event: (event[0], event[1]))
@@ -186,10 +190,14 @@ def reference(edges, pd_rises, pd_falls, handoff_at_edge, flips):
             pd_high = True
             state, count = OFF, 0
             timeline.append((t, OFF))
+            if marks is not None:
+                marks.append((t, state, count))
             continue
         if kind == 1:
             pd_high = False
             count = 0
+            if marks is not None:
+                marks.append((t, state, count))
             continue
         if state is None or pd_high:
             continue
@@ -209,6 +217,8 @@ def reference(edges, pd_rises, pd_falls, handoff_at_edge, flips):
             count = 0
         if not timeline or timeline[-1][1] != state:
             timeline.append((t, state))
+        if marks is not None:
+            marks.append((t, state, count))
     return timeline
 
 
@@ -250,8 +260,9 @@ def check(waves):
             else:
                 _, i, k = item
                 falls[i] = edges[k] + (1e-13 if falls[i] <= edges[k] else -1e-13)
-        timeline = reference(edges, pd_rises, falls, handoff_at_edge, flips)
-        result = check_against(waves, edges, pd_rises, falls, timeline)
+        marks = []
+        timeline = reference(edges, pd_rises, falls, handoff_at_edge, flips, marks)
+        result = check_against(waves, edges, pd_rises, falls, timeline, marks)
         if best is None or result["errors"] < best["errors"]:
             best = result
     best["ambiguous_edges"] = len(close)
@@ -283,7 +294,7 @@ def unclocked_moves(waves, edges, pd_rises):
     return failures
 
 
-def check_against(waves, edges, pd_rises, pd_falls, timeline):
+def check_against(waves, edges, pd_rises, pd_falls, timeline, marks):
     failures = []
 
     def fail(t, what):
@@ -292,27 +303,31 @@ def check_against(waves, edges, pd_rises, pd_falls, timeline):
     def outputs_at(t):
         return tuple(int(waves.at(name, t)[0]) for name in OUTPUTS)
 
-    # outputs held to the state table mid-cycle, except within one clock after PD rises
+    # outputs held to the state table mid-cycle, except just after PD rises
     start = timeline[0][0] if timeline else np.inf
     samples = edges + 0.5 * PERIOD
     samples = samples[(samples > start) & (samples < waves.end)]
     for t, state in zip(samples, state_at(timeline, samples)):
-        if np.any((pd_rises <= t) & (pd_rises > t - PERIOD)):
+        if np.any((pd_rises <= t) & (pd_rises > t - OFF_WITHIN)):
             continue
         seen = outputs_at(t)
         if seen != ROWS[int(state)]:
             fail(t, f"outputs {seen} in {STATE_NAMES[int(state)]}")
 
-    # OFF within one clock after PD rises
+    # OFF within a few nanoseconds of PD rising, whatever the clock does
     cuts = []
+    mark_times = np.array([m[0] for m in marks])
     for t in pd_rises:
         before = int(state_at(timeline, t - 1e-13)[0])
+        k = int(np.searchsorted(mark_times, t, side="left")) - 1
+        count = marks[k][2] if k >= 0 and marks[k][1] == before else 0
         clk_high = bool(waves.at("clk", t)[0] == 1)
-        cuts.append((float(t), before, clk_high))
         later = pd_falls[pd_falls > t]
-        at = min(t + PERIOD, later[0] - 1e-12 if len(later) else np.inf, waves.end)
+        high_for = float(later[0] - t) if len(later) else np.inf
+        cuts.append((float(t), before, clk_high, count, high_for))
+        at = min(t + OFF_WITHIN, later[0] - 1e-12 if len(later) else np.inf, waves.end)
         if outputs_at(at) != ROWS[OFF]:
-            fail(at, f"not OFF {(at - t) * 1e6:.3f} us after PD rose")
+            fail(at, f"not OFF {(at - t) * 1e9:.1f} ns after PD rose")
 
     # READY at the end of SETTLE only, and each end of SETTLE gives READY
     ready_rises = waves.rises("ready")
@@ -403,18 +418,47 @@ def combine(results):
     return combined
 
 
-def coverage(result):
-    """What the run left out: a state not visited, PD not cut into a state in both clock halves,
-    no final VOUT, or events too close to call."""
+# PD cuts that the self-checking bench must hold, beyond one in each state and clock half:
+# (name, state, clock count at the cut or None, PD high for less than a clock)
+EDGE_CUTS = [
+    ("RAMP after HANDOFF was first sampled", RAMP, 1, False),
+    ("BIAS at count 31", BIAS, N_REF - 1, False),
+    ("SETTLE at count 31", SETTLE, N_SET - 1, False),
+    ("BIAS, a pulse shorter than a clock", BIAS, None, True),
+    ("SETTLE, a pulse shorter than a clock", SETTLE, None, True),
+]
+
+
+def edge_cuts(result):
+    """The cuts of EDGE_CUTS found in the run, by name: (with CLK high, with CLK low)."""
+    found = {}
+    for name, state, count, short in EDGE_CUTS:
+        found[name] = tuple(
+            sum(1 for _, before, high, at_count, high_for in result["cuts"]
+                if before == state and high == clk_high and (count is None or at_count == count)
+                and (high_for < PERIOD) == short)
+            for clk_high in (True, False))
+    return found
+
+
+def coverage(result, edge_cases=False):
+    """What the run left out: a state not visited, PD not cut into a state in both clock halves
+    (and, with edge_cases, each cut of EDGE_CUTS in both halves), no final VOUT, or events too
+    close to call."""
     if "too_close" in result:
         return [f"{result['too_close']} HANDOFF or PD events at a CLK edge, more than "
                 f"{AMBIGUOUS_MOST} to try both ways"]
     missing = [f"{STATE_NAMES[s]} not visited" for s in range(5) if result["visits"][s] == 0]
     for s in range(5):
         for clk_high in (True, False):
-            if not any(before == s and high == clk_high for _, before, high in result["cuts"]):
+            if not any(cut[1] == s and cut[2] == clk_high for cut in result["cuts"]):
                 missing.append(f"no PD cut in {STATE_NAMES[s]} with CLK "
                                f"{'high' if clk_high else 'low'}")
+    if edge_cases:
+        for name, counts in edge_cuts(result).items():
+            for clk_high, n in zip((True, False), counts):
+                if n == 0:
+                    missing.append(f"no PD cut in {name} with CLK {'high' if clk_high else 'low'}")
     for final in result.get("vout_finals", [result["vout_final"]]):
         if final is None:
             missing.append(f"no final VOUT (ON for {FINAL_ON_LEAST * 1e6:.0f} us at the end)")
@@ -428,13 +472,14 @@ def coverage(result):
 # ---------------------------------------------------------------------------------------------------
 
 def report(result, cycles=False):
-    missing = coverage(result)
+    missing = coverage(result, edge_cases=not cycles)
     if "too_close" in result:
         return [f"no figure: {what}" for what in missing]
     visits = " ".join(f"{STATE_NAMES[s]}={result['visits'][s]}" for s in range(5))
     cut_counts = " ".join(
-        f"{STATE_NAMES[s]}={sum(1 for _, b, h in result['cuts'] if b == s and h)}"
-        f"/{sum(1 for _, b, h in result['cuts'] if b == s and not h)}" for s in range(5))
+        f"{STATE_NAMES[s]}={sum(1 for cut in result['cuts'] if cut[1] == s and cut[2])}"
+        f"/{sum(1 for cut in result['cuts'] if cut[1] == s and not cut[2])}" for s in range(5))
+    edges = ", ".join(f"{name} {high}/{low}" for name, (high, low) in edge_cuts(result).items())
     dut = " ".join(f"{name.replace(' ', '_')}={n}" for name, n in result["dut_visits"].items())
     finals = [v for v in result.get("vout_finals", [result["vout_final"]]) if v is not None]
     if not finals:
@@ -446,6 +491,7 @@ def report(result, cycles=False):
     lines = [
         f"state: visits {visits}",
         f"state: PD cuts with CLK high/low {cut_counts}",
+        f"state: PD cuts with CLK high/low in {edges}",
         f"state: sequencer rows entered {dut}",
         f"state: ready_rises = {result['ready_rises']} settle_ends = {result['on_entries']} "
         f"{final} ambiguous_edges = {result['ambiguous_edges']} "

@@ -14,3 +14,5 @@ iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s seq_reset -o "$out/seq_reset.vvp" 
 vvp -n "$out/seq_reset.vvp" | tee "$out/seq_reset.log"
 
 grep -q '^state: cases = ' "$out/seq_reset.log" || { echo "seq_reset: the test did not finish" >&2; exit 1; }
+grep -q -E '^unknown_outputs = [0-9]+$' "$out/seq_reset.log" \
+  || { echo "seq_reset: the test printed no figure" >&2; exit 1; }

@@ -68,6 +68,7 @@ def test_known_case(work):
     assert figures["corners"] == 2
     assert figures["derate_early"] == 0.95
     assert figures["derate_late"] == 1.05
+    assert figures["clock_period_ns"] == 1000
 
 
 def test_setup_and_hold_not_swapped(work):
@@ -139,3 +140,34 @@ def test_missing_or_wrong_derate_fails(work, text):
     (work / "results" / "sky130hd" / DESIGN / "base" / "6_final.sdc").write_text(text)
     code, _ = run(work)
     assert code != 0
+
+
+# Clock period of the flow's constraints
+def sdc(work):
+    return work / "results" / "sky130hd" / DESIGN / "base" / "6_final.sdc"
+
+
+def test_shorter_clock_period_is_printed(work):
+    sdc(work).write_text(sdc(work).read_text().replace("-period 1000.0000", "-period 500.0000"))
+    code, figures = run(work)
+    assert code == 0
+    assert figures["clock_period_ns"] == 500
+
+
+@pytest.mark.parametrize("old, new", [
+    ("-period 1000.0000", "-period 1000.5000"),
+    ("-period 1000.0000", "-period 2000.0000"),
+    ("-period 1000.0000", "-period x"),
+    ("-period 1000.0000", ""),
+    ("create_clock", "# create_clock"),
+    ("create_clock -name clk -period 1000.0000 [get_ports {CLK}]",
+     "create_clock -name clk -period 1000.0000 [get_ports {CLK}]\n"
+     "create_clock -name other -period 10.0000 [get_ports {PD}]"),
+])
+def test_long_or_garbled_clock_period_fails(work, old, new):
+    text = sdc(work).read_text()
+    assert old in text
+    sdc(work).write_text(text.replace(old, new))
+    code, figures = run(work)
+    assert code != 0
+    assert figures == {}

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------------------------------
 # test_model_fit.py: known answers of the model's fits and comparisons
 # ---------------------------------------------------------------------------------------------------
+import math
 import sys
 from pathlib import Path
 
@@ -87,11 +88,14 @@ AMPLIFIER = (9e-6, 2e9, 2.5e-7, -3e-4)
 
 
 def amplifier_points(params=AMPLIFIER):
+    """Output current of a tanh transconductor with an output resistance, typed out here."""
+    gm, r_out, i_max, v_os = params
     diff = np.array([-0.1, -0.05, -0.002, 0, 0.002, 0.05, 0.1])
     diff_vout = np.full_like(diff, 1.1)
     level_vout = np.array([0.9, 1.0, 1.1, 1.2, 1.3])
-    return (diff, diff_vout, fit.amplifier_current(params, diff, diff_vout), level_vout,
-            fit.amplifier_current(params, np.zeros_like(level_vout), level_vout))
+    diff_current = i_max * np.tanh(gm * (diff - v_os) / i_max) - diff_vout / r_out
+    level_current = i_max * np.tanh(gm * (0 - v_os) / i_max) - level_vout / r_out
+    return diff, diff_vout, diff_current, level_vout, level_current
 
 
 def test_amplifier_known_answer():
@@ -126,9 +130,14 @@ FOLLOWER = (6e-5, 0.12, 1.16, 0.6, 0.02)
 
 
 def follower_points(params=FOLLOWER, vt=0.025865):
+    """EKV-like current of the native follower, typed out here: K ln^2(1 + e^x) (1 + lambda VDS),
+    x = (VGS - v_t + sigma VDS) / (2 n VT)."""
+    k_pass, v_t, n, lam, sigma = params
     vgs = np.tile(np.arange(-0.7, 0.6, 0.01), 3)
-    vds = np.repeat([0.75, 0.8, 0.85], len(vgs) // 3)
-    return vgs, vds, fit.follower_current(params, vgs, vds, vt), vt
+    vds = np.repeat([0.6, 0.8, 1.0], len(vgs) // 3)
+    x = (vgs - v_t + sigma * vds) / (2 * n * vt)
+    current = k_pass * np.log(1 + np.exp(x)) ** 2 * (1 + lam * vds)
+    return vgs, vds, current, vt
 
 
 def test_follower_known_answer():
@@ -136,8 +145,32 @@ def test_follower_known_answer():
     assert found["k_pass"] == pytest.approx(6e-5, rel=0.02)
     assert found["v_t"] == pytest.approx(0.12, abs=2e-3)
     assert found["n"] == pytest.approx(1.16, rel=0.01)
+    assert found["lambda"] == pytest.approx(0.6, rel=0.02)
     assert found["sigma"] == pytest.approx(0.02, abs=2e-3)
     assert residual["follower_log"] < 1e-3
+
+
+def test_follower_other_answer():
+    found, _ = fit.fit_follower(*follower_points((2e-4, 0.3, 1.3, 0.2, 0.04)))
+    assert found["k_pass"] == pytest.approx(2e-4, rel=0.02)
+    assert found["v_t"] == pytest.approx(0.3, abs=2e-3)
+    assert found["n"] == pytest.approx(1.3, rel=0.01)
+    assert found["lambda"] == pytest.approx(0.2, rel=0.05)
+    assert found["sigma"] == pytest.approx(0.04, abs=2e-3)
+
+
+def test_follower_current_typed_out():
+    # one point of the model's equation by hand: VGS = 0.5 V, VDS = 0.8 V at 27 C
+    x = (0.5 - 0.12 + 0.02 * 0.8) / (2 * 1.16 * 0.025865)
+    expected = 6e-5 * math.log(1 + math.exp(x)) ** 2 * (1 + 0.6 * 0.8)
+    assert fit.follower_current(FOLLOWER, np.array([0.5]), np.array([0.8]), 0.025865)[0] \
+        == pytest.approx(expected, rel=1e-9)
+
+
+def test_amplifier_current_typed_out():
+    expected = 2.5e-7 * math.tanh(9e-6 * (0.01 + 3e-4) / 2.5e-7) - 1.1 / 2e9
+    assert fit.amplifier_current(AMPLIFIER, np.array([0.01]), np.array([1.1]))[0] \
+        == pytest.approx(expected, rel=1e-9)
 
 
 def test_follower_one_drain_voltage_fails():

@@ -88,7 +88,7 @@ def write(folder, waves, nodes=NODES):
         if ps != now:
             lines.append(f"#{ps}")
             now = ps
-        lines.append(f"{value}{codes[name]}")
+        lines.append(f"{'x' if value < 0 else value}{codes[name]}")
     (folder / "events.vcd").write_text("\n".join(lines) + "\n")
     data = np.column_stack([waves.vout_time, waves.vout])
     np.savetxt(folder / "vout.txt", data, header="time v(vout)", comments="", fmt="%.12e")
@@ -146,19 +146,40 @@ def test_handoff_needs_two_edges():
     assert result["errors"] == 1 + 2
 
 
-@pytest.mark.parametrize("late, errors", [(0.25 * US, 0), (1.25 * US, 1)])
-def test_off_within_one_clock(late, errors):
-    # PD cut in ON at 200.25 us (CLK low); OFF follows late, on a clock edge
+@pytest.mark.parametrize("late, not_off, errors", [(2e-9, 0, 0), (0.25 * US, 1, 1),
+                                                   (1.25 * US, 1, 2)])
+def test_off_within_nanoseconds(late, not_off, errors):
+    # PD cut in ON at 200.25 us (CLK low); OFF follows late. PD is the asynchronous reset, so OFF
+    # on the next clock edge is already late, and a clock later also fails the mid-cycle sample.
     w, rows = one_wake()
     cut = 200.25 * US
     rows.append((cut + late, "OFF"))
     waves = build(260 * US, [(10e-9, 1), (3.25 * US, 0), (cut, 1)], rows,
                   [(w["handoff"], cut + late)])
     result = seq_check.check(waves)
+    assert sum("after PD rose" in what for _, what in result["failures"]) == not_off
     assert result["errors"] == errors
-    assert sum("after PD rose" in what for _, what in result["failures"]) == errors
     assert result["cuts"][-1][1] == seq_check.ON
     assert result["cuts"][-1][2] is False
+
+
+def test_short_pd_pulse_needs_off_at_once():
+    # a 200 ns PD pulse in BIAS with no clock edge inside it: OFF 2 ns after PD rises passes,
+    # outputs held through the pulse fail
+    w, rows = one_wake()
+    cut = w["BIAS"] + 10.25 * US
+    restart = wake(cut + 0.2 * US)
+    later = [(cut + 2e-9, "OFF"), (restart["BIAS"], "BIAS"), (restart["RAMP"], "RAMP"),
+             (restart["SETTLE"], "SETTLE"), (restart["ON"], "ON")]
+    pd = [(10e-9, 1), (3.25 * US, 0), (cut, 1), (cut + 0.2 * US, 0)]
+    rows_ok = rows[:2] + later
+    result = seq_check.check(build(320 * US, pd, rows_ok, [(restart["handoff"], 1)]))
+    assert result["errors"] == 0, result["failures"]
+    assert result["cuts"][-1][1:] == (seq_check.BIAS, True, 10, pytest.approx(0.2 * US))
+    held = rows[:2] + [(first_edge_after(cut), "OFF")] + later[1:]
+    result = seq_check.check(build(320 * US, pd, held, [(restart["handoff"], 1)]))
+    assert [what for _, what in result["failures"] if "after PD rose" in what] == \
+        ["not OFF 5.0 ns after PD rose"]
 
 
 @pytest.mark.parametrize("offset, errors", [(0.0, 1), (3e-9, 1), (10e-9, 2), (0.3 * US, 2)])
@@ -234,41 +255,59 @@ def test_no_final_vout_without_a_long_on():
 # Coverage and the figure
 # ---------------------------------------------------------------------------------------------------
 
-def every_cut(fault=None):
-    """PD cut into each state with CLK high and low, then a last long ON; fault='ready_at_handoff'
-    raises READY where SETTLE begins."""
+# cuts of every_cut: state, where the count starts, edges after it, and PD high for 200 ns only
+CUTS = [("OFF", None, 0, False), ("BIAS", "BIAS", 10, False), ("RAMP", "RAMP", 10, False),
+        ("SETTLE", "SETTLE", 10, False), ("ON", "ON", 5, False),
+        ("RAMP", "sampled", 0, False), ("BIAS", "BIAS", 31, False), ("SETTLE", "SETTLE", 31, False),
+        ("BIAS", "BIAS", 10, True), ("SETTLE", "SETTLE", 10, True)]
+
+
+def every_cut(fault=None, cuts=CUTS):
+    """PD cut into each state with CLK high and low, and into the edge cases of the self-checking
+    bench, then a last long ON; fault='ready_at_handoff' raises READY where SETTLE begins."""
     pd_steps = [(10e-9, 1)]
     rows = [(10e-9, "OFF")]
     handoffs = []
     start = 5 * US
-    for state, cycles in [("OFF", 0), ("BIAS", 10), ("RAMP", 10), ("SETTLE", 10), ("ON", 5)]:
+
+    def follow(w, until):
+        for name in ["BIAS", "RAMP", "SETTLE", "ON"]:
+            if w[name] < until:
+                shown = "ON" if fault and name == "SETTLE" else name
+                if not (fault and name == "ON"):
+                    rows.append((w[name], shown))
+        if w["handoff"] < until:
+            handoffs.append((w["handoff"], until))
+
+    for state, counted_from, cycles, pulse in cuts:
         for cut_high in (True, False):
             release = math.floor(start / US) * US + (0.75 if cut_high else 0.25) * US
             w = wake(release)
             pd_steps.append((release, 0))
-            if state == "OFF":
+            if counted_from is None:
                 entered = first_edge_after(release)
+            elif counted_from == "sampled":
+                entered = first_edge_after(w["handoff"])
             else:
-                entered = w[state]
+                entered = w[counted_from]
             cut = entered + cycles * US + (0.25 if cut_high else 0.75) * US
-            for name in ["BIAS", "RAMP", "SETTLE", "ON"]:
-                if w[name] < cut:
-                    shown = "ON" if fault and name == "SETTLE" else name
-                    if not (fault and name == "ON"):
-                        rows.append((w[name], shown))
-            if w["handoff"] < cut:
-                handoffs.append((w["handoff"], cut))
+            follow(w, cut)
             pd_steps.append((cut, 1))
             rows.append((cut, "OFF"))
+            if pulse:
+                # PD falls 200 ns later, and the wake that follows is cut in BIAS
+                pd_steps.append((cut + 0.2 * US, 0))
+                w = wake(cut + 0.2 * US)
+                cut = w["BIAS"] + 5 * US + (0.25 if cut_high else 0.75) * US
+                follow(w, cut)
+                pd_steps.append((cut, 1))
+                rows.append((cut, "OFF"))
             start = cut + 6 * US
     release = math.floor(start / US) * US + 0.25 * US
     w = wake(release)
     pd_steps.append((release, 0))
-    for name in ["BIAS", "RAMP", "SETTLE", "ON"]:
-        shown = "ON" if fault and name == "SETTLE" else name
-        if not (fault and name == "ON"):
-            rows.append((w[name], shown))
-    handoffs.append((w["handoff"], 1))
+    follow(w, np.inf)
+    handoffs[-1] = (w["handoff"], 1)
     return build(w["ON"] + 150 * US, pd_steps, rows, handoffs)
 
 
@@ -276,9 +315,23 @@ def test_every_cut_prints_zero_errors():
     result = seq_check.check(every_cut())
     assert seq_check.coverage(result) == []
     lines = seq_check.report(result)
-    assert "errors = 0" in lines
-    assert lines[1] == ("state: PD cuts with CLK high/low OFF=1/1 BIAS=1/1 RAMP=1/1 SETTLE=1/1 "
+    assert "errors = 0" in lines, lines
+    assert lines[1] == ("state: PD cuts with CLK high/low OFF=1/1 BIAS=5/5 RAMP=2/2 SETTLE=3/3 "
                         "ON=1/1")
+    assert lines[2] == ("state: PD cuts with CLK high/low in RAMP after HANDOFF was first sampled "
+                        "1/1, BIAS at count 31 1/1, SETTLE at count 31 1/1, BIAS, a pulse shorter "
+                        "than a clock 1/1, SETTLE, a pulse shorter than a clock 1/1")
+
+
+@pytest.mark.parametrize("left_out", range(5, 10))
+def test_every_edge_case_is_needed(left_out):
+    cuts = CUTS[:left_out] + CUTS[left_out + 1:]
+    result = seq_check.check(every_cut(cuts=cuts))
+    assert result["errors"] == 0
+    missing = seq_check.coverage(result, edge_cases=True)
+    assert len(missing) == 2, missing
+    assert not any(line.startswith("errors") for line in seq_check.report(result))
+    assert seq_check.coverage(result) == []
 
 
 def test_every_cut_with_ready_at_handoff_prints_errors():
@@ -307,6 +360,29 @@ def test_file_round_trip(tmp_path):
     assert result["errors"] == 0
     assert result["ready_rises"] == 1
     assert result["end"] == pytest.approx(300 * US)
+
+
+@pytest.mark.parametrize("unknown", ["x", "z", "X", "Z"])
+def test_unknown_output_in_a_zero_row_fails(tmp_path, unknown):
+    # EN_BLD, 0 in BIAS, goes unknown on the edge 10 us into BIAS and back to 0 three edges later,
+    # so three mid-cycle samples fail
+    w, rows = one_wake()
+    waves = build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows, [(w["handoff"], 1)])
+    times, values = waves.signals["en_bld"]
+    start = w["BIAS"] + 10 * US
+    pairs = sorted(list(zip(times, values)) + [(start, -1), (start + 3 * US, 0)],
+                   key=lambda pair: pair[0])
+    waves.signals["en_bld"] = (np.array([t for t, _ in pairs]), np.array([v for _, v in pairs]))
+    events, vout = write(tmp_path, waves)
+    text = events.read_text()
+    code = text.split("en_bld_d")[0].split()[-1]
+    assert f"\nx{code}\n" in text
+    events.write_text(text.replace(f"\nx{code}\n", f"\n{unknown}{code}\n"))
+    changes, read = seq_check.read_vcd(events)["en_bld"]
+    assert list(read[changes == start]) == [-1]
+    result = seq_check.check(seq_check.load(events, vout))
+    held = [what for _, what in result["failures"] if "in BIAS" in what]
+    assert held == ["outputs (1, 1, 1, 1, 1, -1, 0) in BIAS"] * 3
 
 
 def test_missing_node_fails(tmp_path, capsys):

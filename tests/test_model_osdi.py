@@ -1,0 +1,100 @@
+# ---------------------------------------------------------------------------------------------------
+# test_model_osdi.py: the compiled model against the fit's equations
+# ---------------------------------------------------------------------------------------------------
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_bench as bench  # noqa: E402
+import model_fit as fit  # noqa: E402
+
+# A card of the fitted parameters' order of size. r_out is low so that VG stays within the supply
+# over the amplifier's whole input range.
+PARAMETERS = {
+    "vref0": 0.4475, "k_line": 0.0191, "r_ref": 42.5e6, "c_hold": 20.1e-12, "c_dd": 33e-15,
+    "r_filt": 5.15e6, "i_ramp": 20.7e-9, "c_ramp": 4e-12, "v_cmp": 5.8e-3, "q_ho": 2.5e-15,
+    "q_en": 3.8e-15, "q_dis": -4.8e-15, "gm": 9.3e-6, "r_out": 8e6, "i_max": 2.58e-7,
+    "v_os": -3.45e-4, "c_c": 12.4e-12, "g_pd": 4.45e-4, "k_pass": 6.22e-5, "v_t": 0.1235,
+    "n": 1.163, "lambda": 0.597, "sigma": 0.0207, "r_bld": 400e3, "r_div": 5e6,
+    "beta": 0.44743, "c_fb": 75e-15, "i_q": 2.06e-6, "i_ss": 258e-9, "i_pd": 1.07e-9,
+}
+VDD = 1.8
+VOUT = 1.0
+
+
+def card_lines(card=bench.CARD, leave_out=None):
+    """The committed card, with one parameter's assignment taken out when asked."""
+    text = Path(card).read_text()
+    if leave_out is not None:
+        text, found = re.subn(rf"\s{leave_out}=\{{retreg_{leave_out}\}}", "", text)
+        assert found == 1, f"the card has no {leave_out}"
+    return text.splitlines()
+
+
+def operating_points(folder, card):
+    """The model with both enables high, the soft-start off (VSET = 0), VOUT held at 1 V and INN
+    swept below VSET, so the amplifier alone sets VG and the follower feeds the VOUT source."""
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    assert bench.OSDI.is_file(), f"{bench.OSDI} is missing: make build/model/retreg.osdi"
+    assert bench.OSDI.stat().st_mtime >= (ROOT / "model" / "retreg.va").stat().st_mtime, \
+        f"{bench.OSDI} is older than model/retreg.va: make build/model/retreg.osdi"
+    deck = ["* model operating points"]
+    deck += [f".param retreg_{name}={value:.9g}" for name, value in PARAMETERS.items()]
+    deck += card
+    deck += [
+        f"Vdd vdd 0 {VDD}", f"Vout vout 0 {VOUT}", "Vinn inn 0 0",
+        f"Von on 0 {VDD}", "Voff off 0 0",
+        "NDUT vdd 0 vout fb inn on on off off off off off handoff retreg_fit",
+        ".control", f"pre_osdi {bench.OSDI}", "set wr_singlescale", "set wr_vecnames",
+        "dc Vinn -0.03 0 0.002", "wrdata points.txt v(ndut#vg) i(vout) v(ndut#latch) v(ndut#ramp) v(ndut#vref)", ".endc", ".end"]
+    (folder / "points.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", "points.sp"], cwd=folder, capture_output=True, text=True)
+    return done, folder / "points.txt"
+
+
+def test_compiled_model_follows_the_fit_equations(tmp_path):
+    done, path = operating_points(tmp_path, card_lines())
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log[-2000:]
+    assert not bench.FATAL.search(log), log[-2000:]
+    table = fit.read_wrdata(path)
+    inn = fit.column(table, "v-sweep")
+    vg = fit.column(table, "v(ndut#vg)")
+    current = fit.column(table, "i(vout)")
+    assert len(inn) == 16
+
+    # amplifier: VG = r_out times the current of the fit's equation at zero output voltage. The
+    # latch rests a few 1e-5 above 0, so VSET holds that share of VREF.
+    latch = fit.column(table, "v(ndut#latch)")
+    vset = (1 - latch) * fit.column(table, "v(ndut#ramp)") + latch * fit.column(table, "v(ndut#vref)")
+    assert np.abs(vset).max() < 1e-4
+    p = PARAMETERS
+    amplifier = (p["gm"], p["r_out"], p["i_max"], p["v_os"])
+    expected_vg = p["r_out"] * fit.amplifier_current(amplifier, vset - inn, np.zeros_like(inn))
+    assert vg == pytest.approx(expected_vg, rel=1e-4, abs=1e-6)
+    assert vg.max() > VOUT + 0.6 and vg.min() < VOUT
+
+    # follower: the VOUT source takes the pass current less the divider's
+    follower = (p["k_pass"], p["v_t"], p["n"], p["lambda"], p["sigma"])
+    expected = fit.follower_current(follower, vg - VOUT, np.full_like(vg, VDD - VOUT),
+                                    fit.thermal_voltage(27)) - VOUT / p["r_div"]
+    on = expected > 1e-8
+    assert on.sum() >= 5
+    assert current[on] == pytest.approx(expected[on], rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["k_line", "sigma", "c_dd", "q_en", "v_os"])
+def test_card_without_a_parameter_fails(tmp_path, name):
+    done, path = operating_points(tmp_path, card_lines(leave_out=name))
+    log = done.stdout + done.stderr
+    assert done.returncode != 0
+    assert f"Parameter {name} is out of bounds" in log
+    assert bench.FATAL.search(log)
+    assert not path.exists()

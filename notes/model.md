@@ -9,6 +9,10 @@ compiles it to build/model/retreg.osdi (`make build/model/retreg.osdi`), and ngs
 model/retreg_card.spice and the parameters that the model bench writes at each corner
 (retreg_params.spice in its run folder, `.param retreg_NAME = value`).
 
+No parameter has a usable default. Each defaults to a value outside its range, so a card that
+leaves one out stops ngspice with "Parameter NAME is out of bounds" before any analysis, instead of
+running on a default (tests/test_model_osdi.py leaves out five in turn).
+
 The model is continuous in time. Logic inputs are smoothed with tanh over 25 mV either side of
 VDD/2, and every state is a capacitor node. Its internal nodes are listed in the table below.
 
@@ -36,6 +40,29 @@ block runs showed to be needed, each explained in section 6.
 | follower | (1 - hdr) k_pass ln^2(1 + exp((vg - VOUT - v_t + sigma (VDD - VOUT))/(2 n VT))) (1 + lambda (VDD - VOUT)) | k_pass, v_t, n, lambda, sigma (added) |
 | bleeder, divider | en_bld VOUT/r_bld, and VOUT to FB to VSS over (1 - beta) r_div and beta r_div, c_fb on FB (added) | r_bld, r_div, beta, c_fb |
 | supply | I(VDD) = en_bias i_q + en_ss i_ss (added) + i_pd + the follower's current | i_q, i_ss, i_pd |
+
+The card sets the parameters below to fixed values, which no block run fits.
+
+| parameter | value | reason |
+|---|---|---|
+| c_ramp | 4 pF | only i_ramp / c_ramp enters the ramp, and i_ramp is fitted for it |
+| g_rst | 10 uS | the ramp's reset empties 4 pF within a clock (0.4 us) |
+| v_s | 2 mV | the comparator's decision width, far below v_cmp's 5 mV |
+| t_latch | 10 ns | the latch's time, far below a clock |
+| v_logic | 25 mV | logic inputs switch within 25 mV of half the supply |
+
+The terms below are typed into model/retreg.va. None is a property of the circuit. Each keeps the
+equations solvable or normalises a state.
+
+| term | value | reason |
+|---|---|---|
+| latch node capacitance | 1 pF | the latch is a state from 0 to 1; its charge and currents scale together, so only t_latch sets its speed |
+| latch hold term | 0.3 of a tanh over 0.1 | holds 0 and 1 against leakage, small beside the set and clear terms |
+| ramp source saturation | tanh over 0.1 V below VDD | the ramp's current source leaves saturation near the supply |
+| ramp leak | 1 fS | a DC path for the ramp node in OFF |
+| HANDOFF output | 1 kohm to latch times VDD | drives the logic input of the sequencer |
+| rate and enable nodes | 1 ohm | hold the time derivatives of the latch and of the enable, in volts |
+| line reference | 1.8 V | vref0 is VREF at 1.8 V, so k_line multiplies VDD - 1.8 V |
 
 ## 3. Block runs
 
@@ -146,6 +173,42 @@ on transistors (vref_drift_uv). The comparison is given below.
 | tt_1v80_27c | 16.9 / 20.65 | 42.5 / 51.5 |
 | ss_1v62_0c | 63.95 / 70.8 | 144.2 / 159.7 |
 | ff_1v98_70c | -1.4 / -1.4 | -10.5 / -10.0 |
+
+### 5.1 Gated figures
+
+The bench prints five figures that the sign-off judges, each after a state line that shows the model
+regulating: vout_err_mv (the specification's model_vout row) and four rows of the project's own. The
+four are the largest PSRR difference over the transistors' curve from 10 Hz to 10 MHz
+(psrr_curve_err_db), the model's VREF step per PD cycle over the transistors' (vref_step_ratio),
+VG at 500 uA (vg_err_mv) and the largest settled wake difference of the two loads
+(wake_settled_err_mv). Their limits are given in the table below.
+
+| row | figure | limit |
+|---|---|---|
+| model_psrr_curve | model.psrr_curve_err_db | at most 10 dB |
+| model_vref_step | model.vref_step_ratio | 0.45 to 2.2 |
+| model_vg | model.vg_err_mv | at most 10 mV |
+| model_wake_settled | model.wake_settled_err_mv | at most 4 mV |
+
+Each limit holds for the present model at the three corners and fails for a card that met
+model_vout at tt_1v80_27c with k_line and c_dd at 0, q_en and q_dis at 0, half the fitted gm and four
+times the fitted k_pass. The figures below come from `signoff sim signoff/retreg.toml model
+--corner C --schematic`, with the reference, bias and amplifier as schematics, once on the card as
+committed and once on that card in a scratch copy.
+
+| figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
+|---|---|---|---|
+| psrr_curve_err_db, present / broken | 3.25 / 61.41 | 8.00 / 57.49 | 4.51 / 62.38 |
+| vref_step_ratio, present / broken | 0.508 / 2.365 | 0.763 / 1.273 | 1.160 / -0.280 |
+| vg_err_mv, present / broken | 0.05 / 86.57 | 3.94 / 71.01 | 3.11 / 103.08 |
+| wake_settled_err_mv, present / broken | 1.15 / 3.28 | 0.91 / 8.57 | 2.69 / 8.77 |
+| vout_err_mv, present / broken | 0.10 / 0.02 | 0.12 / 7.93 | 0.05 / 7.71 |
+
+On the schematic the transistors move VREF by 23.7 uV a cycle at tt_1v80_27c, against 20.65 uV
+extracted, and the model by 12.05 uV, so the ratio at typical lies closer to its lower limit than
+with the extracted core (0.82 in section 5). The planted fault model_k_line_zero (k_line typed as 0
+in the card) gave psrr_curve_err_db = 48.8 dB at tt_1v80_27c in the same kind of run, and left the
+other three rows met there.
 
 ## 6. Terms beyond the architecture's equations
 

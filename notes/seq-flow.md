@@ -32,6 +32,9 @@ platform's default.
 | outputs | unconstrained |
 
 No kit Liberty lies at 1.62 V or 70 C, so the two corners bracket the operating range from outside.
+The fast Liberty is at 1.95 V, 30 mV under the range's 1.98 V. The kit's fast Liberties at -40 C
+give dfrtp_1 15% less delay at 1.95 V than at 1.76 V, so the 30 mV is worth about 2.5%, under
+10 ps on the worst hold path (0.27 ns from clock to D) against its 0.29 ns of slack.
 PD clears every register at once, and its release is sampled by sync_q alone (every other register
 holds D = Q = 0 in OFF), so recovery and removal are not timed. HANDOFF is sampled by sync_q and then
 ho_q. Both inputs keep a bound instead of a clock relation. The outputs enable analog blocks that have
@@ -52,6 +55,7 @@ an earlier run of the same bench gave the same figures in 73.6 s of CPU and 75 s
 | seqflow.setup_slack_ns | 9.029 | at least 0 |
 | seqflow.hold_slack_ns | 0.289 | at least 0 |
 | seqflow.corners | 2 | |
+| seqflow.clock_period_ns | 1000 | the script fails above 1000 |
 | seqflow.derate_early, derate_late | 0.95, 1.05 | |
 
 The slacks are the flow's finish__timing__setup__ws and finish__timing__hold__ws, each the worst over
@@ -67,7 +71,15 @@ The table below splits the slacks by corner. It comes from an OpenROAD session o
 | slow | 9.029 ns | sync_q D, from HANDOFF | 0.932 ns | ho_q D |
 | fast | 9.717 ns | sync_q D, from HANDOFF | 0.289 ns | cnt_q[1] D |
 
-The worst setup slack is that of the 10 ns input bound. Register to register, setup slack is
+scripts/flow_figures.py reads CLK's period from the create_clock line of 6_final.sdc, the flow's
+copy of flow/retreg_seq.sdc, and fails when it is longer than the 1 MHz clock's 1000 ns, since a
+longer period would time a slower clock. A later `make flow` (81.6 s of CPU) gave the same slacks
+and clock_period_ns = 1000.
+
+The worst setup slack is that of the 10 ns input bound. In the flow's 6_finish.rpt it runs from
+the HANDOFF port through its port buffer (clkdlybuf4s15_1, 0.32 ns) and an o21bai_1 (0.32 ns) to
+sync_q D, which it reaches at 0.68 ns against 9.71 ns (the bound less 0.29 ns of setup time) at the
+slow corner. Register to register, setup slack is
 997.70 ns at slow and 999.28 ns at fast. The worst hold path is a counter bit fed back through two
 gates, both ends behind the same two clkbuf_8 levels. The flow found no hold violation to repair.
 

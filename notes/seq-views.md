@@ -42,6 +42,7 @@ The test prints a line for each case, a state line (cases, resets, resets that r
 outputs, cases that missed their state before PD, restarts, cases by state) and
 `unknown_outputs = N`. A zero is printed only when every case reached its state, every known
 output was at OFF and every copy woke again; a count above zero is always printed.
+scripts/seq_reset.sh exits with an error when the log holds no `unknown_outputs = N` line.
 
 ### 1.3 Runs
 
@@ -91,8 +92,20 @@ high, as follows.
 | SETTLE | 34 edges, HANDOFF, then 11 edges |
 | ON | 34 edges, HANDOFF, then 38 edges |
 
+Five edge cases follow, each once with PD rising while CLK is high and once while it is low. They
+are listed in the table below.
+
+| case | PD |
+|---|---|
+| RAMP, one edge after HANDOFF is first sampled | cut in the clock after that edge, before the second |
+| BIAS at count 31 | cut 33 edges after the release |
+| SETTLE at count 31 | cut 32 edges after the second edge that samples HANDOFF |
+| BIAS, 10 edges in | high for 200 ns between two edges, then the next wake is cut in BIAS |
+| SETTLE, 10 edges in | high for 200 ns between two edges, then the next wake is cut in BIAS |
+
 A last wake stays in ON for 150 clocks, and the run ends there. Its stimulus is timed by a second
-input (QUARTER, a quarter period after each CLK edge), not by delays inside Icarus: an output that
+input (QUARTER, rising a quarter period after each CLK edge and falling 200 ns later, which times
+the pulses), not by delays inside Icarus: an output that
 Icarus schedules by itself runs ahead of a SPICE step that is then cut back, and the Icarus shim
 reports a time reversal.
 
@@ -106,8 +119,8 @@ counted as follows.
 
 | check | counts one error for |
 |---|---|
-| outputs held to the state table | each mid-cycle sample whose outputs are not the reference state's row, except within one clock after PD rises |
-| OFF within one clock | each PD rise after which the outputs are not OFF one clock later |
+| outputs held to the state table | each mid-cycle sample whose outputs are not the reference state's row (an X or Z output matches neither 0 nor 1) |
+| OFF at once | each PD rise after which the outputs are not OFF 5 ns later (PD is the asynchronous reset) |
 | READY after 32 clocks of SETTLE | each READY rise more than 250 ns from an end of SETTLE, and each end of SETTLE without READY |
 | VOUT at READY | each READY rise with VOUT more than 2% from its final value |
 | VOUT while READY | each stretch of READY in which VOUT leaves 2% of its final value |
@@ -117,9 +130,10 @@ The final VOUT is the mean of the last 20 us of the last wake, which must have b
 least 100 us. A HANDOFF or PD release within 2 ps of a CLK edge could be sampled either way, so both
 are tried and the fewer errors kept. The script prints the visits of each reference state, the PD
 cuts by state and clock half, the sequencer's own row entries, READY rises, the final VOUT, and
-`errors = N`. It prints no figure unless every state was visited, PD was cut into every state in
-both clock halves, and the final VOUT lies within 0.90 to 1.10 V. tests/test_seq_check.py holds
-its tests.
+`errors = N`. It prints no figure unless every state was visited, PD was cut into every state and
+into every edge case of section 2.2 in both clock halves, and the final VOUT lies within 0.90 to
+1.10 V. The edge cases are found from the reference's own count at each PD rise and from how long
+PD stays high. The long run of section 3 is not held to the edge cases.
 
 ### 2.4 Runs
 
@@ -127,6 +141,8 @@ Both runs below are `signoff sim signoff/retreg.toml seqcheck --corner tt_1v80_2
 `make gds`), with the model fitted at tt_1v80_27c. The planted fault is
 tests/faults/ready_at_handoff.patch applied to a scratch copy of the repository. CPU is user plus
 system time of the whole command, of which the fit takes 12 to 14 s.
+
+The runs below came before the edge cases of section 2.2 were added.
 
 | run | figure | state | CPU |
 |---|---|---|---|
@@ -140,6 +156,14 @@ at the early READY was 0.9816 to 0.9818 V, 1.9% below its final value: at typica
 model is already inside the 2% band at handoff, so this fault is caught by the clock count and not
 by VOUT. The faulted copy shared the repository's Python environment; a copy that builds its own
 (make model-prerequisites) took 46 s in an earlier run.
+
+With the edge cases, the same command with `--schematic` (the reference, bias and amplifier as
+schematics) gave the figures below. The planted fault ran in a scratch copy as before.
+
+| run | figure | state | CPU |
+|---|---|---|---|
+| as committed | errors = 0 | visits OFF 25, BIAS 23, RAMP 13, SETTLE 9, ON 3; cuts with CLK high/low OFF 1/1, BIAS 5/5, RAMP 2/2, SETTLE 3/3, ON 1/1; each edge case 1/1; 3 READY rises at 3 ends of SETTLE; final VOUT 1.00274 V; 2085.5 us simulated | 83 s |
+| ready_at_handoff | errors = 217 | visits and cuts as above; 9 READY rises against 3 ends of SETTLE; final VOUT 1.00055 V | not taken |
 
 ## 3. Thousand PD cycles (seqcycles)
 
