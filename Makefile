@@ -53,6 +53,7 @@ corners: gds
 	  $(SIM) pd --corner $$c; \
 	  $(SIM) iq --corner $$c; \
 	  $(SIM) loadreg --corner $$c; \
+	  $(SIM) bor --corner $$c --samples 0; \
 	done
 
 # The short fixed-seed mismatch run of VOUT: 30 samples at typical, 500 uA.
@@ -86,7 +87,7 @@ pdpulse: gds
 # at the corners of crossings/retreg_crossings.toml, judged by the specification's rows
 CROSS_CORNERS := ss_1v98_0c,ff_1v62_70c,sf_1v62_0c,sf_1v62_70c,fs_1v62_0c,fs_1v62_70c,tt_1v80_27c_rc_high,tt_1v80_27c_rc_low
 CROSS_LOADED := vout loop psrr
-CROSS_BLOCKS := ref_vref bias_iu ea_gain biasup pd
+CROSS_BLOCKS := ref_vref bias_iu ea_gain biasup pd bor
 JOBS ?= 2
 CROSS_OPTIONS := --schematic --samples 0 --corner $(CROSS_CORNERS) -j $(JOBS)
 crossings:

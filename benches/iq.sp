@@ -51,7 +51,7 @@ meas tran m_ready_min min v(ready) from=360u to=400u
 meas tran m_vout avg v(vout) from=360u to=400u
 meas tran m_vdd_v find v(vdd) at=399u
 meas tran m_bor_off max v(bor) from=0 to=10u
-meas tran m_bor_on max v(bor) from=360u to=400u
+meas tran m_bor_on max v(bor) from=m_t_ready to=400u
 let iq_ua = (-m_idd - m_iload_m)*1e6
 let iq_uw = iq_ua*m_vdd_v
 let iseq_na = m_iseq*1e9

@@ -19,8 +19,8 @@ import numpy as np
 from scipy.integrate import trapezoid
 
 TOP = "retreg"
-BLOCKS = ("retreg_ref", "retreg_bias", "retreg_ea")
-ANALOG_CELLS = ("retreg_ref", "retreg_bias", "retreg_ea", "retreg_ss", "retreg_pass")
+BLOCKS = ("retreg_ref", "retreg_bias", "retreg_ea", "retreg_bor")
+ANALOG_CELLS = ("retreg_ref", "retreg_bias", "retreg_ea", "retreg_bor", "retreg_ss", "retreg_pass")
 PLOT_LOAD = {"iload": 5e-4}
 PLOTS = ("psrr.png", "vout_corners.png", "wake.png", "loadstep.png")
 SETTLE_BAND = 0.02

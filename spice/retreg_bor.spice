@@ -11,57 +11,58 @@
 XIEN enable_b EN VDD VSS retreg_bor_inv
 
 * ---- first stage: pfet_01v8 pair, NMOS mirror load
-* tail: switch, then four P units in series, about IU/4 (62 nA at tt)
+* tail: switch, then three P units in series, about IU/3 (83 nA at tt): with IU/4 the first stage
+* took 2.5 us to swing its output after a 50 mV step at VOUT (tt_1v80_27c), too near t_dg + 3 us
 XMTS tail_switch enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1 tail1 VBP tail_switch VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2 tail2 VBP tail1 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT3 tail3 VBP tail2 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT4 common VBP tail3 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT3 common VBP tail2 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair: six units w=4 l=4 a side (96 um2, sigma(Vth) 0.60 mV a side, 0.85 mV across the
-* pair), weak inversion at IU/8 a side. Bulk on VDD, not on the common source: the source node
-* swings by half a volt at each EN edge, and a bulk there would couple it into VREFH through the
-* gate-to-bulk capacitance. The diode side is the VREFH side, so the node that swings (first) hangs
-* on BO's devices.
-XMR1 diode VREFH common VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR2 diode VREFH common VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR3 diode VREFH common VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR4 diode VREFH common VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR5 diode VREFH common VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR6 diode VREFH common VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB1 first BO common VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB2 first BO common VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB3 first BO common VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB4 first BO common VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB5 first BO common VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB6 first BO common VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pair), weak inversion at IU/6 a side. The diode side is the VREFH side, so the node that swings
+* (first) hangs on BO's devices.
+* The pair sits in a well of its own, fed from VDD through an RC filter (below). With the well on
+* VDD, the gate-to-bulk capacitance of BO's devices (about 250 fF in weak inversion) coupled a 0.3 V
+* line step in 1 us into BO's 1.2 Mohm tap by 39 mV and set BOR (tt_1v80_27c). With the well on the
+* common source, its 0.35 V swing at each EN edge kicked VREFH by 14 mV through the same capacitance
+* (ss_1v62_0c, pdcycle bench), where the reference takes tens of milliseconds to restore it.
+XMR1 diode VREFH common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR2 diode VREFH common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR3 diode VREFH common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR4 diode VREFH common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR5 diode VREFH common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR6 diode VREFH common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB1 first BO common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2 first BO common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB3 first BO common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB4 first BO common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB5 first BO common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB6 first BO common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* mirror load: three strings of four N units a side (W/L 3/16, 48 um2). Nearer strong inversion
-* than the pair, so its gm is about 0.8 of the pair's and its share of the offset about 0.5 mV.
-XLD1A diode diode ld1a VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLD1B ld1a diode ld1b VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLD1C ld1b diode ld1c VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLD1D ld1c diode VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLD2A diode diode ld2a VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLD2B ld2a diode ld2b VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLD2C ld2b diode ld2c VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLD2D ld2c diode VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLD3A diode diode ld3a VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLD3B ld3a diode ld3b VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLD3C ld3b diode ld3c VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLD3D ld3c diode VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLF1A first diode lf1a VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLF1B lf1a diode lf1b VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLF1C lf1b diode lf1c VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLF1D lf1c diode VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLF2A first diode lf2a VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLF2B lf2a diode lf2b VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLF2C lf2b diode lf2c VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLF2D lf2c diode VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLF3A first diode lf3a VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLF3B lf3a diode lf3b VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLF3C lf3b diode lf3c VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLF3D lf3c diode VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* well filter: 7 units w=0.35 l=100 (4.4 to 5.9 Mohm over the corners, as the soft-start's supply
+* filter) into a 70 x 70 um MIM (about 10 pF), tau about 50 us, so a 0.3 V step in 1 us reaches BO
+* as about 1 mV. The well draws only junction leakage, picoamperes, so it sits at VDD in steady state.
+XRW1 VDD rw1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRW2 rw1 rw2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRW3 rw2 rw3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRW4 rw3 rw4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRW5 rw4 rw5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRW6 rw5 rw6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRW7 rw6 well VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XCW well VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mult=1
+
+* mirror load: one string of four N units a side (W/L 1/16, 16 um2), in moderate inversion, so its
+* gm is about half the pair's and its share of the offset about 0.7 mV. With three strings a side
+* (48 um2) the output string's channel, in triode while first rests near VSS, loaded first with
+* about 200 fF and the first 0.1 V of its swing took 0.8 us (tt_1v80_27c).
+XLDA diode diode lda VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLDB lda diode ldb VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLDC ldb diode ldc VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLDD ldc diode VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLFA first diode lfa VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLFB lfa diode lfb VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLFC lfb diode lfc VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLFD lfc diode VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * first is high while BO is below VREFH. EN low pulls it to VSS (no floating gate).
 XMFD first enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -72,7 +73,9 @@ XMS1 second1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 XMS2 second2 VBP second1 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS3 second3 VBP second2 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS4 second VBP second3 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSN second first VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XMSN: smallest gate that sinks IU/4 with first at 0.5 V; at w=1 l=1 its gate was a fifth of first's
+* capacitance
+XMSN second first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * EN low holds second high, the no-brown-out level
 XMSU second EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
