@@ -59,7 +59,9 @@ VPIU iu_drain 0 0.6
 * and prints BOR's time after the comparator's output (bor_after_trip_us) as state without gating
 * its figures. Runs 2 and 3, which time the latch, check that BOR rose no sooner than half a
 * microsecond after the comparator's output.
-.option reltol=1e-4 method=gear
+* Straight to gmin stepping: in one of 30 mismatch samples (tt_1v80_27c, seed 15) the first plain
+* Newton pass sent a res_xhigh_po unit's expression out of range and voided the run.
+.option reltol=1e-4 method=gear noopiter
 
 * figures
 * The operating point settles VREF and VREFH with the enables held, and VOUT is then forced to the
@@ -72,8 +74,8 @@ VPIU iu_drain 0 0.6
 * bor_tdg_us/2: bor_short_dip is 1 if BOR rose. The state gives the comparator's highest output in
 * the dip: at ff_1v98_70c the comparator alone filters a dip this short. Its tail drops ARM,
 * then EN, and bor_pd_na is the detector's supply current with EN low. Run 4 holds VOUT 17 mV below
-* regulation, the rail's droop in a 0.3 V line step in 1 us at its lowest PSRR (design review,
-* third round, R21), and steps VDD by 0.3 V in 1 us up from 1.68 V (from 1.62 V at ss_1v62_0c) and
+* regulation, the rail's droop in a 0.3 V line step in 1 us at its lowest PSRR (Design review of
+* the plan, R21), and steps VDD by 0.3 V in 1 us up from 1.68 V (from 1.62 V at ss_1v62_0c) and
 * back down: bor_line is 1 if BOR rose, so it covers the detector's own response to the supply step
 * on top of the rail's budgeted droop. Each run starts from the operating point, ARM rises at 10 us
 * and the event starts at 20 us.

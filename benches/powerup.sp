@@ -9,7 +9,7 @@
 * VDD at ss_1v62_0c, where the reference's current is tens of picoamperes into the 20 pF hold.
 .param tpor=60m
 .param trel={10u + tpor}
-.param tstop={trel + 300u}
+.param tstop={trel + 250u}
 .csparam tpor={tpor}
 .csparam trel={trel}
 .csparam tstop={tstop}
@@ -18,10 +18,10 @@ Vdrv vdrv 0 pwl(0 0 10u {vdd})
 
 * pin drivers
 * CLK is held low until 5.5 us before PD falls (PD then falls with a falling clock edge, as in
-* the wake bench) and stops after 300 clocks. A 1 MHz clock over the
+* the wake bench) and stops after 260 clocks. A 1 MHz clock over the
 * milliseconds of T_POR would cost far more CPU than the whole wake, and with PD high the pin gate
 * holds the sequencer's clock still in any case.
-Vclk clkin 0 pulse(0 {vdd} {trel - 5.5u} 0.1n 0.1n 0.4999u 1u 300)
+Vclk clkin 0 pulse(0 {vdd} {trel - 5.5u} 0.1n 0.1n 0.4999u 1u 260)
 Vpd pdin 0 pwl(0 0 10u {vdd} {trel} {vdd} {trel + 0.1n} 0)
 XDCLK clkin clk vdrv 0 pin_drive
 XDPD pdin pd vdrv 0 pin_drive
@@ -32,8 +32,8 @@ XDPD pdin pd vdrv 0 pin_drive
 * milliseconds of T_POR; from 5 us before PD falls to the end, breakpoints every 0.2 us hold the
 * steps to the wake bench's ceiling, because with steps of microseconds the loop's settling after
 * READY came out wrong (VOUT's final value 0.74 and 1.13 V at ss_1v62_0c against 0.97 V).
-VGUIDE guide 0 pulse(0 1 {trel - 5.5u + 0.1n} 0.3n 4.8n 1.2n 1u 300)
-VDENSE dense 0 pulse(0 1 {trel - 5u} 0.2u 0.2u 1n 0.401u 760)
+VGUIDE guide 0 pulse(0 1 {trel - 5.5u + 0.1n} 0.3n 4.8n 1.2n 1u 260)
+VDENSE dense 0 pulse(0 1 {trel - 5u} 0.2u 0.2u 1n 0.401u 640)
 * PD's falling edge gets its own guide, because the flip-flops can leave reset inside one long step
 XGPD guide_pd pd_edge_guide t={trel}
 
@@ -58,9 +58,10 @@ XLD vout 0 rail_load
 * VDD and the SoC's PD driver ramp from 0 to the corner's supply in 10 us with PD high. PD is held
 * high for T_POR (tpor) after VDD reaches its value, then falls. t_por_us is the time from VDD
 * reaching its value to VREF staying within 0.5% of its final value (the mean of the last 20 us) and
-* must come before PD falls. The run ends 300 us after PD falls, over 100 us after READY at every
-* corner. ready_early is 1 if READY was ever above half the supply before VOUT stayed within 2% of
-* its final value, else 0 (design review R7).
+* must come before PD falls. The run ends 250 us after PD falls, over 60 us after READY at every
+* corner (READY 126 to 188 us after PD at ff_1v98_70c and ss_1v62_0c). ready_early is 1 if READY
+* was ever above half the supply before VOUT stayed within 2% of its final value, else 0 (design
+* review R7).
 .control
 set num_threads=1
 save v(vout) v(ready) v(pd) v(vdd) v(xdut.xcore.vref) v(xdut.en_bias) v(xdut.hdr_b) v(xdut.handoff)

@@ -9,12 +9,14 @@
 // pins' real edges; PD_OUT is the stimulus's request that the driver repeats. QUARTER rises a
 // quarter period after each CLK edge, falls 200 ns later, and times the stimulus: a delay timed
 // inside Icarus runs ahead of a SPICE step that is then cut back ("time reversal" from the Icarus
-// shim).
+// shim). BOR is read back only for the record; DIP closes the deck's switch that pulls VOUT below
+// V_BO.
 module seqcheck_top (
     input  logic CLK,
     input  logic PD,
     input  logic HANDOFF,
     input  logic QUARTER,
+    input  logic BOR,
     output logic EN_BIAS,
     output logic EN_AMP,
     output logic EN_SS,
@@ -23,7 +25,8 @@ module seqcheck_top (
     output logic EN_BLD,
     output logic READY,
     output logic PD_OUT,
-    output logic DONE
+    output logic DONE,
+    output logic DIP
 );
 
   retreg_seq dut (
@@ -94,11 +97,20 @@ module seqcheck_top (
     PD_OUT = 1'b0;
   endtask
 
+  // VOUT pulled below V_BO from a QUARTER rise for n more of them, half a microsecond each
+  task automatic dip_vout(int n);
+    @(posedge QUARTER);
+    DIP = 1'b1;
+    repeat (n) @(posedge QUARTER);
+    DIP = 1'b0;
+  endtask
+
   initial begin
     int found;
 
     PD_OUT = 1'b1;
     DONE = 1'b0;
+    DIP = 1'b0;
     wait_edges(4);
 
     for (int state = OFF; state <= ON; state++) begin
@@ -156,6 +168,18 @@ module seqcheck_top (
       wait_edges(2 + 5);
       cut_pd(half);
     end
+
+    // Brown-out in ON: a 1 us dip (about t_dg/2) must leave BOR low, a 4 us dip (about 2 t_dg)
+    // must set it, and PD, through READY, clears it. The last wake then shows BOR low again.
+    release_pd(1'b0);
+    wait_edges(2 + 32);
+    wait_handoff(found);
+    wait_edges(1 + 32 + 10);
+    dip_vout(2);
+    wait_edges(50);
+    dip_vout(8);
+    wait_edges(50);
+    cut_pd(1'b1);
 
     // the last wake stays in ON long enough to know VOUT's final value
     release_pd(1'b0);

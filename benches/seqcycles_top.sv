@@ -12,6 +12,7 @@ module seqcycles_top (
     input  logic PD,
     input  logic HANDOFF,
     input  logic QUARTER,
+    input  logic BOR,
     output logic EN_BIAS,
     output logic EN_AMP,
     output logic EN_SS,
@@ -20,7 +21,8 @@ module seqcycles_top (
     output logic EN_BLD,
     output logic READY,
     output logic PD_OUT,
-    output logic DONE
+    output logic DONE,
+    output logic DIP
 );
 
   retreg_seq dut (
@@ -38,5 +40,6 @@ module seqcycles_top (
 
   assign PD_OUT = 1'b0;
   assign DONE = 1'b0;
+  assign DIP = 1'b0;
 
 endmodule

@@ -9,7 +9,7 @@ Design review of retreg
 --------
 
 The table below holds every case raised against the design. These are the design review's findings
-R1 to R14 and the cases that the project met itself (P1 to P4). Each row gives the failing case, its
+R1 to R21 and the cases that the project met itself (P1 to P12). Each row gives the failing case, its
 severity, the fix or the reason for none, the bench, row or fault that covers it, and that cover's
 latest figure with the run that made it. Severity is high where a binding row of the specification
 would fail, medium where a budget or a condition of use would, and low for a gap in verification
@@ -17,7 +17,9 @@ alone.
 
 Figures marked *CI* are from the last ``.ci/run`` on a clean clone (``signoff run`` on every
 configuration, drawn core extracted), as listed in ``notes/ci-time.md``. Figures marked *crossings*
-are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``.
+are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``. Figures marked *bor*
+are from ``signoff sim signoff/retreg.toml bor --schematic`` at the three corners, and *bor MC* from
+its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +183,125 @@ are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``.
        transient from every node at 0 V instead (uic), the circuit's true state there.
      - Every bench run of the sign-off.
      - No such error in the CI run, where every bench gave its figure at every corner.
+   * - R15
+     - The load-step target allowed VOUT down to 0.90 V and asked BOR to stay low, while V_BO is
+       0.933 V at ss_1v62_0c and VOUT reaches it 125 ns into a 1 us step.
+     - high
+     - The detector has a deglitch time t_dg of 2 us: a dip longer than t_dg sets BOR, a shorter one
+       never does. Holding VOUT above V_BO through the step is the fast load response's work, not
+       built yet (signoff/pending, fast_load_response).
+     - Rows bor_tdg, bor_delay and bor_short_dip; the loadstep bench's time below V_BO is not built.
+     - bor_tdg_us 1.96, 2.59 and 1.39 us, bor_lag_us at most 2.18 us, bor_short_dip 0 at tt, ss and
+       ff (bor).
+   * - R16
+     - A slew boost with a 20 mV threshold at INN could not act before VOUT reached V_BO.
+     - high
+     - Not built: part of the fast load response (threshold about 8 mV at INN, offset sigma at most
+       1 mV).
+     - signoff/pending, fast_load_response.
+     - none yet
+   * - R17
+     - The 5 Mohm divider puts a pole at 0.63 to 1.0 MHz, so the loop cannot answer a droop that
+       reaches V_BO in 125 ns.
+     - high
+     - Not built: capacitors across both legs of the divider, part of the fast load response.
+     - signoff/pending, fast_load_response.
+     - none yet
+   * - R18
+     - A replica of the follower had no headroom at 1.62 V and leaked with PD high.
+     - high
+     - Not built: the replica's drain on the header node dh, part of the fast load response.
+     - signoff/pending, fast_load_response.
+     - none yet
+   * - R19
+     - The model's threshold (18/38) differed from the divider's tap (53/114).
+     - medium
+     - The model takes k_bo = 53/114 and the comparator's offset and t_dg fitted from the bor bench
+       at the corner.
+     - The self-checking bench's BOR checks (row seq_selfcheck) and the model bench's V_BO figure.
+     - MODEL_R19
+   * - R20
+     - The detector's current budget of IU/2 as a fixed 125 nA failed at ff_1v98_70c, and the planted
+       tap fault passed bor_trip_v.
+     - medium
+     - The row bor_current is in units of IU, and the tap fault (two units below FB) is caught by
+       bor_margin_pct.
+     - Row bor_current and fault bo_tap_below_fb.
+     - bor_iq_iu 0.330, 0.331 and 0.328 at tt, ss and ff (bor). FAULT_R20
+   * - R21
+     - The line step's share of the detector's window came from the low-frequency PSRR (12 mV), not
+       the lowest (17 mV near 1.1 MHz at ss).
+     - low
+     - The window is budgeted with 17 mV, and the bor bench holds VOUT 17 mV low while VDD steps by
+       0.3 V in 1 us, up and back.
+     - Row bor_line at the three corners.
+     - bor_line 0 at tt, ss and ff (bor) and at the eight crossings (crossings).
+   * - P5
+     - ``make typ`` on a fresh clone stopped after 11 s with make's error alone; the drawn cells' GDS
+       did not exist.
+     - medium
+     - Every make target builds what it needs (typ, corners, mc, pex and model depend on gds), and
+       typ prints the end of a failing run's log.
+     - ``make typ`` and ``make test`` on a fresh clone with an empty HOME.
+     - TYP_P5
+   * - P6
+     - Every thick-oxide NMOS of the drawn core lacked HVNTM, and both DRC decks and LVS passed.
+     - high
+     - HVNTM drawn over every nfet_g5v0d10v5 and the native device; layout/hvntm_check.py fails
+       ``make gds`` and ``make layout`` on any thick-oxide n-diffusion outside it. signoff/pending
+       lists the sign-off's blind spot as a tool row.
+     - hvntm_check on each drawn cell, and fault tip_implant_missing of retreg_ref.
+     - Every thick-oxide n-diffusion under HVNTM in each drawn cell (CI).
+   * - P7
+     - LVS reduced the matched arrays and dropped the dummies, so a scrambled divider and a pair in
+       AAABBB passed DRC and LVS.
+     - medium
+     - Each layout script checks the centroids of every matched pattern it draws, and the bias's XP1
+       and XP2 have dummies; the reference and the detector's pair have closed guard rings.
+     - Faults divider_scrambled (retreg_ref), bias_k_row_swapped (retreg_bias) and bor_pair_swapped
+       (retreg_bor), each stopped by CentroidError.
+     - Caught in CI.
+   * - P8
+     - Only model_vout gated the model: a card with k_line = 0, no enable kicks, half the amplifier's
+       gm and four times the follower's K still met it.
+     - medium
+     - Rows model_psrr_curve, model_vref_step, model_vg and model_wake_settled, and a card that
+       leaves out a parameter fails.
+     - Those rows and fault model_k_line_zero.
+     - MODEL_P8
+   * - P9
+     - Mutations of the measuring code (halved errors, a missing figure taken from the model, the
+       best PSRR point for the worst, x read as 0) passed pytest.
+     - low
+     - The figure logic is split into small functions tested with known answers, model_fit's test
+       curves are written independently, and the compiled model runs once against model_fit's
+       equations.
+     - tests/ (``make test``).
+     - PYTEST_P9
+   * - P10
+     - The self-checking bench never cut PD at the handoff's first sample or at the counter's 31st
+       edge, and the flow's clock period was typed, not read.
+     - low
+     - PD cuts and 200 ns pulses in BIAS and SETTLE, OFF wanted within a few nanoseconds of PD;
+       flow_figures.py reads the period from the SDC and fails above 1000 ns.
+     - Row seq_selfcheck and tests/test_flow_figures.py.
+     - seq_selfcheck 0 failed checks (CI).
+   * - P11
+     - A 3 us PD pulse in RAMP at ss_1v62_0c let EN_SS and EN_BLD leave reset within one 2.4 ns
+       step with no clock edge, so READY rose with VOUT at 0.48 V. The flip was the simulator's.
+     - high
+     - Every bench that holds the sequencer guides PD's edges as it guides the clock's, and checks
+       the sequence before it prints.
+     - Row pd_pulses (pdpulse bench at ss_1v62_0c, in CI); the other corners by ``make pdpulse``
+       (notes/pd-edges.md).
+     - PDPULSE_P11
+   * - P12
+     - The detector's first cut was too slow for its delay row, set BOR in a 0.3 V line step through
+       its pair's gate-to-bulk capacitance, and, with the pair's bulk on its source, kicked VREF by
+       14 mV at ss_1v62_0c.
+     - high
+     - Tail IU/3, one mirror string a side, an nfet_01v8_lvt second stage, and the pair in a well of
+       its own behind a 5 Mohm and 10 pF filter (notes/bor.md).
+     - Rows bor_delay, bor_line and pd_cycles.
+     - bor_line 0 at every corner and crossing; drift40_mv 4.9 mV at ss_1v62_0c (pdcycle bench,
+       schematic).

@@ -2,6 +2,7 @@
 # units.py: SKY130 device units and their wiring, klayout.db
 # ----------------------------------------------------------------------------------------------
 import math
+import os
 
 import klayout.db as db
 
@@ -22,6 +23,9 @@ LAYERS = {
     "met2":    (69, 20),
     "via2":    (69, 44),
     "met3":    (70, 20),
+    "via3":    (70, 44),
+    "met4":    (71, 20),
+    "capm":    (89, 44),
     "nsdm":    (93, 44),
     "psdm":    (94, 20),
     "npc":     (95, 20),
@@ -144,7 +148,9 @@ MOS_KINDS = {
     "pfet_01v8":      ("psdm", False, False, True),
     "nfet_g5v0d10v5": ("nsdm", True, False, False),
     "nfet_03v3_nvt":  ("nsdm", True, True, False),
+    "nfet_01v8_lvt":  ("nsdm", False, False, False),
 }
+LOW_VT = {"nfet_01v8_lvt"}   # LVTN 180 nm around the gates, as Magic's tech grows it
 SD = 290          # source/drain strip: 60 + licon 170 + 60 between gates
 GATE_LICON = 235  # diffusion to gate licon: 0.235 to p-diffusion (licon.9 with psdm.5a)
 HEAD = GATE_LICON + 170 + 80  # poly past the diffusion at the gate-contact end
@@ -187,6 +193,13 @@ class Mos:
         return self.columns[1::2]
 
 
+def strip_li(cell, xc, y0, w):
+    """li of a source/drain strip, over its licons and its mcons, whose pitches differ."""
+    ys = cut_positions(y0 + 60, y0 + w - 60, 170, 170)
+    ms = cut_positions(y0 + 60, y0 + w - 60, 170, 190)
+    box(cell, "li", xc - 85, min(ys[0] - 80, ms[0]), xc + 85, max(ys[-1] + 250, ms[-1] + 170))
+
+
 def mos(cell, kind, x0, y0, w, l, nf=1, well=True, hvi=True, tip=True):
     """One MOS unit of nf fingers with shared diffusion; lower-left of the diffusion at (x0, y0).
 
@@ -217,8 +230,7 @@ def mos(cell, kind, x0, y0, w, l, nf=1, well=True, hvi=True, tip=True):
     # source and drain strips
     for xc in unit.columns:
         licons(cell, xc - 85, y0 + 60, xc + 85, y0 + w - 60)
-        ys = cut_positions(y0 + 60, y0 + w - 60, 170, 170)
-        box(cell, "li", xc - 85, ys[0] - 80, xc + 85, ys[-1] + 250)
+        strip_li(cell, xc, y0, w)
         mcons(cell, xc - 85, y0 + 60, xc + 85, y0 + w - 60)
         box(cell, "met1", xc - 130, y0, xc + 130, y0 + w)
 
@@ -227,8 +239,9 @@ def mos(cell, kind, x0, y0, w, l, nf=1, well=True, hvi=True, tip=True):
         hv_marker(cell, x0, y0 - ENDCAP, x0 + unit.width, y0 + w + HEAD)
     if thick and implant == "nsdm" and tip:
         tip_implant(cell, [unit])
-    if native:
+    if native or kind in LOW_VT:
         box(cell, "lvtn", unit.gate_x1 - 180, y0 - 180, unit.gate_x2 + 180, y0 + w + 180)
+    if native:
         for i in range(nf):
             gx = x0 + SD + i * pitch
             box(cell, "lvid", gx - 100, y0 - 100, gx + l + 100, y0 + w + 100)
@@ -457,11 +470,109 @@ def mos_split(cell, kind, x0, y0, w, l, sides, well=True):
 
     for xc in unit.columns:
         licons(cell, xc - 85, y0 + 60, xc + 85, y0 + w - 60)
-        ys = cut_positions(y0 + 60, y0 + w - 60, 170, 170)
-        box(cell, "li", xc - 85, ys[0] - 80, xc + 85, ys[-1] + 250)
+        strip_li(cell, xc, y0, w)
         mcons(cell, xc - 85, y0 + 60, xc + 85, y0 + w - 60)
         box(cell, "met1", xc - 130, y0, xc + 130, y0 + w)
 
     if nwell and well:
         box(cell, "nwell", x0 - 180, y0 - 180, x0 + unit.width + 180, y0 + w + 180)
     return unit
+
+
+# ==============================================================================================
+# MIM capacitor (cap_mim_m3_1)
+# ==============================================================================================
+MIM_BOTTOM = 200    # met3 bottom plate around the top plate (capm)
+MIM_LEDGE = 700     # bottom plate's ledge left of the top plate, for via2 down to met2
+MIM_CLEAR = 1340    # top plate to met3 of another net
+MIM_ISLAND = 250    # half height of the met3 island under the top plate's lead
+
+
+class Mim:
+    """Where a drawn MIM's plates are reached, in the parent's nm.
+
+    ledge_x: centre of the bottom plate's ledge, where bottom_via() puts a via2. top: (x, y) of the
+    met2 pad that the top plate's lead comes down to.
+    """
+
+    def __init__(self, cell, ledge_x, top):
+        self.cell = cell
+        self.ledge_x = ledge_x
+        self.top = top
+
+    def bottom_via(self, y):
+        """via2 from the bottom plate's ledge down to met2 at height y."""
+        via2(self.cell, self.ledge_x, y)
+
+
+def mim(cell, x0, y0, w, l, top_y, top_x):
+    """A cap_mim_m3_1 of w x l um, lower-left of its top plate (capm) at (x0, y0).
+
+    The top plate is contacted by a row of via3 across it at height top_y, under a met4 lead that
+    runs sideways to top_x. There via3, a met3 island and via2, 500 nm further out, bring it down to
+    met2. The island must clear the top plate by MIM_CLEAR and the bottom plate by 400 nm.
+    """
+    w, l = nm(w), nm(l)
+    x2, y2 = x0 + w, y0 + l
+    if not y0 + 300 <= top_y <= y2 - 300:
+        raise ValueError("units.mim: the top plate's lead at %d is not across the plate" % top_y)
+    outward = -1 if top_x < x0 else 1
+    island = sorted((top_x - outward * MIM_ISLAND, top_x + outward * (500 + MIM_ISLAND)))
+    plate_left = x0 - MIM_BOTTOM - MIM_LEDGE
+    clear = x0 - island[1] if outward < 0 else island[0] - x2
+    plate_clear = plate_left - island[1] if outward < 0 else island[0] - x2 - MIM_BOTTOM
+    if clear < MIM_CLEAR or plate_clear < 400:
+        raise ValueError("units.mim: the lead's island at %d is too near the plates" % top_x)
+
+    # plates
+    box(cell, "capm", x0, y0, x2, y2)
+    box(cell, "met3", plate_left, y0 - MIM_BOTTOM, x2 + MIM_BOTTOM, y2 + MIM_BOTTOM)
+
+    # top plate's contacts and lead
+    cuts(cell, "via3", x0 + 300, top_y - 100, x2 - 300, top_y + 100, 200, 200)
+    box(cell, "met4", min(x0 + 200, top_x - 300), top_y - 300, max(x2 - 200, top_x + 300),
+        top_y + 300)
+    box(cell, "via3", top_x - 100, top_y - 100, top_x + 100, top_y + 100)
+    box(cell, "met3", island[0], top_y - MIM_ISLAND, island[1], top_y + MIM_ISLAND)
+    down_x = top_x + outward * 500
+    via2(cell, down_x, top_y)
+    return Mim(cell, plate_left + MIM_LEDGE // 2, (down_x, top_y))
+
+
+# ==============================================================================================
+# Kit standard cell
+# ==============================================================================================
+KIT_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref",
+                       "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
+kit_library = []
+
+
+def kit_cell(cell, name, x, y):
+    """An instance of a kit standard cell, copied from the kit's GDS, with its origin at (x, y).
+
+    Returns the cell's pin labels as name -> [(x, y), ...] in the parent's nm.
+    """
+    if not kit_library:
+        library = db.Layout()
+        library.read(KIT_GDS)
+        kit_library.append(library)
+    library = kit_library[0]
+    source = library.cell(name)
+    if source is None:
+        raise ValueError("units.kit_cell: %s has no cell %s" % (KIT_GDS, name))
+    layout = cell.layout()
+    target = layout.cell(name)
+    if target is None:
+        target = layout.create_cell(name)
+        target.copy_tree(source)
+    cell.insert(db.CellInstArray(target.cell_index(), db.Trans(x, y)))
+
+    pins = {}
+    for index in library.layer_indexes():
+        if library.get_info(index).datatype != LABEL_DATATYPE:
+            continue
+        for shape in source.shapes(index).each():
+            if shape.is_text():
+                point = (x + shape.text.trans.disp.x, y + shape.text.trans.disp.y)
+                pins.setdefault(shape.text.string, []).append(point)
+    return pins

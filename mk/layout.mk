@@ -9,7 +9,7 @@
 LAYOUT_SAVED_GOAL := $(.DEFAULT_GOAL)
 
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
-LAYOUT_CELLS := retreg_ref retreg_bias retreg_ea
+LAYOUT_CELLS := retreg_ref retreg_bias retreg_ea retreg_bor
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 LAYOUT_CONFIGS := $(LAYOUT_CELLS:%=signoff/%.toml)
 

@@ -6,10 +6,12 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CLR, HDR_B, EN_BLD, HANDOFF);
-    inout VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CLR, HDR_B, EN_BLD, HANDOFF;
-    electrical VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CLR, HDR_B, EN_BLD, HANDOFF;
-    electrical vsource, vref, ramp, vg, latch, rate, enable;
+module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CLR, HDR_B, EN_BLD, HANDOFF,
+                   ARM, BOR);
+    inout VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CLR, HDR_B, EN_BLD, HANDOFF, ARM, BOR;
+    electrical VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CLR, HDR_B, EN_BLD, HANDOFF,
+               ARM, BOR;
+    electrical vsource, vref, ramp, vg, latch, rate, enable, brown, deglitch, flag, coupling;
 
     // Every parameter defaults to a value outside its range, so that a card that leaves one out
     // stops the simulation ("out of bounds") instead of running on a default.
@@ -56,16 +58,29 @@ module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CL
     parameter real beta    = -1       from (0:1);
     parameter real c_fb    = -1       from [0:inf);
 
+    // ---- brown-out detector
+    parameter real k_bo    = -1       from (0:1);
+    parameter real v_bor   = 1        from [-0.1:0.1];
+    parameter real t_bor   = -1       from (0:inf);
+    parameter real t_dg    = -1       from (0:inf);
+    parameter real q_bor_en    = 1    from [-1e-12:1e-12];
+    parameter real q_bor_low   = 1    from [-1e-12:1e-12];
+    parameter real q_bor_cross = 1    from [-1e-12:1e-12];
+    parameter real c_bor   = -1       from (0:inf);
+    parameter real r_bor   = -1       from (0:inf);
+
     // ---- supply
     parameter real i_q     = -1       from [0:inf);
     parameter real i_ss    = -1       from [0:inf);
+    parameter real i_bor   = -1       from [0:inf);
     parameter real i_pd    = -1       from [0:inf);
 
     // ---- logic smoothing
     parameter real v_logic = -1       from (0:inf);
 
-    real vdd, half, en_bias, en_amp, en_ss, rst, clr, hdr, en_bld;
+    real vdd, half, en_bias, en_amp, en_ss, rst, clr, hdr, en_bld, arm;
     real set, keep, vset, drive, x, soft, i_pass;
+    real bo, decision, below, brown_on, elapsed, hold, i_coupled;
 
     // Every internal node keeps a path to VSS at DC, so that no state floats in an operating point.
     analog begin
@@ -80,6 +95,7 @@ module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CL
         clr     = 0.5 * (1 + tanh((V(CLR, VSS) - half) / v_logic));
         hdr     = 0.5 * (1 + tanh((V(HDR_B, VSS) - half) / v_logic));
         en_bld  = 0.5 * (1 + tanh((V(EN_BLD, VSS) - half) / v_logic));
+        arm     = 0.5 * (1 + tanh((V(ARM, VSS) - half) / v_logic));
 
         // reference (vsource), its supply coupling, and the filter into the hold capacitor (vref)
         I(vsource, VSS) <+ (V(vsource, VSS) - vref0 - k_line * (vdd - 1.8)) / r_ref;
@@ -138,7 +154,45 @@ module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CL
         I(FB, VSS)   <+ V(FB, VSS) / (beta * r_div);
         I(FB, VSS)   <+ c_fb * ddt(V(FB, VSS));
 
+        // Brown-out comparator, BO against the held reference. BO and FB share one divider, so BO is
+        // taken as FB scaled to its tap and carries FB's delay. Its output (brown, 0 to 1) follows
+        // the decision with the time constant t_bor, the first stage's own delay.
+        bo       = V(FB, VSS) * k_bo / beta;
+        decision = 0.5 * (1 + tanh((V(vref, VSS) + v_bor - bo) / v_s));
+        below    = en_amp * decision;
+        I(brown, VSS) <+ 1e-12 * ddt(V(brown, VSS));
+        I(brown, VSS) <+ -(1e-12 / t_bor) * (below - V(brown, VSS));
+
+        // Deglitch, 0 to 2: climbs toward 2 while brown is high and reaches 1 after exactly t_dg;
+        // empties within t_latch while brown is low
+        brown_on = 0.5 * (1 + tanh((V(brown, VSS) - 0.5) / 0.01));
+        I(deglitch, VSS) <+ 1e-12 * ddt(V(deglitch, VSS));
+        I(deglitch, VSS) <+ -1e-12 * (brown_on * (2 - V(deglitch, VSS)) * ln(2) / t_dg
+                                      - (1 - brown_on) * V(deglitch, VSS) / t_latch);
+
+        // flag latch, set by the deglitch while ARM is high; ARM low clears it (dominant)
+        elapsed = 0.5 * (1 + tanh((V(deglitch, VSS) - 1) / 0.02));
+        hold    = 0.5 * (1 + tanh((V(flag, VSS) - 0.5) / 0.1)) - V(flag, VSS);
+        I(flag, VSS) <+ 1e-12 * ddt(V(flag, VSS));
+        I(flag, VSS) <+ -(1e-12 / t_latch) * (elapsed * arm * (1 - V(flag, VSS))
+                                              - (1 - arm) * V(flag, VSS) + 0.3 * hold);
+        I(BOR, VSS) <+ (V(BOR, VSS) - V(flag, VSS) * vdd) / 1e3;
+
+        // The comparator's input pair loads the hold. The charge that it holds there follows its
+        // enable and its decision (1 while VOUT is low), so a whole PD cycle returns it. VDD reaches
+        // the hold through the tail and the pair's common source, r_bor in series with c_bor, while
+        // the detector is on; coupling holds the voltage across c_bor. The pair is symmetric, so
+        // the BO tap takes the same current, which moves FB as (1 - k_bo)/(1 - beta) of it put
+        // into FB would.
+        I(vref, VSS) <+ -ddt(q_bor_en * en_amp + q_bor_low * decision
+                             + q_bor_cross * en_amp * decision);
+        I(coupling, VSS) <+ 1e-9 * (ddt(V(coupling, VSS))
+                                    - (V(VDD, vref) - V(coupling, VSS)) / (r_bor * c_bor));
+        i_coupled = en_amp * (V(VDD, vref) - V(coupling, VSS)) / r_bor;
+        I(VDD, vref) <+ i_coupled;
+        I(VDD, FB)   <+ i_coupled * (1 - k_bo) / (1 - beta);
+
         // supply current besides the follower's
-        I(VDD, VSS) <+ en_bias * i_q + en_ss * i_ss + i_pd;
+        I(VDD, VSS) <+ en_bias * i_q + en_ss * i_ss + en_amp * i_bor + i_pd;
     end
 endmodule

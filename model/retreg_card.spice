@@ -15,7 +15,10 @@
 + sigma={retreg_sigma}
 + r_bld={retreg_r_bld} r_div={retreg_r_div} beta={retreg_beta} c_fb={retreg_c_fb}
 + i_q={retreg_i_q} i_ss={retreg_i_ss} i_pd={retreg_i_pd}
-* Set, not fitted. The ramp's reset empties 4 pF within a clock (0.4 us), the comparator's
-* decision width and the latch's time are far below any figure the model is compared on, and the
++ k_bo={retreg_k_bo} v_bor={retreg_v_bor} t_bor={retreg_t_bor} t_dg={retreg_t_dg}
++ q_bor_en={retreg_q_bor_en} q_bor_low={retreg_q_bor_low} q_bor_cross={retreg_q_bor_cross}
++ c_bor={retreg_c_bor} r_bor={retreg_r_bor} i_bor={retreg_i_bor}
+* Set, not fitted. The ramp's reset empties 4 pF within a clock (0.4 us), the comparators'
+* decision width and the latches' time are far below any figure the model is compared on, and the
 * logic inputs switch within 25 mV of half the supply.
 + g_rst=10u     v_s=2m        t_latch=10n   v_logic=25m

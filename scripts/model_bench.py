@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "retreg.osdi"
 CARD = ROOT / "model" / "retreg_card.spice"
 BLOCKS = ROOT / "model" / "benches"
+BOR_BENCH = ROOT / "benches" / "bor.sp"
 LOADS = (0.0, 5e-4)
 
 # ngspice lines that void a run; measures are listed apart, since every one here is needed
@@ -161,8 +162,9 @@ def fit_blocks(run):
 
     # pass with the divider
     log = run.simulate("block_pass", run.body(BLOCKS / "pass.sp"))
-    g_pd, i_bld, i_pass_off, i_div, fb, c_c, tau_div = fit.need(
-        fit.read_values(log), "gpd_s", "ibld_a", "ipd_a", "idiv_a", "fb_v", "cc_f", "tau_div_s")
+    g_pd, i_bld, i_pass_off, i_div, fb, bo, c_c, tau_div = fit.need(
+        fit.read_values(log), "gpd_s", "ibld_a", "ipd_a", "idiv_a", "fb_v", "bo_v", "cc_f",
+        "tau_div_s")
     iv = run.data("pass_iv.txt")
     vg = fit.column(iv, "v-sweep")
     steps = len(vg) // 3
@@ -201,10 +203,21 @@ def fit_blocks(run):
                   q_dis=(vref_off - vref_on_end) * c_vref)
     cycle_charge = (vref_end - vref_start) * c_vref
 
+    # brown-out detector: threshold, delays and current from the transistors' bor bench, its load on
+    # the hold from a block run with BO at its level in regulation
+    bor = fit.read_values(run.simulate("tr_bor", run.body(BOR_BENCH)))
+    found, i_bor_off = fit.fit_detector(bor, bo, fb, tau_div)
+    params.update(found)
+    log = run.simulate("block_bor", run.body(BLOCKS / "bor.sp"),
+                       [("vref_dc", f"{vref_op:.6g}"), ("bo_dc", f"{vref_op * bo / fb:.6g}")])
+    found, residual = fit.fit_detector_load(fit.read_values(log))
+    params.update(found)
+    residuals.update(residual)
+
     # supply parts; currents of a source in ngspice are negative when it delivers
     params.update(i_q=iq_on - iq_off, i_ss=max(i_onstate - i_settle, 0.0),
-                  i_pd=iref + i_pass_off - i_off)
-    return params, residuals, {"vref_op": vref_op, "cycle_charge": cycle_charge}
+                  i_pd=iref + i_pass_off - i_off + i_bor_off)
+    return params, residuals, {"vref_op": vref_op, "cycle_charge": cycle_charge, "bor": bor}
 
 
 def write_params(run, params):
@@ -310,6 +323,57 @@ def pdcycle_runs(run):
     return values, transistors
 
 
+def detector_runs(run, bench):
+    """The model's detector on the bor bench's VOUT waveforms, forced through 1 kohm with ARM high
+    from 10 us: a slow fall through the trip point, a 1 us step to 50 mV below it, and a dip there
+    for half of t_dg."""
+    trip, margin, tdg = fit.need(bench, "bor_trip_v", "bor_margin_pct", "bor_tdg_us")
+    regulated = trip / (1 - margin / 100)
+    low = trip - fit.BOR_STEP_BELOW
+    edge = 0.1e-6 * (trip - low) / (regulated - low)
+    hold = 20.1e-6 + 0.5e-6 * tdg - 2 * edge
+    waves = {
+        "slow": f"0 {regulated:.6g} 20u {regulated:.6g} 30u {0.98 * regulated:.6g} "
+                f"430u {0.94 * regulated:.6g} 450u 0.85",
+        "step": f"0 {regulated:.6g} 20u {regulated:.6g} 21u {low:.6g}",
+        "dip": f"0 {regulated:.6g} 20u {regulated:.6g} 20.1u {low:.6g} {hold:.6g} {low:.6g} "
+               f"{hold + 0.1e-6:.6g} {regulated:.6g}",
+    }
+
+    # in ON with the follower off (HDR_B high) and the bleeder off, as the detector sees VOUT
+    lines = ["Vdd vdd 0 {vdd}", "Von on 0 {vdd}", "Voff off 0 0",
+             "Varm arm 0 pwl(0 0 10u 0 10.01u {vdd})"]
+    for name, wave in waves.items():
+        lines += [f"V{name} force_{name} 0 pwl({wave})", f"R{name} force_{name} vout_{name} 1k",
+                  f"N{name} vdd 0 vout_{name} fb_{name} fb_{name} on on off on off on off "
+                  f"handoff_{name} arm bor_{name} retreg_fit"]
+    lines += [f'.include "{run.folder / "retreg_params.spice"}"', f'.include "{CARD}"']
+    lines += run.control([
+        "save v(vdd) v(arm) v(vout_slow) v(bor_slow) v(bor_step) v(bor_dip) v(nslow#brown) "
+        "v(nstep#brown) v(nstep#deglitch)",
+        "tran 0.02u 460u 0 0.05u",
+        "meas tran vdd_v find v(vdd) at=1u",
+        "let half = 0.5*vdd_v",
+        "meas tran arm_min min v(arm) from=11u to=460u",
+        "meas tran brown_reg max v(nslow#brown) from=11u to=20u",
+        "meas tran bor_reg max v(bor_slow) from=0 to=20u",
+        "meas tran trip_v find v(vout_slow) when v(nslow#brown)=0.5 rise=1 td=20u",
+        "meas tran t_brown when v(nstep#brown)=0.5 rise=1 td=20u",
+        "meas tran t_elapsed when v(nstep#deglitch)=1 rise=1 td=20u",
+        "meas tran t_bor when v(bor_step)=$&half rise=1 td=20u",
+        "meas tran dip_bor max v(bor_dip) from=20u to=50u",
+        "let delay_us = (t_bor - 20e-6)*1e6",
+        "let tdg_us = (t_elapsed - t_brown)*1e6",
+        "let short_dip = dip_bor gt half",
+        *[f'echo "{name} = $&{name}"' for name in (
+            "vdd_v", "arm_min", "brown_reg", "bor_reg", "trip_v", "delay_us", "tdg_us",
+            "short_dip")]])
+    values = fit.read_values(run.simulate("model_bor", lines, transistors=False))
+    fit.need(values, "vdd_v", "arm_min", "brown_reg", "bor_reg", "trip_v", "delay_us", "tdg_us",
+             "short_dip")
+    return values
+
+
 # ---------------------------------------------------------------------------------------------------
 # figures
 # ---------------------------------------------------------------------------------------------------
@@ -398,12 +462,29 @@ def vref_step_ratio(model_step, tr_step):
     return model_step / tr_step
 
 
-def judged_figures(vout, settled, psrr_curve, model_psrr, model_cycle, tr_cycle):
+def vbo_figure(model, bench):
+    """State and figure of V_BO: the model's trip point on the slow fall against the bor bench's.
+    The model's detector must be armed, with its comparator and BOR low before the fall."""
+    vdd, arm, brown, bor, trip = fit.need(model, "vdd_v", "arm_min", "brown_reg", "bor_reg",
+                                          "trip_v")
+    tr_trip, = fit.need(bench, "bor_trip_v")
+    if not (arm > 0.9 * vdd and brown < 0.1 and bor < 0.1 * vdd):
+        raise fit.FitError(f"the model's detector is not armed and clear before the fall (ARM "
+                           f"{arm:.3g} V, comparator {brown:.3g}, BOR {bor:.3g} V)")
+    difference = trip - tr_trip
+    return [f"state: slow fall of VOUT, model ARM {arm:.3g} V, comparator {brown:.2g} and BOR "
+            f"{bor:.2g} V before it",
+            f"vbo_err_mv = {abs(difference) * 1e3:.4f}  (model {trip:.5f} V, bor bench "
+            f"{tr_trip:.5f} V, model {difference * 1e3:+.4f} mV)"]
+
+
+def judged_figures(vout, settled, psrr_curve, model_psrr, model_cycle, tr_cycle, detector):
     """The lines of the figures that the sign-off judges, each after the state it was taken in.
 
     vout: {load: record of vout_runs}; settled: {load: settled wake difference in V}; psrr_curve:
     (model - transistors in dB, frequency); model_psrr: values of the model's PSRR run;
-    model_cycle, tr_cycle: values of the two PD-cycle runs.
+    model_cycle, tr_cycle: values of the two PD-cycle runs; detector: values of the model's
+    detector run and of the bor bench.
     """
     lines = []
     load, difference = vout_error(vout)
@@ -432,7 +513,7 @@ def judged_figures(vout, settled, psrr_curve, model_psrr, model_cycle, tr_cycle)
     lines.append(f"state: PD cycles, model handoff {handoff:.3g} V at the third")
     lines.append(f"vref_step_ratio = {vref_step_ratio(model_step, tr_step):.4f}  (model "
                  f"{model_step:.4g} uV, transistors {tr_step:.4g} uV per PD cycle)")
-    return lines
+    return lines + vbo_figure(*detector)
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -479,11 +560,17 @@ def main():
     say("vout_step_uv_model", model_cycle["drift_uv"])
     say("vout_step_uv_tr", tr_cycle["drift_uv"])
 
+    bor = extra["bor"]
+    model_bor = detector_runs(run, bor)
+    for name in ("trip_v", "delay_us", "tdg_us", "short_dip"):
+        say(f"bor_{name}_model", model_bor[name])
+        say(f"bor_{name}_tr", *fit.need(bor, f"bor_{name}"), "benches/bor.sp")
+
     print("cpu of each run (s): " + ", ".join(f"{name} {used:.1f}" for name, used in run.cpu_runs.items()))
     print(f"cpu_s = {time.process_time() - start + run.cpu:.1f}")
 
     for line in judged_figures(vout, settled, (curve_difference, at), model_psrr, model_cycle,
-                               tr_cycle):
+                               tr_cycle, (model_bor, bor)):
         print(line)
 
 

@@ -196,6 +196,63 @@ def fit_follower(vgs, vds, current, vt, low=1e-6, high=1e-3):
             "sigma": float(sigma)}, {"follower_log": rms}
 
 
+# ---- brown-out detector
+
+# the bor bench's step: VOUT from regulation to its trip point less 50 mV in 1 us
+BOR_STEP_TIME = 1e-6
+BOR_STEP_BELOW = 0.05
+
+
+def fit_detector(bench, k_bo, beta, tau_tap):
+    """The detector's parameters from the bor bench's figures (bench, {name: value}), the divider's
+    BO tap k_bo and FB tap beta, and the model's tap delay tau_tap. Returns the parameters and the
+    detector's current with EN low (A).
+
+    t_bor is what is left of the step's lag (start to the comparator's output) once VOUT has
+    crossed the trip point and the tap has followed; the model's first-order comparator crosses
+    half its swing after t_bor ln 2.
+    """
+    trip, margin, offset, iq, lag, tdg, pd = need(
+        bench, "bor_trip_v", "bor_margin_pct", "bor_offset_mv", "bor_iq_na", "bor_lag_us",
+        "bor_tdg_us", "bor_pd_na")
+    if not beta < k_bo < 1:
+        raise FitError(f"the BO tap ({k_bo:.5f}) is not between FB ({beta:.5f}) and VOUT")
+    if not 0 < margin < 100:
+        raise FitError(f"the trip point is {margin:g}% below the regulated VOUT")
+    if not (tdg > 0 and iq >= 0 and pd >= 0):
+        raise FitError(f"a detector figure has the wrong sign: t_dg {tdg:g} us, current in ON "
+                       f"{iq:g} nA, with EN low {pd:g} nA")
+    regulated = trip / (1 - margin / 100)
+    crossing = BOR_STEP_TIME * (regulated - trip) / (regulated - trip + BOR_STEP_BELOW)
+    t_bor = (lag * 1e-6 - crossing - tau_tap) / math.log(2)
+    if not t_bor > 0:
+        raise FitError(f"the comparator's lag ({lag:g} us) is shorter than the step's crossing "
+                       f"({crossing * 1e6:.3g} us) and the tap's delay ({tau_tap * 1e6:.3g} us)")
+    return {"k_bo": float(k_bo), "v_bor": offset * 1e-3, "t_bor": float(t_bor), "t_dg": tdg * 1e-6,
+            "i_bor": iq * 1e-9}, pd * 1e-9
+
+
+def fit_detector_load(values, frequency=1e3):
+    """The detector's load on the hold from its block run: the charges of its state function
+    Q = q_bor_en en + q_bor_low d + q_bor_cross en d (d, the decision, 1 while VOUT is low) from
+    the charges moved at its enable with d = 1 (q_on), at d falling with EN high (q_flip), at its
+    disable with d = 0 (q_off) and at d rising with EN low (q_drop); and r_bor and c_bor in series
+    from the admittance (y_bor_re + j y_bor_im) that VDD sees into the hold at frequency. The
+    residuals are the net charge of the whole cycle, which the state function takes as zero, and
+    how far the admittance into BO (y_bo_re + j y_bo_im) is from the hold's, which the model takes
+    as equal."""
+    q_on, q_flip, q_off, q_drop, real, imaginary, bo_real, bo_imaginary = need(
+        values, "q_on", "q_flip", "q_off", "q_drop", "y_bor_re", "y_bor_im", "y_bo_re", "y_bo_im")
+    impedance = 1 / complex(real, imaginary)
+    if not (impedance.real > 0 and impedance.imag < 0):
+        raise FitError(f"the supply's path into the hold is not a resistor and a capacitor in "
+                       f"series ({real:.3g} + j{imaginary:.3g} S)")
+    params = {"q_bor_en": -q_off, "q_bor_low": q_drop, "q_bor_cross": q_on + q_off,
+              "c_bor": -1 / (2 * math.pi * frequency * impedance.imag), "r_bor": impedance.real}
+    bo_share = abs(complex(bo_real, bo_imaginary) / complex(real, imaginary) - 1)
+    return params, {"bor_cycle_c": q_on + q_flip + q_off + q_drop, "bor_coupling_bo_rel": bo_share}
+
+
 # ---- comparisons
 
 def worst_difference(pairs):

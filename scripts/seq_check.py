@@ -6,15 +6,19 @@
 as a table (ngspice wrdata, one time column, vector names on the first line).
 
 Usage: seq_check.py EVENTS.vcd VOUT.txt [EVENTS.vcd VOUT.txt ...] [--cycles]
+       [--detector retreg_params.spice --vdd V]
 
 A reference of the state table runs on the CLK, PD and HANDOFF that the sequencer saw, and the
-sequencer's outputs are held to it. Several runs (segments of one long stimulus) are checked each
-against its own final VOUT and counted together. Prints the state line and `errors = N`; with
---cycles, the spread of VOUT at READY as well. Exits 1 on a missing or unreadable file.
+sequencer's outputs are held to it. BOR is held to the forced dips of VOUT (DIP), judged with the
+model's t_dg and V_BO from its fitted parameters. Several runs (segments of one long stimulus) are
+checked each against its own final VOUT and counted together. Prints the state line and
+`errors = N`; with --cycles, the spread of VOUT at READY as well. Exits 1 on a missing or unreadable
+file.
 """
 
 import argparse
 import itertools
+import re
 import sys
 
 import numpy as np
@@ -47,7 +51,19 @@ OFF_WITHIN = 5e-9
 # A HANDOFF or PD-release event this close to a CLK edge may be sampled either way
 AMBIGUOUS = 2e-12
 AMBIGUOUS_MOST = 8
-SIGNALS = ["clk", "pd", "handoff", "done"] + OUTPUTS
+SIGNALS = ["clk", "pd", "handoff", "done", "bor", "dip"] + OUTPUTS
+
+# Brown-out detector. A dip of at least LONG_DIP t_dg must set BOR within t_dg + BOR_SET_MOST of its
+# start (the detector's delay budget), one of at most SHORT_DIP t_dg must not, and BOR may rise no
+# sooner than t_dg into a dip. READY falling clears it within BOR_CLEAR_WITHIN (the model's latch
+# time is 10 ns). VOUT is read from DIP_SETTLE into a dip, and is not held to its band from a dip's
+# start until DIP_RECOVERY after its end, while the amplifier winds VG back down.
+LONG_DIP = 1.5
+SHORT_DIP = 0.6
+BOR_SET_MOST = 3e-6
+BOR_CLEAR_WITHIN = 20e-9
+DIP_SETTLE = 50e-9
+DIP_RECOVERY = 40e-6
 
 
 class WaveformError(Exception):
@@ -167,6 +183,31 @@ def load(vcd_path, vout_path):
     return Waves(read_vcd(vcd_path), *read_vout(vout_path))
 
 
+def read_detector(path, vdd):
+    """(t_dg, V_BO) of the model from its fitted parameters (`.param retreg_NAME=value` lines):
+    V_BO = (vref0 + k_line (VDD - 1.8) + v_bor) / k_bo."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise WaveformError(f"{path}: {error}") from error
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*\.param\s+retreg_(\w+)\s*=\s*(\S+)\s*$", line, re.I)
+        if match:
+            try:
+                values[match[1].lower()] = float(match[2])
+            except ValueError:
+                raise WaveformError(f"{path}: unreadable line {line.strip()!r}") from None
+    missing = [name for name in ("t_dg", "vref0", "k_line", "v_bor", "k_bo")
+               if name not in values or not np.isfinite(values[name])]
+    if missing:
+        raise WaveformError(f"{path}: no {', '.join(missing)}")
+    if not (values["t_dg"] > 0 and 0 < values["k_bo"] < 1):
+        raise WaveformError(f"{path}: t_dg {values['t_dg']:g} s, k_bo {values['k_bo']:g}")
+    v_bo = (values["vref0"] + values["k_line"] * (vdd - 1.8) + values["v_bor"]) / values["k_bo"]
+    return values["t_dg"], v_bo
+
+
 # ---------------------------------------------------------------------------------------------------
 # Reference
 # ---------------------------------------------------------------------------------------------------
@@ -233,7 +274,8 @@ def state_at(timeline, times):
 # Checks
 # ---------------------------------------------------------------------------------------------------
 
-def check(waves):
+def check(waves, detector=None):
+    """The run held to the state table and, with detector = (t_dg, V_BO), BOR to the dips."""
     edges = waves.rises("clk")
     pd_rises = waves.rises("pd")
     pd_falls = waves.falls("pd")
@@ -267,9 +309,105 @@ def check(waves):
             best = result
     best["ambiguous_edges"] = len(close)
     moves = unclocked_moves(waves, edges, pd_rises)
-    best["failures"] = sorted(best["failures"] + moves)
-    best["errors"] += len(moves)
+    bor_failures, best["bor"] = brown_out(waves, detector)
+    best["failures"] = sorted(best["failures"] + moves + bor_failures)
+    best["errors"] += len(moves) + len(bor_failures)
     return best
+
+
+def dips(waves):
+    """(start, end) of every forced dip of VOUT (DIP high)."""
+    falls = waves.falls("dip")
+    found = []
+    for start in waves.rises("dip"):
+        later = falls[falls > start]
+        found.append((float(start), float(later[0]) if len(later) else float(waves.end)))
+    return found
+
+
+def in_dip_recovery(waves, times):
+    """Times from a dip's start to DIP_RECOVERY after its end."""
+    times = np.asarray(times)
+    inside = np.zeros(times.shape, dtype=bool)
+    for start, end in dips(waves):
+        inside |= (times >= start) & (times <= end + DIP_RECOVERY)
+    return inside
+
+
+def brown_out(waves, detector):
+    """BOR held to the dips of VOUT: (failures, what the run showed). BOR may be high only from
+    t_dg into a long dip in ON until BOR_CLEAR_WITHIN after READY next falls, and must be high from
+    t_dg + BOR_SET_MOST into it until READY falls. A dip that cannot be judged (not in ON, VOUT not
+    below V_BO, neither long nor short, or no detector given) is listed in 'unjudged'."""
+    failures = []
+    shown = {"long": 0, "short": 0, "cleared": 0, "wakes_after_clear": 0, "vout_in_dips": [],
+             "unjudged": [], "rises": len(waves.rises("bor"))}
+    ready_rises, ready_falls = waves.rises("ready"), waves.falls("ready")
+    allowed, required = [], []
+    for start, end in dips(waves):
+        where = f"dip at {start * 1e6:.3f} us"
+        if waves.at("ready", start)[0] != 1 or np.any((ready_falls > start) & (ready_falls <= end)):
+            shown["unjudged"].append(f"{where} is not in ON")
+            continue
+        if detector is None:
+            shown["unjudged"].append(f"{where}: no t_dg and V_BO to judge it")
+            continue
+        t_dg, v_bo = detector
+        inside = (waves.vout_time >= start + DIP_SETTLE) & (waves.vout_time <= end)
+        if not np.any(inside):
+            shown["unjudged"].append(f"{where}: no VOUT sample in it")
+            continue
+        highest = float(np.max(waves.vout[inside]))
+        shown["vout_in_dips"].append(highest)
+        if highest >= v_bo:
+            shown["unjudged"].append(f"{where}: VOUT {highest:.4f} V, not below V_BO {v_bo:.4f} V")
+            continue
+        later = ready_falls[ready_falls > end]
+        clear = float(later[0]) if len(later) else float(waves.end)
+        length = end - start
+        if length >= LONG_DIP * t_dg:
+            shown["long"] += 1
+            allowed.append((start, start + t_dg, clear + BOR_CLEAR_WITHIN))
+            required.append((start, length, start + t_dg + BOR_SET_MOST, clear))
+            if len(later):
+                shown["cleared"] += 1
+                shown["wakes_after_clear"] += int(np.sum(ready_rises > clear))
+        elif length <= SHORT_DIP * t_dg:
+            shown["short"] += 1
+        else:
+            shown["unjudged"].append(f"{where}: {length * 1e6:.2f} us is neither short nor long "
+                                     f"against t_dg {t_dg * 1e6:.2f} us")
+
+    # BOR high only inside an allowed window
+    changes, values = waves.signals["bor"]
+    ends = np.append(changes[1:], waves.end)
+    for t, value, until in zip(changes, values, ends):
+        if value == 0 or t >= waves.end:
+            continue
+        if value < 0:
+            failures.append((float(t), "BOR unknown"))
+            continue
+        window = next(((start, first, last) for start, first, last in allowed
+                       if start <= t < last), None)
+        if window is None:
+            failures.append((float(t), "BOR high with no long dip of VOUT in ON"))
+        elif t < window[1]:
+            failures.append((float(t), f"BOR rose {(t - window[0]) * 1e6:.3f} us into a dip, "
+                                       "sooner than t_dg"))
+        elif until > window[2]:
+            failures.append((float(window[2]), "BOR still high after READY fell"))
+
+    # BOR high through each required window
+    for start, length, first, last in required:
+        if first >= last:
+            shown["unjudged"].append(f"dip at {start * 1e6:.3f} us: READY fell before BOR was due")
+            continue
+        later = values[(changes > first) & (changes < last)]
+        held = waves.at("bor", first)[0] == 1 and np.all(later == 1)
+        if not held:
+            failures.append((float(first), f"BOR low {(first - start) * 1e6:.2f} us after a dip of "
+                                           f"{length * 1e6:.2f} us began, before READY fell"))
+    return failures, shown
 
 
 def unclocked_moves(waves, edges, pd_rises):
@@ -359,7 +497,8 @@ def check_against(waves, edges, pd_rises, pd_falls, timeline, marks):
                 fail(t, f"VOUT {v:.4f} V at READY, final {vout_final:.4f} V")
             later = ready_falls[ready_falls > t]
             end = later[0] if len(later) else waves.end
-            span = (waves.vout_time >= t) & (waves.vout_time <= end)
+            span = (waves.vout_time >= t) & (waves.vout_time <= end) \
+                & ~in_dip_recovery(waves, waves.vout_time)
             worst = float(np.max(np.abs(waves.vout[span] - vout_final), initial=0.0))
             if worst > band:
                 fail(t, f"VOUT {worst * 1e3:.1f} mV from final while READY was high")
@@ -412,6 +551,8 @@ def combine(results):
         "vout_at_ready": [v for result in results for v in result["vout_at_ready"]],
         "vout_finals": finals,
         "vout_final": None if None in finals else float(np.mean(finals)),
+        "bor": {key: sum((result["bor"][key] for result in results), [] if key in LISTED else 0)
+                for key in results[0]["bor"]},
     }
     for key in ("ready_rises", "on_entries", "ambiguous_edges", "end"):
         combined[key] = sum(result[key] for result in results)
@@ -441,10 +582,13 @@ def edge_cuts(result):
     return found
 
 
+LISTED = ("vout_in_dips", "unjudged")
+
+
 def coverage(result, edge_cases=False):
     """What the run left out: a state not visited, PD not cut into a state in both clock halves
-    (and, with edge_cases, each cut of EDGE_CUTS in both halves), no final VOUT, or events too
-    close to call."""
+    (and, with edge_cases, each cut of EDGE_CUTS in both halves and the detector's dips), no final
+    VOUT, events too close to call, or a dip that could not be judged."""
     if "too_close" in result:
         return [f"{result['too_close']} HANDOFF or PD events at a CLK edge, more than "
                 f"{AMBIGUOUS_MOST} to try both ways"]
@@ -459,6 +603,15 @@ def coverage(result, edge_cases=False):
             for clk_high, n in zip((True, False), counts):
                 if n == 0:
                     missing.append(f"no PD cut in {name} with CLK {'high' if clk_high else 'low'}")
+    bor = result["bor"]
+    missing += bor["unjudged"]
+    if edge_cases:
+        for key, what in (("long", "no long dip of VOUT in ON"),
+                          ("short", "no short dip of VOUT in ON"),
+                          ("cleared", "no READY fall after a long dip"),
+                          ("wakes_after_clear", "no wake after BOR was cleared")):
+            if bor[key] == 0:
+                missing.append(what)
     for final in result.get("vout_finals", [result["vout_final"]]):
         if final is None:
             missing.append(f"no final VOUT (ON for {FINAL_ON_LEAST * 1e6:.0f} us at the end)")
@@ -488,6 +641,8 @@ def report(result, cycles=False):
         final = f"vout_final = {finals[0]:.5f}"
     else:
         final = f"vout_final_min = {min(finals):.5f} vout_final_max = {max(finals):.5f}"
+    bor = result["bor"]
+    in_dips = f"{max(bor['vout_in_dips']):.4f} V" if bor["vout_in_dips"] else "none"
     lines = [
         f"state: visits {visits}",
         f"state: PD cuts with CLK high/low {cut_counts}",
@@ -496,6 +651,9 @@ def report(result, cycles=False):
         f"state: ready_rises = {result['ready_rises']} settle_ends = {result['on_entries']} "
         f"{final} ambiguous_edges = {result['ambiguous_edges']} "
         f"end_us = {result['end'] * 1e6:.1f}",
+        f"state: BOR dips long = {bor['long']} short = {bor['short']} highest VOUT in a dip = "
+        f"{in_dips} bor_rises = {bor['rises']} cleared = {bor['cleared']} "
+        f"wakes_after_clear = {bor['wakes_after_clear']}",
     ]
     lines += [f"failed at {t * 1e6:.3f} us: {what}" for t, what in result["failures"][:20]]
     if len(result["failures"]) > 20:
@@ -515,18 +673,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("files", nargs="+", metavar="EVENTS.vcd VOUT.txt")
     parser.add_argument("--cycles", action="store_true")
+    parser.add_argument("--detector", metavar="retreg_params.spice")
+    parser.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
     if len(args.files) % 2:
         print("seq_check: files come in pairs of events and VOUT", file=sys.stderr)
         return 1
+    if (args.detector is None) != (args.vdd is None):
+        print("seq_check: --detector and --vdd go together", file=sys.stderr)
+        return 1
     results = []
-    for events, vout in zip(args.files[::2], args.files[1::2]):
-        try:
-            waves = load(events, vout)
-        except WaveformError as error:
-            print(f"seq_check: {error}", file=sys.stderr)
-            return 1
-        results.append(check(waves))
+    try:
+        detector = read_detector(args.detector, args.vdd) if args.detector else None
+        for events, vout in zip(args.files[::2], args.files[1::2]):
+            results.append(check(load(events, vout), detector))
+    except WaveformError as error:
+        print(f"seq_check: {error}", file=sys.stderr)
+        return 1
     for line in report(combine(results), args.cycles):
         print(line)
     return 0

@@ -86,4 +86,6 @@ else
   done
 fi
 
-python3 scripts/seq_check.py "${files[@]}" "$@"
+# BOR is judged with the model's t_dg and V_BO at the corner's supply
+python3 scripts/seq_check.py "${files[@]}" --detector "$out/retreg_params.spice" \
+  --vdd "${SIGNOFF_VDD:?SIGNOFF_VDD is not set}" "$@"

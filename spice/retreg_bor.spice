@@ -3,23 +3,30 @@
 *------------------------------------------------------------------------------
 .subckt retreg_bor VDD VSS EN ARM BO VREFH BOR VBP VBN
 
-* Capacitors marked "wire" are estimated wire loads. Every PMOS is at least l=0.5: a pfet_01v8 of
-* l=0.15 leaks about 20 nA a device at ff_1v98_70c with its gate off (0.24 nA at tt), four times
-* the block's budget with EN low.
+* Every PMOS is at least l=0.5: a pfet_01v8 of l=0.15 leaks about 20 nA a device at ff_1v98_70c
+* with its gate off (0.24 nA at tt), four times the block's budget with EN low.
 
 * ---- local enable inverter
 XIEN enable_b EN VDD VSS retreg_bor_inv
 
 * ---- first stage: pfet_01v8 pair, NMOS mirror load
-* tail: switch, then three P units in series, about IU/3 (83 nA at tt): with IU/4 the first stage
-* took 2.5 us to swing its output after a 50 mV step at VOUT (tt_1v80_27c), too near t_dg + 3 us
+* tail: switch, then two strings of five P units in series, 0.4 IU (100 nA at tt). With IU/4 the
+* first stage took 2.5 us to swing its output after a 50 mV step at VOUT (tt_1v80_27c); with IU/3
+* and the drawn wiring on first, bor_lag_us was 2.98 us at ss_1v62_0c against its 3 us.
 XMTS tail_switch enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT1 tail1 VBP tail_switch VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT2 tail2 VBP tail1 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT3 common VBP tail2 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTA1 tA1 VBP tail_switch VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTA2 tA2 VBP tA1 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTA3 tA3 VBP tA2 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTA4 tA4 VBP tA3 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTA5 common VBP tA4 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTB1 tB1 VBP tail_switch VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTB2 tB2 VBP tB1 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTB3 tB3 VBP tB2 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTB4 tB4 VBP tB3 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTB5 common VBP tB4 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair: six units w=4 l=4 a side (96 um2, sigma(Vth) 0.60 mV a side, 0.85 mV across the
-* pair), weak inversion at IU/6 a side. The diode side is the VREFH side, so the node that swings
+* pair), weak inversion at 0.2 IU a side. The diode side is the VREFH side, so the node that swings
 * (first) hangs on BO's devices.
 * The pair sits in a well of its own, fed from VDD through an RC filter (below). With the well on
 * VDD, the gate-to-bulk capacitance of BO's devices (about 250 fF in weak inversion) coupled a 0.3 V
@@ -73,9 +80,9 @@ XMS1 second1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 XMS2 second2 VBP second1 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS3 second3 VBP second2 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS4 second VBP second3 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* XMSN: smallest gate that sinks IU/4 with first at 0.5 V; at w=1 l=1 its gate was a fifth of first's
-* capacitance
-XMSN second first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* XMSN: low-threshold, so it sinks IU/4 with first near 0.3 V and the first stage swings less; at
+* w=1 l=1 (nfet_01v8) its gate was a fifth of first's capacitance
+XMSN second first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * EN low holds second high, the no-brown-out level
 XMSU second EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
@@ -107,14 +114,6 @@ XNQB flag_b set flag VDD VSS retreg_bor_nor2
 * ---- output: kit buffer from VDD
 XBUF flag VSS VSS VDD VDD BOR sky130_fd_sc_hd__buf_2
 
-* wire: estimated routing
-CWBO BO VSS 20f
-CWVR VREFH VSS 20f
-CWCM common VSS 5f
-CWFI first VSS 5f
-CWSE second VSS 5f
-CWDL delay VSS 5f
-CWFL flag VSS 5f
 .ends retreg_bor
 
 * Static inverter: nfet w=0.42, pfet w=0.84, both l=0.5 for low leakage.

@@ -26,7 +26,7 @@ def test_model_circuit_replaces_the_core(tmp_path):
     text = "\n".join(lines)
     assert "retreg_core.spice" not in text
     assert ".control" not in text and "echo" not in text
-    assert "NDUT vdd 0 vout fb inn ven ven ven 0 0 0 ven handoff retreg_fit" in lines
+    assert "NDUT vdd 0 vout fb inn ven ven ven 0 0 0 ven handoff 0 bor retreg_fit" in lines
     assert not any(line.upper().startswith("XDUT") for line in lines)
     assert f'.include "{ROOT / "benches" / "rail.spice"}"' in lines
     assert lines[-2:] == [f'.include "{tmp_path / "retreg_params.spice"}"', f'.include "{bench.CARD}"']
@@ -227,9 +227,16 @@ def judged(**changes):
         "model_psrr": {"vg": 1.24, "handoff_v": 1.8, "vdd_v": 1.8},
         "model_cycle": {"vref_drift_uv": 16.9, "handoff_v": 1.8},
         "tr_cycle": {"vref_drift_uv": 20.0},
+        "detector": (detector_values(), {"bor_trip_v": 0.96208}),
     }
     arguments.update(changes)
     return bench.judged_figures(**arguments)
+
+
+def detector_values(**changes):
+    values = {"vdd_v": 1.8, "arm_min": 1.8, "brown_reg": 1e-9, "bor_reg": 2e-6, "trip_v": 0.96251}
+    values.update(changes)
+    return values
 
 
 def test_judged_figures_known_answers():
@@ -241,8 +248,9 @@ def test_judged_figures_known_answers():
     assert values["wake_settled_err_mv"] == pytest.approx(1.20)
     assert values["psrr_curve_err_db"] == pytest.approx(4.14)
     assert values["vref_step_ratio"] == pytest.approx(0.845)
+    assert values["vbo_err_mv"] == pytest.approx(0.43)
     # every figure follows a state line
-    for name in ("vout_err_mv", "psrr_curve_err_db", "vref_step_ratio"):
+    for name in ("vout_err_mv", "psrr_curve_err_db", "vref_step_ratio", "vbo_err_mv"):
         k = next(i for i, line in enumerate(lines) if line.startswith(name))
         assert any(line.startswith("state: ") for line in lines[:k])
 
@@ -259,7 +267,30 @@ def test_judged_figures_need_the_model_regulating():
     {"model_cycle": {"handoff_v": 1.8}},
     {"tr_cycle": {}},
     {"model_psrr": {"vg": 1.24, "vdd_v": 1.8}},
+    {"detector": (detector_values(), {"bor_trip_v": float("nan")})},
+    {"detector": (detector_values(), {})},
 ])
 def test_judged_figures_missing_value_fails(changes):
     with pytest.raises(fit.FitError, match="missing"):
         judged(**changes)
+
+
+def test_vbo_figure_either_side():
+    lines = bench.vbo_figure(detector_values(trip_v=0.95908), {"bor_trip_v": 0.96208})
+    assert lines[0].startswith("state: ")
+    assert lines[1].startswith("vbo_err_mv = 3.0000  (")
+    assert "model -3.0000 mV" in lines[1]
+
+
+@pytest.mark.parametrize("changes", [{"arm_min": 0.3}, {"brown_reg": 0.4}, {"bor_reg": 0.9}])
+def test_vbo_figure_needs_the_detector_armed_and_clear(changes):
+    with pytest.raises(fit.FitError, match="armed and clear"):
+        bench.vbo_figure(detector_values(**changes), {"bor_trip_v": 0.96208})
+
+
+@pytest.mark.parametrize("name", ["trip_v", "arm_min", "brown_reg", "bor_reg"])
+def test_vbo_figure_missing_model_value_fails(name):
+    values = detector_values()
+    del values[name]
+    with pytest.raises(fit.FitError, match=name):
+        bench.vbo_figure(values, {"bor_trip_v": 0.96208})

@@ -185,6 +185,79 @@ def test_follower_no_current_fails():
         fit.fit_follower(vgs, vds, current * 1e-9, vt)
 
 
+# ---- brown-out detector
+
+def bor_figures(**changes):
+    """Figures of a bor bench: trip at 0.96 V, 4% below a regulated 1.00 V, so the 1 us step to
+    0.91 V crosses it 4/9 us in; the lag leaves 1 us of comparator time constant after a 0.1 us tap."""
+    values = {"bor_trip_v": 0.96, "bor_margin_pct": 4.0, "bor_offset_mv": -0.31, "bor_iq_na": 82.7,
+              "bor_lag_us": 4 / 9 + 0.1 + math.log(2), "bor_tdg_us": 1.96, "bor_pd_na": 0.044}
+    values.update(changes)
+    return values
+
+
+def test_detector_known_answer():
+    found, off = fit.fit_detector(bor_figures(), 53 / 114, 51 / 114, 0.1e-6)
+    assert found == {"k_bo": pytest.approx(53 / 114), "v_bor": pytest.approx(-0.31e-3),
+                     "t_bor": pytest.approx(1e-6), "t_dg": pytest.approx(1.96e-6),
+                     "i_bor": pytest.approx(82.7e-9)}
+    assert off == pytest.approx(0.044e-9)
+
+
+@pytest.mark.parametrize("name", ["bor_trip_v", "bor_offset_mv", "bor_lag_us", "bor_tdg_us",
+                                  "bor_iq_na", "bor_pd_na"])
+def test_detector_missing_figure_fails(name):
+    values = bor_figures()
+    del values[name]
+    with pytest.raises(fit.FitError, match=name):
+        fit.fit_detector(values, 53 / 114, 51 / 114, 0.1e-6)
+    values[name] = float("nan")
+    with pytest.raises(fit.FitError, match=name):
+        fit.fit_detector(values, 53 / 114, 51 / 114, 0.1e-6)
+
+
+@pytest.mark.parametrize("k_bo, changes, message", [
+    (49 / 114, {}, "BO tap"),
+    (53 / 114, {"bor_lag_us": 0.5}, "lag"),
+    (53 / 114, {"bor_tdg_us": -1.0}, "wrong sign"),
+    (53 / 114, {"bor_margin_pct": -1.0}, "below the regulated"),
+])
+def test_detector_impossible_figures_fail(k_bo, changes, message):
+    with pytest.raises(fit.FitError, match=message):
+        fit.fit_detector(bor_figures(**changes), k_bo, 51 / 114, 0.1e-6)
+
+
+def test_detector_load_known_answer():
+    # 110 fF in series with 470 Mohm, seen at 1 kHz
+    omega = 2 * math.pi * 1e3
+    admittance = 1 / (470e6 + 1 / (1j * omega * 110e-15))
+    values = {"q_on": 22.1e-15, "q_flip": 0.7e-15, "q_off": -17.0e-15, "q_drop": -5.8e-15,
+              "y_bor_re": admittance.real, "y_bor_im": admittance.imag,
+              "y_bo_re": 1.1 * admittance.real, "y_bo_im": 1.1 * admittance.imag}
+    found, residual = fit.fit_detector_load(values)
+    assert found == {"q_bor_en": pytest.approx(17.0e-15), "q_bor_low": pytest.approx(-5.8e-15),
+                     "q_bor_cross": pytest.approx(5.1e-15), "c_bor": pytest.approx(110e-15),
+                     "r_bor": pytest.approx(470e6)}
+    assert residual == {"bor_cycle_c": pytest.approx(0.0, abs=1e-20),
+                        "bor_coupling_bo_rel": pytest.approx(0.1)}
+    # the state function gives back the charge as the decision falls with EN high
+    assert -(found["q_bor_low"] + found["q_bor_cross"]) == pytest.approx(values["q_flip"])
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"q_drop": float("nan")}, "q_drop"),
+    ({"y_bo_im": float("nan")}, "y_bo_im"),
+    ({"y_bor_im": -6.2e-10}, "series"),
+    ({"y_bor_re": -2.0e-10}, "series"),
+])
+def test_detector_load_bad_run_fails(changes, message):
+    values = {"q_on": 22.1e-15, "q_flip": 0.7e-15, "q_off": -17.0e-15, "q_drop": -5.8e-15,
+              "y_bor_re": 2.0e-10, "y_bor_im": 6.2e-10, "y_bo_re": 2.0e-10, "y_bo_im": 6.2e-10}
+    values.update(changes)
+    with pytest.raises(fit.FitError, match=message):
+        fit.fit_detector_load(values)
+
+
 # ---- comparisons
 
 def test_worst_difference_both_orders():

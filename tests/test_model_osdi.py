@@ -24,6 +24,9 @@ PARAMETERS = {
     "v_os": -3.45e-4, "c_c": 12.4e-12, "g_pd": 4.45e-4, "k_pass": 6.22e-5, "v_t": 0.1235,
     "n": 1.163, "lambda": 0.597, "sigma": 0.0207, "r_bld": 400e3, "r_div": 5e6,
     "beta": 0.44743, "c_fb": 75e-15, "i_q": 2.06e-6, "i_ss": 258e-9, "i_pd": 1.07e-9,
+    "k_bo": 0.46491, "v_bor": -0.31e-3, "t_bor": 1.8e-6, "t_dg": 1.96e-6, "i_bor": 82.7e-9,
+    "q_bor_en": 17e-15, "q_bor_low": -5.8e-15, "q_bor_cross": 5.1e-15, "c_bor": 110e-15,
+    "r_bor": 470e6,
 }
 VDD = 1.8
 VOUT = 1.0
@@ -51,7 +54,7 @@ def operating_points(folder, card):
     deck += [
         f"Vdd vdd 0 {VDD}", f"Vout vout 0 {VOUT}", "Vinn inn 0 0",
         f"Von on 0 {VDD}", "Voff off 0 0",
-        "NDUT vdd 0 vout fb inn on on off off off off off handoff retreg_fit",
+        "NDUT vdd 0 vout fb inn on on off off off off off handoff off bor retreg_fit",
         ".control", f"pre_osdi {bench.OSDI}", "set wr_singlescale", "set wr_vecnames",
         "dc Vinn -0.03 0 0.002", "wrdata points.txt v(ndut#vg) i(vout) v(ndut#latch) v(ndut#ramp) v(ndut#vref)", ".endc", ".end"]
     (folder / "points.sp").write_text("\n".join(deck) + "\n")
@@ -90,7 +93,42 @@ def test_compiled_model_follows_the_fit_equations(tmp_path):
     assert current[on] == pytest.approx(expected[on], rel=1e-3)
 
 
-@pytest.mark.parametrize("name", ["k_line", "sigma", "c_dd", "q_en", "v_os"])
+def test_compiled_detector_sets_after_t_dg_only_when_armed(tmp_path):
+    # VOUT forced from 1.00 V to 0.90 V at 10 us, below V_BO = (vref0 + v_bor)/k_bo = 0.9619 V.
+    # Armed at 2 us, BOR rises after the tap's delay, t_bor ln 2 and t_dg; never armed, it stays
+    # low. ARM starts low because the flag latch holds either state in an operating point.
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    p = PARAMETERS
+    deck = ["* model detector"]
+    deck += [f".param retreg_{name}={value:.9g}" for name, value in p.items()]
+    deck += card_lines()
+    deck += [f"Vdd vdd 0 {VDD}", f"Von on 0 {VDD}", "Voff off 0 0",
+             f"Varm arm 0 pwl(0 0 2u 0 2.01u {VDD})"]
+    for name, arm in (("armed", "arm"), ("clear", "off")):
+        deck += [f"V{name} force_{name} 0 pwl(0 1.0 10u 1.0 10.01u 0.9)",
+                 f"R{name} force_{name} vout_{name} 1k",
+                 f"N{name} vdd 0 vout_{name} fb_{name} fb_{name} on on off on off on off "
+                 f"handoff_{name} {arm} bor_{name} retreg_fit"]
+    deck += [".control", f"pre_osdi {bench.OSDI}", "tran 0.01u 20u 0 0.01u",
+             "meas tran t_set when v(bor_armed)=0.9 rise=1",
+             "meas tran clear_max max v(bor_clear) from=0 to=20u",
+             "meas tran armed_before max v(bor_armed) from=0 to=10u",
+             'echo "t_set = $&t_set"', 'echo "clear_max = $&clear_max"',
+             'echo "armed_before = $&armed_before"', ".endc", ".end"]
+    (tmp_path / "detector.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", "detector.sp"], cwd=tmp_path, capture_output=True,
+                          text=True)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0 and not bench.FATAL.search(log), log[-2000:]
+    values = fit.read_values(log)
+    tap = p["c_fb"] * p["beta"] * (1 - p["beta"]) * p["r_div"]
+    expected = 10e-6 + tap + p["t_bor"] * np.log(2) + p["t_dg"]
+    assert values["t_set"] == pytest.approx(expected, abs=0.1e-6)
+    assert values["armed_before"] < 0.01
+    assert values["clear_max"] < 0.01
+
+
+@pytest.mark.parametrize("name", ["k_line", "sigma", "c_dd", "q_en", "v_os", "t_dg", "v_bor"])
 def test_card_without_a_parameter_fails(tmp_path, name):
     done, path = operating_points(tmp_path, card_lines(leave_out=name))
     log = done.stdout + done.stderr

@@ -11,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import seq_check  # noqa: E402
 
+CASES = Path(__file__).resolve().parent / "cases"
 US = 1e-6
 VOUT_STEP = 100e-9
 ROW = {
@@ -21,7 +22,12 @@ ROW = {
     "ON":     (1, 1, 0, 1, 0, 1, 1),
 }
 OUTPUTS = ["en_bias", "en_amp", "en_ss", "ramp_rst", "hdr_b", "en_bld", "ready"]
-NODES = ["clk", "pd", "handoff"] + OUTPUTS + ["done"]
+NODES = ["clk", "pd", "handoff"] + OUTPUTS + ["done", "bor", "dip"]
+# the model's t_dg and V_BO at typical, and the level that a dip forces
+T_DG = 1.96 * US
+V_BO = 0.962
+DETECTOR = (T_DG, V_BO)
+DIP_LEVEL = V_BO - 0.05
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -48,9 +54,10 @@ def transitions(pairs):
     return np.array([t for t, _ in pairs]), np.array([v for _, v in pairs])
 
 
-def build(end, pd_steps, rows, handoffs, vout=None):
-    """pd_steps [(t, level)], rows [(t, state name)], handoffs [(rise, fall)]: the run's signals,
-    every node 0 at time 0 as in the co-simulation, and VOUT every 100 ns."""
+def build(end, pd_steps, rows, handoffs, vout=None, dips=(), bor=()):
+    """pd_steps [(t, level)], rows [(t, state name)], handoffs [(rise, fall)], dips [(start, end)],
+    bor [(t, level)]: the run's signals, every node 0 at time 0 as in the co-simulation, and VOUT
+    every 100 ns, at DIP_LEVEL in the dips unless vout is given."""
     periods = int(end / US) + 1
     clk = [(0.0, 0)] + [((k + 0.5) * US, 1) for k in range(periods)] \
         + [((k + 1.0) * US, 0) for k in range(periods)]
@@ -62,8 +69,17 @@ def build(end, pd_steps, rows, handoffs, vout=None):
     for i, name in enumerate(OUTPUTS):
         signals[name] = transitions([(0.0, 0)] + [(t, ROW[state][i]) for t, state in rows])
     signals["done"] = transitions([(0.0, 0), (end, 1)])
+    signals["dip"] = transitions([(0.0, 0)] + [(t, level) for start, stop in dips
+                                               for t, level in ((start, 1), (stop, 0))])
+    signals["bor"] = transitions([(0.0, 0)] + list(bor))
     time = np.arange(0, end + VOUT_STEP, VOUT_STEP)
-    return seq_check.Waves(signals, time, np.full_like(time, 1.0) if vout is None else vout(time))
+    if vout is None:
+        level = np.full_like(time, 1.0)
+        for start, stop in dips:
+            level[(time >= start) & (time <= stop)] = DIP_LEVEL
+    else:
+        level = vout(time)
+    return seq_check.Waves(signals, time, level)
 
 
 def one_wake(**changes):
@@ -262,12 +278,16 @@ CUTS = [("OFF", None, 0, False), ("BIAS", "BIAS", 10, False), ("RAMP", "RAMP", 1
         ("BIAS", "BIAS", 10, True), ("SETTLE", "SETTLE", 10, True)]
 
 
-def every_cut(fault=None, cuts=CUTS):
+def every_cut(fault=None, cuts=CUTS, short=1 * US, long=4 * US, bor_at=3.2 * US, cleared=5e-9):
     """PD cut into each state with CLK high and low, and into the edge cases of the self-checking
-    bench, then a last long ON; fault='ready_at_handoff' raises READY where SETTLE begins."""
+    bench, then a wake with a short and a long dip of VOUT in ON (short, long: their lengths, None
+    to leave one out), cut by PD, then a last long ON; fault='ready_at_handoff' raises READY where
+    SETTLE begins. BOR rises bor_at into the long dip (None: never) and falls cleared after PD."""
     pd_steps = [(10e-9, 1)]
     rows = [(10e-9, "OFF")]
     handoffs = []
+    dips = []
+    bor = []
     start = 5 * US
 
     def follow(w, until):
@@ -303,21 +323,41 @@ def every_cut(fault=None, cuts=CUTS):
                 pd_steps.append((cut, 1))
                 rows.append((cut, "OFF"))
             start = cut + 6 * US
+
+    # brown-out wake
+    release = math.floor(start / US) * US + 0.25 * US
+    w = wake(release)
+    pd_steps.append((release, 0))
+    at = w["ON"] + 10.25 * US
+    for length in (short, long):
+        if length is not None:
+            dips.append((at, at + length))
+            at += length + 50 * US
+    if long is not None and bor_at is not None:
+        bor.append((dips[-1][0] + bor_at, 1))
+    cut = math.floor(at / US) * US + 0.75 * US
+    follow(w, cut)
+    pd_steps.append((cut, 1))
+    rows.append((cut, "OFF"))
+    if bor:
+        bor.append((cut + cleared, 0))
+    start = cut + 6 * US
+
     release = math.floor(start / US) * US + 0.25 * US
     w = wake(release)
     pd_steps.append((release, 0))
     follow(w, np.inf)
     handoffs[-1] = (w["handoff"], 1)
-    return build(w["ON"] + 150 * US, pd_steps, rows, handoffs)
+    return build(w["ON"] + 150 * US, pd_steps, rows, handoffs, dips=dips, bor=bor)
 
 
 def test_every_cut_prints_zero_errors():
-    result = seq_check.check(every_cut())
+    result = seq_check.check(every_cut(), DETECTOR)
     assert seq_check.coverage(result) == []
     lines = seq_check.report(result)
     assert "errors = 0" in lines, lines
     assert lines[1] == ("state: PD cuts with CLK high/low OFF=1/1 BIAS=5/5 RAMP=2/2 SETTLE=3/3 "
-                        "ON=1/1")
+                        "ON=2/1")
     assert lines[2] == ("state: PD cuts with CLK high/low in RAMP after HANDOFF was first sampled "
                         "1/1, BIAS at count 31 1/1, SETTLE at count 31 1/1, BIAS, a pulse shorter "
                         "than a clock 1/1, SETTLE, a pulse shorter than a clock 1/1")
@@ -326,7 +366,7 @@ def test_every_cut_prints_zero_errors():
 @pytest.mark.parametrize("left_out", range(5, 10))
 def test_every_edge_case_is_needed(left_out):
     cuts = CUTS[:left_out] + CUTS[left_out + 1:]
-    result = seq_check.check(every_cut(cuts=cuts))
+    result = seq_check.check(every_cut(cuts=cuts), DETECTOR)
     assert result["errors"] == 0
     missing = seq_check.coverage(result, edge_cases=True)
     assert len(missing) == 2, missing
@@ -335,7 +375,7 @@ def test_every_edge_case_is_needed(left_out):
 
 
 def test_every_cut_with_ready_at_handoff_prints_errors():
-    lines = seq_check.report(seq_check.check(every_cut("ready_at_handoff")))
+    lines = seq_check.report(seq_check.check(every_cut("ready_at_handoff"), DETECTOR))
     figure = [line for line in lines if line.startswith("errors = ")]
     assert figure and int(figure[0].split("=")[1]) > 0
 
@@ -346,6 +386,133 @@ def test_one_wake_prints_no_figure():
                                                    [(w["handoff"], 1)])))
     assert not any(line.startswith("errors") for line in lines)
     assert "no figure: no PD cut in BIAS with CLK high" in lines
+
+
+# ---------------------------------------------------------------------------------------------------
+# Brown-out detector
+# ---------------------------------------------------------------------------------------------------
+
+def bor_failures(result):
+    return [what for _, what in result["failures"] if "BOR" in what]
+
+
+def test_bor_set_by_the_long_dip_only():
+    result = seq_check.check(every_cut(), DETECTOR)
+    assert result["errors"] == 0, result["failures"]
+    bor = result["bor"]
+    assert (bor["long"], bor["short"], bor["cleared"], bor["wakes_after_clear"]) == (1, 1, 1, 1)
+    assert bor["vout_in_dips"] == [pytest.approx(DIP_LEVEL)] * 2
+    assert seq_check.report(result)[5] == (
+        "state: BOR dips long = 1 short = 1 highest VOUT in a dip = 0.9120 V bor_rises = 1 "
+        "cleared = 1 wakes_after_clear = 1")
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"bor_at": None}, "BOR low 4.96 us after a dip of 4.00 us began, before READY fell"),
+    ({"bor_at": 1.5 * US}, "BOR rose 1.500 us into a dip, sooner than t_dg"),
+    ({"cleared": 50e-9}, "BOR still high after READY fell"),
+])
+def test_bor_timing_faults(changes, message):
+    result = seq_check.check(every_cut(**changes), DETECTOR)
+    assert bor_failures(result) == [message]
+    assert result["errors"] == 1
+
+
+def test_bor_late_but_within_budget_passes():
+    result = seq_check.check(every_cut(bor_at=T_DG + 2.9 * US), DETECTOR)
+    assert result["errors"] == 0, result["failures"]
+
+
+def test_bor_set_by_a_short_dip_fails():
+    # BOR rises 0.5 us after the short dip ends and stays up to the end of the run
+    waves = every_cut(bor_at=None)
+    short_start = seq_check.dips(waves)[0][0]
+    times, values = waves.signals["bor"]
+    pairs = sorted([(short_start + 1.5 * US, 1)] + list(zip(times, values)))
+    waves.signals["bor"] = (np.array([t for t, _ in pairs]), np.array([v for _, v in pairs]))
+    result = seq_check.check(waves, DETECTOR)
+    assert bor_failures(result) == ["BOR high with no long dip of VOUT in ON"]
+
+
+@pytest.mark.parametrize("value", [1, -1])
+def test_bor_high_or_unknown_in_a_wake_fails(value):
+    w, rows = one_wake()
+    bor = [(w["RAMP"] + 5 * US, value), (w["RAMP"] + 6 * US, 0)]
+    result = seq_check.check(build(300 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
+                                   [(w["handoff"], 1)], bor=bor), DETECTOR)
+    expected = "BOR unknown" if value < 0 else "BOR high with no long dip of VOUT in ON"
+    assert bor_failures(result) == [expected]
+    assert result["errors"] == 1
+
+
+@pytest.mark.parametrize("changes, unjudged", [
+    ({"long": 2.5 * US}, "neither short nor long"),
+    ({"short": None}, None),
+    ({"long": None}, None),
+])
+def test_bor_dips_that_leave_no_figure(changes, unjudged):
+    result = seq_check.check(every_cut(**changes), DETECTOR)
+    missing = seq_check.coverage(result, edge_cases=True)
+    assert missing
+    if unjudged:
+        assert any(unjudged in what for what in missing), missing
+    assert not any(line.startswith("errors") for line in seq_check.report(result))
+
+
+def test_bor_dip_above_v_bo_leaves_no_figure():
+    result = seq_check.check(every_cut(), (T_DG, DIP_LEVEL - 0.01))
+    assert sum("not below V_BO" in what for what in seq_check.coverage(result, True)) == 2
+
+
+def test_bor_dips_without_detector_leave_no_figure():
+    result = seq_check.check(every_cut())
+    missing = seq_check.coverage(result, edge_cases=True)
+    assert sum("no t_dg and V_BO" in what for what in missing) == 2
+
+
+def test_vout_band_waits_for_the_dip_recovery():
+    # VOUT 30 mV high for 5 us from 30 or 42 us after the long dip's end: within DIP_RECOVERY it
+    # is not judged, later it fails the band
+    base = every_cut()
+    _, end = seq_check.dips(base)[1]
+    for after, failed in ((30 * US, 0), (42 * US, 1)):
+        waves = every_cut()
+        bump = (waves.vout_time >= end + after) & (waves.vout_time < end + after + 5 * US)
+        waves.vout[bump] = 1.03
+        messages = [what for _, what in seq_check.check(waves, DETECTOR)["failures"]
+                    if "while READY" in what]
+        assert len(messages) == failed
+
+
+def test_detector_from_the_fitted_parameters():
+    t_dg, v_bo = seq_check.read_detector(CASES / "retreg_params.spice", 1.8)
+    assert t_dg == pytest.approx(1.96e-6)
+    assert v_bo == pytest.approx((0.4475 - 0.00031) / 0.464912281)
+    _, v_bo_low = seq_check.read_detector(CASES / "retreg_params.spice", 1.62)
+    assert v_bo - v_bo_low == pytest.approx(0.0191 * 0.18 / 0.464912281)
+
+
+def test_detector_with_a_parameter_missing_fails(tmp_path):
+    text = (CASES / "retreg_params.spice").read_text()
+    path = tmp_path / "retreg_params.spice"
+    path.write_text(text.replace(".param retreg_t_dg=1.96e-06\n", ""))
+    with pytest.raises(seq_check.WaveformError, match="no t_dg"):
+        seq_check.read_detector(path, 1.8)
+    with pytest.raises(seq_check.WaveformError):
+        seq_check.read_detector(tmp_path / "none.spice", 1.8)
+
+
+def test_main_with_the_detector(tmp_path, capsys):
+    events, vout = write(tmp_path, every_cut())
+    assert seq_check.main([str(events), str(vout), "--detector",
+                           str(CASES / "retreg_params.spice"), "--vdd", "1.8"]) == 0
+    assert "errors = 0" in capsys.readouterr().out
+    assert seq_check.main([str(events), str(vout)]) == 0
+    out = capsys.readouterr().out
+    assert "errors" not in out and "no t_dg and V_BO" in out
+    assert seq_check.main([str(events), str(vout), "--vdd", "1.8"]) == 1
+    assert seq_check.main([str(events), str(vout), "--detector", str(tmp_path / "none"),
+                           "--vdd", "1.8"]) == 1
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -490,7 +657,7 @@ def test_segments_count_together():
 
 def test_segment_without_final_vout_prints_no_figure():
     w, rows = one_wake()
-    good = seq_check.check(every_cut())
+    good = seq_check.check(every_cut(), DETECTOR)
     short = seq_check.check(build(w["ON"] + 50 * US, [(10e-9, 1), (3.25 * US, 0)], rows,
                                   [(w["handoff"], 1)]))
     lines = seq_check.report(seq_check.combine([good, short]))

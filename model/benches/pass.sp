@@ -39,18 +39,20 @@ XREF4 vddr4 0 vout4 vref4 fb4 bo4 retreg_ref
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vdd) i(vg2) i(vo2) i(vo3) i(vdd3) i(vo4) v(fb4)
+save i(vdd) i(vg2) i(vo2) i(vo3) i(vdd3) i(vo4) v(fb4) v(bo4)
 op
 let gpd_s = -i(vg2)/0.05
 let ibld_a = i(vo3) - i(vo2)
 let ipd_a = -i(vdd3)
 let idiv_a = -i(vo4)
 let fb_v = v(fb4)
+let bo_v = v(bo4)
 echo "gpd_s = $&gpd_s"
 echo "ibld_a = $&ibld_a"
 echo "ipd_a = $&ipd_a"
 echo "idiv_a = $&idiv_a"
 echo "fb_v = $&fb_v"
+echo "bo_v = $&bo_v"
 ac lin 1 10k 10k
 let cc_f = abs(imag(i(vg2)))/(2*pi*10e3)
 echo "cc_f = $&cc_f"

@@ -4,7 +4,7 @@
 .param iload=0
 Vdd vdd 0 {vdd}
 Ven ven 0 {vdd}
-XDUT vdd 0 vout fb inn ven ven ven 0 0 0 ven handoff retreg_core
+XDUT vdd 0 vout fb inn ven ven ven 0 0 0 ven handoff 0 bor retreg_core
 VFB fb inn 0
 XCL vout 0 rail_cap
 .control

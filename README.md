@@ -30,6 +30,12 @@ also holds every part of the specification not built yet.
   +-+----------------+--------+-----+----------------+----------------+-----------+--+
   | seq (SystemVerilog, sky130_fd_sc_hd cells at transistor level): CLK 1 MHz, PD -> READY |
   +--------------------------------------------------------------------------------------+
+
+                              +-------------------------------+
+  BO (ref, VOUT x 53/114) --->+ bor                           |
+  VREFH (ss) ---------------->+ comparator, deglitch t_dg,    +--> BOR
+  EN_AMP, ARM = READY ------->+ flag latch, kit buf_2         |
+                              +-------------------------------+
 ```
 
 The blocks and their views are listed in the table below.
@@ -39,6 +45,7 @@ The blocks and their views are listed in the table below.
 | retreg_ref | drawn and extracted | spice/retreg_ref.spice, layout/retreg_ref.py |
 | retreg_bias | drawn and extracted | spice/retreg_bias.spice, layout/retreg_bias.py |
 | retreg_ea | drawn and extracted | spice/retreg_ea.spice, layout/retreg_ea.py |
+| retreg_bor | drawn and extracted | spice/retreg_bor.spice, layout/retreg_bor.py |
 | retreg_ss | schematic with estimated wire loads | spice/retreg_ss.spice |
 | retreg_pass | schematic with estimated wire loads | spice/retreg_pass.spice |
 | retreg_seq | kit cells extracted from the kit's layouts | rtl/retreg_seq.sv, spice/retreg_seq.spice by `make seq` |
@@ -94,6 +101,12 @@ The specification's rows and the project's own rows are listed in the table belo
 | loadstep_vout_max (own stretch, 500 uA) | at most 1.10 V | 1.176 V | 1.144 V | 1.203 V | extracted | missed, pending (notes/loadstep.md) |
 | pd_cycles (own, 500 uA) | at most 20 mV | | 6.4 mV | | extracted | met |
 
+The setup slack of 9.03 ns is an input path: from the HANDOFF port through clkdlybuf4s15_1 and
+o21bai_1 to the D input of the synchroniser's first flip-flop (sync_q), at the slow Liberty corner,
+against the input delay that the flow's SDC gives HANDOFF. The slowest register-to-register path,
+EN_SS to cnt_q[1]'s D, has 997.70 ns of setup slack. The hold slack of 0.289 ns is cnt_q[1] through
+o21ai_1 and inv_1 back to its own D, at the fast Liberty corner (1.95 V, flow/config.mk).
+
 The drawn blocks' own rows, from their configurations in the same run, are listed below. Each ran
 on its extracted layout and passed DRC and LVS.
 
@@ -117,21 +130,32 @@ these in comments only.
 
 ## 4. Use
 
+Two commands set up and run the project on a fresh clone, with an empty HOME as well. Each builds
+what it needs first (the sequencer's netlist, the drawn cells' GDS, the model and the Python venv).
+
+```
+make typ     # VOUT, wake-up time and quiescent current at tt_1v80_27c, three runs side by side
+make test    # the scripts' tests, then signoff run on every configuration, as CI
+```
+
+`make typ` takes TYP_MINUTES on 8 cores. A target that fails prints the end of the failing run's log.
+
 The make targets are listed in the table below. Every bench runs through `signoff sim`, with the same
 header, corners and cells as the sign-off.
 
 | target | what it does |
 |---|---|
 | `make typ` | VOUT and wake-up time at 500 uA and quiescent current with no load at tt_1v80_27c, in one run |
-| `make corners [CORNER=ss_1v62_0c]` | every bench at one corner, or at all three |
+| `make corners [CORNER=ss_1v62_0c]` | every short bench (vout, loop, wake, psrr, pd, iq, loadreg, bor) at one corner, or at all three |
 | `make mc [SEED=7]` | 30 mismatch samples of VOUT at typical, 500 uA |
+| `make pdpulse [CORNER=tt_1v80_27c]` | 3 us PD pulses in BIAS, RAMP and SETTLE on the whole circuit at 500 uA, at each corner; CI runs ss_1v62_0c (notes/pd-edges.md) |
 | `make seq` | the sequencer's netlist from its RTL (Yosys with read_slang) |
-| `make gds` | build/gds/CELL.gds of the three drawn cells from their klayout.db scripts |
+| `make gds` | build/gds/CELL.gds of the four drawn cells from their klayout.db scripts, each checked for its centroids and its tip implant |
 | `make layout` | the GDS, then DRC (KLayout deck and Magic) and LVS (Netgen) of each drawn cell |
 | `make pex` | extraction of the drawn cells, then vout, loop and psrr at typical on the schematic and on the extracted core, side by side |
 | `make layout-png` | doc/fig/CELL_layout.png of each drawn cell |
-| `make model [CORNER=ss_1v62_0c]` | the Verilog-A model fitted from block runs at each corner, compared with the transistors (notes/model.md) |
-| `make seqcycles` | the sequencer's RTL with the model through a thousand seeded PD cycles, outside CI (notes/seq-views.md); `make model` runs it too |
+| `make model [CORNER=ss_1v62_0c]` | the Verilog-A model fitted from block runs at each corner, compared with the transistors, in about a minute a corner (notes/model.md) |
+| `make seqcycles` | the sequencer's RTL with the model through a thousand seeded PD cycles, outside CI (notes/seq-views.md) |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow, with its violations and slacks (notes/seq-flow.md) |
 | `make flow-equiv` | the routed sequencer against the simulated netlist, by yosys-abc's dsec |
 | `make datasheet` | doc/datasheet.md and its plots in doc/fig from the last sign-off run |

@@ -17,8 +17,11 @@ soft-start ramp brings the amplifier's input up from 0 V and a comparator hands 
 reference. A sequencer written in SystemVerilog and built from sky130_fd_sc_hd cells runs the
 wake-up and power-down.
 
-The reference, the bias and the error amplifier are drawn (section 10). The pass device, the header,
-the soft-start and the capacitors stay schematic with estimated wiring.
+A brown-out detector raises the pin BOR once VOUT has stayed below V_BO, 3.8% under the regulated
+VOUT, for the deglitch time t_dg while READY is high (section 9).
+
+The reference, the bias, the error amplifier and the detector are drawn (section 11). The pass
+device, the header, the soft-start and the capacitors stay schematic with estimated wiring.
 
 ## 2. Block diagram
 
@@ -37,6 +40,12 @@ the soft-start and the capacitors stay schematic with estimated wiring.
   +-+----------------+--------+-----+----------------+----------------+-----------+--+
   | seq (SystemVerilog, sky130_fd_sc_hd cells at transistor level): CLK 1 MHz, PD -> READY |
   +--------------------------------------------------------------------------------------+
+
+                              +-------------------------------+
+  BO (ref, VOUT x 53/114) --->+ bor                           |
+  VREFH (ss) ---------------->+ comparator, deglitch t_dg,    +--> BOR
+  EN_AMP, ARM = READY ------->+ flag latch, kit buf_2         |
+                              +-------------------------------+
 ```
 
 ## 3. Pins
@@ -51,9 +60,11 @@ The macro's ports are those of the subcircuit retreg in spice/retreg.spice, in t
 | PD | input | power-down, high asserted; resets the sequencer at once |
 | CLK | input | 1 MHz sequencer clock; gated off inside while PD is high and once READY is high |
 | READY | output | high once the wake sequence has ended with VOUT within 2% of its final value |
+| BOR | output | brown-out flag: high once VOUT has stayed below V_BO for t_dg while READY was high, low while READY is low |
 
 Logic levels are VDD and VSS. PD and CLK are characterised as driven by a sky130_fd_sc_hd__buf_2
-pin driver on VDD.
+pin driver on VDD. BOR is driven by a kit buf_2 from VDD and characterised into a buf_2 input and
+50 fF of route.
 
 ## 4. Operating conditions
 
@@ -70,7 +81,7 @@ Every figure in this datasheet holds under the conditions below.
 
 The process corners of the figures are tt_1v80_27c (typical, 1.80 V, 27 C), ss_1v62_0c (slow, 1.62 V,
 0 C, resistors and capacitors high) and ff_1v98_70c (fast, 1.98 V, 70 C, resistors and capacitors
-low). A load step faster than the loop moves VOUT out of its range (section 9).
+low). A load step faster than the loop moves VOUT out of its range (section 10).
 
 ## 5. Electrical characteristics
 
@@ -183,7 +194,38 @@ the co-simulation loses step with ngspice past 62.5 ms. The table below gives th
 | VOUT at READY, lowest and highest | 0.99609 V, 1.00107 V |
 | VOUT at READY, standard deviation | 0.629 mV |
 
-## 9. Load step
+## 9. Brown-out detector
+
+The detector compares the divider's tap BO (VOUT x 53/114, two units above FB) with the held
+reference VREFH in a continuous-time comparator. Its output starts a current-starved delay from the
+bias current, and after t_dg a reset-dominant latch sets the flag, which a kit buffer drives onto
+BOR. The latch is armed by READY and held clear while READY is low, so the flag stays set through ON
+with CLK stopped and is read by the processor after the next wake. The comparator is enabled with
+the amplifier (EN_AMP, from BIAS on), so it has settled long before READY arms it.
+
+V_BO is a fixed fraction of the regulated VOUT, 51/53 less the comparator's offset, because the tap
+and FB share one divider and one reference. The detector's characteristics are listed below. Each
+figure is a row of section 5 (bor bench: reference, bias, soft-start and detector, VOUT forced
+through 1 kohm).
+
+| Parameter | Row | Condition | Limit |
+|---|---|---|---|
+| Threshold V_BO | bor_trip_v | VOUT falling at 0.2 mV/us | at least 0.90 V |
+| V_BO below the regulated VOUT | bor_margin_pct | same | 3.0 to 4.5% |
+| V_BO mismatch sigma | bor_sigma | typical, 30 fixed seeds | at most 6 mV |
+| Comparator input offset sigma | bor_offset_sigma | typical, 30 fixed seeds | at most 1.5 mV |
+| Deglitch time t_dg | bor_tdg | comparator output to the latch's set input | 1 to 4 us |
+| Delay beyond t_dg | bor_delay | VOUT stepped to V_BO - 50 mV in 1 us, to BOR at VDD/2 | at most 3 us |
+| Dip of t_dg/2 | bor_short_dip | VOUT to V_BO - 50 mV | BOR stays low |
+| Line step | bor_line | VDD stepped 0.3 V in 1 us up and back, VOUT 17 mV low | BOR stays low |
+| Current in ON | bor_current | comparator and delay | at most IU/2 |
+| Current powered down | bor_pd_current | EN and ARM low, 70 C | at most 5 nA |
+
+A load step from 0 to 500 uA with 1 us edges takes VOUT below V_BO for longer than t_dg (section
+10), so such a step sets BOR. The wake, iq and pd benches check that BOR stays low through a wake, in
+ON and powered down.
+
+## 10. Load step
 
 The load must not step faster than the loop can follow. When the load steps from 0 to 500 uA after
 READY, the amplifier cannot move the gate within the step, so VOUT falls by the follower's change of
@@ -204,12 +246,14 @@ The table below gives what the datasheet's generator measures on the waveforms o
 
 {{LOADSTEP_TABLE}}
 
-## 10. Drawn core
+## 11. Drawn core
 
-The reference, the bias and the error amplifier are drawn by klayout.db scripts (layout/) from the
-kit's layers, checked by Magic (DRC) and netgen (LVS) and extracted by Magic. The reference's
-thick-oxide devices are interdigitated and its divider legs interleaved, and the bias's mirror and the
-amplifier's input pair are placed in common centroid with dummies.
+The reference, the bias, the error amplifier and the brown-out detector are drawn by klayout.db
+scripts (layout/) from the kit's layers, checked by Magic (DRC) and netgen (LVS) and extracted by
+Magic. The reference's thick-oxide devices are interdigitated and its divider legs interleaved, and
+the bias's mirror and the amplifier's and detector's input pairs are placed in common centroid with
+dummies. Each script checks the centroids of the patterns it draws, and every thick-oxide NMOS lies
+under HVNTM (layout/hvntm_check.py), which neither DRC deck checks on a drawn GDS.
 
 ![retreg_ref layout](fig/retreg_ref_layout.png)
 
@@ -217,18 +261,20 @@ amplifier's input pair are placed in common centroid with dummies.
 
 ![retreg_ea layout](fig/retreg_ea_layout.png)
 
+![retreg_bor layout](fig/retreg_bor_layout.png)
+
 The table below gives each drawn block's own row at every corner, on its extracted netlist, with its
 DRC and LVS results and its area.
 
 {{BLOCK_TABLE}}
 
-## 11. Design review
+## 12. Design review
 
 The cases raised against the design, with their severity, fix and the test or run that covers each,
 are kept in the design review table (Design review of retreg, section 1, doc/design_review.rst).
-Sections 7 and 9 of this datasheet are the operating conditions that its findings R7 and R8 ask for.
+Sections 7 and 10 of this datasheet are the operating conditions that its findings R7 and R8 ask for.
 
-## 12. Sources of the figures
+## 13. Sources of the figures
 
 This file is made by `make datasheet`, which runs scripts/datasheet.py on the last sign-off run in
 build/signoff (retreg and the three drawn blocks) and writes the tables above and the plots in

@@ -63,7 +63,29 @@ and 38.1 dB to 40.6, 36.2 and 50.2 dB at 500 uA (psrr bench, `signoff sim`, sche
 The case is covered by `make crossings` and by this note. It is not a row of the sign-off, because
 the sign-off's corners are the specification's three.
 
-## 4. Not run
+## 4. Brown-out detector
+
+The bor bench ran at the eight crossings on the schematic (`signoff sim crossings/retreg_crossings.toml
+bor --schematic --samples 0`, 2026-12-24, the detector as committed with its pair in the RC-filtered
+well), and every row of the detector was met at each. The table below lists its figures. The
+power-down current is from the same bench rerun at 70 C.
+
+| crossing | bor_trip_v (V) | bor_margin_pct (%) | bor_tdg_us | bor_lag_us | bor_short_dip | bor_line | bor_iq_iu | bor_pd_na at 70 C |
+|---|---|---|---|---|---|---|---|---|
+| ss_1v98_0c | 0.9447 | 3.93 | 2.99 | 2.09 | 0 | 0 | 0.332 | 0.22 |
+| ff_1v62_70c | 0.9680 | 3.83 | 1.17 | 1.53 | 0 | 0 | 0.328 | 0.29 |
+| sf_1v62_0c | 0.9555 | 3.89 | 2.10 | 1.90 | 0 | 0 | 0.326 | 0.28 |
+| sf_1v62_70c | 0.9603 | 3.85 | 1.65 | 1.70 | 0 | 0 | 0.331 | 0.28 |
+| fs_1v62_0c | 0.9148 | 3.92 | 1.88 | 1.92 | 0 | 0 | 0.329 | 0.23 |
+| fs_1v62_70c | 0.9524 | 3.88 | 1.47 | 1.77 | 0 | 0 | 0.332 | 0.23 |
+| tt_1v80_27c_rc_high | 0.9612 | 3.90 | 2.54 | 1.98 | 0 | 0 | 0.334 | 0.22 |
+| tt_1v80_27c_rc_low | 0.9615 | 3.87 | 1.46 | 1.63 | 0 | 0 | 0.326 | 0.26 |
+
+The lowest V_BO, 0.915 V at fs_1v62_0c, follows that crossing's regulated VOUT (the margin stays near
+3.9%). It leaves 15 mV above the 0.90 V floor, about three sigma of V_BO's mismatch (4.5 mV at
+tt_1v80_27c, schematic).
+
+## 5. Not run
 
 The wake, iq, powerup and loadstep benches of the whole circuit with its sequencer were not run at
 the crossings. Each takes six to seven minutes of CPU, and the sequencer's shortest bench here is

@@ -11,6 +11,12 @@ and the sign-off then reruns the row that must catch it. The faults are listed i
 | pulldown_on_enbld | circuit (pass) | VG pull-down gated by EN_BLD instead of HDR_B, so it is on while the regulator runs | vout |
 | bleeder_length | circuit (pass), moves a figure of the model | last bleeder segment typed l=900 instead of l=90 | phase_margin |
 | divider_via_missing | layout (retreg_ref) | a via of the divider left out of the layout script | lvs of retreg_ref |
+| divider_scrambled | layout (retreg_ref) | the divider's legs drawn one above the other, which DRC and LVS pass | the layout script's centroid check (make gds) |
+| tip_implant_missing | layout (retreg_ref) | row 1 of the reference drawn with no HVNTM, which neither DRC deck sees | layout/hvntm_check.py (make gds) |
+| k_row_swapped | layout (retreg_bias) | the bias's K = 4 row drawn out of its pattern | the layout script's centroid check (make gds) |
+| pair_swapped | layout (retreg_bor) | one row of the detector's input pair with its A and B units exchanged, which DRC and LVS pass | the layout script's centroid check (make gds) |
+| model_k_line_zero | model card | the reference's line term k_line set to zero in the card | model_psrr_curve |
+| bo_tap_below_fb | circuit and layout (retreg_ref) | the brown-out tap taken two units below FB, so V_BO lies above the regulated VOUT and the comparator trips in regulation | bor_margin_pct (the bor bench gives no figure with the comparator tripped before the fall) |
 
 ## 2. bleeder_length
 

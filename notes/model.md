@@ -3,7 +3,7 @@
 ## 1. Model
 
 model/retreg.va is a Verilog-A module named retreg_core with the ports of the transistor-level
-retreg_core (VDD VSS VOUT FB INN EN_BIAS EN_AMP EN_SS RAMP_RST CLR HDR_B EN_BLD HANDOFF). OpenVAF
+retreg_core (VDD VSS VOUT FB INN EN_BIAS EN_AMP EN_SS RAMP_RST CLR HDR_B EN_BLD HANDOFF ARM BOR). OpenVAF
 compiles it to build/model/retreg.osdi (`make build/model/retreg.osdi`), and ngspice loads it with
 `pre_osdi`. A deck instantiates it as an OSDI device, `NDUT ... retreg_fit`, with the card
 model/retreg_card.spice and the parameters that the model bench writes at each corner
@@ -24,6 +24,10 @@ VDD/2, and every state is a capacitor node. Its internal nodes are listed in the
 | latch | the HANDOFF latch, 0 to 1 |
 | vg | the follower's gate, with Cc |
 | rate, enable | time derivatives of the latch and of the comparator's enable, for the charges put on vref |
+| brown | the brown-out comparator's output, 0 to 1, high while VOUT is below V_BO |
+| deglitch | the deglitch delay, 0 to 2, reaching 1 after t_dg of brown |
+| flag | the brown-out flag latch, 0 to 1 |
+| coupling | the voltage across c_bor, the detector's path from VDD into the hold |
 
 ## 2. Equations
 
@@ -39,7 +43,11 @@ block runs showed to be needed, each explained in section 6.
 | amplifier | en_amp i_max tanh(Gm (vset - V(INN) - v_os)/i_max) - vg/r_out - hdr g_pd vg into c_c, vset = (1 - latch) ramp + latch vref | gm, r_out, i_max, v_os, c_c, g_pd |
 | follower | (1 - hdr) k_pass ln^2(1 + exp((vg - VOUT - v_t + sigma (VDD - VOUT))/(2 n VT))) (1 + lambda (VDD - VOUT)) | k_pass, v_t, n, lambda, sigma (added) |
 | bleeder, divider | en_bld VOUT/r_bld, and VOUT to FB to VSS over (1 - beta) r_div and beta r_div, c_fb on FB (added) | r_bld, r_div, beta, c_fb |
-| supply | I(VDD) = en_bias i_q + en_ss i_ss (added) + i_pd + the follower's current | i_q, i_ss, i_pd |
+| brown-out comparator | brown follows en_amp d with the time constant t_bor, d = 0.5 (1 + tanh((vref + v_bor - BO)/v_s)), BO = FB k_bo / beta | k_bo, v_bor, t_bor |
+| deglitch | dD/dt = b (2 - D) ln 2 / t_dg - (1 - b) D / t_latch, b = brown as logic, so D reaches 1 exactly t_dg after brown rises | t_dg |
+| flag latch | set by D above 1 while ARM is high, cleared by ARM low (dominant), held by a bistable term; BOR = flag VDD | |
+| detector on the hold (added) | charge q_bor_en en_amp + q_bor_low d + q_bor_cross en_amp d on vref; en_amp times the current of r_bor in series with c_bor from VDD into vref, and (1 - k_bo)/(1 - beta) of it into FB | q_bor_en, q_bor_low, q_bor_cross, r_bor, c_bor |
+| supply | I(VDD) = en_bias i_q + en_ss i_ss (added) + en_amp i_bor + i_pd + the follower's current | i_q, i_ss, i_bor, i_pd |
 
 The card sets the parameters below to fixed values, which no block run fits.
 
@@ -47,8 +55,8 @@ The card sets the parameters below to fixed values, which no block run fits.
 |---|---|---|
 | c_ramp | 4 pF | only i_ramp / c_ramp enters the ramp, and i_ramp is fitted for it |
 | g_rst | 10 uS | the ramp's reset empties 4 pF within a clock (0.4 us) |
-| v_s | 2 mV | the comparator's decision width, far below v_cmp's 5 mV |
-| t_latch | 10 ns | the latch's time, far below a clock |
+| v_s | 2 mV | the decision width of both comparators, far below v_cmp's 5 mV and the detector's 17 mV of overdrive in regulation |
+| t_latch | 10 ns | the time of both latches and of the deglitch's reset, far below a clock and t_dg |
 | v_logic | 25 mV | logic inputs switch within 25 mV of half the supply |
 
 The terms below are typed into model/retreg.va. None is a property of the circuit. Each keeps the
@@ -63,6 +71,13 @@ equations solvable or normalises a state.
 | HANDOFF output | 1 kohm to latch times VDD | drives the logic input of the sequencer |
 | rate and enable nodes | 1 ohm | hold the time derivatives of the latch and of the enable, in volts |
 | line reference | 1.8 V | vref0 is VREF at 1.8 V, so k_line multiplies VDD - 1.8 V |
+| brown, deglitch and flag node capacitance | 1 pF | normalise the three states, as for the HANDOFF latch |
+| brown as logic | tanh over 0.01 about 0.5 | the deglitch's reset must release sharply: over 0.05 it held the deglitch back and lengthened t_dg by 0.3 us |
+| deglitch target | 2, rate ln 2 / t_dg | an exponential approach to 2 crosses 1 after exactly t_dg and has a DC solution with brown high |
+| deglitch threshold | tanh over 0.02 about 1 | the set input of the flag latch |
+| flag hold term | 0.3 of a tanh over 0.1 | as the HANDOFF latch's |
+| BOR output | 1 kohm to flag times VDD | as HANDOFF |
+| coupling node capacitance | 1 nF | normalises the node's equation, whose real currents are nanoamperes |
 
 ## 3. Block runs
 
@@ -74,12 +89,16 @@ model/benches/; scripts/model_bench.py runs them and scripts/model_fit.py fits t
 |---|---|---|
 | ref.sp | reference, VREF loaded by the soft-start as in OFF, VOUT at 1 V; VDD stepped by +-0.1 V; a copy with VREF forced +-4 mV around the first; AC of VDD into the forced VREF | vref0, k_line (line fit), r_ref (slope of the forced current), c_dd (its imaginary part at 1 kHz) |
 | ea.sp | bias and amplifier, INP at VREF, OUT held; operating points over INP - INN at OUT = 1.1 V and over OUT at equal inputs; a disabled copy | r_out and v_os (output sweep), gm (+-2 mV), i_max (the two limits at +-0.1 V), i_q |
-| pass.sp | pass block with the reference's divider on VOUT = 1 V; VG swept at three supplies; header open with VG at 50 mV; bleeder on and off; divider alone | k_pass, v_t, n, lambda, sigma (log fit from 1 uA to 1 mA), g_pd, r_bld, r_div, beta, c_c (AC at VG), c_fb (the tap's phase at 10 kHz), the pass's part of i_pd |
+| pass.sp | pass block with the reference's divider on VOUT = 1 V; VG swept at three supplies; header open with VG at 50 mV; bleeder on and off; divider alone | k_pass, v_t, n, lambda, sigma (log fit from 1 uA to 1 mA), g_pd, r_bld, r_div, beta and k_bo (FB and BO at VOUT = 1 V), c_c (AC at VG), c_fb (the tap's phase at 10 kHz), the pass's part of i_pd |
 | ss.sp | bias, soft-start and amplifier (VSET into INP, INN following VSET through Cc/(beta Gm)), VREF fed through 1 Tohm, one PD cycle | i_ramp (ramp time to VREF), v_cmp (ramp at handoff less VREF), q_ho, q_en, q_dis (VREF steps times the hold), c_hold, r_filt (AC at the VREF pin), i_ss, the blocks' part of i_pd |
+| bor.sp | bias and detector, VREFH and BO held by sources: EN rises with BO at 0 V, BO comes up to its level in regulation, EN falls, BO falls; an enabled copy with AC on VDD | q_bor_en, q_bor_low, q_bor_cross (charges into the VREFH source at each step), r_bor and c_bor (VDD's admittance into VREFH at 1 kHz) |
+| benches/bor.sp | the sign-off's bor bench on transistors: a slow fall of VOUT, a 1 us step to the trip point less 50 mV, a dip of t_dg/2 | v_bor (bor_offset_mv), t_dg (bor_tdg_us), t_bor (bor_lag_us less the step's crossing of the trip point and the tap's delay, over ln 2), i_bor (bor_iq_na), the detector's part of i_pd (bor_pd_na) |
 
 ## 4. Fitted parameters
 
-The parameters below were fitted by one `make model` (run folders build/model/CORNER/spec/model/CORNER).
+The parameters below were fitted by one `make model` (run folders build/model/CORNER/spec/model/CORNER),
+before retreg_core held the brown-out detector. Section 5.2 gives the detector's parameters and the
+figures of the core with it.
 
 | parameter | unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
 |---|---|---|---|---|
@@ -189,7 +208,9 @@ VG at 500 uA (vg_err_mv) and the largest settled wake difference of the two load
 | model_vref_step | model.vref_step_ratio | 0.45 to 2.2 |
 | model_vg | model.vg_err_mv | at most 10 mV |
 | model_wake_settled | model.wake_settled_err_mv | at most 4 mV |
+| model_vbo | model.vbo_err_mv | at most 4 mV |
 
+The runs below, and the limits' check, predate the detector; section 5.2 gives the figures with it.
 Each limit holds for the present model at the three corners and fails for a card that met
 model_vout at tt_1v80_27c with k_line and c_dd at 0, q_en and q_dis at 0, half the fitted gm and four
 times the fitted k_pass. The figures below come from `signoff sim signoff/retreg.toml model
@@ -209,6 +230,66 @@ extracted, and the model by 12.05 uV, so the ratio at typical lies closer to its
 with the extracted core (0.82 in section 5). The planted fault model_k_line_zero (k_line typed as 0
 in the card) gave psrr_curve_err_db = 48.8 dB at tt_1v80_27c in the same kind of run, and left the
 other three rows met there.
+
+### 5.2 Brown-out detector
+
+The detector's threshold, delays and current come from the transistors' bor bench at the corner,
+and its load on the hold from the block run model/benches/bor.sp (section 3). The model is then run
+on the bor bench's three waveforms of VOUT, forced through 1 kohm in ON with the follower off and
+ARM high from 10 us: a slow fall at 0.1 mV/us, a 1 us step to the bench's trip point less 50 mV,
+and a dip there for half of t_dg. The figure vbo_err_mv is the model's VOUT where its comparator
+output crosses one half on the slow fall, against bor_trip_v. It is printed after a state line that
+shows ARM high and the comparator and BOR low before the fall. The model's delay, t_dg and short-dip
+flag are printed beside the bench's, and are not judged.
+
+The runs below are `signoff sim signoff/retreg.toml model --corner C` with retreg_bor and the kit
+buffer in the bench's cells (the drawn reference, bias and amplifier extracted; ss, pass and the
+detector as schematics). The fitted detector parameters are given first.
+
+| parameter | unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
+|---|---|---|---|---|
+| k_bo | | 0.46498 | 0.46498 | 0.46498 |
+| v_bor | V | -0.549 m | -0.453 m | -0.234 m |
+| t_bor | s | 1.92 u | 2.05 u | 1.26 u |
+| t_dg | s | 1.96 u | 2.49 u | 1.32 u |
+| i_bor | A | 82.7 n | 64.2 n | 112 n |
+| q_bor_en | C | 17.0 f | 15.3 f | 19.4 f |
+| q_bor_low | C | -5.77 f | -5.24 f | -6.47 f |
+| q_bor_cross | C | 4.80 f | 4.48 f | 5.68 f |
+| c_bor | F | 110 f | 119 f | 102 f |
+| r_bor | ohm | 471 M | 556 M | 383 M |
+| net charge of the block run's cycle (residual) | C | -0.31 f | 0.04 f | 0.18 f |
+| admittance into BO against the hold's (residual) | | 0.0029 | 0.0030 | 0.0027 |
+
+The detector's figures, model against the bor bench, are given in the next table.
+
+| figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
+|---|---|---|---|
+| V_BO, model / bor bench (V) | 0.96108 / 0.96134 | 0.93208 / 0.93097 | 0.98444 / 0.98484 |
+| vbo_err_mv | 0.264 | 1.112 | 0.401 |
+| step to BOR, model / bor bench (us) | 3.855 / 3.847 | 4.476 / 4.496 | 2.727 / 2.717 |
+| brown to set, model / bor bench (us) | 1.986 / 1.956 | 2.521 / 2.488 | 1.332 / 1.315 |
+| BOR after a dip of t_dg/2, model / bor bench | 0 / 0 | 0 / 0 | 0 / 0 |
+
+The same runs gave the gated figures below, with the transistors' core holding the detector.
+
+| figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
+|---|---|---|---|
+| vout_err_mv | 0.08 | 0.06 | 0.06 |
+| psrr_curve_err_db | 4.33 at 178 kHz | 12.08 at 4.47 kHz | 8.02 at 12.6 kHz |
+| vref_step_ratio (model / transistors, uV) | 1.093 (-144.6 / -132.3) | 0.965 (52.85 / 54.75) | 0.831 (-16.25 / -19.55) |
+| vg_err_mv | 0.24 | 3.77 | 3.12 |
+| wake_settled_err_mv | 1.43 | 1.16 | 3.35 |
+
+psrr_curve_err_db misses its 10 dB at ss_1v62_0c. With the detector the transistors' PSRR peaks
+where the supply's paths into VOUT cancel, 58.6 dB at 4.47 kHz and 58.4 dB at 5.01 kHz (without it,
+49.9 dB near 1 kHz). The model's notch falls on the 4.47 kHz point of the bench's grid at 70.7 dB.
+Elsewhere the two curves agree within 1.5 dB. Fitted at 5 kHz instead of 1 kHz, c_bor reads 113 fF and the figure 10.1 dB; the same figure
+falls to 8.6 dB at 110 fF. No form of the detector's coupling was found that holds the notch's depth
+within 10 dB at every corner.
+
+With k_bo typed as 18/38, the tap of the plan that design review R19 corrects, the model's V_BO on
+the same slow fall is 0.94341 V at tt_1v80_27c, and vbo_err_mv reads 17.9 mV.
 
 ## 6. Terms beyond the architecture's equations
 
@@ -231,6 +312,20 @@ The handoff charge q_ho is measured with INN following VSET through the loop's t
 Cc / (beta Gm). With INN tied to VSET the input pair's gate is bootstrapped and the handoff moved
 17 uV onto the hold at ss_1v62_0c, where the regulator moves 114 uV.
 
+The detector's input pair sits on the hold with its bulk on the common source, so its enable and
+its decision move charge onto VREFH and VDD reaches VREFH through the tail and the common source.
+At tt_1v80_27c its enable with VOUT low moves 22 fC onto the hold (1.1 mV), and its disable in
+regulation takes 17 fC off; VDD sees 110 fF in series with 471 Mohm into VREFH, and the same into
+BO. With the detector in the transistors' core and none of these terms in the model, VOUT after a
+wake read 1.76 mV above the model's, the PD cycle's VREF step was -132 uV against the model's
+17 uV, and the PSRR at 1 kHz was 7.6 dB below the model's (psrr_curve_err_db 19.4 dB at 7.9 kHz,
+tt_1v80_27c). Charges at the enable, at the disable and at the decision's fall with EN high, but
+none as VOUT falls after PD, left the ratio of VREF steps at 0.446. The charge is therefore a function of EN and of the
+comparator's decision, fitted from four steps of the block run, so every closed PD cycle returns it,
+as the block run's own cycle does within 0.3 fC. The coupling into BO is put into FB as its share
+through the divider. Taken at VREFH alone the coupling left psrr_curve_err_db at 16.9 dB
+(7.9 kHz, tt_1v80_27c).
+
 ## 7. Running the model
 
 `make model` runs the model bench at each corner of CORNER (default the three):
@@ -239,6 +334,7 @@ and prints the bench's whole output. The bench's command builds the OSDI and the
 environment if they are missing, then runs scripts/model_bench.py. It exits non-zero when a
 simulation, a fit or a state check fails. `make model-test` runs the fit code's tests.
 
-One corner takes 50 to 65 s of CPU (52 s at tt_1v80_27c, 54 s at ss_1v62_0c and 63 s at
-ff_1v98_70c, printed by the bench as cpu_s; 180 s for the whole `make model` by time(1)), most of
-it in the transistors' pdcycle run (18 to 22 s) and the two vout runs (8 s each).
+One corner takes 255 to 295 s of CPU with the detector in the core (294 s at tt_1v80_27c, 257 s
+at ss_1v62_0c and 258 s at ff_1v98_70c, printed by the bench as cpu_s), most of it in the
+transistors' bor bench (74 to 107 s), pdcycle run (68 to 77 s) and two vout runs (44 to 59 s
+together). Before the detector a corner took 50 to 65 s.

@@ -63,15 +63,20 @@ stimulus (benches/seqcheck_top.sv) run in Icarus through d_cosim. CLK (1 MHz) an
 through the SoC driver of benches/drive.spice (a kit buf_2 on its own supply with 20 fF), through
 adc_bridge thresholds at half the supply; its outputs drive the model through dac_bridges. The
 model of retreg_core (model/retreg.va, compiled by OpenVAF) takes its parameters from a fit at the
-corner in the same run. CLR is tied to HDR_B and FB joins INN through 0 V, as in retreg. The rail is
-benches/rail.spice (100 pF of kit MIM) with its 500 uA load that is zero on a dead rail.
+corner in the same run. CLR is tied to HDR_B, FB joins INN through 0 V and READY drives ARM, as in
+retreg; BOR carries 55 fF for its route and the processor's input, and goes back to Icarus through
+an adc_bridge so that its edges are in the record. The rail is benches/rail.spice (100 pF of kit
+MIM) with its 500 uA load that is zero on a dead rail. A switch of 1 ohm, closed by the stimulus's
+DIP, pulls VOUT to a source 50 mV below the model's V_BO, (vref0 + k_line (VDD - 1.8) + v_bor) /
+k_bo from the fitted card.
 
 The model's parameters are fitted in each run, at the corner that signoff gives.
 scripts/seq_model_fit.py runs the model bench's block runs and fits (scripts/model_bench.py: ref,
 ea with the bias, pass with the divider, ss through one cycle, on $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST) and writes retreg_params.spice for model/retreg_card.spice. The model bench's
-comparisons with the transistors are not run here. The bench therefore lists the five analog blocks
-in its cells, and the drawn ones run extracted.
+$SIGNOFF_NETLIST, and the detector from the transistors' bor bench and its block run) and writes
+retreg_params.spice for model/retreg_card.spice. The model bench's comparisons with the transistors
+are not run here. The bench therefore lists the six analog blocks and the kit buffer in its cells,
+and the drawn ones run extracted.
 
 XSPICE gives each bridge and d_cosim a 1 ns delay unless told otherwise. The deck sets the
 co-simulation's output delay to 0.3 ns (about dfrtp_1's clock to Q), the dac_bridge edges to
@@ -103,7 +108,9 @@ are listed in the table below.
 | BIAS, 10 edges in | high for 200 ns between two edges, then the next wake is cut in BIAS |
 | SETTLE, 10 edges in | high for 200 ns between two edges, then the next wake is cut in BIAS |
 
-A last wake stays in ON for 150 clocks, and the run ends there. Its stimulus is timed by a second
+A brown-out wake follows. Ten clocks into ON, DIP closes for 1 us (about t_dg/2), then, 50 clocks
+later, for 4 us (about 2 t_dg); 50 clocks after that PD cuts the wake, with CLK high. A last wake
+stays in ON for 150 clocks, and the run ends there. Its stimulus is timed by a second
 input (QUARTER, rising a quarter period after each CLK edge and falling 200 ns later, which times
 the pulses), not by delays inside Icarus: an output that
 Icarus schedules by itself runs ahead of a SPICE step that is then cut back, and the Icarus shim
@@ -125,14 +132,21 @@ counted as follows.
 | VOUT at READY | each READY rise with VOUT more than 2% from its final value |
 | VOUT while READY | each stretch of READY in which VOUT leaves 2% of its final value |
 | outputs move only on a cause | each output move more than 5 ns after every rising CLK edge and PD rise, and each second move after one cause |
+| BOR low | each stretch of BOR high or unknown outside the window from t_dg into a long dip in ON to 20 ns after READY next falls (named as too soon inside the dip, or as not cleared after READY) |
+| BOR set by a long dip | each dip of at least 1.5 t_dg in ON after which BOR is not high from t_dg + 3 us into it until READY falls |
 
 The final VOUT is the mean of the last 20 us of the last wake, which must have been in ON for at
-least 100 us. A HANDOFF or PD release within 2 ps of a CLK edge could be sampled either way, so both
+least 100 us. VOUT is not held to its band from a dip's start until 40 us after its end, while the
+amplifier winds VG back down: after the 4 us dip VOUT overshoots to 1.072 V and is within 0.5 mV
+of its final value 20 us later (tt_1v80_27c). A dip of at most 0.6 t_dg is short and must leave BOR
+low; t_dg and V_BO come from the run's fitted parameters (`--detector retreg_params.spice --vdd`). A HANDOFF or PD release within 2 ps of a CLK edge could be sampled either way, so both
 are tried and the fewer errors kept. The script prints the visits of each reference state, the PD
 cuts by state and clock half, the sequencer's own row entries, READY rises, the final VOUT, and
 `errors = N`. It prints no figure unless every state was visited, PD was cut into every state and
 into every edge case of section 2.2 in both clock halves, and the final VOUT lies within 0.90 to
-1.10 V. The edge cases are found from the reference's own count at each PD rise and from how long
+1.10 V. For the detector it also needs a long and a short dip, READY falling after the long one and a
+wake after that, and it prints no figure for a dip that cannot be judged: outside ON, with VOUT not
+below V_BO from 50 ns into it, neither long nor short, or with no t_dg and V_BO given. The edge cases are found from the reference's own count at each PD rise and from how long
 PD stays high. The long run of section 3 is not held to the edge cases.
 
 ### 2.4 Runs
@@ -164,6 +178,14 @@ schematics) gave the figures below. The planted fault ran in a scratch copy as b
 |---|---|---|---|
 | as committed | errors = 0 | visits OFF 25, BIAS 23, RAMP 13, SETTLE 9, ON 3; cuts with CLK high/low OFF 1/1, BIAS 5/5, RAMP 2/2, SETTLE 3/3, ON 1/1; each edge case 1/1; 3 READY rises at 3 ends of SETTLE; final VOUT 1.00274 V; 2085.5 us simulated | 83 s |
 | ready_at_handoff | errors = 217 | visits and cuts as above; 9 READY rises against 3 ends of SETTLE; final VOUT 1.00055 V | not taken |
+
+With the detector, the same command on a configuration whose seqcheck bench lists retreg_bor
+(the reference, bias and amplifier extracted) gave errors = 0: visits OFF 26, BIAS 24, RAMP 14,
+SETTLE 10, ON 4; cuts with CLK high/low ON 2/1, the rest as above; 4 READY rises at 4 ends of
+SETTLE; final VOUT 1.00125 V; 2362.5 us simulated. VOUT was at most 0.9132 V in the dips, against a
+V_BO of 0.9613 V. BOR stayed low through the 1 us dip, rose 3.38 us into the 4 us dip, and fell
+8.2 ns after READY fell; it stayed low through the last wake. The command took 221 s of CPU, of
+which the fit took 163 s (the transistors' bor bench 110 s).
 
 ## 3. Thousand PD cycles (seqcycles)
 
