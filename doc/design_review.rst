@@ -219,7 +219,9 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
      - The model takes k_bo = 53/114 and the comparator's offset and t_dg fitted from the bor bench
        at the corner.
      - The self-checking bench's BOR checks (row seq_selfcheck) and the model bench's V_BO figure.
-     - MODEL_R19
+     - model_vbo 1.27 mV at ss_1v62_0c (model bench, schematic). In the self-checking bench (tt)
+       BOR stayed low through a 1 us dip, rose 3.38 us into a 4 us dip and fell 8.2 ns after READY
+       fell (seqcheck run of 2026-12-24, errors 0).
    * - R20
      - The detector's current budget of IU/2 as a fixed 125 nA failed at ff_1v98_70c, and the planted
        tap fault passed bor_trip_v.
@@ -227,7 +229,8 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
      - The row bor_current is in units of IU, and the tap fault (two units below FB) is caught by
        bor_margin_pct.
      - Row bor_current and fault bo_tap_below_fb.
-     - bor_iq_iu 0.330, 0.331 and 0.328 at tt, ss and ff (bor). FAULT_R20
+     - bor_iq_iu 0.330, 0.331 and 0.328 at tt, ss and ff (bor). The fault bo_tap_below_fb is
+       caught in CI.
    * - R21
      - The line step's share of the detector's window came from the low-frequency PSRR (12 mV), not
        the lowest (17 mV near 1.1 MHz at ss).
@@ -268,7 +271,8 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
      - Rows model_psrr_curve, model_vref_step, model_vg and model_wake_settled, and a card that
        leaves out a parameter fails.
      - Those rows and fault model_k_line_zero.
-     - MODEL_P8
+     - model_psrr_curve 3.26 dB, model_vref_step 0.70, model_vg 3.73 mV and model_wake_settled
+       1.01 mV at ss_1v62_0c (model bench, schematic); model_k_line_zero caught in CI.
    * - P9
      - Mutations of the measuring code (halved errors, a missing figure taken from the model, the
        best PSRR point for the worst, x read as 0) passed pytest.
@@ -277,7 +281,7 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
        curves are written independently, and the compiled model runs once against model_fit's
        equations.
      - tests/ (``make test``).
-     - PYTEST_P9
+     - 264 tests passed (``build/venv/bin/python -m pytest -q tests``, 2026-12-24).
    * - P10
      - The self-checking bench never cut PD at the handoff's first sample or at the counter's 31st
        edge, and the flow's clock period was typed, not read.
@@ -294,7 +298,8 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
        the sequence before it prints.
      - Row pd_pulses (pdpulse bench at ss_1v62_0c, in CI); the other corners by ``make pdpulse``
        (notes/pd-edges.md).
-     - PDPULSE_P11
+     - ready_early 0 at tt_1v80_27c and ff_1v98_70c (``make pdpulse``, extracted core, 55.0 minutes
+       of CPU) and at ss_1v62_0c (row pd_pulses, CI).
    * - P12
      - The detector's first cut was too slow for its delay row, set BOR in a 0.3 V line step through
        its pair's gate-to-bulk capacitance, and, with the pair's bulk on its source, kicked VREF by

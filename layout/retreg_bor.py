@@ -18,33 +18,33 @@ top = layout.create_cell(CELL)
 # stack), gate net. A stack of fingers on one diffusion is a series chain of equal devices.
 # ==============================================================================================
 # The comparator's output node first and the delay's ramp node delay set the detector's speed, so
-# their devices sit at the left ends of the rows, next to their trunks and clear of XCW's plate.
+# their devices sit at the left ends of the rows, clear of XCW's plate.
 N, NL, P = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"
 T_SUB = ("TAP", "p", None, None, None, ["VSS"], None)
 T_WELL = ("TAP", "n", None, None, None, ["VDD"], None)
 DUMMY = ("D", N, 1, 4, 1, ["VSS", "VSS"], "VSS")
 GAP = ("GAP", None, None, 3.16, None, [], None)   # XMFD, XMSN and the gap between them, um
 
-# Mirror load: each string of four is two halves of two, and the halves cross over two rows
-# (XLDC/D and XLDA/B on diode, XLFC/D and XLFA/B on first), so both strings share one centroid.
+# Mirror load: each string of six is two halves of three, and the halves cross over two rows
+# (drawn as XLDC and XLDA on diode, XLFC and XLFA on first), so both strings share one centroid.
 ROW_SOURCE = [
     T_SUB, GAP, T_SUB, DUMMY,
-    ("XLDC",  N, 1, 4, 2, ["ldb", None, "VSS"], "diode"),
+    ("XLDC",  N, 1, 4, 3, ["ldb", None, None, "VSS"], "diode"),
     T_SUB,
-    ("XLFC",  N, 1, 4, 2, ["VSS", None, "lfb"], "diode"),
+    ("XLFC",  N, 1, 4, 3, ["VSS", None, None, "lfb"], "diode"),
     DUMMY, T_SUB,
     ("XMD",   N, 1, 4, 4, ["VSS", None, None, None, "delay1"], "VBN"),
     T_SUB,
 ]
-# XMSN's gate has no track: its strap runs on to a jumper down to first's strip track.
+# XMSN's gate has no track. Its strap runs on to a jumper that comes down to first's strip track.
 ROW_OUTPUT = [
     T_SUB,
     ("XMFD",  N, 0.42, 0.5, 1, ["VSS", "first"], "enable_b"),
     ("XMSN",  NL, 0.84, 0.5, 1, ["VSS", "second"], None),
     T_SUB, DUMMY,
-    ("XLFA",  N, 1, 4, 2, ["first", None, "lfb"], "diode"),
+    ("XLFA",  N, 1, 4, 3, ["first", None, None, "lfb"], "diode"),
     T_SUB,
-    ("XLDA",  N, 1, 4, 2, ["ldb", None, "diode"], "diode"),
+    ("XLDA",  N, 1, 4, 3, ["ldb", None, None, "diode"], "diode"),
     DUMMY, T_SUB,
 ]
 MIRROR = {"XLD": ("XLDC", "XLDA"), "XLF": ("XLFC", "XLFA")}
@@ -78,18 +78,18 @@ ROW_SECOND = [
     T_WELL,
 ]
 
-# Tail: string A (XMTA1..5) with the switch XMTS beside it, string B (XMTB1..5) above A on the
-# same x, both with common at their left ends. w, l, fingers of a string, and the switch's l
-TAIL_W, TAIL_L, TAIL_UNITS = 2, 4, 5
+# Tail: string A (XMTA1..5) with the switch XMTS beside it, and string B (XMTB1..5) above A on the
+# same x. Each string is one diffusion with common at its left end.
+TAIL_W, TAIL_L, TAIL_UNITS = 2, 4, 5   # unit w and l (um), units a string
 SWITCH_L = 0.5
-TAIL_ROW_PITCH = 3000   # string A's diffusion to string B's
+TAIL_ROW_PITCH = 3000                  # string A's diffusion to string B's, nm
 
-# Input pair: six fingers a side, w=4 l=4, rows A B B A A B over B A A B B A. A is XMR1..6 (gate
-# VREFH, drain diode), B is XMB1..6 (gate BO, drain first); neighbours share a source or a drain.
+# Input pair: eight fingers a side, w=4 l=4, rows A B B A A B B A over B A A B B A A B. A is XMR1..8 (gate
+# VREFH, drain diode), B is XMB1..8 (gate BO, drain first); neighbours share a source or a drain.
 PAIR_W, PAIR_L = 4, 4
 PAIR_ROWS = [
-    ("ABBAAB", ["diode", "common", "first", "common", "diode", "common", "first"]),
-    ("BAABBA", ["first", "common", "diode", "common", "first", "common", "diode"]),
+    ("ABBAABBA", ["diode", "common", "first", "common", "diode", "common", "first", "common", "diode"]),
+    ("BAABBAAB", ["first", "common", "diode", "common", "first", "common", "diode", "common", "first"]),
 ]
 PAIR_GATES = {"A": ("top", "VREFH"), "B": ("bottom", "BO")}
 PAIR_BUSES = {"common": 500, "diode": 1500, "first": 2500}
@@ -122,7 +122,7 @@ DELAY_MIM, DELAY_MIM_L = 7, 7
 # ==============================================================================================
 tracks = {}   # net -> list of [y, x_min, x_max, stub xs]
 lines = {}    # net -> list of (y, x) of a met2 line from the pair to its trunk
-buses = {}    # net -> list of [y, x_min, x_max] of a pair bus that stays over the rows
+buses = {}    # net -> list of [y, x_min, x_max] of a pair bus joined by a riser, not a trunk
 ends = {}     # net -> list of ((x, y), met1) of a point joined to its trunk, in met1 or on met2
 
 
@@ -209,6 +209,7 @@ def stubs(points, heights):
 
 def stacked_row(row, y):
     """Strip tracks, the row above them, and its gate tracks; return the row and the next height."""
+    # first's strip track goes nearest the row, which keeps its stubs and XMSN's jumper short
     heights, y = plan(sorted(strip_nets(row), key=lambda net: net == "first"), y)
     placed = place_row(row, y + TRACK_CLEAR)
     stubs(strip_ends(placed), heights)
@@ -325,7 +326,8 @@ riser_x = {net: fingers.finger_centres()[finger][0] for net, finger in RISERS.it
 # ==============================================================================================
 # String A lies on the lower pair row's axis, so that row's common bus runs straight on to A's
 # common strip. B's common strip joins A's in met1 left of them, and both far ends (tail_switch)
-# meet XMTS's drain in the gap between A and XMTS. An n-tap column stands at each end.
+# meet XMTS's drain in the gap between A and XMTS. An n-tap column stands at each end, and the
+# right one's met1 goes on up the column to the second stage's VDD track.
 tail_y = [rows_y[0], rows_y[0] + TAIL_ROW_PITCH]
 tail_well_x = ring[2] + RING_CLEAR
 left_tap = tail_well_x + 180
@@ -343,20 +345,20 @@ middles = [y0 + u.nm(TAIL_W) // 2 for y0 in tail_y]
 
 # common
 common_bus = [bus for bus in buses["common"] if bus[0] == rows_y[0] + PAIR_BUSES["common"]][0]
-common_bus[2] = string_a.columns[0]
+common_bus[2] = max(common_bus[2], string_a.columns[0])
 u.via1(top, string_a.columns[0], common_bus[0])
-link_x = string_x - DEVICE_GAP // 2
-u.wire(top, "met1", link_x, middles[0], link_x, middles[1])
+common_x = string_x - DEVICE_GAP // 2
+u.wire(top, "met1", common_x, middles[0], common_x, middles[1])
 for y_mid in middles:
-    u.wire(top, "met1", link_x, y_mid, string_a.columns[0], y_mid)
+    u.wire(top, "met1", common_x, y_mid, string_a.columns[0], y_mid)
 
 # tail_switch
-link_x = string_a.x0 + string_a.width + DEVICE_GAP // 2
-u.wire(top, "met1", link_x, middles[0], link_x, middles[1])
+switch_x = string_a.x0 + string_a.width + DEVICE_GAP // 2
+u.wire(top, "met1", switch_x, middles[0], switch_x, middles[1])
 u.wire(top, "met1", string_a.columns[-1], middles[0], switch.columns[0], middles[0])
-u.wire(top, "met1", string_b.columns[-1], middles[1], link_x, middles[1])
+u.wire(top, "met1", string_b.columns[-1], middles[1], switch_x, middles[1])
 
-# VDD: the switch's source and both taps; the right tap's met1 goes on up the column
+# VDD to the switch's source and both taps
 vdd_x = right_tap + 205
 vdd_y = tail_y[0] + 1500
 u.wire(top, "met1", switch.columns[1], middles[0], vdd_x, middles[0])
@@ -364,7 +366,7 @@ u.via1(top, left_tap + 205, vdd_y)
 u.via1(top, vdd_x, vdd_y)
 u.wire(top, "met2", left_tap + 205, vdd_y, vdd_x, vdd_y)
 
-# VBP: A's gate strap to B's over B's first finger, B's out to the column
+# VBP, joined over B's first finger
 vbp_link_x = string_a.finger_centres()[0][0]
 u.wire(top, "met1", vbp_link_x, string_a.gate_y, vbp_link_x, string_b.gate_y)
 enable_x = right_tap + 410 + 700
@@ -373,7 +375,7 @@ u.via1(top, string_b.gate_x2 - 160, string_b.gate_y)
 u.wire(top, "met2", string_b.gate_x2 - 160, string_b.gate_y, vbp_x, string_b.gate_y)
 u.via1(top, vbp_x, string_b.gate_y)
 
-# enable_b: the switch's gate out to the column
+# enable_b to the switch's gate
 switch_gate_x = (switch.gate_x1 + switch.gate_x2) // 2
 u.via1(top, switch_gate_x, switch.gate_y)
 u.wire(top, "met2", switch_gate_x, switch.gate_y, enable_x, switch.gate_y)
@@ -399,8 +401,8 @@ reach("first", first_y, jumper_x)
 # ==============================================================================================
 # Risers of first and common, and their pair buses
 # ==============================================================================================
-# Each riser is met3 over one pair finger, with via2 on the net's bus in both rows; first's goes
-# on up to its strip track under the mirror's output row.
+# Each riser is met3 over one pair finger, with via2 on the net's bus in both rows. first's goes on
+# up to its strip track under the mirror's output row.
 for net, x in riser_x.items():
     ys = []
     for bus in buses[net]:

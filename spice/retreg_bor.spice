@@ -25,8 +25,9 @@ XMTB3 tB3 VBP tB2 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 XMTB4 tB4 VBP tB3 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTB5 common VBP tB4 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input pair: six units w=4 l=4 a side (96 um2, sigma(Vth) 0.60 mV a side, 0.85 mV across the
-* pair), weak inversion at 0.2 IU a side. The diode side is the VREFH side, so the node that swings
+* input pair: eight units w=4 l=4 a side (128 um2), weak inversion at 0.2 IU a side. With six a side
+* the offset sigma over 30 seeds was 1.25 mV on the schematic and 1.77 mV extracted (tt_1v80_27c)
+* against 1.5 mV; with eight, 1.10 mV on the schematic. The diode side is the VREFH side, so the node that swings
 * (first) hangs on BO's devices.
 * The pair sits in a well of its own, fed from VDD through an RC filter (below). With the well on
 * VDD, the gate-to-bulk capacitance of BO's devices (about 250 fF in weak inversion) coupled a 0.3 V
@@ -39,12 +40,16 @@ XMR3 diode VREFH common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=
 XMR4 diode VREFH common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR5 diode VREFH common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR6 diode VREFH common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR7 diode VREFH common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR8 diode VREFH common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB1 first BO common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB2 first BO common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB3 first BO common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB4 first BO common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB5 first BO common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB6 first BO common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB7 first BO common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB8 first BO common well sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * well filter: 7 units w=0.35 l=100 (4.4 to 5.9 Mohm over the corners, as the soft-start's supply
 * filter) into a 70 x 70 um MIM (about 10 pF), tau about 50 us, so a 0.3 V step in 1 us reaches BO
@@ -58,18 +63,23 @@ XRW6 rw5 rw6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XRW7 rw6 well VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XCW well VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mult=1
 
-* mirror load: one string of four N units a side (W/L 1/16, 16 um2), in moderate inversion, so its
-* gm is about half the pair's and its share of the offset about 0.7 mV. With three strings a side
-* (48 um2) the output string's channel, in triode while first rests near VSS, loaded first with
+* mirror load: one string of six N units a side (W/L 1/24, 24 um2), in moderate to strong inversion,
+* so its share of the offset stays under the pair's. With four units a side the offset sigma was 1.63
+* mV over 30 seeds (tt_1v80_27c, six pair units a side) against 1.5 mV; with six, 1.25 mV. With three strings of four a
+* side (48 um2) the output string's channel, in triode while first rests near VSS, loaded first with
 * about 200 fF and the first 0.1 V of its swing took 0.8 us (tt_1v80_27c).
-XLDA diode diode lda VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLDB lda diode ldb VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLDC ldb diode ldc VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLDD ldc diode VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLFA first diode lfa VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLFB lfa diode lfb VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLFC lfb diode lfc VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLFD lfc diode VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLDA1 diode diode da1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLDA2 da1 diode da2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLDA3 da2 diode da3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLDA4 da3 diode da4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLDA5 da4 diode da5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLDA6 da5 diode VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLFA1 first diode fa1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLFA2 fa1 diode fa2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLFA3 fa2 diode fa3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLFA4 fa3 diode fa4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLFA5 fa4 diode fa5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLFA6 fa5 diode VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * first is high while BO is below VREFH. EN low pulls it to VSS (no floating gate).
 XMFD first enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
