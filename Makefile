@@ -26,7 +26,7 @@ include mk/datasheet.mk
 # The whole regulator at tt_1v80_27c: VOUT and the wake-up time at 500 uA and the quiescent current
 # with no load, three runs side by side, each in its own folder under build/typ. A run that gives no
 # figure fails the target and its log's last lines are printed.
-TYP_VIEW := ref, bias and ea extracted, ss and pass schematic
+TYP_VIEW := ref, bias, ea and bor extracted, ss and pass schematic
 TYP_RUNS := vout:5e-4:vout wake:5e-4:wake_us iq:0:iq_ua
 typ: gds
 	@rm -rf build/typ; mkdir -p build/typ

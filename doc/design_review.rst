@@ -246,7 +246,8 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
      - Every make target builds what it needs (typ, corners, mc, pex and model depend on gds), and
        typ prints the end of a failing run's log.
      - ``make typ`` and ``make test`` on a fresh clone with an empty HOME.
-     - TYP_P5
+     - On a fresh clone with an empty HOME (2026-12-24), ``make typ`` exited 0 with VOUT 1.0029 V,
+       wake 154.5 us and 4.91 uA, and ``.ci/run`` ran ``make test`` (notes/ci-time.md).
    * - P6
      - Every thick-oxide NMOS of the drawn core lacked HVNTM, and both DRC decks and LVS passed.
      - high

@@ -6,8 +6,10 @@ It draws about 8.6 uW while regulating at typical and 4 to 41 nA powered down at
 ff_1v98_70c), and it wakes in a clocked sequence that ends in READY. Its reference is a
 three-transistor subthreshold cell (a native and two thick-oxide NMOS) with no trim. A folded-cascode
 amplifier drives a native NMOS source follower behind a thick-oxide PMOS header, and a soft-start ramp
-hands the amplifier from the ramp to the reference. The core (reference, bias and amplifier) is drawn,
-checked and extracted, and every transistor-level row of the specification runs on it extracted.
+hands the amplifier from the ramp to the reference. A brown-out detector raises the pin BOR once
+VOUT has stayed below V_BO, 3.8 to 4.1% under the regulated VOUT, for its deglitch time t_dg (about 2
+us) while READY is high. The core (reference, bias, amplifier and detector) is drawn, checked and
+extracted, and every transistor-level row runs on it extracted.
 
 The project's sign-off is the machine's `signoff` command. Only its last line `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which
@@ -138,7 +140,9 @@ make typ     # VOUT, wake-up time and quiescent current at tt_1v80_27c, three ru
 make test    # the scripts' tests, then signoff run on every configuration, as CI
 ```
 
-`make typ` takes TYP_MINUTES on 8 cores. A target that fails prints the end of the failing run's log.
+On a fresh clone with an empty HOME, `make typ` printed VOUT 1.0029 V, a wake-up time of 154.5 us
+and a quiescent current of 4.91 uA (2026-12-24). It took 25.1 minutes and 36.6 minutes of CPU on 8
+cores that a `.ci/run` shared. A target that fails prints the end of the failing run's log.
 
 The make targets are listed in the table below. Every bench runs through `signoff sim`, with the same
 header, corners and cells as the sign-off.

@@ -66,24 +66,24 @@ the sign-off's corners are the specification's three.
 ## 4. Brown-out detector
 
 The bor bench ran at the eight crossings on the schematic (`signoff sim crossings/retreg_crossings.toml
-bor --schematic --samples 0`, 2026-12-24, the detector as committed with its pair in the RC-filtered
-well), and every row of the detector was met at each. The table below lists its figures. The
+bor --schematic --samples 0`, 2026-12-24, the detector as committed: 0.4 IU tail, eight pair units a
+side in the RC-filtered well, mirror strings of six), and every row of the detector was met at each. The table below lists its figures. The
 power-down current is from the same bench rerun at 70 C.
 
 | crossing | bor_trip_v (V) | bor_margin_pct (%) | bor_tdg_us | bor_lag_us | bor_short_dip | bor_line | bor_iq_iu | bor_pd_na at 70 C |
 |---|---|---|---|---|---|---|---|---|
-| ss_1v98_0c | 0.9447 | 3.93 | 2.99 | 2.09 | 0 | 0 | 0.332 | 0.22 |
-| ff_1v62_70c | 0.9680 | 3.83 | 1.17 | 1.53 | 0 | 0 | 0.328 | 0.29 |
-| sf_1v62_0c | 0.9555 | 3.89 | 2.10 | 1.90 | 0 | 0 | 0.326 | 0.28 |
-| sf_1v62_70c | 0.9603 | 3.85 | 1.65 | 1.70 | 0 | 0 | 0.331 | 0.28 |
-| fs_1v62_0c | 0.9148 | 3.92 | 1.88 | 1.92 | 0 | 0 | 0.329 | 0.23 |
-| fs_1v62_70c | 0.9524 | 3.88 | 1.47 | 1.77 | 0 | 0 | 0.332 | 0.23 |
-| tt_1v80_27c_rc_high | 0.9612 | 3.90 | 2.54 | 1.98 | 0 | 0 | 0.334 | 0.22 |
-| tt_1v80_27c_rc_low | 0.9615 | 3.87 | 1.46 | 1.63 | 0 | 0 | 0.326 | 0.26 |
+| ss_1v98_0c | 0.9458 | 3.93 | 2.87 | 2.09 | 0 | 0 | 0.404 | 0.27 |
+| ff_1v62_70c | 0.9680 | 3.84 | 1.11 | 1.62 | 0 | 0 | 0.397 | 0.36 |
+| sf_1v62_0c | 0.9554 | 3.90 | 2.01 | 1.96 | 0 | 0 | 0.396 | 0.35 |
+| sf_1v62_70c | 0.9603 | 3.85 | 1.58 | 1.75 | 0 | 0 | 0.402 | 0.35 |
+| fs_1v62_0c | 0.9184 | 3.91 | 1.79 | 1.97 | 0 | 0 | 0.400 | 0.28 |
+| fs_1v62_70c | 0.9525 | 3.87 | 1.40 | 1.80 | 0 | 0 | 0.404 | 0.28 |
+| tt_1v80_27c_rc_high | 0.9613 | 3.90 | 2.44 | 2.02 | 0 | 0 | 0.407 | 0.27 |
+| tt_1v80_27c_rc_low | 0.9616 | 3.87 | 1.38 | 1.67 | 0 | 0 | 0.395 | 0.33 |
 
-The lowest V_BO, 0.915 V at fs_1v62_0c, follows that crossing's regulated VOUT (the margin stays near
-3.9%). It leaves 15 mV above the 0.90 V floor, about three sigma of V_BO's mismatch (4.5 mV at
-tt_1v80_27c, schematic).
+The lowest V_BO, 0.918 V at fs_1v62_0c, follows that crossing's regulated VOUT (the margin stays near
+3.9%). It leaves 18 mV above the 0.90 V floor, about four sigma of V_BO's mismatch (4.2 mV at
+tt_1v80_27c, extracted, 30 seeds).
 
 ## 5. Not run
 
