@@ -23,6 +23,10 @@ XLD vout 0 rail_load
 * The rail and the open bleeder string start at 0 V. From ngspice's own first guess the Newton
 * iteration can drive res_xhigh_po's model out of range, an error that voids the run.
 .nodeset v(vout)=0 v(xdut.xcore.xpass.rb1)=0 v(xdut.xcore.xpass.rb2)=0 v(xdut.xcore.xpass.rbs)=0
+* Straight to gmin stepping: with the redrawn reference extracted, the plain Newton pass left a
+* singular matrix on two nodes of the divider at tt_1v80_27c, 70 C, and the run stopped at the first
+* clock edge (timestep too small).
+.option noopiter
 
 * figures
 * at 1 MHz into the gated clock pin. The run starts from the powered-down operating point and the

@@ -229,8 +229,8 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
      - The row bor_current is in units of IU, and the tap fault (two units below FB) is caught by
        bor_margin_pct.
      - Row bor_current and fault bo_tap_below_fb.
-     - bor_iq_iu 0.330, 0.331 and 0.328 at tt, ss and ff (bor). The fault bo_tap_below_fb is
-       caught in CI.
+     - bor_iq_iu 0.330, 0.331 and 0.328 at tt, ss and ff (bor). The CI run of 2026-12-24
+       reported the fault bo_tap_below_fb not caught (signoff/pending).
    * - R21
      - The line step's share of the detector's window came from the low-frequency PSRR (12 mV), not
        the lowest (17 mV near 1.1 MHz at ss).

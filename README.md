@@ -103,6 +103,36 @@ The specification's rows and the project's own rows are listed in the table belo
 | loadstep_vout_max (own stretch, 500 uA) | at most 1.10 V | 1.176 V | 1.144 V | 1.203 V | extracted | missed, pending (notes/loadstep.md) |
 | pd_cycles (own, 500 uA) | at most 20 mV | | 6.4 mV | | extracted | met |
 
+The brown-out detector's rows and the model's new figures come from the CI run with the detector
+(2026-12-24, notes/ci-time.md, section 4), with the reference, bias, amplifier and detector
+extracted. They are listed in the table below. In that run VOUT was 1.0029, 0.9731 and 1.0237 V, the
+wake 154.5, 188.5 and 126.5 us, quiescent_power 8.84 uW, drift40_mv 3.93 mV, and BOR stayed low in
+every wake, iq and pd run.
+
+| row | limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | view | status |
+|---|---|---|---|---|---|---|
+| bor_trip_v | at least 0.90 V | 0.9602 V | 0.9291 V | 0.9836 V | extracted | met |
+| bor_margin_pct | 3.0 to 4.5 % | 4.02 % | 4.09 % | 3.93 % | extracted | met |
+| bor_sigma (30 seeds) | at most 6 mV | 4.2 mV | | | extracted | met |
+| bor_offset_sigma (30 seeds) | at most 1.5 mV | 1.27 mV | | | extracted | met |
+| bor_tdg | 1 to 4 us | 2.01 us | 2.73 us | 1.44 us | extracted | met |
+| bor_delay (beyond t_dg) | at most 3 us | 2.49 us | 2.93 us | 2.03 us | extracted | met |
+| bor_short_dip | 0 | 0 | 0 | 0 | extracted | met |
+| bor_line | 0 | 0 | 0 | 0 | extracted | met |
+| bor_current | at most 0.5 IU | 0.401 IU | 0.404 IU | 0.397 IU | extracted | met |
+| bor_pd_current (70 C) | at most 5 nA | 0.25 nA | 0.22 nA | 0.34 nA | extracted | met |
+| model_vbo | at most 4 mV | 0.158 mV | 0.931 mV | 0.085 mV | model against extracted | met |
+| model_psrr_curve | at most 10 dB | 4.28 dB | 5.21 dB | 5.31 dB | model against extracted | met |
+| retreg_bor: bor_tdg_block | 1 to 4 us | 2.03 us | 2.75 us | 1.45 us | extracted | SIGNOFF PASS |
+
+In that CI run two
+runs gave no figure at tt_1v80_27c, pd at 70 C and powerup, each stopped by the simulator at the
+first clock edge. The pd bench now goes straight to gmin stepping (pd_current 10.44 nA in a single
+run), and the powerup run at tt_1v80_27c stays open. The planted fault bo_tap_below_fb was reported
+not caught by bor_margin_pct. The run took 4613 s and 352.8 minutes of CPU, over CI's 40 minutes and
+180 minutes. It ended SIGNOFF PASS for retreg_ref, retreg_bias, retreg_ea and retreg_bor and SIGNOFF
+FAIL for retreg, and `.ci/run` exited 2. These three items are listed in `signoff/pending`.
+
 The setup slack of 9.03 ns is an input path: from the HANDOFF port through clkdlybuf4s15_1 and
 o21bai_1 to the D input of the synchroniser's first flip-flop (sync_q), at the slow Liberty corner,
 against the input delay that the flow's SDC gives HANDOFF. The slowest register-to-register path,
@@ -142,7 +172,7 @@ make test    # the scripts' tests, then signoff run on every configuration, as C
 
 On a fresh clone with an empty HOME, `make typ` printed VOUT 1.0029 V, a wake-up time of 154.5 us
 and a quiescent current of 4.91 uA (2026-12-24). It took 25.1 minutes and 36.6 minutes of CPU on 8
-cores that a `.ci/run` shared. A target that fails prints the end of the failing run's log.
+cores that a `.ci/run` shared, with an empty HOME. A target that fails prints the end of the failing run's log.
 
 The make targets are listed in the table below. Every bench runs through `signoff sim`, with the same
 header, corners and cells as the sign-off.

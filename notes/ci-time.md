@@ -99,3 +99,34 @@ The runs of the loadstep and powerup benches are given in the table below.
 | loadstep | ff_1v98_70c | 500 uA | 386.8 s | vout_min_v 0.831, vout_max_v 1.203 |
 | powerup | tt_1v80_27c | 500 uA | 505.0 s | t_por_us 3412, wake_us 154.5, ready_early 0 |
 | powerup | ss_1v62_0c | 500 uA | 546.5 s | t_por_us 42635, wake_us 187.5, ready_early 0 |
+
+## 4. Run with the brown-out detector
+
+`.ci/run` ran on a clean clone of the design with the drawn detector (commit "Detector: mirror
+strings of six units and eight pair units a side", 2026-12-24), with an empty HOME. For its first 25
+minutes `make typ` ran beside it on a second fresh clone, and the crossings of the bor bench (one
+process) for about 30 minutes. The four drawn blocks' configurations ended SIGNOFF PASS. In the
+retreg configuration two runs gave no figure, both at tt_1v80_27c: pd at 70 C (a singular matrix on
+two nodes of the extracted divider at the operating point, then a time step too small at the first
+clock edge) and powerup (a time step too small at the first clock edge after T_POR). The pd bench
+now goes straight to gmin stepping, which gave pd_current 10.44 nA in a single run of the same
+configuration. The powerup run at tt_1v80_27c stays without a figure: a single run that integrates
+with Gear printed none either. The planted fault bo_tap_below_fb was reported not caught ("no item of
+spec:bor_margin_pct went from pass to fail"). The retreg configuration ended SIGNOFF FAIL and
+`.ci/run` exited 2.
+
+The longest runs, by CPU time of their ngspice process, are listed in the table below. Each wake run
+took about three times the CPU of the runs in section 2, and the machine held 8 to 11 processes on
+its 8 cores for most of the run.
+
+| run | CPU |
+|---|---|
+| iq, tt_1v80_27c | about 1418 s |
+| wake, six runs (each corner, 0 and 500 uA) | 1077 to 1223 s each |
+| biasup, three runs | 462 to 494 s each |
+| powerup, ss_1v62_0c and ff_1v98_70c (500 uA) | over 900 s each |
+| pdpulse, ss_1v62_0c (500 uA) | over 1586 s |
+| bor, 30 mismatch samples (trip only) | about 20 s each |
+
+The run took 4613 s of wall time and 352.8 minutes of CPU (352.8 user and 2.0 system, from the
+shell's `times`), over the 40 minutes and 180 minutes that CI allows (signoff/pending, ci_time).
