@@ -95,14 +95,8 @@ ROW_A_BUSES = {"VSS": 1500, "s2": 3800, "g1": 6200, "VBP": 8500}
 tracks = {}   # net -> list of (y, x_min, x_max)
 
 
-class Tap:
-    """A tap column in a row, with one strip for its stub, as a MOS unit has."""
-
-    def __init__(self, x0, y0, height, kind):
-        u.tap(top, x0, y0, x0 + 410, y0 + height, kind=kind)
-        self.x0, self.y0, self.w, self.width = x0, y0, height, 410
-        self.columns = [x0 + 205]
-        self.top = y0 + height
+def Tap(x0, y0, height, kind):
+    return u.TapColumn(top, x0, y0, height, kind)
 
 
 def add_track(net, y, xs):

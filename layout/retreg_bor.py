@@ -126,14 +126,8 @@ buses = {}    # net -> list of [y, x_min, x_max] of a pair bus joined by a riser
 ends = {}     # net -> list of ((x, y), met1) of a point joined to its trunk, in met1 or on met2
 
 
-class Tap:
-    """A tap column in a row, with one strip for its stub, as a MOS unit has."""
-
-    def __init__(self, x0, y0, height, kind):
-        u.tap(top, x0, y0, x0 + 410, y0 + height, kind=kind)
-        self.x0, self.y0, self.w, self.width = x0, y0, height, 410
-        self.columns = [x0 + 205]
-        self.top = y0 + height
+def Tap(x0, y0, height, kind):
+    return u.TapColumn(top, x0, y0, height, kind)
 
 
 def place_row(row, y0, gates="top"):

@@ -363,6 +363,16 @@ def tap(cell, x1, y1, x2, y2, kind="p", hv=False):
 RING = 410  # width of a guard ring's tap, as a tap strip
 
 
+class TapColumn:
+    """A tap column in a row, with one strip for its stub, as a MOS unit has."""
+
+    def __init__(self, cell, x0, y0, height, kind):
+        tap(cell, x0, y0, x0 + 410, y0 + height, kind=kind)
+        self.x0, self.y0, self.w, self.width = x0, y0, height, 410
+        self.columns = [x0 + 205]
+        self.top = y0 + height
+
+
 def guard_ring(cell, x1, y1, x2, y2):
     """A closed substrate tap ring of outer edge (x1, y1, x2, y2), with li and met1 all round.
 
@@ -485,14 +495,14 @@ def mos_split(cell, kind, x0, y0, w, l, sides, well=True):
 MIM_BOTTOM = 200    # met3 bottom plate around the top plate (capm)
 MIM_LEDGE = 700     # bottom plate's ledge left of the top plate, for via2 down to met2
 MIM_CLEAR = 1340    # top plate to met3 of another net
-MIM_ISLAND = 250    # half height of the met3 island under the top plate's lead
+MIM_ISLAND = 250    # half height of the met3 island under the top plate's feed
 
 
 class Mim:
     """Where a drawn MIM's plates are reached, in the parent's nm.
 
     ledge_x: centre of the bottom plate's ledge, where bottom_via() puts a via2. top: (x, y) of the
-    met2 pad that the top plate's lead comes down to.
+    met2 pad that the top plate's feed comes down to.
     """
 
     def __init__(self, cell, ledge_x, top):
@@ -508,27 +518,27 @@ class Mim:
 def mim(cell, x0, y0, w, l, top_y, top_x):
     """A cap_mim_m3_1 of w x l um, lower-left of its top plate (capm) at (x0, y0).
 
-    The top plate is contacted by a row of via3 across it at height top_y, under a met4 lead that
+    The top plate is contacted by a row of via3 across it at height top_y, under a met4 feed that
     runs sideways to top_x. There via3, a met3 island and via2, 500 nm further out, bring it down to
     met2. The island must clear the top plate by MIM_CLEAR and the bottom plate by 400 nm.
     """
     w, l = nm(w), nm(l)
     x2, y2 = x0 + w, y0 + l
     if not y0 + 300 <= top_y <= y2 - 300:
-        raise ValueError("units.mim: the top plate's lead at %d is not across the plate" % top_y)
+        raise ValueError("units.mim: the top plate's feed at %d is not across the plate" % top_y)
     outward = -1 if top_x < x0 else 1
     island = sorted((top_x - outward * MIM_ISLAND, top_x + outward * (500 + MIM_ISLAND)))
     plate_left = x0 - MIM_BOTTOM - MIM_LEDGE
     clear = x0 - island[1] if outward < 0 else island[0] - x2
     plate_clear = plate_left - island[1] if outward < 0 else island[0] - x2 - MIM_BOTTOM
     if clear < MIM_CLEAR or plate_clear < 400:
-        raise ValueError("units.mim: the lead's island at %d is too near the plates" % top_x)
+        raise ValueError("units.mim: the feed's island at %d is too near the plates" % top_x)
 
     # plates
     box(cell, "capm", x0, y0, x2, y2)
     box(cell, "met3", plate_left, y0 - MIM_BOTTOM, x2 + MIM_BOTTOM, y2 + MIM_BOTTOM)
 
-    # top plate's contacts and lead
+    # top plate's contacts and feed
     cuts(cell, "via3", x0 + 300, top_y - 100, x2 - 300, top_y + 100, 200, 200)
     box(cell, "met4", min(x0 + 200, top_x - 300), top_y - 300, max(x2 - 200, top_x + 300),
         top_y + 300)
