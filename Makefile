@@ -78,9 +78,9 @@ test: build-all
 	done; exit $$rc
 
 # PD pulses of 3 us in BIAS, RAMP and SETTLE on the whole circuit at 500 uA, one run a corner side by
-# side (CI runs ss_1v62_0c alone; notes/pd-edges.md)
+# side, outside CI (notes/pd-edges.md)
 pdpulse: gds
-	$(SIM) pdpulse --corner $(subst $(space),$(comma),$(strip $(CORNER))) --at iload=5e-4 --samples 0 -j 3 \
+	signoff sim extra/retreg_pdpulse.toml pdpulse --corner $(subst $(space),$(comma),$(strip $(CORNER))) --at iload=5e-4 --samples 0 -j 3 \
 	  --out build/pdpulse
 
 # Corner crossings of the operating range, outside CI: each block's shortest bench on the schematic

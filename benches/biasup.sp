@@ -102,7 +102,8 @@ foreach case 1 2 3 4 5 6
     alterparam fsu=0
   end
   reset
-  tran 5n 70u
+  * The step ceiling is 0.1 us, because by default ngspice holds every step to the 5 ns print step.
+  tran 5n 70u 0 0.1u
 
   * settled current: mean of the last 5 us, held steady against the 5 us before
   meas tran m_vdd find v(vdd) at=69u

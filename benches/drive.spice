@@ -20,3 +20,16 @@ VG NODE 0 pulse(0 1 {t - 7n} 0.025n 0.025n 0 0.05n 280)
 CW IN VSS 50f
 XR IN VSS VSS VDRV VDRV OUT sky130_fd_sc_hd__inv_1
 .ends pin_receiver
+
+* SoC clock, stopped once the SoC has seen READY
+* READY is read through a buffer scaled to 0 to 1 V, so that the pin carries no load, and an RC of
+* 3.97 us crosses 0.5 V 2.75 us later (RC ln 2), so that the gate closes in the middle of a low phase
+* two rising edges after READY. In ON the sequencer gates its own clock. A bench that stops its run
+* once SEEN passes 0.6 V can then silence the clock's source and the edge guides, which cost most of
+* its CPU, with no change at the pin.
+.subckt soc_clock RAW READY OUT
+ESEEN seen_in 0 READY 0 {1/vdd}
+RSEEN seen_in seen 1meg
+CSEEN seen 0 3.97p
+BGATE OUT 0 v = v(RAW)*(v(seen) < 0.5 ? 1 : 0)
+.ends soc_clock

@@ -33,25 +33,27 @@ XLD voutl 0 rail_load
 
 * figures
 * The sequencer wakes it (PD falls at 10 us, CLK 1 MHz); the supply current less the load's own
-* current (read through the 0 V probe VLD) is averaged over 360 to 400 us, with READY high over the
+* current (read through the 0 V probe VLD) is averaged over 240 to 280 us, with READY high over the
 * whole window as the state proof. iq_uw is that current times VDD. The sequence is checked as in the
 * wake bench (BIAS 32 clocks, READY 33 to 35 clocks after HANDOFF), and BOR must stay low in ON.
+* Against a 400 us run averaged over 360 to 400 us, iq_uw moved from 8.842 to 8.845 uW at
+* tt_1v80_27c, and the run took 821 s of CPU against 1135 s.
 .control
 set num_threads=1
 save v(vout) v(ready) v(vdd) v(bor) v(xdut.en_bias) v(xdut.hdr_b) v(xdut.handoff) i(vdd) i(vld) i(v.xdut.vpseq)
-tran 0.2u 400u
+tran 0.2u 280u
 meas tran m_t_ready when v(ready)=0.9 rise=1
 meas tran m_t_bias when v(xdut.en_bias)=0.9 rise=1
 meas tran m_t_ramp when v(xdut.hdr_b)=0.9 fall=1
 meas tran m_t_ho when v(xdut.handoff)=0.9 rise=1
-meas tran m_idd avg i(vdd) from=360u to=400u
-meas tran m_iload_m avg i(vld) from=360u to=400u
-meas tran m_iseq avg i(v.xdut.vpseq) from=360u to=400u
-meas tran m_ready_min min v(ready) from=360u to=400u
-meas tran m_vout avg v(vout) from=360u to=400u
-meas tran m_vdd_v find v(vdd) at=399u
+meas tran m_idd avg i(vdd) from=240u to=280u
+meas tran m_iload_m avg i(vld) from=240u to=280u
+meas tran m_iseq avg i(v.xdut.vpseq) from=240u to=280u
+meas tran m_ready_min min v(ready) from=240u to=280u
+meas tran m_vout avg v(vout) from=240u to=280u
+meas tran m_vdd_v find v(vdd) at=279u
 meas tran m_bor_off max v(bor) from=0 to=10u
-meas tran m_bor_on max v(bor) from=m_t_ready to=400u
+meas tran m_bor_on max v(bor) from=m_t_ready to=280u
 let iq_ua = (-m_idd - m_iload_m)*1e6
 let iq_uw = iq_ua*m_vdd_v
 let iseq_na = m_iseq*1e9

@@ -9,8 +9,9 @@ Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
 * pin drivers
-* CLK stops after 250 clocks: the sequencer gates its own clock in ON, and the step comes later.
-Vclk clkin 0 pulse(0 {vdd} 0.5u 0.1n 0.1n 0.4999u 1u 250)
+* CLK stops two clocks after READY, or after 250 clocks with no READY. The step comes later.
+Vclk clkraw 0 pulse(0 {vdd} 0.5u 0.1n 0.1n 0.4999u 1u 250)
+XCLK clkraw ready clkin soc_clock
 Vpd pdin 0 pwl(0 {vdd} 10u {vdd} 10.0001u 0)
 XDCLK clkin clk vdrv 0 pin_drive
 XDPD pdin pd vdrv 0 pin_drive
@@ -44,8 +45,14 @@ BLS vout 0 I = {iload}*v(step)*min(max(v(vout)/0.5, 0), 1)
 * checked as in the wake bench (BIAS 32 clocks, READY 33 to 35 clocks after HANDOFF).
 .control
 set num_threads=1
-save v(vout) v(ready) v(vdd) v(step) v(xdut.en_bias) v(xdut.hdr_b) v(xdut.handoff)
+save v(vout) v(ready) v(xclk.seen) v(vdd) v(step) v(xdut.en_bias) v(xdut.hdr_b) v(xdut.handoff)
+stop when v(xclk.seen) > 0.6
 tran 0.2u 420u
+* the SoC has stopped the clock: its source and the edge guide fall silent, so their breakpoints end
+delete all
+alter @vclk[pulse] = [ 0 0 0 1n 1n 1n 1u 1 ]
+alter @vguide[pulse] = [ 0 0 0 1n 1n 1n 1u 1 ]
+resume
 meas tran m_t_ready when v(ready)=0.9 rise=1
 meas tran m_t_bias when v(xdut.en_bias)=0.9 rise=1
 meas tran m_t_ramp when v(xdut.hdr_b)=0.9 fall=1

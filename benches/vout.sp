@@ -19,7 +19,8 @@ XLD vout 0 rail_load
 * state that proves regulation: HANDOFF high, VSET on VREF, VG below the rail, VOUT steady.
 .control
 save v(vout) v(handoff) v(vdd) v(xdut.vref) v(xdut.vset) v(xdut.vg) i(v.xdut.vpref)
-tran 0.2u 400u
+* The step ceiling is 1 us, because the default of 0.2 us took twice the CPU for the same figures.
+tran 0.2u 400u 0 1u
 meas tran m_vout avg v(vout) from=390u to=400u
 meas tran m_vout_350 avg v(vout) from=340u to=350u
 meas tran m_vref avg v(xdut.vref) from=390u to=400u

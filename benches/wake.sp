@@ -9,9 +9,9 @@ Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
 * pin drivers
-* CLK stops after 260 clocks. READY must have risen by 250 us for the row, and in ON the sequencer
-* gates its own clock, so the rest of the run needs none and is cheaper without it.
-Vclk clkin 0 pulse(0 {vdd} 0.5u 0.1n 0.1n 0.4999u 1u 260)
+* CLK stops two clocks after READY, or after 260 clocks, past the row's 250 us, with no READY.
+Vclk clkraw 0 pulse(0 {vdd} 0.5u 0.1n 0.1n 0.4999u 1u 260)
+XCLK clkraw ready clkin soc_clock
 Vpd pdin 0 pwl(0 {vdd} 10u {vdd} 10.0001u 0)
 XDCLK clkin clk vdrv 0 pin_drive
 XDPD pdin pd vdrv 0 pin_drive
@@ -46,8 +46,14 @@ XLD vout 0 rail_load
 * stages, then N_SET = 32), so a miscount in the simulator is never taken for a wake time.
 .control
 set num_threads=1
-save v(vout) v(ready) v(pd) v(vdd) v(bor) v(xdut.en_bias) v(xdut.hdr_b) v(xdut.handoff)
+save v(vout) v(ready) v(xclk.seen) v(pd) v(vdd) v(bor) v(xdut.en_bias) v(xdut.hdr_b) v(xdut.handoff)
+stop when v(xclk.seen) > 0.6
 tran 0.2u 400u
+* the SoC has stopped the clock: its source and the edge guide fall silent, so their breakpoints end
+delete all
+alter @vclk[pulse] = [ 0 0 0 1n 1n 1n 1u 1 ]
+alter @vguide[pulse] = [ 0 0 0 1n 1n 1n 1u 1 ]
+resume
 meas tran m_vout_pd find v(vout) at=9.9u
 meas tran m_t_ready when v(ready)=0.9 rise=1
 meas tran m_t_pd when v(pd)=0.9 fall=1

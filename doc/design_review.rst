@@ -9,7 +9,7 @@ Design review of retreg
 --------
 
 The table below holds every case raised against the design. These are the design review's findings
-R1 to R21 and the cases that the project met itself (P1 to P12). Each row gives the failing case, its
+R1 to R21 and the cases that the project met itself (P1 to P14). Each row gives the failing case, its
 severity, the fix or the reason for none, the bench, row or fault that covers it, and that cover's
 latest figure with the run that made it. Severity is high where a binding row of the specification
 would fail, medium where a budget or a condition of use would, and low for a gap in verification
@@ -68,7 +68,8 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
    * - R5
      - The loop could not be opened, because FB lay inside retreg_core.
      - high
-     - FB and INN are separate ports, joined by a 0 V source at the top level.
+     - FB and INN are separate ports, joined by a 0 V source at the top level. Since the detector
+       the loop bench opens the loop at VG instead (P13).
      - Row phase_margin (loop by double injection, prints FB, INN, VG, VOUT).
      - pm_deg 69.3, 72.1 and 65.3 deg with no load and 83.9, 85.0 and 82.4 deg at 500 uA, at tt, ss
        and ff (CI).
@@ -311,3 +312,25 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
      - Rows bor_delay, bor_line and pd_cycles.
      - bor_line 0 at every corner and crossing; drift40_mv 4.9 mV at ss_1v62_0c (pdcycle bench,
        schematic).
+   * - P13
+     - With the detector in place the loop bench, opened between FB and INN, printed pm_deg 437.8
+       deg at tt_1v80_27c, 500 uA, and phase_margin passed on it. The detector's pair couples BO
+       into the held reference, a second loop that the FB break left closed.
+     - high
+     - The loop bench opens the loop at VG, through which every loop passes, in a copy of
+       retreg_core's blocks that tests/test_loop_core.py compares with retreg_core
+       (notes/loop-break.md).
+     - Row phase_margin, and fault bleeder_length on it.
+     - pm_deg 63.8 and 78.1 deg at tt_1v80_27c with no load and at 500 uA, and 58.9 deg at
+       ff_1v98_70c with no load; 39.8 deg there under bleeder_length (scratch runs of the loop
+       bench, 2026-12-25).
+   * - P14
+     - The powerup run at tt_1v80_27c stopped at the first clock edge after T_POR. One 1 us step
+       while VDD ramped had taken the extracted bias's resistor string to kilovolts, and the runs at
+       the other corners could not show whether they had met the same.
+     - high
+     - Breakpoints every 0.1 us while VDD ramps, and no figure unless VOUT stays between the rails
+       through the whole run (notes/powerup.md).
+     - Row powerup_ready.
+     - ready_early 0 at tt, ss and ff, with VOUT between -0.7 mV and 1.031 V over each whole run
+       (scratch runs of the powerup bench, 2026-12-25).

@@ -12,6 +12,6 @@ XSEQ VDDSEQ VSS CLK PD HANDOFF EN_BIAS EN_AMP EN_SS RAMP_RST HDR_B EN_BLD READY 
 * CLR is HDR_B: the HANDOFF latch is cleared whenever the header is open
 * ARM is READY: the brown-out flag can be set only while the rail is declared good
 XCORE VDD VSS VOUT FB INN EN_BIAS EN_AMP EN_SS RAMP_RST HDR_B HDR_B EN_BLD HANDOFF READY BOR retreg_core
-* FB joins INN here; the loop bench opens it in retreg_core instead
+* FB joins INN here
 VFB FB INN 0
 .ends retreg

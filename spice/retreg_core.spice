@@ -3,7 +3,8 @@
 *------------------------------------------------------------------------------
 .subckt retreg_core VDD VSS VOUT FB INN EN_BIAS EN_AMP EN_SS RAMP_RST CLR HDR_B EN_BLD HANDOFF ARM BOR
 
-* FB and INN are separate ports so that a bench can open the loop between them (design review R5).
+* FB and INN are separate ports (design review R5). The loop bench opens the loop at VG instead,
+* because the detector's pair closes a second loop from BO through VREFH.
 * The reference's supply goes through the 0 V probe VPREF (read as i(v.xdut.vpref)). Benches
 * .include this level: it is not a listed cell of the sign-off.
 VPREF VDD VDDREF 0

@@ -182,7 +182,7 @@ header, corners and cells as the sign-off.
 | `make typ` | VOUT and wake-up time at 500 uA and quiescent current with no load at tt_1v80_27c, in one run |
 | `make corners [CORNER=ss_1v62_0c]` | every short bench (vout, loop, wake, psrr, pd, iq, loadreg, bor) at one corner, or at all three |
 | `make mc [SEED=7]` | 30 mismatch samples of VOUT at typical, 500 uA |
-| `make pdpulse [CORNER=tt_1v80_27c]` | 3 us PD pulses in BIAS, RAMP and SETTLE on the whole circuit at 500 uA, at each corner; CI runs ss_1v62_0c (notes/pd-edges.md) |
+| `make pdpulse [CORNER=tt_1v80_27c]` | 3 us PD pulses in BIAS, RAMP and SETTLE on the whole circuit at 500 uA, at each corner, outside CI (notes/pd-edges.md) |
 | `make seq` | the sequencer's netlist from its RTL (Yosys with read_slang) |
 | `make gds` | build/gds/CELL.gds of the four drawn cells from their klayout.db scripts, each checked for its centroids and its tip implant |
 | `make layout` | the GDS, then DRC (KLayout deck and Magic) and LVS (Netgen) of each drawn cell |

@@ -130,3 +130,33 @@ its 8 cores for most of the run.
 
 The run took 4613 s of wall time and 352.8 minutes of CPU (352.8 user and 2.0 system, from the
 shell's `times`), over the 40 minutes and 180 minutes that CI allows (signoff/pending, ci_time).
+
+## 5. Shorter runs
+
+Each pair of runs below is one bench at one corner in two scratch copies of the design, one with the
+change and one without, run through `signoff sim signoff/retreg.toml` with the reference, bias,
+amplifier and detector extracted. CPU is the user time of the whole command, with three to seven
+such runs sharing the 8-core machine. Each change kept the figures within the rounding shown.
+
+| change | bench | corner, load | CPU before | CPU after | figures before and after |
+|---|---|---|---|---|---|
+| step ceiling 1 us (default 0.2 us) | vout | tt_1v80_27c, 500 uA | 42 s | 21 s | vout 1.0029 V, iref_na 0.66204 and 0.66206 |
+| step ceiling 0.1 us (default 5 ns, the print step) | biasup | tt_1v80_27c | over 383 s | 45 s | t_up_us 7.413 and 7.377 (the slowest case) |
+| run of 280 us, averaged over 240 to 280 us | iq | tt_1v80_27c, no load | 1135 s | 821 s | iq_uw 8.842 and 8.845 |
+| clock stopped 2.75 us after READY, its source and guide silenced | wake | tt_1v80_27c, no load | 787 s | 585 s | wake_us 154.50, overshoot_pct 0.78053 |
+| wake-phase breakpoints from a triangle, not a pulse with a 1 ns top | powerup | tt_1v80_27c, 500 uA | 812 s | 610 s | t_por_us 4242, wake_us 154.5, ready_early 0 |
+| step ceiling 1 us, not taken | pdcycle | ss_1v62_0c, 500 uA | 46 s | 45 s | drift40_mv 3.93 and 3.79 |
+
+The clock is stopped by the SoC clock model of benches/drive.spice, which closes its gate 2.75 us
+after READY rises, in a low phase. Gating alone saved 15% (671 s), because the time-step guide's
+breakpoints went on to the 250th clock. The wake, loadstep and powerup benches therefore stop the
+transient once the gate has closed, set the clock's source and the guide to 0 V, and resume. A first
+version that delayed READY by an ideal transmission line had used about 1200 s of CPU when it was
+stopped unfinished, where an ungated run had taken 891 s.
+
+With every change above, the wake bench at ss_1v62_0c, 500 uA, took 586 s (wake_us 188.5), the
+loadstep bench there 751 s (vout_min_v 0.782, vout_max_v 1.151), and the powerup bench's 60 ms
+before PD falls 51 s of its total at tt_1v80_27c.
+
+The PD pulses (pdpulse bench, over 1586 s of CPU at ss_1v62_0c in the CI run of 2026-12-24) moved
+out of CI to `make pdpulse` (notes/pd-edges.md).

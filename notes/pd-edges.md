@@ -21,8 +21,10 @@ clocks after each PD release, and READY rises 33 to 35 clocks after HANDOFF.
 The pdpulse bench pulses PD for 3 us in BIAS, in RAMP and in SETTLE, then lets the last wake run to
 ON. Its figure ready_early is 1 if READY rose before the last release or with VOUT outside 2% of its
 final value. The bench gives no figure unless each pulse came in its state and took the sequencer to
-OFF. The row pd_pulses runs it at ss_1v62_0c in CI, which has the slowest wake. `make pdpulse` runs
-the other corners outside CI.
+OFF. `make pdpulse` runs it at the three corners outside CI, through extra/retreg_pdpulse.toml,
+which adds the row pd_pulses to the whole regulator's configuration. The row ran at ss_1v62_0c in CI
+until the CI run of 2026-12-24, in which that one run took over 1586 s of CPU (notes/ci-time.md), and
+CI's 180 minutes no longer held it beside the detector's runs.
 
 The runs below are `make pdpulse CORNER="tt_1v80_27c ff_1v98_70c"` on 2026-12-24, with the reference,
 the bias and the amplifier extracted and the other blocks from their schematics. The two runs took
@@ -33,5 +35,7 @@ the bias and the amplifier extracted and the other blocks from their schematics.
 | tt_1v80_27c | 0 | 32.0, 32.0, 32.0 | 33.3 | 1.0020 |
 | ff_1v98_70c | 0 | 32.0, 32.0, 32.0 | 33.6 | 1.0238 |
 
-The ss_1v62_0c figure is the row pd_pulses of the CI run. Its schematic run gave ready_early 0 in
-23.6 minutes of CPU.
+At ss_1v62_0c the row pd_pulses of the CI run of 2026-12-24 gave ready_early 0, and a schematic run
+gave the same in 23.6 minutes of CPU. `make pdpulse CORNER=ss_1v62_0c` through
+extra/retreg_pdpulse.toml gave ready_early 0 on 2026-12-25, with the last wake 189 us and 1436 s of
+CPU.

@@ -68,3 +68,17 @@ the operating point's first Newton pass took a res_xhigh_po unit of the extracte
 model's range ("out of range for ^"), an ngspice error that voids the run. At ss_1v62_0c the run
 stopped with "timestep too small" on the FB source when the header opened, 34 us after PD fell. The
 bench now starts the transient from every node at 0 V (uic).
+
+### 4.4 One long step while VDD ramps
+
+With the detector extracted, the CI run of 2026-12-24 gave no powerup figure at tt_1v80_27c: the run
+stopped with "timestep too small" at the first clock edge after T_POR. The run's vectors showed the
+cause 60 ms earlier. The solver took one step of about 1 us at 1.2 us, while VDD ramped from 0 V,
+and the nodes of the extracted bias's res_xhigh_po string and of the reference's divider went to
+kilovolts and beyond. VOUT then sat at 33 kV through T_POR. The runs at ss_1v62_0c and ff_1v98_70c
+printed figures, but their state line did not show the rail, so a run that had left the circuit in
+the same way could not be told from a good one.
+
+The bench now adds breakpoints every 0.1 us over the first 20 us, while VDD ramps, and prints
+VOUT's highest and lowest values over the whole run in its state line. It prints no figure unless
+VOUT stayed between -0.1 V and VDD + 0.1 V.
