@@ -15,7 +15,7 @@ latest figure with the run that made it. Severity is high where a binding row of
 would fail, medium where a budget or a condition of use would, and low for a gap in verification
 alone.
 
-Figures marked *CI* are from the last ``.ci/run`` on a clean clone (``signoff run`` on every
+Figures marked *CI* are from the last ``.ci/run`` on a clean clone, of 2026-12-25 (``signoff run`` on every
 configuration, drawn core extracted), as listed in ``notes/ci-time.md``. Figures marked *crossings*
 are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``. Figures marked *bor*
 are from ``signoff sim signoff/retreg.toml bor --schematic`` at the three corners, and *bor MC* from
@@ -39,8 +39,8 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
        wake bench prints wake_us only when VOUT stays within 2% of its final value from READY on.
      - Row wake, and fault ready_at_handoff on the row seq_selfcheck (the sequencer's
        self-checking bench with the model).
-     - wake_us 154.5, 187.5 and 126.5 us at tt, ss and ff, the same at 0 and 500 uA (CI). Under the
-       fault the self-checking bench counts 125 failed checks (CI).
+     - wake_us 154.5, 188.5 and 126.5 us at tt, ss and ff, the same at 0 and 500 uA (CI). Under the
+       fault the self-checking bench counts 247 failed checks (CI).
    * - R2
      - The reference's current grows 8 to 45 times from tt to ff 70 C, so a budget set at tt broke
        pd_current at ff_1v98_70c.
@@ -57,22 +57,23 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
      - Native follower at L = 0.9 um, UGF at least 30 kHz at ss, and a bleeder of 2.5 uA for the
        no-load output pole. PSRR is the follower's rejection times the loop's.
      - Row psrr_10k (psrr prints follower_db) and the loop bench, which prints loop_10k_db.
-     - psrr_10k_db 40.7, 36.2 and 49.0 dB at tt, ss and ff (CI).
+     - psrr_10k_db 49.4, 39.3 and 42.6 dB at tt, ss and ff (CI).
    * - R4
      - The sequencer's leakage and a free-running clock could fill the power-down budget at
        ff_1v98_70c.
      - high
      - CLK gated at the pin by raw PD and again in ON, with ten flip-flops.
      - Row pd_current. The pd bench prints iseq_na and iref_na.
-     - ipd_na 10.3, 3.8 and 40.8 nA at tt, ss and ff, each at 70 C (CI).
+     - ipd_na 10.4, 3.9 and 40.9 nA at tt, ss and ff, each at 70 C (CI).
    * - R5
      - The loop could not be opened, because FB lay inside retreg_core.
      - high
      - FB and INN are separate ports, joined by a 0 V source at the top level. Since the detector
        the loop bench opens the loop at VG instead (P13).
      - Row phase_margin (loop by double injection, prints FB, INN, VG, VOUT).
-     - pm_deg 69.3, 72.1 and 65.3 deg with no load and 83.9, 85.0 and 82.4 deg at 500 uA, at tt, ss
-       and ff (CI).
+     - pm_deg 63.8, 67.4 and 58.9 deg with no load and 78.1, 80.1 and 75.4 deg at 500 uA, at tt, ss
+       and ff, opened at VG (CI). Before the detector, opened at FB: 69.3, 72.1 and 65.3 deg with no
+       load.
    * - R6
      - An ideal 500 uA sink on a dead rail drove VOUT negative in OFF and BIAS.
      - medium
@@ -88,8 +89,8 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
        measures the time VREF takes (t_por_us) and READY's highest value during the ramp.
      - powerup bench (VDD from 0 in 10 us, PD high for T_POR) and the project's row powerup_ready at
        500 uA.
-     - t_por_us 3412, 42635 and 431 at tt, ss and ff, each before PD falls at 60000. ready_early 0
-       at every corner, and READY at most 0.157 V during the ramp (CI).
+     - t_por_us 4242, 51906 and 391 at tt, ss and ff, each before PD falls at 60000. ready_early 0
+       at every corner, and READY at most 0.233 V during the ramp (CI).
    * - R8
      - A 0 to 500 uA step after READY moves VOUT by the follower's change of VGS before the loop can
        move VG.
@@ -99,14 +100,14 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
        that 1 us steps need a slew-boosted amplifier. The datasheet states that 20 us edges are
        still too fast.
      - loadstep bench, with the stretch rows loadstep_vout_min and loadstep_vout_max.
-     - VOUT 0.781 to 1.203 V over the three corners (CI, extracted core), outside 0.90 to 1.10 V
+     - VOUT 0.782 to 1.208 V over the three corners (CI, extracted core), outside 0.90 to 1.10 V
        at every corner and printed as a missed stretch row. Best attempt 0.815 V at ss_1v62_0c.
    * - R9
      - The ramp ran on to VDD after handoff beside VREF, leaking into VSET and VREF at ff 70 C.
      - medium
      - HANDOFF latch cleared by CLR = HDR_B. EN_SS low and RAMP_RST high in ON.
      - vout bench (ON state), which prints vref. iq runs in ON with the comparator off.
-     - vref 0.4476, 0.4341 and 0.4580 V at tt, ss and ff (CI, vout bench). The RAMP-state comparison
+     - vref 0.4486, 0.4354 and 0.4581 V at tt, ss and ff (CI, vout bench). The RAMP-state comparison
        of VREF at ff has not been run.
    * - R10
      - The wake row could not run at every corner inside CI's budget. The kit-cell sequencer
@@ -115,9 +116,9 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
      - Kit cells simulated as their extracted layouts, one time-step guide on rising clock edges,
        and 400 us runs.
      - Row wake at every corner, and ``notes/ci-time.md``.
-     - Scratch runs took 356 to 431 s of CPU a wake run (notes/ci-time.md). In the last CI run a
-       wake run took 289 to 371 s of wall time, and the whole run 21.5 minutes and 118.6 minutes
-       of CPU.
+     - In the CI run a wake run took 476 to 697 s of wall time with the extracted detector and the
+       clock stopped after READY, and the whole run 2535 s and 218.6 minutes of CPU, over CI's 40
+       minutes and 180 minutes (signoff/pending, ci_time).
    * - R11
      - Two planted faults could not be caught. A model-moving slip is refitted by the model, and a
        slip in a drawn block's schematic is invisible to rows that simulate its layout.
@@ -126,7 +127,7 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
      - Faults pulldown_on_enbld (row vout), bleeder_length (row phase_margin, a slip that moves the
        model's r_bld) and divider_via_missing (lvs of retreg_ref).
      - pulldown_on_enbld fails vout (0.029 V at ss), divider_via_missing fails lvs, and
-       bleeder_length fails phase_margin (45.1 deg at ff with no load), all in CI. Under
+       bleeder_length fails phase_margin (39.8 deg at ff with no load), all in CI. Under
        bleeder_length the refitted model moves r_bld from 400 kohm to 1.6 Mohm and model_vout stays
        met at 0.13 mV (scratch run, notes/faults.md).
    * - R12
@@ -151,14 +152,14 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
      - Every device kind drawn from the kit's layers by layout/units.py. Each unit passed DRC and
        LVS before any array.
      - DRC and LVS of retreg_ref, retreg_bias and retreg_ea.
-     - Zero DRC errors (KLayout deck and Magic) and an LVS match for each of the three cells (CI).
+     - Zero DRC errors (KLayout deck and Magic) and an LVS match for each drawn cell (CI).
    * - P1
      - Repeated fast PD cycles walk VREF at ss_1v62_0c. Each handoff moves the same small charge
        onto VREF, which the reference heals over tens of milliseconds.
      - medium
      - Break-before-make mux with a half-size dummy on the VREF side, and a 20 pF hold.
      - The project's row pd_cycles (pdcycle bench).
-     - drift40_mv 6.4 mV at ss_1v62_0c (CI).
+     - drift40_mv 3.93 mV at ss_1v62_0c (CI).
    * - P2
      - PSRR at 10 kHz fell to 30.5 dB at the sf_1v62_70c crossing, 500 uA (29.9 dB with no load).
        The reference runs at 41 nA there, and VREF followed VDD at -35.7 dB at 10 kHz.
@@ -230,8 +231,9 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
      - The row bor_current is in units of IU, and the tap fault (two units below FB) is caught by
        bor_margin_pct.
      - Row bor_current and fault bo_tap_below_fb.
-     - bor_iq_iu 0.330, 0.331 and 0.328 at tt, ss and ff (bor). The CI run of 2026-12-24
-       reported the fault bo_tap_below_fb not caught (signoff/pending).
+     - bor_current 0.401, 0.404 and 0.397 IU at tt, ss and ff (CI). Under bo_tap_below_fb the
+       comparator is tripped in regulation and the bor bench prints no figure, so bor_margin_pct
+       fails at every corner (CI).
    * - R21
      - The line step's share of the detector's window came from the low-frequency PSRR (12 mV), not
        the lowest (17 mV near 1.1 MHz at ss).
@@ -247,7 +249,7 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
      - Every make target builds what it needs (typ, corners, mc, pex and model depend on gds), and
        typ prints the end of a failing run's log.
      - ``make typ`` and ``make test`` on a fresh clone with an empty HOME.
-     - On a fresh clone with an empty HOME (2026-12-24), ``make typ`` exited 0 with VOUT 1.0029 V,
+     - On a fresh clone with an empty HOME (2026-12-25), ``make typ`` exited 0 with VOUT 1.0029 V,
        wake 154.5 us and 4.91 uA, and ``.ci/run`` ran ``make test`` (notes/ci-time.md).
    * - P6
      - Every thick-oxide NMOS of the drawn core lacked HVNTM, and both DRC decks and LVS passed.
@@ -298,10 +300,10 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
      - high
      - Every bench that holds the sequencer guides PD's edges as it guides the clock's, and checks
        the sequence before it prints.
-     - Row pd_pulses (pdpulse bench at ss_1v62_0c, in CI); the other corners by ``make pdpulse``
-       (notes/pd-edges.md).
-     - ready_early 0 at tt_1v80_27c and ff_1v98_70c (``make pdpulse``, extracted core, 55.0 minutes
-       of CPU) and at ss_1v62_0c (row pd_pulses, CI).
+     - Row pd_pulses, run by ``make pdpulse`` at each corner outside CI, whose budget no longer held
+       it (notes/pd-edges.md).
+     - ready_early 0 at tt_1v80_27c and ff_1v98_70c (``make pdpulse``, 2026-12-24, extracted core,
+       55.0 minutes of CPU) and at ss_1v62_0c (``make pdpulse``, 2026-12-25, 1436 s of CPU).
    * - P12
      - The detector's first cut was too slow for its delay row, set BOR in a 0.3 V line step through
        its pair's gate-to-bulk capacitance, and, with the pair's bulk on its source, kicked VREF by
@@ -321,9 +323,8 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
        retreg_core's blocks that tests/test_loop_core.py compares with retreg_core
        (notes/loop-break.md).
      - Row phase_margin, and fault bleeder_length on it.
-     - pm_deg 63.8 and 78.1 deg at tt_1v80_27c with no load and at 500 uA, and 58.9 deg at
-       ff_1v98_70c with no load; 39.8 deg there under bleeder_length (scratch runs of the loop
-       bench, 2026-12-25).
+     - Worst pm_deg 58.9 deg at ff_1v98_70c with no load, and 39.8 deg there under bleeder_length
+       (CI).
    * - P14
      - The powerup run at tt_1v80_27c stopped at the first clock edge after T_POR. One 1 us step
        while VDD ramped had taken the extracted bias's resistor string to kilovolts, and the runs at
@@ -333,4 +334,4 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
        through the whole run (notes/powerup.md).
      - Row powerup_ready.
      - ready_early 0 at tt, ss and ff, with VOUT between -0.7 mV and 1.031 V over each whole run
-       (scratch runs of the powerup bench, 2026-12-25).
+       (CI).

@@ -2,7 +2,7 @@
 
 retreg is a SKY130 hard macro that gives a 1.00 V retention rail to a processor's always-on registers
 and SRAM from a 1.62 to 1.98 V supply, for 0 to 500 uA into a 100 pF rail capacitor over 0 to 70 C.
-It draws about 8.6 uW while regulating at typical and 4 to 41 nA powered down at 70 C (41 nA at
+It draws about 8.8 uW while regulating at typical and 4 to 41 nA powered down at 70 C (41 nA at
 ff_1v98_70c), and it wakes in a clocked sequence that ends in READY. Its reference is a
 three-transistor subthreshold cell (a native and two thick-oxide NMOS) with no trim. A folded-cascode
 amplifier drives a native NMOS source follower behind a thick-oxide PMOS header, and a soft-start ramp
@@ -71,43 +71,52 @@ The conditions below are those under which the results of section 3 hold.
 
 ## 3. Results
 
-Every figure below is from the CI run of 2026-12-24 on a clean clone of the design as committed
-here (`.ci/run`, which runs `signoff run` on every configuration in `signoff/`, 21.5 minutes and
-118.6 minutes of CPU), read from build/signoff/NAME/spec/values.csv. The run before it, on the same
-circuits, gave the same figures. "Extracted" means that the reference, bias and amplifier ran as their extracted layouts, with the
-soft-start and pass blocks as schematics with estimated wire loads and the sequencer's kit cells
-extracted from the kit's layouts. Each figure is the worst over the loads that its row names.
+Every figure below is from the CI run of 2026-12-25 on a clean clone of the design as committed here
+(`.ci/run` with an empty HOME, which runs `signoff run` on every configuration in `signoff/`), read
+from build/signoff/NAME/spec/values.csv. "Extracted" means that the reference, bias, amplifier and
+detector ran as their extracted layouts, with the soft-start and pass blocks as schematics with
+estimated wire loads and the sequencer's kit cells extracted from the kit's layouts. Each figure is
+the worst over the loads that its row names. All five configurations ended SIGNOFF PASS and
+`.ci/run` exited 0.
 
 The specification's rows and the project's own rows are listed in the table below.
 
 | row | limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | view | status |
 |---|---|---|---|---|---|---|
-| vout (0 and 500 uA) | 0.90 to 1.10 V | 1.0003 V | 0.9700 V | 1.0235 V | extracted | met |
+| vout (0 and 500 uA) | 0.90 to 1.10 V | 1.0029 V | 0.9731 V | 1.0236 V | extracted | met |
 | vout_sigma (30 seeds, 500 uA) | at most 12 mV | 5.3 mV | | | extracted | met |
-| phase_margin (0 and 500 uA) | at least 50 deg | 69.3 deg | 72.1 deg | 65.3 deg | extracted | met |
-| psrr_10k (500 uA) | at least 30 dB | 40.7 dB | 36.2 dB | 49.0 dB | extracted | met |
-| wake (0 and 500 uA) | at most 250 us | 154.5 us | 187.5 us | 126.5 us | extracted | met |
-| quiescent_power (no load) | at most 14 uW | 8.65 uW | | | extracted | met |
-| pd_current (70 C) | at most 300 nA | 10.3 nA | 3.8 nA | 40.8 nA | extracted | met |
-| bias_startup | at most 32 us | 7.4 us | 9.6 us | 5.1 us | extracted | met |
-| model_vout | at most 4 mV | 0.12 mV | 0.118 mV | 0.07 mV | model against extracted | met |
+| phase_margin (0 and 500 uA) | at least 50 deg | 63.8 deg | 67.4 deg | 58.9 deg | extracted | met |
+| psrr_10k (500 uA) | at least 30 dB | 49.4 dB | 39.3 dB | 42.6 dB | extracted | met |
+| wake (0 and 500 uA) | at most 250 us | 154.5 us | 188.5 us | 126.5 us | extracted | met |
+| quiescent_power (no load) | at most 14 uW | 8.84 uW | | | extracted | met |
+| pd_current (70 C) | at most 300 nA | 10.4 nA | 3.9 nA | 40.9 nA | extracted | met |
+| bias_startup | at most 32 us | 7.4 us | 11.0 us | 5.1 us | extracted | met |
+| model_vout | at most 4 mV | 0.12 mV | 0.043 mV | 0.05 mV | model against extracted | met |
 | seq_selfcheck | 0 checks | 0 | | | RTL with the model | met |
 | seq_reset | 0 outputs | 0 | | | RTL | met |
 | seq_route | 0 violations | 0 | | | routed layout | met |
 | seq_setup_slack (slow and fast) | at least 0 ns | 9.03 ns | | | routed layout | met |
 | seq_hold_slack (slow and fast) | at least 0 ns | 0.289 ns | | | routed layout | met |
 | load_regulation (stretch) | at most 5 mV | 0.027 mV | 0.031 mV | 0.027 mV | extracted | met |
-| wake_overshoot (stretch) | at most 3 % | 0.077 % | 0.044 % | 0.184 % | extracted | met |
+| wake_overshoot (stretch) | at most 3 % | 0.78 % | 0.46 % | 1.27 % | extracted | met |
 | powerup_ready (own, 500 uA) | 0 | 0 | 0 | 0 | extracted | met |
-| loadstep_vout_min (own stretch, 500 uA) | at least 0.90 V | 0.811 V | 0.781 V | 0.831 V | extracted | missed, pending (notes/loadstep.md) |
-| loadstep_vout_max (own stretch, 500 uA) | at most 1.10 V | 1.176 V | 1.144 V | 1.203 V | extracted | missed, pending (notes/loadstep.md) |
-| pd_cycles (own, 500 uA) | at most 20 mV | | 6.4 mV | | extracted | met |
+| loadstep_vout_min (own stretch, 500 uA) | at least 0.90 V | 0.811 V | 0.782 V | 0.828 V | extracted | missed, pending (notes/loadstep.md) |
+| loadstep_vout_max (own stretch, 500 uA) | at most 1.10 V | 1.183 V | 1.151 V | 1.208 V | extracted | missed, pending (notes/loadstep.md) |
+| pd_cycles (own, 500 uA) | at most 20 mV | | 3.93 mV | | extracted | met |
+| model_psrr_curve (own) | at most 10 dB | 4.28 dB | 5.21 dB | 5.31 dB | model against extracted | met |
+| model_vref_step (own) | 0.45 to 2.2 | 1.04 | 0.93 | 0.90 | model against extracted | met |
+| model_vg (own) | at most 10 mV | 0.41 mV | 3.66 mV | 3.12 mV | model against extracted | met |
+| model_wake_settled (own) | at most 4 mV | 1.35 mV | 1.14 mV | 3.16 mV | model against extracted | met |
 
-The brown-out detector's rows and the model's new figures come from the CI run with the detector
-(2026-12-24, notes/ci-time.md, section 4), with the reference, bias, amplifier and detector
-extracted. They are listed in the table below. In that run VOUT was 1.0029, 0.9731 and 1.0237 V, the
-wake 154.5, 188.5 and 126.5 us, quiescent_power 8.84 uW, drift40_mv 3.93 mV, and BOR stayed low in
-every wake, iq and pd run.
+The bias_startup figure of 11.0 us at ss_1v62_0c is one late crossing of the 2% band that the
+bench's 0.1 us step ceiling lets through. With 5 ns steps the worst case there is 9.67 us
+(notes/biasup.md). The loop bench opens the loop at VG. Opened between FB and INN, as before the detector, it printed
+437.8 deg at tt_1v80_27c, 500 uA, because the detector's pair closes a second loop through the held
+reference (notes/loop-break.md). The phase margins above are therefore lower than the 69.3, 72.1
+and 65.3 deg of the runs before the detector. The overshoot of the wake rose with the detector from
+0.08% to 0.78% at tt_1v80_27c with no load. Its cause has not been looked into.
+
+The brown-out detector's rows, from the same run, are listed in the table below.
 
 | row | limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | view | status |
 |---|---|---|---|---|---|---|
@@ -122,22 +131,7 @@ every wake, iq and pd run.
 | bor_current | at most 0.5 IU | 0.401 IU | 0.404 IU | 0.397 IU | extracted | met |
 | bor_pd_current (70 C) | at most 5 nA | 0.25 nA | 0.22 nA | 0.34 nA | extracted | met |
 | model_vbo | at most 4 mV | 0.158 mV | 0.931 mV | 0.085 mV | model against extracted | met |
-| model_psrr_curve | at most 10 dB | 4.28 dB | 5.21 dB | 5.31 dB | model against extracted | met |
-| retreg_bor: bor_tdg_block | 1 to 4 us | 2.03 us | 2.75 us | 1.45 us | extracted | SIGNOFF PASS |
-
-In that CI run two
-runs gave no figure at tt_1v80_27c, pd at 70 C and powerup, each stopped by the simulator at the
-first clock edge. The pd bench now goes straight to gmin stepping (pd_current 10.44 nA in a single
-run), and the powerup run at tt_1v80_27c stays open. The planted fault bo_tap_below_fb was reported
-not caught by bor_margin_pct. The run took 4613 s and 352.8 minutes of CPU, over CI's 40 minutes and
-180 minutes. It ended SIGNOFF PASS for retreg_ref, retreg_bias, retreg_ea and retreg_bor and SIGNOFF
-FAIL for retreg, and `.ci/run` exited 2. These three items are listed in `signoff/pending`.
-
-The setup slack of 9.03 ns is an input path: from the HANDOFF port through clkdlybuf4s15_1 and
-o21bai_1 to the D input of the synchroniser's first flip-flop (sync_q), at the slow Liberty corner,
-against the input delay that the flow's SDC gives HANDOFF. The slowest register-to-register path,
-EN_SS to cnt_q[1]'s D, has 997.70 ns of setup slack. The hold slack of 0.289 ns is cnt_q[1] through
-o21ai_1 and inv_1 back to its own D, at the fast Liberty corner (1.95 V, flow/config.mk).
+| retreg_bor: bor_tdg_block | 1 to 4 us | 2.01 us | 2.73 us | 1.44 us | extracted | SIGNOFF PASS |
 
 The drawn blocks' own rows, from their configurations in the same run, are listed below. Each ran
 on its extracted layout and passed DRC and LVS.
@@ -148,17 +142,23 @@ on its extracted layout and passed DRC and LVS.
 | retreg_bias | iu | 150 to 400 nA | 251 nA | 194 nA | 343 nA | SIGNOFF PASS |
 | retreg_ea | ea_gain | at least 60 dB | 85.7 dB | 84.1 dB | 86.3 dB | SIGNOFF PASS |
 
-The verdict of that run is SIGNOFF PASS for each of the four configurations: every row of the
-specification is met, and only the project's two stretch rows of the load step are missed (they gate
-nothing, and `signoff/pending` lists them). The four planted faults were each caught in that run:
-pulldown_on_enbld by vout, bleeder_length by phase_margin (45.1 deg at ff_1v98_70c with no load),
-ready_at_handoff by seq_selfcheck (125 failed checks) and divider_via_missing by the LVS of
-retreg_ref.
+Every planted fault was caught in that run. In retreg, pulldown_on_enbld failed vout (0.029 V at
+ss_1v62_0c), bleeder_length failed phase_margin (39.8 deg at ff_1v98_70c with no load),
+ready_at_handoff failed seq_selfcheck (247 failed checks), model_k_line_zero failed model_psrr_curve
+(50.2 dB at ff_1v98_70c) and bo_tap_below_fb failed bor_margin_pct: with the tap below FB the
+comparator is tripped in regulation, and the bor bench prints no figure. The layout faults
+divider_via_missing, divider_scrambled and tip_implant_missing (retreg_ref), k_row_swapped
+(retreg_bias) and pair_swapped (retreg_bor) were caught by their configurations.
 
-The release check, `signoff run --release`, ended SIGNOFF PASS on every configuration. For retreg it
-ran in the clone of the CI run before that one, on the same circuits (1067 s). For retreg_ref,
-retreg_bias and retreg_ea it ran on an earlier commit, whose drawn blocks and benches differ from
-these in comments only.
+The setup slack of 9.03 ns is an input path: from the HANDOFF port through clkdlybuf4s15_1 and
+o21bai_1 to the D input of the synchroniser's first flip-flop (sync_q), at the slow Liberty corner,
+against the input delay that the flow's SDC gives HANDOFF. The slowest register-to-register path,
+EN_SS to cnt_q[1]'s D, has 997.70 ns of setup slack. The hold slack of 0.289 ns is cnt_q[1] through
+o21ai_1 and inv_1 back to its own D, at the fast Liberty corner (1.95 V, flow/config.mk).
+
+The run took 2535 s and 218.6 minutes of CPU, over the 40 minutes and 180 minutes that CI allows.
+`signoff/pending` lists this as ci_time, and notes/ci-time.md gives each run's share. The PD pulses
+of `make pdpulse` run outside CI (notes/pd-edges.md).
 
 ## 4. Use
 
@@ -171,8 +171,8 @@ make test    # the scripts' tests, then signoff run on every configuration, as C
 ```
 
 On a fresh clone with an empty HOME, `make typ` printed VOUT 1.0029 V, a wake-up time of 154.5 us
-and a quiescent current of 4.91 uA (2026-12-24). It took 25.1 minutes and 36.6 minutes of CPU on 8
-cores that a `.ci/run` shared, with an empty HOME. A target that fails prints the end of the failing run's log.
+and a quiescent current of 4.91 uA (2026-12-25). It took 13.0 minutes and 22.9 minutes of CPU on 8
+cores, beside one other simulation. A target that fails prints the end of the failing run's log.
 
 The make targets are listed in the table below. Every bench runs through `signoff sim`, with the same
 header, corners and cells as the sign-off.

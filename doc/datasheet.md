@@ -18,8 +18,11 @@ soft-start ramp brings the amplifier's input up from 0 V and a comparator hands 
 reference. A sequencer written in SystemVerilog and built from sky130_fd_sc_hd cells runs the
 wake-up and power-down.
 
-The reference, the bias and the error amplifier are drawn (section 10). The pass device, the header,
-the soft-start and the capacitors stay schematic with estimated wiring.
+A brown-out detector raises the pin BOR once VOUT has stayed below V_BO, 3.8% under the regulated
+VOUT, for the deglitch time t_dg while READY is high (section 9).
+
+The reference, the bias, the error amplifier and the detector are drawn (section 11). The pass
+device, the header, the soft-start and the capacitors stay schematic with estimated wiring.
 
 ## 2. Block diagram
 
@@ -38,6 +41,12 @@ the soft-start and the capacitors stay schematic with estimated wiring.
   +-+----------------+--------+-----+----------------+----------------+-----------+--+
   | seq (SystemVerilog, sky130_fd_sc_hd cells at transistor level): CLK 1 MHz, PD -> READY |
   +--------------------------------------------------------------------------------------+
+
+                              +-------------------------------+
+  BO (ref, VOUT x 53/114) --->+ bor                           |
+  VREFH (ss) ---------------->+ comparator, deglitch t_dg,    +--> BOR
+  EN_AMP, ARM = READY ------->+ flag latch, kit buf_2         |
+                              +-------------------------------+
 ```
 
 ## 3. Pins
@@ -52,9 +61,11 @@ The macro's ports are those of the subcircuit retreg in spice/retreg.spice, in t
 | PD | input | power-down, high asserted; resets the sequencer at once |
 | CLK | input | 1 MHz sequencer clock; gated off inside while PD is high and once READY is high |
 | READY | output | high once the wake sequence has ended with VOUT within 2% of its final value |
+| BOR | output | brown-out flag: high once VOUT has stayed below V_BO for t_dg while READY was high, low while READY is low |
 
 Logic levels are VDD and VSS. PD and CLK are characterised as driven by a sky130_fd_sc_hd__buf_2
-pin driver on VDD.
+pin driver on VDD. BOR is driven by a kit buf_2 from VDD and characterised into a buf_2 input and
+50 fF of route.
 
 ## 4. Operating conditions
 
@@ -71,12 +82,12 @@ Every figure in this datasheet holds under the conditions below.
 
 The process corners of the figures are tt_1v80_27c (typical, 1.80 V, 27 C), ss_1v62_0c (slow, 1.62 V,
 0 C, resistors and capacitors high) and ff_1v98_70c (fast, 1.98 V, 70 C, resistors and capacitors
-low). A load step faster than the loop moves VOUT out of its range (section 9).
+low). A load step faster than the loop moves VOUT out of its range (section 10).
 
 ## 5. Electrical characteristics
 
-The figures come from the sign-off run `signoff run signoff/retreg.toml` (signoff 1.6c), verdict PASS, report written 2026-12-24 10:20 UTC, signoff run --release on a clean clone of commit 24cf977, after its CI run. The run folders named below lie under
-build/signoff/retreg/spec/ of that run. The drawn blocks' own sign-off runs are retreg_ref PASS (2026-12-24 09:24 UTC); retreg_bias PASS (2026-12-24 09:22 UTC); retreg_ea PASS (2026-12-24 09:24 UTC).
+The figures come from the sign-off run `signoff run signoff/retreg.toml` (signoff 1.6c), verdict PASS, report written 2026-12-25 04:02 UTC, '.ci/run' on a clean clone. The run folders named below lie under
+build/signoff/retreg/spec/ of that run. The drawn blocks' own sign-off runs are retreg_ref PASS (2026-12-25 03:24 UTC); retreg_bias PASS (2026-12-25 03:21 UTC); retreg_ea PASS (2026-12-25 03:23 UTC); retreg_bor PASS (2026-12-25 03:21 UTC).
 
 The netlist of each figure is given as one of these:
 
@@ -95,87 +106,143 @@ The margin is positive where the row is met, in the row's unit. Rows marked stre
 
 | Row | Limit | Worst figure | Where | Margin | Status |
 |---|---|---|---|---|---|
-| vout | 0.9 to 1.1 V | 0.97 V | ss_1v62_0c, 500 uA | +0.07 | met on the schematic |
-| vout_sigma | at most 0.012 V | 0.0053268 V | tt_1v80_27c, 500 uA | +0.00667 | met on the schematic |
-| phase_margin | at least 50 deg | 65.268 deg | ff_1v98_70c, 0 uA | +15.3 | met on the schematic |
-| psrr_10k | at least 30 dB | 36.206 dB | ss_1v62_0c, 500 uA | +6.21 | met on the schematic |
-| wake | at most 250 us | 187.5 us | ss_1v62_0c, 0 uA | +62.5 | met on the schematic |
-| quiescent_power | at most 14 uW | 8.6484 uW | tt_1v80_27c | +5.35 | met on the schematic |
-| pd_current | at most 300 nA | 40.846 nA | ff_1v98_70c, 70 C | +259 | met on the schematic |
+| vout | 0.9 to 1.1 V | 0.9731 V | ss_1v62_0c, 500 uA | +0.0731 | met on the schematic |
+| vout_sigma | at most 0.012 V | 0.0052758 V | tt_1v80_27c, 500 uA | +0.00672 | met on the schematic |
+| phase_margin | at least 50 deg | 58.907 deg | ff_1v98_70c, 0 uA | +8.91 | met on the schematic |
+| psrr_10k | at least 30 dB | 39.297 dB | ss_1v62_0c, 500 uA | +9.3 | met on the schematic |
+| wake | at most 250 us | 188.5 us | ss_1v62_0c, 0 uA | +61.5 | met on the schematic |
+| quiescent_power | at most 14 uW | 8.8445 uW | tt_1v80_27c | +5.16 | met on the schematic |
+| pd_current | at most 300 nA | 40.944 nA | ff_1v98_70c, 70 C | +259 | met on the schematic |
 | model_vout | at most 4 mV | 0.12 mV | tt_1v80_27c | +3.88 | met on the schematic |
-| bias_startup | at most 32 us | 9.6454 us | ss_1v62_0c | +22.4 | met on the schematic |
+| bias_startup | at most 32 us | 10.998 us | ss_1v62_0c | +21 | met on the schematic |
 | seq_selfcheck | at most 0 checks | 0 checks | tt_1v80_27c | +0 | met on the schematic |
 | seq_reset | at most 0 outputs | 0 outputs | tt_1v80_27c | +0 | met |
 | seq_route | at most 0 violations | 0 violations | tt_1v80_27c | +0 | met |
 | seq_setup_slack | at least 0 ns | 9.0288 ns | tt_1v80_27c | +9.03 | met |
 | seq_hold_slack | at least 0 ns | 0.28916 ns | tt_1v80_27c | +0.289 | met |
-| load_regulation (stretch) | at most 5 mV | 0.031004 mV | ss_1v62_0c | +4.97 | met on the schematic (stretch) |
-| wake_overshoot (stretch) | at most 3 % | 0.18404 % | ff_1v98_70c, 0 uA | +2.82 | met on the schematic (stretch) |
+| load_regulation (stretch) | at most 5 mV | 0.030914 mV | ss_1v62_0c | +4.97 | met on the schematic (stretch) |
+| wake_overshoot (stretch) | at most 3 % | 1.2688 % | ff_1v98_70c, 0 uA | +1.73 | met on the schematic (stretch) |
 | powerup_ready | at most 0 flag | 0 flag | tt_1v80_27c, 500 uA | +0 | met on the schematic |
-| loadstep_vout_min (stretch) | at least 0.9 V | 0.78124 V | ss_1v62_0c, 500 uA | -0.119 | missed on the schematic (stretch) |
-| loadstep_vout_max (stretch) | at most 1.1 V | 1.203 V | ff_1v98_70c, 500 uA | -0.103 | missed on the schematic (stretch) |
-| pd_cycles | at most 20 mV | 6.386 mV | ss_1v62_0c, 500 uA | +13.6 | met on the schematic |
+| loadstep_vout_min (stretch) | at least 0.9 V | 0.78153 V | ss_1v62_0c, 500 uA | -0.118 | missed on the schematic (stretch) |
+| loadstep_vout_max (stretch) | at most 1.1 V | 1.2081 V | ff_1v98_70c, 500 uA | -0.108 | missed on the schematic (stretch) |
+| pd_cycles | at most 20 mV | 3.93 mV | ss_1v62_0c, 500 uA | +16.1 | met on the schematic |
+| model_psrr_curve | at most 10 dB | 5.3063 dB | ff_1v98_70c | +4.69 | met on the schematic |
+| model_vref_step | 0.45 to 2.2 ratio | 0.9 ratio | ff_1v98_70c | +0.45 | met on the schematic |
+| model_vg | at most 10 mV | 3.66 mV | ss_1v62_0c | +6.34 | met on the schematic |
+| model_wake_settled | at most 4 mV | 3.1641 mV | ff_1v98_70c | +0.836 | met on the schematic |
+| model_vbo | at most 4 mV | 0.931 mV | ss_1v62_0c | +3.07 | met on the schematic |
+| bor_trip_v | at least 0.9 V | 0.92912 V | ss_1v62_0c | +0.0291 | met on the schematic |
+| bor_margin_pct | 3 to 4.5 % | 4.0888 % | ss_1v62_0c | +0.411 | met on the schematic |
+| bor_sigma | at most 0.006 V | 0.0042144 V | tt_1v80_27c, trip_only 1 | +0.00179 | met on the schematic |
+| bor_offset_sigma | at most 1.5 mV | 1.2741 mV | tt_1v80_27c, trip_only 1 | +0.226 | met on the schematic |
+| bor_tdg | 1 to 4 us | 1.4407 us | ff_1v98_70c | +0.441 | met on the schematic |
+| bor_delay | at most 3 us | 2.928 us | ss_1v62_0c | +0.072 | met on the schematic |
+| bor_short_dip | at most 0 flag | 0 flag | tt_1v80_27c | +0 | met on the schematic |
+| bor_line | at most 0 flag | 0 flag | tt_1v80_27c | +0 | met on the schematic |
+| bor_current | at most 0.5 IU | 0.40374 IU | ss_1v62_0c | +0.0963 | met on the schematic |
+| bor_pd_current | at most 5 nA | 0.33931 nA | ff_1v98_70c, 70 C | +4.66 | met on the schematic |
 
 The second table gives every row of the specification at every corner and load that it names.
 
 | Row | Corner | Condition | Limit | Figure | Margin | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| vout | tt_1v80_27c | 0 uA | 0.9 to 1.1 V | 1.0003 V | +0.0997 | extracted core | `vout/tt_1v80_27c_iload_0` |
-| vout | tt_1v80_27c | 500 uA | 0.9 to 1.1 V | 1.0003 V | +0.0997 | extracted core | `vout/tt_1v80_27c_iload_0.0005` |
-| vout | ss_1v62_0c | 0 uA | 0.9 to 1.1 V | 0.97003 V | +0.07 | extracted core | `vout/ss_1v62_0c_iload_0` |
-| vout | ss_1v62_0c | 500 uA | 0.9 to 1.1 V | 0.97 V | +0.07 | extracted core | `vout/ss_1v62_0c_iload_0.0005` |
-| vout | ff_1v98_70c | 0 uA | 0.9 to 1.1 V | 1.0235 V | +0.0765 | extracted core | `vout/ff_1v98_70c_iload_0` |
-| vout | ff_1v98_70c | 500 uA | 0.9 to 1.1 V | 1.0235 V | +0.0765 | extracted core | `vout/ff_1v98_70c_iload_0.0005` |
-| vout_sigma | tt_1v80_27c | 500 uA | at most 0.012 V | 0.0053268 V | +0.00667 | extracted core | `vout/tt_1v80_27c_iload_0.0005_sample_1 to _30` |
-| phase_margin | tt_1v80_27c | 0 uA | at least 50 deg | 69.257 deg | +19.3 | extracted core | `loop/tt_1v80_27c_iload_0` |
-| phase_margin | tt_1v80_27c | 500 uA | at least 50 deg | 83.933 deg | +33.9 | extracted core | `loop/tt_1v80_27c_iload_0.0005` |
-| phase_margin | ss_1v62_0c | 0 uA | at least 50 deg | 72.073 deg | +22.1 | extracted core | `loop/ss_1v62_0c_iload_0` |
-| phase_margin | ss_1v62_0c | 500 uA | at least 50 deg | 85.04 deg | +35 | extracted core | `loop/ss_1v62_0c_iload_0.0005` |
-| phase_margin | ff_1v98_70c | 0 uA | at least 50 deg | 65.268 deg | +15.3 | extracted core | `loop/ff_1v98_70c_iload_0` |
-| phase_margin | ff_1v98_70c | 500 uA | at least 50 deg | 82.425 deg | +32.4 | extracted core | `loop/ff_1v98_70c_iload_0.0005` |
-| psrr_10k | tt_1v80_27c | 500 uA | at least 30 dB | 40.663 dB | +10.7 | extracted core | `psrr/tt_1v80_27c_iload_0.0005` |
-| psrr_10k | ss_1v62_0c | 500 uA | at least 30 dB | 36.206 dB | +6.21 | extracted core | `psrr/ss_1v62_0c_iload_0.0005` |
-| psrr_10k | ff_1v98_70c | 500 uA | at least 30 dB | 48.956 dB | +19 | extracted core | `psrr/ff_1v98_70c_iload_0.0005` |
+| vout | tt_1v80_27c | 0 uA | 0.9 to 1.1 V | 1.0029 V | +0.0971 | extracted core | `vout/tt_1v80_27c_iload_0` |
+| vout | tt_1v80_27c | 500 uA | 0.9 to 1.1 V | 1.0029 V | +0.0971 | extracted core | `vout/tt_1v80_27c_iload_0.0005` |
+| vout | ss_1v62_0c | 0 uA | 0.9 to 1.1 V | 0.97315 V | +0.0731 | extracted core | `vout/ss_1v62_0c_iload_0` |
+| vout | ss_1v62_0c | 500 uA | 0.9 to 1.1 V | 0.9731 V | +0.0731 | extracted core | `vout/ss_1v62_0c_iload_0.0005` |
+| vout | ff_1v98_70c | 0 uA | 0.9 to 1.1 V | 1.0237 V | +0.0763 | extracted core | `vout/ff_1v98_70c_iload_0` |
+| vout | ff_1v98_70c | 500 uA | 0.9 to 1.1 V | 1.0236 V | +0.0764 | extracted core | `vout/ff_1v98_70c_iload_0.0005` |
+| vout_sigma | tt_1v80_27c | 500 uA | at most 0.012 V | 0.0052758 V | +0.00672 | extracted core | `vout/tt_1v80_27c_iload_0.0005_sample_1 to _30` |
+| phase_margin | tt_1v80_27c | 0 uA | at least 50 deg | 63.795 deg | +13.8 | extracted core | `loop/tt_1v80_27c_iload_0` |
+| phase_margin | tt_1v80_27c | 500 uA | at least 50 deg | 78.056 deg | +28.1 | extracted core | `loop/tt_1v80_27c_iload_0.0005` |
+| phase_margin | ss_1v62_0c | 0 uA | at least 50 deg | 67.38 deg | +17.4 | extracted core | `loop/ss_1v62_0c_iload_0` |
+| phase_margin | ss_1v62_0c | 500 uA | at least 50 deg | 80.064 deg | +30.1 | extracted core | `loop/ss_1v62_0c_iload_0.0005` |
+| phase_margin | ff_1v98_70c | 0 uA | at least 50 deg | 58.907 deg | +8.91 | extracted core | `loop/ff_1v98_70c_iload_0` |
+| phase_margin | ff_1v98_70c | 500 uA | at least 50 deg | 75.424 deg | +25.4 | extracted core | `loop/ff_1v98_70c_iload_0.0005` |
+| psrr_10k | tt_1v80_27c | 500 uA | at least 30 dB | 49.383 dB | +19.4 | extracted core | `psrr/tt_1v80_27c_iload_0.0005` |
+| psrr_10k | ss_1v62_0c | 500 uA | at least 30 dB | 39.297 dB | +9.3 | extracted core | `psrr/ss_1v62_0c_iload_0.0005` |
+| psrr_10k | ff_1v98_70c | 500 uA | at least 30 dB | 42.649 dB | +12.6 | extracted core | `psrr/ff_1v98_70c_iload_0.0005` |
 | wake | tt_1v80_27c | 0 uA | at most 250 us | 154.5 us | +95.5 | extracted core | `wake/tt_1v80_27c_iload_0` |
 | wake | tt_1v80_27c | 500 uA | at most 250 us | 154.5 us | +95.5 | extracted core | `wake/tt_1v80_27c_iload_0.0005` |
-| wake | ss_1v62_0c | 0 uA | at most 250 us | 187.5 us | +62.5 | extracted core | `wake/ss_1v62_0c_iload_0` |
-| wake | ss_1v62_0c | 500 uA | at most 250 us | 187.5 us | +62.5 | extracted core | `wake/ss_1v62_0c_iload_0.0005` |
+| wake | ss_1v62_0c | 0 uA | at most 250 us | 188.5 us | +61.5 | extracted core | `wake/ss_1v62_0c_iload_0` |
+| wake | ss_1v62_0c | 500 uA | at most 250 us | 188.5 us | +61.5 | extracted core | `wake/ss_1v62_0c_iload_0.0005` |
 | wake | ff_1v98_70c | 0 uA | at most 250 us | 126.5 us | +123 | extracted core | `wake/ff_1v98_70c_iload_0` |
 | wake | ff_1v98_70c | 500 uA | at most 250 us | 126.5 us | +123 | extracted core | `wake/ff_1v98_70c_iload_0.0005` |
-| quiescent_power | tt_1v80_27c |  | at most 14 uW | 8.6484 uW | +5.35 | extracted core | `iq/tt_1v80_27c` |
-| pd_current | tt_1v80_27c | 70 C | at most 300 nA | 10.349 nA | +290 | extracted core | `pd/tt_1v80_27c_temp_70` |
-| pd_current | ss_1v62_0c | 70 C | at most 300 nA | 3.8267 nA | +296 | extracted core | `pd/ss_1v62_0c_temp_70` |
-| pd_current | ff_1v98_70c | 70 C | at most 300 nA | 40.846 nA | +259 | extracted core | `pd/ff_1v98_70c_temp_70` |
+| quiescent_power | tt_1v80_27c |  | at most 14 uW | 8.8445 uW | +5.16 | extracted core | `iq/tt_1v80_27c` |
+| pd_current | tt_1v80_27c | 70 C | at most 300 nA | 10.445 nA | +290 | extracted core | `pd/tt_1v80_27c_temp_70` |
+| pd_current | ss_1v62_0c | 70 C | at most 300 nA | 3.9022 nA | +296 | extracted core | `pd/ss_1v62_0c_temp_70` |
+| pd_current | ff_1v98_70c | 70 C | at most 300 nA | 40.944 nA | +259 | extracted core | `pd/ff_1v98_70c_temp_70` |
 | model_vout | tt_1v80_27c |  | at most 4 mV | 0.12 mV | +3.88 | model against the extracted core | `model/tt_1v80_27c` |
-| model_vout | ss_1v62_0c |  | at most 4 mV | 0.118 mV | +3.88 | model against the extracted core | `model/ss_1v62_0c` |
-| model_vout | ff_1v98_70c |  | at most 4 mV | 0.07 mV | +3.93 | model against the extracted core | `model/ff_1v98_70c` |
-| bias_startup | tt_1v80_27c |  | at most 32 us | 7.3868 us | +24.6 | extracted core | `biasup/tt_1v80_27c` |
-| bias_startup | ss_1v62_0c |  | at most 32 us | 9.6454 us | +22.4 | extracted core | `biasup/ss_1v62_0c` |
-| bias_startup | ff_1v98_70c |  | at most 32 us | 5.0819 us | +26.9 | extracted core | `biasup/ff_1v98_70c` |
+| model_vout | ss_1v62_0c |  | at most 4 mV | 0.043 mV | +3.96 | model against the extracted core | `model/ss_1v62_0c` |
+| model_vout | ff_1v98_70c |  | at most 4 mV | 0.05 mV | +3.95 | model against the extracted core | `model/ff_1v98_70c` |
+| bias_startup | tt_1v80_27c |  | at most 32 us | 7.3765 us | +24.6 | extracted retreg_bias, retreg_ea, retreg_ref | `biasup/tt_1v80_27c` |
+| bias_startup | ss_1v62_0c |  | at most 32 us | 10.998 us | +21 | extracted retreg_bias, retreg_ea, retreg_ref | `biasup/ss_1v62_0c` |
+| bias_startup | ff_1v98_70c |  | at most 32 us | 5.0559 us | +26.9 | extracted retreg_bias, retreg_ea, retreg_ref | `biasup/ff_1v98_70c` |
 | seq_selfcheck | tt_1v80_27c |  | at most 0 checks | 0 checks | +0 | RTL with the model | `seqcheck/tt_1v80_27c` |
 | seq_reset | tt_1v80_27c |  | at most 0 outputs | 0 outputs | +0 | RTL | `seqreset/tt_1v80_27c` |
 | seq_route | tt_1v80_27c |  | at most 0 violations | 0 violations | +0 | routed layout | `seqflow/tt_1v80_27c` |
 | seq_setup_slack | tt_1v80_27c |  | at least 0 ns | 9.0288 ns | +9.03 | routed layout | `seqflow/tt_1v80_27c` |
 | seq_hold_slack | tt_1v80_27c |  | at least 0 ns | 0.28916 ns | +0.289 | routed layout | `seqflow/tt_1v80_27c` |
-| load_regulation (stretch) | tt_1v80_27c |  | at most 5 mV | 0.026982 mV | +4.97 | extracted core | `loadreg/tt_1v80_27c` |
-| load_regulation (stretch) | ss_1v62_0c |  | at most 5 mV | 0.031004 mV | +4.97 | extracted core | `loadreg/ss_1v62_0c` |
-| load_regulation (stretch) | ff_1v98_70c |  | at most 5 mV | 0.026881 mV | +4.97 | extracted core | `loadreg/ff_1v98_70c` |
-| wake_overshoot (stretch) | tt_1v80_27c | 0 uA | at most 3 % | 0.076873 % | +2.92 | extracted core | `wake/tt_1v80_27c_iload_0` |
-| wake_overshoot (stretch) | tt_1v80_27c | 500 uA | at most 3 % | 0.059581 % | +2.94 | extracted core | `wake/tt_1v80_27c_iload_0.0005` |
-| wake_overshoot (stretch) | ss_1v62_0c | 0 uA | at most 3 % | 0.043535 % | +2.96 | extracted core | `wake/ss_1v62_0c_iload_0` |
-| wake_overshoot (stretch) | ss_1v62_0c | 500 uA | at most 3 % | 0.043887 % | +2.96 | extracted core | `wake/ss_1v62_0c_iload_0.0005` |
-| wake_overshoot (stretch) | ff_1v98_70c | 0 uA | at most 3 % | 0.18404 % | +2.82 | extracted core | `wake/ff_1v98_70c_iload_0` |
-| wake_overshoot (stretch) | ff_1v98_70c | 500 uA | at most 3 % | 0.059198 % | +2.94 | extracted core | `wake/ff_1v98_70c_iload_0.0005` |
+| load_regulation (stretch) | tt_1v80_27c |  | at most 5 mV | 0.02695 mV | +4.97 | extracted core | `loadreg/tt_1v80_27c` |
+| load_regulation (stretch) | ss_1v62_0c |  | at most 5 mV | 0.030914 mV | +4.97 | extracted core | `loadreg/ss_1v62_0c` |
+| load_regulation (stretch) | ff_1v98_70c |  | at most 5 mV | 0.026882 mV | +4.97 | extracted core | `loadreg/ff_1v98_70c` |
+| wake_overshoot (stretch) | tt_1v80_27c | 0 uA | at most 3 % | 0.78053 % | +2.22 | extracted core | `wake/tt_1v80_27c_iload_0` |
+| wake_overshoot (stretch) | tt_1v80_27c | 500 uA | at most 3 % | 0.35343 % | +2.65 | extracted core | `wake/tt_1v80_27c_iload_0.0005` |
+| wake_overshoot (stretch) | ss_1v62_0c | 0 uA | at most 3 % | 0.4649 % | +2.54 | extracted core | `wake/ss_1v62_0c_iload_0` |
+| wake_overshoot (stretch) | ss_1v62_0c | 500 uA | at most 3 % | 0.090185 % | +2.91 | extracted core | `wake/ss_1v62_0c_iload_0.0005` |
+| wake_overshoot (stretch) | ff_1v98_70c | 0 uA | at most 3 % | 1.2688 % | +1.73 | extracted core | `wake/ff_1v98_70c_iload_0` |
+| wake_overshoot (stretch) | ff_1v98_70c | 500 uA | at most 3 % | 0.69793 % | +2.3 | extracted core | `wake/ff_1v98_70c_iload_0.0005` |
 | powerup_ready | tt_1v80_27c | 500 uA | at most 0 flag | 0 flag | +0 | extracted core | `powerup/tt_1v80_27c_iload_0.0005` |
 | powerup_ready | ss_1v62_0c | 500 uA | at most 0 flag | 0 flag | +0 | extracted core | `powerup/ss_1v62_0c_iload_0.0005` |
 | powerup_ready | ff_1v98_70c | 500 uA | at most 0 flag | 0 flag | +0 | extracted core | `powerup/ff_1v98_70c_iload_0.0005` |
-| loadstep_vout_min (stretch) | tt_1v80_27c | 500 uA | at least 0.9 V | 0.81123 V | -0.0888 | extracted core | `loadstep/tt_1v80_27c_iload_0.0005` |
-| loadstep_vout_min (stretch) | ss_1v62_0c | 500 uA | at least 0.9 V | 0.78124 V | -0.119 | extracted core | `loadstep/ss_1v62_0c_iload_0.0005` |
-| loadstep_vout_min (stretch) | ff_1v98_70c | 500 uA | at least 0.9 V | 0.83107 V | -0.0689 | extracted core | `loadstep/ff_1v98_70c_iload_0.0005` |
-| loadstep_vout_max (stretch) | tt_1v80_27c | 500 uA | at most 1.1 V | 1.1759 V | -0.0759 | extracted core | `loadstep/tt_1v80_27c_iload_0.0005` |
-| loadstep_vout_max (stretch) | ss_1v62_0c | 500 uA | at most 1.1 V | 1.1444 V | -0.0444 | extracted core | `loadstep/ss_1v62_0c_iload_0.0005` |
-| loadstep_vout_max (stretch) | ff_1v98_70c | 500 uA | at most 1.1 V | 1.203 V | -0.103 | extracted core | `loadstep/ff_1v98_70c_iload_0.0005` |
-| pd_cycles | ss_1v62_0c | 500 uA | at most 20 mV | 6.386 mV | +13.6 | extracted core | `pdcycle/ss_1v62_0c_iload_0.0005` |
+| loadstep_vout_min (stretch) | tt_1v80_27c | 500 uA | at least 0.9 V | 0.81087 V | -0.0891 | extracted core | `loadstep/tt_1v80_27c_iload_0.0005` |
+| loadstep_vout_min (stretch) | ss_1v62_0c | 500 uA | at least 0.9 V | 0.78153 V | -0.118 | extracted core | `loadstep/ss_1v62_0c_iload_0.0005` |
+| loadstep_vout_min (stretch) | ff_1v98_70c | 500 uA | at least 0.9 V | 0.8276 V | -0.0724 | extracted core | `loadstep/ff_1v98_70c_iload_0.0005` |
+| loadstep_vout_max (stretch) | tt_1v80_27c | 500 uA | at most 1.1 V | 1.1827 V | -0.0827 | extracted core | `loadstep/tt_1v80_27c_iload_0.0005` |
+| loadstep_vout_max (stretch) | ss_1v62_0c | 500 uA | at most 1.1 V | 1.1509 V | -0.0509 | extracted core | `loadstep/ss_1v62_0c_iload_0.0005` |
+| loadstep_vout_max (stretch) | ff_1v98_70c | 500 uA | at most 1.1 V | 1.2081 V | -0.108 | extracted core | `loadstep/ff_1v98_70c_iload_0.0005` |
+| pd_cycles | ss_1v62_0c | 500 uA | at most 20 mV | 3.93 mV | +16.1 | extracted core | `pdcycle/ss_1v62_0c_iload_0.0005` |
+| model_psrr_curve | tt_1v80_27c |  | at most 10 dB | 4.2792 dB | +5.72 | model against the extracted core | `model/tt_1v80_27c` |
+| model_psrr_curve | ss_1v62_0c |  | at most 10 dB | 5.2144 dB | +4.79 | model against the extracted core | `model/ss_1v62_0c` |
+| model_psrr_curve | ff_1v98_70c |  | at most 10 dB | 5.3063 dB | +4.69 | model against the extracted core | `model/ff_1v98_70c` |
+| model_vref_step | tt_1v80_27c |  | 0.45 to 2.2 ratio | 1.0372 ratio | +0.587 | model against the extracted core | `model/tt_1v80_27c` |
+| model_vref_step | ss_1v62_0c |  | 0.45 to 2.2 ratio | 0.9344 ratio | +0.484 | model against the extracted core | `model/ss_1v62_0c` |
+| model_vref_step | ff_1v98_70c |  | 0.45 to 2.2 ratio | 0.9 ratio | +0.45 | model against the extracted core | `model/ff_1v98_70c` |
+| model_vg | tt_1v80_27c |  | at most 10 mV | 0.41 mV | +9.59 | model against the extracted core | `model/tt_1v80_27c` |
+| model_vg | ss_1v62_0c |  | at most 10 mV | 3.66 mV | +6.34 | model against the extracted core | `model/ss_1v62_0c` |
+| model_vg | ff_1v98_70c |  | at most 10 mV | 3.12 mV | +6.88 | model against the extracted core | `model/ff_1v98_70c` |
+| model_wake_settled | tt_1v80_27c |  | at most 4 mV | 1.3474 mV | +2.65 | model against the extracted core | `model/tt_1v80_27c` |
+| model_wake_settled | ss_1v62_0c |  | at most 4 mV | 1.1394 mV | +2.86 | model against the extracted core | `model/ss_1v62_0c` |
+| model_wake_settled | ff_1v98_70c |  | at most 4 mV | 3.1641 mV | +0.836 | model against the extracted core | `model/ff_1v98_70c` |
+| model_vbo | tt_1v80_27c |  | at most 4 mV | 0.158 mV | +3.84 | model against the extracted core | `model/tt_1v80_27c` |
+| model_vbo | ss_1v62_0c |  | at most 4 mV | 0.931 mV | +3.07 | model against the extracted core | `model/ss_1v62_0c` |
+| model_vbo | ff_1v98_70c |  | at most 4 mV | 0.085 mV | +3.92 | model against the extracted core | `model/ff_1v98_70c` |
+| bor_trip_v | tt_1v80_27c |  | at least 0.9 V | 0.96017 V | +0.0602 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/tt_1v80_27c` |
+| bor_trip_v | ss_1v62_0c |  | at least 0.9 V | 0.92912 V | +0.0291 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/ss_1v62_0c` |
+| bor_trip_v | ff_1v98_70c |  | at least 0.9 V | 0.98356 V | +0.0836 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/ff_1v98_70c` |
+| bor_margin_pct | tt_1v80_27c |  | 3 to 4.5 % | 4.0151 % | +0.485 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/tt_1v80_27c` |
+| bor_margin_pct | ss_1v62_0c |  | 3 to 4.5 % | 4.0888 % | +0.411 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/ss_1v62_0c` |
+| bor_margin_pct | ff_1v98_70c |  | 3 to 4.5 % | 3.9339 % | +0.566 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/ff_1v98_70c` |
+| bor_sigma | tt_1v80_27c | trip_only 1 | at most 0.006 V | 0.0042144 V | +0.00179 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/tt_1v80_27c_trip_only_1_sample_1 to _30` |
+| bor_offset_sigma | tt_1v80_27c | trip_only 1 | at most 1.5 mV | 1.2741 mV | +0.226 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/tt_1v80_27c_trip_only_1_sample_1 to _30` |
+| bor_tdg | tt_1v80_27c |  | 1 to 4 us | 2.01 us | +1.01 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/tt_1v80_27c` |
+| bor_tdg | ss_1v62_0c |  | 1 to 4 us | 2.729 us | +1.27 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/ss_1v62_0c` |
+| bor_tdg | ff_1v98_70c |  | 1 to 4 us | 1.4407 us | +0.441 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/ff_1v98_70c` |
+| bor_delay | tt_1v80_27c |  | at most 3 us | 2.4863 us | +0.514 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/tt_1v80_27c` |
+| bor_delay | ss_1v62_0c |  | at most 3 us | 2.928 us | +0.072 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/ss_1v62_0c` |
+| bor_delay | ff_1v98_70c |  | at most 3 us | 2.0295 us | +0.97 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/ff_1v98_70c` |
+| bor_short_dip | tt_1v80_27c |  | at most 0 flag | 0 flag | +0 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/tt_1v80_27c` |
+| bor_short_dip | ss_1v62_0c |  | at most 0 flag | 0 flag | +0 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/ss_1v62_0c` |
+| bor_short_dip | ff_1v98_70c |  | at most 0 flag | 0 flag | +0 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/ff_1v98_70c` |
+| bor_line | tt_1v80_27c |  | at most 0 flag | 0 flag | +0 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/tt_1v80_27c` |
+| bor_line | ss_1v62_0c |  | at most 0 flag | 0 flag | +0 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/ss_1v62_0c` |
+| bor_line | ff_1v98_70c |  | at most 0 flag | 0 flag | +0 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/ff_1v98_70c` |
+| bor_current | tt_1v80_27c |  | at most 0.5 IU | 0.40136 IU | +0.0986 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/tt_1v80_27c` |
+| bor_current | ss_1v62_0c |  | at most 0.5 IU | 0.40374 IU | +0.0963 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/ss_1v62_0c` |
+| bor_current | ff_1v98_70c |  | at most 0.5 IU | 0.39723 IU | +0.103 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/ff_1v98_70c` |
+| bor_pd_current | tt_1v80_27c | 70 C | at most 5 nA | 0.25056 nA | +4.75 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/tt_1v80_27c_temp_70` |
+| bor_pd_current | ss_1v62_0c | 70 C | at most 5 nA | 0.21884 nA | +4.78 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/ss_1v62_0c_temp_70` |
+| bor_pd_current | ff_1v98_70c | 70 C | at most 5 nA | 0.33931 nA | +4.66 | extracted retreg_bias, retreg_bor, retreg_ref | `bor/ff_1v98_70c_temp_70` |
 
 ## 6. Typical performance
 
@@ -194,9 +261,9 @@ The table below reads each curve at 10 kHz, beside the row's figure from the sig
 
 | Corner | At 10 kHz (curve) | psrr_10k (sign-off) | At 10 Hz | Lowest | Run | Made by |
 |---|---|---|---|---|---|---|
-| tt_1v80_27c | 40.66 dB | 40.663 dB | 27.37 dB | 25.09 dB at 1.12 MHz | `psrr/tt_1v80_27c_iload_0.0005` | the sign-off run |
-| ss_1v62_0c | 36.21 dB | 36.206 dB | 29.58 dB | 24.72 dB at 1.12 MHz | `psrr/ss_1v62_0c_iload_0.0005` | the sign-off run |
-| ff_1v98_70c | 48.96 dB | 48.956 dB | 27.21 dB | 25.15 dB at 1.41 MHz | `psrr/ff_1v98_70c_iload_0.0005` | the sign-off run |
+| tt_1v80_27c | 49.38 dB | 49.383 dB | 27.36 dB | 25.02 dB at 708 kHz | `psrr/tt_1v80_27c_iload_0.0005` | the sign-off run |
+| ss_1v62_0c | 39.30 dB | 39.297 dB | 28.83 dB | 24.73 dB at 631 kHz | `psrr/ss_1v62_0c_iload_0.0005` | the sign-off run |
+| ff_1v98_70c | 42.65 dB | 42.649 dB | 27.21 dB | 24.98 dB at 794 kHz | `psrr/ff_1v98_70c_iload_0.0005` | the sign-off run |
 
 ### 6.2 VOUT over corners and load
 
@@ -219,9 +286,9 @@ ready_early is 1 if READY rose before VOUT was within 2%.
 
 | Corner | Condition | t_por_us | READY during ramp (V) | wake_us | ready_early | Run |
 |---|---|---|---|---|---|---|
-| tt_1v80_27c | 500 uA | 3412 | 0.1514 | 154.5 | 0 | `powerup/tt_1v80_27c_iload_0.0005` |
-| ss_1v62_0c | 500 uA | 42635 | 0.1565 | 187.5 | 0 | `powerup/ss_1v62_0c_iload_0.0005` |
-| ff_1v98_70c | 500 uA | 430.7 | 0.09849 | 126.5 | 0 | `powerup/ff_1v98_70c_iload_0.0005` |
+| tt_1v80_27c | 500 uA | 4242 | 0.192 | 154.5 | 0 | `powerup/tt_1v80_27c_iload_0.0005` |
+| ss_1v62_0c | 500 uA | 51906 | 0.2327 | 187.5 | 0 | `powerup/ss_1v62_0c_iload_0.0005` |
+| ff_1v98_70c | 500 uA | 391.1 | 0.1272 | 126.5 | 0 | `powerup/ff_1v98_70c_iload_0.0005` |
 
 ## 8. Wake sequence
 
@@ -249,12 +316,12 @@ HANDOFF. The table below gives the state lines of the sign-off's wake runs.
 
 | Corner | Condition | BIAS (us) | HANDOFF to READY (us) | wake_us | VOUT final (V) | overshoot (%) | Run |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_27c | 0 uA | 32 | 33.31 | 154.5 | 1 | 0.07687 | `wake/tt_1v80_27c_iload_0` |
-| tt_1v80_27c | 500 uA | 32 | 33.4 | 154.5 | 1 | 0.05958 | `wake/tt_1v80_27c_iload_0.0005` |
-| ss_1v62_0c | 0 uA | 32 | 33.32 | 187.5 | 0.97 | 0.04353 | `wake/ss_1v62_0c_iload_0` |
-| ss_1v62_0c | 500 uA | 32 | 33.32 | 187.5 | 0.97 | 0.04389 | `wake/ss_1v62_0c_iload_0.0005` |
-| ff_1v98_70c | 0 uA | 32 | 33.58 | 126.5 | 1.024 | 0.184 | `wake/ff_1v98_70c_iload_0` |
-| ff_1v98_70c | 500 uA | 32 | 33.58 | 126.5 | 1.024 | 0.0592 | `wake/ff_1v98_70c_iload_0.0005` |
+| tt_1v80_27c | 0 uA | 32 | 33.11 | 154.5 | 1.003 | 0.7805 | `wake/tt_1v80_27c_iload_0` |
+| tt_1v80_27c | 500 uA | 32 | 33.11 | 154.5 | 1.003 | 0.3534 | `wake/tt_1v80_27c_iload_0.0005` |
+| ss_1v62_0c | 0 uA | 32 | 33.87 | 188.5 | 0.9731 | 0.4649 | `wake/ss_1v62_0c_iload_0` |
+| ss_1v62_0c | 500 uA | 32 | 33.87 | 188.5 | 0.9731 | 0.09019 | `wake/ss_1v62_0c_iload_0.0005` |
+| ff_1v98_70c | 0 uA | 32 | 33.44 | 126.5 | 1.024 | 1.269 | `wake/ff_1v98_70c_iload_0` |
+| ff_1v98_70c | 500 uA | 32 | 33.44 | 126.5 | 1.024 | 0.6979 | `wake/ff_1v98_70c_iload_0.0005` |
 
 The plot below shows VOUT, READY and PD during a wake-up at 500 uA at each corner (PD dotted).
 
@@ -265,9 +332,9 @@ the supply, VOUT's final value the mean of the last 20 us).
 
 | Corner | PD to READY | wake (sign-off) | VOUT within 2 % | VOUT final | VOUT error at READY | Overshoot | Run | Made by |
 |---|---|---|---|---|---|---|---|---|
-| tt_1v80_27c | 154.5 us | 154.5 us | 122.0 us | 1.0003 V | 0.06 % | 0.060 % | `wake/tt_1v80_27c_iload_0.0005` | the sign-off run |
-| ss_1v62_0c | 187.5 us | 187.5 us | 156.0 us | 0.9700 V | 0.04 % | 0.044 % | `wake/ss_1v62_0c_iload_0.0005` | the sign-off run |
-| ff_1v98_70c | 126.5 us | 126.5 us | 93.4 us | 1.0237 V | 0.05 % | 0.059 % | `wake/ff_1v98_70c_iload_0.0005` | the sign-off run |
+| tt_1v80_27c | 154.5 us | 154.5 us | 121.3 us | 1.0030 V | 0.13 % | 0.353 % | `wake/tt_1v80_27c_iload_0.0005` | the sign-off run |
+| ss_1v62_0c | 188.5 us | 188.5 us | 155.0 us | 0.9731 V | 0.05 % | 0.090 % | `wake/ss_1v62_0c_iload_0.0005` | the sign-off run |
+| ff_1v98_70c | 126.5 us | 126.5 us | 92.7 us | 1.0239 V | 0.21 % | 0.698 % | `wake/ff_1v98_70c_iload_0.0005` | the sign-off run |
 
 The sequencer's RTL was also run against the model for a thousand PD cycles with seeded timing (PD
 low for 0.3 to 200 us and high for 0.3 to 20 us, seed 7, `make seqcycles` with the model fitted at
@@ -281,7 +348,38 @@ the co-simulation loses step with ngspice past 62.5 ms. The table below gives th
 | VOUT at READY, lowest and highest | 0.99609 V, 1.00107 V |
 | VOUT at READY, standard deviation | 0.629 mV |
 
-## 9. Load step
+## 9. Brown-out detector
+
+The detector compares the divider's tap BO (VOUT x 53/114, two units above FB) with the held
+reference VREFH in a continuous-time comparator. Its output starts a current-starved delay from the
+bias current, and after t_dg a reset-dominant latch sets the flag, which a kit buffer drives onto
+BOR. The latch is armed by READY and held clear while READY is low, so the flag stays set through ON
+with CLK stopped and is read by the processor after the next wake. The comparator is enabled with
+the amplifier (EN_AMP, from BIAS on), so it has settled long before READY arms it.
+
+V_BO is a fixed fraction of the regulated VOUT, 51/53 less the comparator's offset, because the tap
+and FB share one divider and one reference. The detector's characteristics are listed below. Each
+figure is a row of section 5 (bor bench: reference, bias, soft-start and detector, VOUT forced
+through 1 kohm).
+
+| Parameter | Row | Condition | Limit |
+|---|---|---|---|
+| Threshold V_BO | bor_trip_v | VOUT falling at 0.2 mV/us | at least 0.90 V |
+| V_BO below the regulated VOUT | bor_margin_pct | same | 3.0 to 4.5% |
+| V_BO mismatch sigma | bor_sigma | typical, 30 fixed seeds | at most 6 mV |
+| Comparator input offset sigma | bor_offset_sigma | typical, 30 fixed seeds | at most 1.5 mV |
+| Deglitch time t_dg | bor_tdg | comparator output to the latch's set input | 1 to 4 us |
+| Delay beyond t_dg | bor_delay | VOUT stepped to V_BO - 50 mV in 1 us, to BOR at VDD/2 | at most 3 us |
+| Dip of t_dg/2 | bor_short_dip | VOUT to V_BO - 50 mV | BOR stays low |
+| Line step | bor_line | VDD stepped 0.3 V in 1 us up and back, VOUT 17 mV low | BOR stays low |
+| Current in ON | bor_current | comparator and delay | at most IU/2 |
+| Current powered down | bor_pd_current | EN and ARM low, 70 C | at most 5 nA |
+
+A load step from 0 to 500 uA with 1 us edges takes VOUT below V_BO for longer than t_dg (section
+10), so such a step sets BOR. The wake, iq and pd benches check that BOR stays low through a wake, in
+ON and powered down.
+
+## 10. Load step
 
 The load must not step faster than the loop can follow. When the load steps from 0 to 500 uA after
 READY, the amplifier cannot move the gate within the step, so VOUT falls by the follower's change of
@@ -298,24 +396,26 @@ The table below gives the figures that the sign-off's loadstep runs printed.
 
 | Corner | Condition | droop (mV) | peak (mV) | recovery (us) | VOUT min (V) | VOUT max (V) | Run |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_27c | 500 uA | 189.2 | 175.5 | 10.7 | 0.8112 | 1.176 | `loadstep/tt_1v80_27c_iload_0.0005` |
-| ss_1v62_0c | 500 uA | 188.8 | 174.3 | 14.5 | 0.7812 | 1.144 | `loadstep/ss_1v62_0c_iload_0.0005` |
-| ff_1v98_70c | 500 uA | 192.6 | 179.4 | 8.1 | 0.8311 | 1.203 | `loadstep/ff_1v98_70c_iload_0.0005` |
+| tt_1v80_27c | 500 uA | 192.6 | 179.7 | 10.54 | 0.8109 | 1.183 | `loadstep/tt_1v80_27c_iload_0.0005` |
+| ss_1v62_0c | 500 uA | 191.7 | 177.8 | 13.42 | 0.7815 | 1.151 | `loadstep/ss_1v62_0c_iload_0.0005` |
+| ff_1v98_70c | 500 uA | 196.7 | 184.4 | 8.035 | 0.8276 | 1.208 | `loadstep/ff_1v98_70c_iload_0.0005` |
 
 The table below gives what the datasheet's generator measures on the waveforms of the plot.
 
 | Corner | VOUT before | Droop | Peak | VOUT min | loadstep_vout_min (sign-off) | VOUT max | loadstep_vout_max (sign-off) | Recovery | Run | Made by |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_27c | 1.0004 V | 189.2 mV | 175.5 mV | 0.8112 V | 0.81123 V | 1.1759 V | 1.1759 V | 10.7 us | `loadstep/tt_1v80_27c_iload_0.0005` | the sign-off run |
-| ss_1v62_0c | 0.9701 V | 188.8 mV | 174.3 mV | 0.7812 V | 0.78124 V | 1.1444 V | 1.1444 V | 14.5 us | `loadstep/ss_1v62_0c_iload_0.0005` | the sign-off run |
-| ff_1v98_70c | 1.0237 V | 192.6 mV | 179.4 mV | 0.8311 V | 0.83107 V | 1.2030 V | 1.203 V | 8.1 us | `loadstep/ff_1v98_70c_iload_0.0005` | the sign-off run |
+| tt_1v80_27c | 1.0035 V | 192.6 mV | 179.7 mV | 0.8109 V | 0.81087 V | 1.1827 V | 1.1827 V | 10.5 us | `loadstep/tt_1v80_27c_iload_0.0005` | the sign-off run |
+| ss_1v62_0c | 0.9732 V | 191.7 mV | 177.8 mV | 0.7815 V | 0.78153 V | 1.1509 V | 1.1509 V | 13.4 us | `loadstep/ss_1v62_0c_iload_0.0005` | the sign-off run |
+| ff_1v98_70c | 1.0243 V | 196.7 mV | 184.4 mV | 0.8276 V | 0.8276 V | 1.2081 V | 1.2081 V | 8.0 us | `loadstep/ff_1v98_70c_iload_0.0005` | the sign-off run |
 
-## 10. Drawn core
+## 11. Drawn core
 
-The reference, the bias and the error amplifier are drawn by klayout.db scripts (layout/) from the
-kit's layers, checked by Magic (DRC) and netgen (LVS) and extracted by Magic. The reference's
-thick-oxide devices are interdigitated and its divider legs interleaved, and the bias's mirror and the
-amplifier's input pair are placed in common centroid with dummies.
+The reference, the bias, the error amplifier and the brown-out detector are drawn by klayout.db
+scripts (layout/) from the kit's layers, checked by Magic (DRC) and netgen (LVS) and extracted by
+Magic. The reference's thick-oxide devices are interdigitated and its divider legs interleaved, and
+the bias's mirror and the amplifier's and detector's input pairs are placed in common centroid with
+dummies. Each script checks the centroids of the patterns it draws, and every thick-oxide NMOS lies
+under HVNTM (layout/hvntm_check.py), which neither DRC deck checks on a drawn GDS.
 
 ![retreg_ref layout](fig/retreg_ref_layout.png)
 
@@ -323,28 +423,33 @@ amplifier's input pair are placed in common centroid with dummies.
 
 ![retreg_ea layout](fig/retreg_ea_layout.png)
 
+![retreg_bor layout](fig/retreg_bor_layout.png)
+
 The table below gives each drawn block's own row at every corner, on its extracted netlist, with its
 DRC and LVS results and its area.
 
 | Block | Row | Corner | Limit | Figure | Margin | Netlist | DRC | LVS | Area (um2) |
 |---|---|---|---|---|---|---|---|---|---|
-| retreg_ref | vref | tt_1v80_27c | 0.425 to 0.4697 V | 0.44763 V | +0.0221 | extracted | pass | pass | 5121 |
-| retreg_ref | vref | ss_1v62_0c | 0.425 to 0.4697 V | 0.43486 V | +0.00986 | extracted | pass | pass | 5121 |
-| retreg_ref | vref | ff_1v98_70c | 0.425 to 0.4697 V | 0.45809 V | +0.0116 | extracted | pass | pass | 5121 |
-| retreg_bias | iu | tt_1v80_27c | 150 to 400 nA | 250.75 nA | +101 | extracted | pass | pass | 5063 |
-| retreg_bias | iu | ss_1v62_0c | 150 to 400 nA | 194.19 nA | +44.2 | extracted | pass | pass | 5063 |
-| retreg_bias | iu | ff_1v98_70c | 150 to 400 nA | 343.04 nA | +57 | extracted | pass | pass | 5063 |
+| retreg_ref | vref | tt_1v80_27c | 0.425 to 0.4697 V | 0.44763 V | +0.0221 | extracted | pass | pass | 4983 |
+| retreg_ref | vref | ss_1v62_0c | 0.425 to 0.4697 V | 0.43486 V | +0.00986 | extracted | pass | pass | 4983 |
+| retreg_ref | vref | ff_1v98_70c | 0.425 to 0.4697 V | 0.45809 V | +0.0116 | extracted | pass | pass | 4983 |
+| retreg_bias | iu | tt_1v80_27c | 150 to 400 nA | 250.75 nA | +101 | extracted | pass | pass | 5691 |
+| retreg_bias | iu | ss_1v62_0c | 150 to 400 nA | 194.19 nA | +44.2 | extracted | pass | pass | 5691 |
+| retreg_bias | iu | ff_1v98_70c | 150 to 400 nA | 343.04 nA | +57 | extracted | pass | pass | 5691 |
 | retreg_ea | ea_gain | tt_1v80_27c | at least 60 dB | 85.694 dB | +25.7 | extracted | pass | pass | 6641 |
 | retreg_ea | ea_gain | ss_1v62_0c | at least 60 dB | 84.085 dB | +24.1 | extracted | pass | pass | 6641 |
 | retreg_ea | ea_gain | ff_1v98_70c | at least 60 dB | 86.295 dB | +26.3 | extracted | pass | pass | 6641 |
+| retreg_bor | bor_tdg_block | tt_1v80_27c | 1 to 4 us | 2.0107 us | +1.01 | extracted | pass | pass | 9868 |
+| retreg_bor | bor_tdg_block | ss_1v62_0c | 1 to 4 us | 2.7298 us | +1.27 | extracted | pass | pass | 9868 |
+| retreg_bor | bor_tdg_block | ff_1v98_70c | 1 to 4 us | 1.44 us | +0.44 | extracted | pass | pass | 9868 |
 
-## 11. Design review
+## 12. Design review
 
 The cases raised against the design, with their severity, fix and the test or run that covers each,
 are kept in the design review table (Design review of retreg, section 1, doc/design_review.rst).
-Sections 7 and 9 of this datasheet are the operating conditions that its findings R7 and R8 ask for.
+Sections 7 and 10 of this datasheet are the operating conditions that its findings R7 and R8 ask for.
 
-## 12. Sources of the figures
+## 13. Sources of the figures
 
 This file is made by `make datasheet`, which runs scripts/datasheet.py on the last sign-off run in
 build/signoff (retreg and the three drawn blocks) and writes the tables above and the plots in
@@ -357,3 +462,7 @@ Every waveform is from the sign-off run itself.
 The items below stay open, each with its reason (signoff/pending):
 
 - loadstep_hold: VOUT leaves 0.90 to 1.10 V in the 1 us 0 to 500 uA step after READY (best 0.781 to 1.203 V over the three corners as built); three recorded attempts (bleeder current, Cc, follower width) and the analysis in notes/loadstep.md show it out of reach without a slew-boosted amplifier
+- hvntm: tool: signoff's DRC passes a drawn cell whose thick-oxide NMOS have no HVNTM (retreg_ref with no HVNTM over XA, XB and their dummies passed the KLayout deck, Magic's rules and LVS): Magic's sky130A tech regrows HVNTM only when it writes GDS and ignores the layer when it reads one, and the kit's KLayout deck checks only HVNTM that is drawn. layout/hvntm_check.py, run on each drawn cell by make gds and make layout, stands in
+- fast_load_response: not built yet: the compensated divider, the adaptive amplifier with its replica of the follower, and the slew boost (retreg: architecture and budgets, Fast load response and lower quiescent power; Design review of the plan, R15 to R18); a 1 us 0 to 500 uA step after READY still sets BOR
+- macro_layout: not built yet: retreg_ss, retreg_pass, the sequencer and the top level are not drawn (retreg: architecture and budgets, Beyond the specification)
+- ci_time: the CI run of 2026-12-24 took 4613 s and 352.8 minutes of CPU against 40 minutes and 180 minutes: the wake runs took about three times the CPU of the runs before the detector, and make typ and the crossings shared the machine for its first half; the cause of the slower wake runs is not yet found

@@ -84,3 +84,24 @@ plot.
 The probe source runs from VDD to the cascode's drain, so its branch current is positive. The first
 deck negated it, and the state check withheld the figure. The sign is now taken as the source gives
 it.
+
+## 5. Step ceiling
+
+The bench's transients once ran with ngspice's default step ceiling, which is the 5 ns print step,
+and each corner took about 480 s of CPU in CI. The ceiling is now 0.1 us. At tt_1v80_27c that moved
+the worst case from 7.413 to 7.377 us. At ss_1v62_0c, though, it moved case all_high's P current
+from 7.58 to 11.00 us: with the coarser steps the current crosses its 2% band once more, late, and
+that crossing set the figure of the CI run of 2026-12-25 (bias_startup 11.0 us). The other five
+cases moved by less than 0.12 us. The row is met either way.
+
+The scratch runs at ss_1v62_0c below compare the ceilings (`signoff sim signoff/retreg.toml biasup`,
+extracted core, 2026-12-25).
+
+| ceiling | all_high, P current | worst case (ramp) | t_up_us | CPU |
+|---|---|---|---|---|
+| 5 ns | 7.58 us | 9.67 us | 9.67 | 550 s |
+| 20 ns | 7.79 us | 9.74 us | 9.74 | 128 s |
+| 0.1 us | 11.00 us | 9.68 us | 11.00 | 33 s of wall time in the CI run |
+
+A 20 ns ceiling keeps every case within 0.21 us of the 5 ns run at ss_1v62_0c. It has not yet been
+run at the other corners or in CI, and the bench keeps 0.1 us until it has.

@@ -136,12 +136,12 @@ shell's `times`), over the 40 minutes and 180 minutes that CI allows (signoff/pe
 Each pair of runs below is one bench at one corner in two scratch copies of the design, one with the
 change and one without, run through `signoff sim signoff/retreg.toml` with the reference, bias,
 amplifier and detector extracted. CPU is the user time of the whole command, with three to seven
-such runs sharing the 8-core machine. Each change kept the figures within the rounding shown.
+such runs sharing the 8-core machine. Each change kept the figures shown, except the bias start-up at ss_1v62_0c.
 
 | change | bench | corner, load | CPU before | CPU after | figures before and after |
 |---|---|---|---|---|---|
 | step ceiling 1 us (default 0.2 us) | vout | tt_1v80_27c, 500 uA | 42 s | 21 s | vout 1.0029 V, iref_na 0.66204 and 0.66206 |
-| step ceiling 0.1 us (default 5 ns, the print step) | biasup | tt_1v80_27c | over 383 s | 45 s | t_up_us 7.413 and 7.377 (the slowest case) |
+| step ceiling 0.1 us (default 5 ns, the print step) | biasup | tt_1v80_27c | over 383 s | 45 s | t_up_us 7.413 and 7.377 (the slowest case); at ss_1v62_0c 9.67 and 11.00, notes/biasup.md |
 | run of 280 us, averaged over 240 to 280 us | iq | tt_1v80_27c, no load | 1135 s | 821 s | iq_uw 8.842 and 8.845 |
 | clock stopped 2.75 us after READY, its source and guide silenced | wake | tt_1v80_27c, no load | 787 s | 585 s | wake_us 154.50, overshoot_pct 0.78053 |
 | wake-phase breakpoints from a triangle, not a pulse with a 1 ns top | powerup | tt_1v80_27c, 500 uA | 812 s | 610 s | t_por_us 4242, wake_us 154.5, ready_early 0 |
@@ -160,3 +160,36 @@ before PD falls 51 s of its total at tt_1v80_27c.
 
 The PD pulses (pdpulse bench, over 1586 s of CPU at ss_1v62_0c in the CI run of 2026-12-24) moved
 out of CI to `make pdpulse` (notes/pd-edges.md).
+
+## 6. Run with the shorter runs
+
+`.ci/run` ran on a clean clone of the design with the changes of section 5 and the loop opened at VG
+(commit "Loop opened at VG, where the detector's second loop passes too", 2026-12-25), with an empty
+HOME, on an otherwise idle machine. Every configuration ended SIGNOFF PASS and `.ci/run` exited 0.
+The run took 2535 s and 218.6 minutes of CPU (217.0 user and 1.5 system, from the shell's `times`),
+still over CI's 40 minutes and 180 minutes. The four drawn blocks' configurations ran first, one
+after another, for 11 minutes. In the retreg configuration the spec group took 1548 s and the faults
+770 s, of which model_k_line_zero took 12.8 minutes, because the model bench's three corners ran one
+after another.
+
+The retreg configuration's runs, by the sum of each run folder's wall time (first file to last,
+which is close to its CPU with at most eight runs on the eight cores), are listed in the table below.
+
+| bench | runs | sum of wall times | each |
+|---|---|---|---|
+| wake | 6 | 57.4 minutes | 476 to 697 s |
+| powerup | 3 | 36.6 minutes | 615 to 831 s |
+| loadstep | 3 | 31.3 minutes | 494 to 756 s |
+| bor | 36 | 21.2 minutes | 79 to 112 s at the corners, about 26 s a mismatch sample |
+| iq | 1 | 12.6 minutes | 759 s |
+| model | 3 | 10.7 minutes | 202 to 231 s |
+| vout | 36 | 6.9 minutes | 8 to 14 s |
+| pd | 3 | 5.0 minutes | |
+| every other bench | | 8.8 minutes | |
+
+The four benches that run the sequencer through a wake take 138 minutes, most of it in the clock
+cycles before READY (about 80 time points a cycle). The retreg_ea configuration took 6.9 minutes of
+it in three DC sweeps of 1001 points. Cuts not yet made are a coarser sweep in ea_gain, a model bench
+whose transistor runs are shared with the bor and pdcycle rows, and fewer time points at each clock
+edge, which the sequencer's miscount at long steps (notes/seq-sim-miscount.md) makes a change to be
+tested at every corner.

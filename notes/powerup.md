@@ -21,6 +21,16 @@ below.
 | tt_1v80_27c | 3412 | 154.5 | 0 | 0.151 V | 505 s |
 | ss_1v62_0c | 42635 | 187.5 | 0 | 0.157 V | 546 s |
 
+With the detector and the redrawn reference extracted, the CI run of 2026-12-25 gave the figures in
+the table below. At ss_1v62_0c VREF now settles 51.9 ms after VDD, 8 ms inside T_POR, where it had
+17 ms before.
+
+| corner | t_por_us | wake_us | ready_early | ready_ramp_max | VOUT over the run |
+|---|---|---|---|---|---|
+| tt_1v80_27c | 4242 | 154.5 | 0 | 0.192 V | -0.6 mV to 1.0066 V |
+| ss_1v62_0c | 51906 | 187.5 | 0 | 0.233 V | -0.6 mV to 0.9719 V |
+| ff_1v98_70c | 391 | 126.5 | 0 | 0.127 V | -0.7 mV to 1.0310 V |
+
 ## 3. VREF settling
 
 T_POR is about four times the architecture's estimate, which gives about 12 ms for VREF to settle
