@@ -114,7 +114,9 @@ bench's 0.1 us step ceiling lets through. With 5 ns steps the worst case there i
 437.8 deg at tt_1v80_27c, 500 uA, because the detector's pair closes a second loop through the held
 reference (notes/loop-break.md). The phase margins above are therefore lower than the 69.3, 72.1
 and 65.3 deg of the runs before the detector. The overshoot of the wake rose with the detector from
-0.08% to 0.78% at tt_1v80_27c with no load. Its cause has not been looked into.
+0.08% to 0.78% at tt_1v80_27c with no load. In that run's waveform the peak of 1.0109 V comes 6 us
+after HANDOFF, and VOUT then falls from 1.0043 V at 150 us to 1.0030 V at 390 us. Its cause has not
+been looked into.
 
 The brown-out detector's rows, from the same run, are listed in the table below.
 
