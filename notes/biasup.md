@@ -103,5 +103,6 @@ extracted core, 2026-12-25).
 | 20 ns | 7.79 us | 9.74 us | 9.74 | 128 s |
 | 0.1 us | 11.00 us | 9.68 us | 11.00 | 33 s of wall time in the CI run |
 
-A 20 ns ceiling keeps every case within 0.21 us of the 5 ns run at ss_1v62_0c. It has not yet been
-run at the other corners or in CI, and the bench keeps 0.1 us until it has.
+A 20 ns ceiling keeps every case within 0.21 us of the 5 ns run at ss_1v62_0c. With 20 ns, scratch
+runs gave t_up_us 7.42 us at tt_1v80_27c (7.413 us with 5 ns) and 5.05 us at ff_1v98_70c, in about
+142 s of CPU each. It has not run in CI, and the bench keeps 0.1 us until it has.

@@ -189,7 +189,8 @@ which is close to its CPU with at most eight runs on the eight cores), are liste
 
 The four benches that run the sequencer through a wake take 138 minutes, most of it in the clock
 cycles before READY (about 80 time points a cycle). The retreg_ea configuration took 6.9 minutes of
-it in three DC sweeps of 1001 points. Cuts not yet made are a coarser sweep in ea_gain, a model bench
+it in three DC sweeps of 1001 points. Cuts not yet made are a coarser sweep in ea_gain (a scratch run with 2.5 uV steps gave 84.05 dB at
+ss_1v62_0c against the CI run's 84.09 dB, in 51 s of CPU), a model bench
 whose transistor runs are shared with the bor and pdcycle rows, and fewer time points at each clock
 edge, which the sequencer's miscount at long steps (notes/seq-sim-miscount.md) makes a change to be
 tested at every corner.
