@@ -159,6 +159,7 @@ EN_SS to cnt_q[1]'s D, has 997.70 ns of setup slack. The hold slack of 0.289 ns 
 o21ai_1 and inv_1 back to its own D, at the fast Liberty corner (1.95 V, flow/config.mk).
 
 The run took 2535 s and 218.6 minutes of CPU, over the 40 minutes and 180 minutes that CI allows.
+A second run of the same benches took 2438 s and 215.5 minutes of CPU.
 `signoff/pending` lists this as ci_time, and notes/ci-time.md gives each run's share. The PD pulses
 of `make pdpulse` run outside CI (notes/pd-edges.md).
 

@@ -86,8 +86,8 @@ low). A load step faster than the loop moves VOUT out of its range (section 10).
 
 ## 5. Electrical characteristics
 
-The figures come from the sign-off run `signoff run signoff/retreg.toml` (signoff 1.6c), verdict PASS, report written 2026-12-25 04:02 UTC, '.ci/run' on a clean clone. The run folders named below lie under
-build/signoff/retreg/spec/ of that run. The drawn blocks' own sign-off runs are retreg_ref PASS (2026-12-25 03:24 UTC); retreg_bias PASS (2026-12-25 03:21 UTC); retreg_ea PASS (2026-12-25 03:23 UTC); retreg_bor PASS (2026-12-25 03:21 UTC).
+The figures come from the sign-off run `signoff run signoff/retreg.toml` (signoff 1.6c), verdict PASS, report written 2026-12-25 05:16 UTC, '.ci/run' on a clean clone. The run folders named below lie under
+build/signoff/retreg/spec/ of that run. The drawn blocks' own sign-off runs are retreg_ref PASS (2026-12-25 04:39 UTC); retreg_bias PASS (2026-12-25 04:36 UTC); retreg_ea PASS (2026-12-25 04:39 UTC); retreg_bor PASS (2026-12-25 04:36 UTC).
 
 The netlist of each figure is given as one of these:
 
@@ -461,8 +461,8 @@ Every waveform is from the sign-off run itself.
 
 The items below stay open, each with its reason (signoff/pending):
 
-- loadstep_hold: VOUT leaves 0.90 to 1.10 V in the 1 us 0 to 500 uA step after READY (best 0.781 to 1.203 V over the three corners as built); three recorded attempts (bleeder current, Cc, follower width) and the analysis in notes/loadstep.md show it out of reach without a slew-boosted amplifier
+- loadstep_hold: VOUT leaves 0.90 to 1.10 V in the 1 us 0 to 500 uA step after READY (0.782 to 1.208 V over the three corners as built, CI run of 2026-12-25); three recorded attempts (bleeder current, Cc, follower width) and the analysis in notes/loadstep.md show it out of reach without a slew-boosted amplifier
 - hvntm: tool: signoff's DRC passes a drawn cell whose thick-oxide NMOS have no HVNTM (retreg_ref with no HVNTM over XA, XB and their dummies passed the KLayout deck, Magic's rules and LVS): Magic's sky130A tech regrows HVNTM only when it writes GDS and ignores the layer when it reads one, and the kit's KLayout deck checks only HVNTM that is drawn. layout/hvntm_check.py, run on each drawn cell by make gds and make layout, stands in
 - fast_load_response: not built yet: the compensated divider, the adaptive amplifier with its replica of the follower, and the slew boost (retreg: architecture and budgets, Fast load response and lower quiescent power; Design review of the plan, R15 to R18); a 1 us 0 to 500 uA step after READY still sets BOR
 - macro_layout: not built yet: retreg_ss, retreg_pass, the sequencer and the top level are not drawn (retreg: architecture and budgets, Beyond the specification)
-- ci_time: the CI run of 2026-12-24 took 4613 s and 352.8 minutes of CPU against 40 minutes and 180 minutes: the wake runs took about three times the CPU of the runs before the detector, and make typ and the crossings shared the machine for its first half; the cause of the slower wake runs is not yet found
+- ci_time: the CI run of 2026-12-25 took 2535 s and 218.6 minutes of CPU against 40 minutes and 180 minutes, with every configuration SIGNOFF PASS: the wake, powerup, loadstep and iq benches, which run the sequencer through a wake on the extracted core, took 138 minutes of it; notes/ci-time.md, sections 5 and 6, gives each run's share and the cuts not yet made

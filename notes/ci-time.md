@@ -194,3 +194,9 @@ ss_1v62_0c against the CI run's 84.09 dB, in 51 s of CPU), a model bench
 whose transistor runs are shared with the bor and pdcycle rows, and fewer time points at each clock
 edge, which the sequencer's miscount at long steps (notes/seq-sim-miscount.md) makes a change to be
 tested at every corner.
+
+A second `.ci/run` on a clean clone beside the project, with the same benches and only documents
+changed (2026-12-25, otherwise idle machine), ended the same way. Every configuration was SIGNOFF
+PASS and it exited 0, in 2438 s and 215.5 minutes of CPU (213.9 user and 1.6 system). The retreg
+spec group took 1583 s and its faults 621 s. The datasheet was regenerated from this run, with the
+same figures.
