@@ -325,7 +325,7 @@ def whole_case(tmp_path):
                             ("loadstep", "loadstep_wave.txt"), ("powerup", None)):
             run = top / "spec" / bench / folder
             run.mkdir(parents=True, exist_ok=True)
-            (run / "run.log").write_text("state: bias_us = 32 settle_us = 33.4\nwake_us = 150\nt_por_us = 3412\n")
+            (run / "run.log").write_text("state: bias_us = 32 settle_us = 33.4\nwake_us = 150\nfirst_wake_us = 154.5\n")
             if wave:
                 shutil.copy(CASES / wave, run / wave)
     for block in datasheet.BLOCKS:
