@@ -9,6 +9,7 @@
 .param tpor=1m
 .param trel={10u + tpor}
 .param tstop={trel + 250u}
+.csparam tpor_s={tpor}
 .csparam trel={trel}
 .csparam tstop={tstop}
 .csparam vdd_v={vdd}
@@ -104,7 +105,7 @@ let settle_us = (m_t_ready - m_t_ho)*1e6
 let err_ready_pct = 100*(m_vout_ready - vfinal)/vfinal
 let ready_on = v(ready) gt 0.5*m_vdd_v
 let ready_err_pct = vecmax(100*abs(v(vout) - vfinal)/vfinal*ready_on)
-echo "state: bias_us = $&bias_us settle_us = $&settle_us ready_end = $&m_ready_end ready_ramp_max = $&m_ready_ramp vref_at_pd = $&m_vref_pd vrefh_at_pd = $&m_vrefh_pd vrefh_at_ready = $&m_vrefh_ready vout_at_ready = $&m_vout_ready err_at_ready_pct = $&err_ready_pct vout_end = $&m_vout_end vrefh_end = $&m_vrefh_end vout_max = $&m_vout_max vout_min = $&m_vout_min"
+echo "state: tpor_s = $&tpor_s bias_us = $&bias_us settle_us = $&settle_us ready_end = $&m_ready_end ready_ramp_max = $&m_ready_ramp vref_at_pd = $&m_vref_pd vrefh_at_pd = $&m_vrefh_pd vrefh_at_ready = $&m_vrefh_ready vout_at_ready = $&m_vout_ready err_at_ready_pct = $&err_ready_pct vout_end = $&m_vout_end vrefh_end = $&m_vrefh_end vout_max = $&m_vout_max vout_min = $&m_vout_min"
 let seq_ok = (abs(bias_us - 32) lt 0.2) and (settle_us gt 32.5) and (settle_us lt 35.5)
 let rail_ok = (m_vout_max lt m_vdd_v + 0.1) and (m_vout_min gt -0.1)
 if $off_ok and seq_ok and rail_ok

@@ -9,7 +9,7 @@ Design review of retreg
 --------
 
 The table below holds every case raised against the design. These are the design review's findings
-R1 to R21 and the cases that the project met itself (P1 to P14). Each row gives the failing case, its
+R1 to R21 and the cases that the project met itself (P1 to P15). Each row gives the failing case, its
 severity, the fix or the reason for none, the bench, row or fault that covers it, and that cover's
 latest figure with the run that made it. Severity is high where a binding row of the specification
 would fail, medium where a budget or a condition of use would, and low for a gap in verification
@@ -85,12 +85,11 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
      - First power-up was undefined. Random flip-flop states could give READY on a dead rail, and
        VREF needs milliseconds at ss_1v62_0c.
      - high
-     - Operating condition of PD high while VDD ramps and for T_POR = 60 ms after it. The bench
-       measures the time VREF takes (t_por_us) and READY's highest value during the ramp.
-     - powerup bench (VDD from 0 in 10 us, PD high for T_POR) and the project's row powerup_ready at
-       500 uA.
-     - t_por_us 4242, 51906 and 391 at tt, ss and ff, each before PD falls at 60000. ready_early 0
-       at every corner, and READY at most 0.233 V during the ramp (CI).
+     - Operating condition of PD high while VDD ramps, and at ss_1v62_0c for T_POR = 30 ms after
+       it (P15). READY's highest value during the ramp is printed.
+     - powerup bench (VDD from 0 in 10 us, PD released 1 ms after) and the project's rows
+       powerup_ready and powerup_wake at 500 uA.
+     - See P15.
    * - R8
      - A 0 to 500 uA step after READY moves VOUT by the follower's change of VGS before the loop can
        move VG.
@@ -335,3 +334,9 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
      - Row powerup_ready.
      - ready_early 0 at tt, ss and ff, with VOUT between -0.7 mV and 1.031 V over each whole run
        (CI).
+   * - P15
+     - PD released 1 ms after VDD gave READY with VOUT 6.6% (tt) and 29.9% (ss) low.
+     - high
+     - In RAMP a buffer copies VREF onto the hold.
+     - powerup_ready
+     - 0.48%, 15.3% (ss, pending), 0.16% (CI)

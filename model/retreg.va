@@ -22,7 +22,14 @@ module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CL
     parameter real r_ref   = -1       from (0:inf);
     parameter real c_hold  = -1       from (0:inf);
     parameter real c_dd    = -1       from [0:inf);
+    parameter real c_ref   = -1       from (0:inf);
+    parameter real c_dh    = -1       from [0:inf);
     parameter real r_filt  = -1       from (0:inf);
+
+    // ---- hold buffer
+    parameter real v_buf   = 1        from [-0.1:0.1];
+    parameter real i_buf   = -1       from (0:inf);
+    parameter real g_buf   = -1       from (0:inf);
 
     // ---- ramp
     parameter real i_ramp  = -1       from (0:inf);
@@ -79,7 +86,7 @@ module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CL
     parameter real v_logic = -1       from (0:inf);
 
     real vdd, half, en_bias, en_amp, en_ss, rst, clr, hdr, en_bld, arm;
-    real set, keep, vset, drive, x, soft, i_pass;
+    real set, keep, vset, drive, x, soft, i_pass, precharge, buffer;
     real bo, decision, below, brown_on, elapsed, hold, i_coupled;
 
     // Every internal node keeps a path to VSS at DC, so that no state floats in an operating point.
@@ -97,11 +104,21 @@ module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CL
         en_bld  = 0.5 * (1 + tanh((V(EN_BLD, VSS) - half) / v_logic));
         arm     = 0.5 * (1 + tanh((V(ARM, VSS) - half) / v_logic));
 
-        // reference (vsource), its supply coupling, and the filter into the hold capacitor (vref)
+        // precharge (BIAS and RAMP) and buffer drive (RAMP until HANDOFF)
+        precharge = en_ss * (1 - V(latch, VSS));
+        buffer    = precharge * (1 - rst);
+
+        // reference (vsource) on its own capacitance, the filter into the hold capacitor (vref),
+        // open while the buffer drives the hold, and the supply's coupling into each
         I(vsource, VSS) <+ (V(vsource, VSS) - vref0 - k_line * (vdd - 1.8)) / r_ref;
+        I(vsource, VSS) <+ c_ref * ddt(V(vsource, VSS));
         I(VDD, vsource) <+ c_dd * ddt(V(VDD, vsource));
-        I(vsource, vref) <+ V(vsource, vref) / r_filt;
+        I(vsource, vref) <+ (1 - buffer) * V(vsource, vref) / r_filt;
         I(vref, VSS) <+ c_hold * ddt(V(vref, VSS));
+        I(VDD, vref) <+ c_dh * ddt(V(VDD, vref));
+
+        // hold buffer: a pair with tail i_buf, copying VREF plus its offset onto the hold
+        I(vref, VSS) <+ -buffer * i_buf * tanh(g_buf * (V(vsource, vref) + v_buf) / i_buf);
 
         // ramp; its current source leaves saturation near VDD
         I(ramp, VSS) <+ c_ramp * ddt(V(ramp, VSS));
@@ -193,6 +210,6 @@ module retreg_core(VDD, VSS, VOUT, FB, INN, EN_BIAS, EN_AMP, EN_SS, RAMP_RST, CL
         I(VDD, FB)   <+ i_coupled * (1 - k_bo) / (1 - beta);
 
         // supply current besides the follower's
-        I(VDD, VSS) <+ en_bias * i_q + en_ss * i_ss + en_amp * i_bor + i_pd;
+        I(VDD, VSS) <+ en_bias * i_q + en_ss * i_ss + precharge * i_buf + en_amp * i_bor + i_pd;
     end
 endmodule

@@ -9,6 +9,8 @@
 + c_dd={retreg_c_dd} r_filt={retreg_r_filt}
 + i_ramp={retreg_i_ramp} c_ramp={retreg_c_ramp}
 + v_cmp={retreg_v_cmp} q_ho={retreg_q_ho} q_en={retreg_q_en} q_dis={retreg_q_dis}
++ c_ref={retreg_c_ref} c_dh={retreg_c_dh}
++ v_buf={retreg_v_buf} i_buf={retreg_i_buf} g_buf={retreg_g_buf}
 + gm={retreg_gm} r_out={retreg_r_out} i_max={retreg_i_max} v_os={retreg_v_os} c_c={retreg_c_c}
 + g_pd={retreg_g_pd}
 + k_pass={retreg_k_pass} v_t={retreg_v_t} n={retreg_n} lambda={retreg_lambda}

@@ -67,7 +67,7 @@ class Run:
         deck = [f"* {name} at {self.corner}", f'.include "{self.header}"']
         if transistors:
             deck.append(f'.include "{self.netlist}"')
-        deck += lines
+        deck += one_thread(lines)
         deck += [f".param vdd={self.vdd}"] + [f".param {key}={value}" for key, value in params]
         deck.append(".end")
         path = self.folder / f"{name}.sp"
@@ -127,6 +127,18 @@ class Run:
         return lines[:ends[-1]] + ["set wr_singlescale", "set wr_vecnames", *extra] + lines[ends[-1]:]
 
 
+def one_thread(lines):
+    """A deck's lines with one solver thread set in each .control section, unless it sets its own."""
+    if any("num_threads" in line for line in lines):
+        return list(lines)
+    out = []
+    for line in lines:
+        out.append(line)
+        if line.strip().lower() == ".control":
+            out.append("set num_threads=1")
+    return out
+
+
 def say(name, value, note=""):
     print(f"{name} = {value:.6g}" + (f"  ({note})" if note else ""), flush=True)
 
@@ -140,14 +152,24 @@ def fit_blocks(run):
 
     # reference alone
     log = run.simulate("block_ref", run.body(BLOCKS / "ref.sp"))
-    vref_op, iref, c_dd = fit.need(fit.read_values(log), "vref_op", "iref_a", "c_dd_f")
+    vref_op, iref, c_dd, c_own, handoff_ramp = fit.need(
+        fit.read_values(log), "vref_op", "iref_a", "c_dd_f", "c_own_f", "handoff_ramp")
     if c_dd < 0:
         raise fit.FitError(f"the supply couples into VREF as a negative capacitance ({c_dd:g} F)")
+    if not handoff_ramp < 0.1 * run.vdd:
+        raise fit.FitError(f"VREF's own capacitance was read with the soft-start's HANDOFF at "
+                           f"{handoff_ramp:g} V, not in RAMP")
+
+    # The forced VREF saw c_dd as well, which the model puts between VDD and VREF.
+    c_ref = c_own - c_dd
+    if not c_ref > 0:
+        raise fit.FitError(f"VREF's own capacitance ({c_own:g} F) is below its coupling from VDD "
+                           f"({c_dd:g} F)")
     line, out = run.data("ref_line.txt"), run.data("ref_out.txt")
     found, residual = fit.fit_reference(fit.column(line, "v-sweep"), fit.column(line, "v(vref1)"),
                                         run.vdd, fit.column(out, "v-sweep"),
                                         fit.column(out, "i(vforce)"))
-    params.update(found, c_dd=c_dd)
+    params.update(found, c_dd=c_dd, c_ref=c_ref)
     residuals.update(residual)
 
     # amplifier with the bias
@@ -187,21 +209,39 @@ def fit_blocks(run):
     log = run.simulate("block_ss", run.body(BLOCKS / "ss.sp"),
                        [("vref_dc", f"{vref_op:.6g}"), ("r_lag", f"{lag / 1e-12:.6g}")])
     values = fit.read_values(log)
-    (t_release, t_cross, v_ramp_ho, vref_pre, vref_post, vref_start, vref_before, vref_on_end,
-     vref_off, vref_end, i_settle, i_onstate, i_off, c_vref, r_filt) = fit.need(
-        values, "t_release", "t_cross", "v_ramp_ho", "vref_pre", "vref_post", "vref_start",
-        "vref_before", "vref_on_end", "vref_off", "vref_end", "i_settle", "i_onstate", "i_off",
-        "c_vref", "r_filt_ohm")
+    (t_release, t_cross, v_cross, v_ramp_ho, vrefh_ho, vref_pre, vref_post, vref_start,
+     vref_before, vref_on_end, vref_off, vref_end, i_settle, i_onstate, i_off, c_vref, r_filt,
+     t_drive, t_drive_end, handoff2, handoff3, c_dh) = fit.need(
+        values, "t_release", "t_cross", "v_cross", "v_ramp_ho", "vrefh_ho", "vref_pre",
+        "vref_post", "vref_start", "vref_before", "vref_on_end", "vref_off", "vref_end", "i_settle",
+        "i_onstate", "i_off", "c_vref", "r_filt_ohm", "t_drive", "t_drive_end", "handoff2_max",
+        "handoff3_min", "c_dh_f")
     if not r_filt > 0:
         raise fit.FitError(f"the reference filter reads {r_filt:g} ohm")
     if not t_cross > t_release:
-        raise fit.FitError(f"the ramp crossed VREF at {t_cross:g} s, before its release")
+        raise fit.FitError(f"the ramp crossed the hold at {t_cross:g} s, before its release")
+    if abs(vref_start - vref_op) > 5e-3:
+        raise fit.FitError(f"the soft-start's run starts with the hold at {vref_start:g} V, not at "
+                           f"VREF ({vref_op:g} V)")
+    if not handoff2 < 0.1 * run.vdd:
+        raise fit.FitError(f"the buffer's copy left RAMP (its HANDOFF reached {handoff2:g} V)")
+    if not (handoff3 > 0.9 * run.vdd and c_dh >= 0):
+        raise fit.FitError(f"the supply's coupling into the hold reads {c_dh:g} F with its copy's "
+                           f"HANDOFF at {handoff3:g} V, not in SETTLE")
     c_ramp = 4e-12
-    params.update(i_ramp=c_ramp * vref_op / (t_cross - t_release), c_ramp=c_ramp,
-                  v_cmp=v_ramp_ho - vref_op, q_ho=(vref_post - vref_pre) * c_vref, c_hold=c_vref,
-                  r_filt=r_filt, q_en=(vref_before - vref_start) * c_vref,
+    params.update(i_ramp=c_ramp * v_cross / (t_cross - t_release), c_ramp=c_ramp,
+                  v_cmp=v_ramp_ho - vrefh_ho, q_ho=(vref_post - vref_pre) * c_vref, c_hold=c_vref,
+                  r_filt=r_filt, c_dh=c_dh, q_en=(vref_before - vref_start) * c_vref,
                   q_dis=(vref_off - vref_on_end) * c_vref)
     cycle_charge = (vref_end - vref_start) * c_vref
+
+    # hold buffer, from its copy's hold while it drives it; the hold and its output's capacitance
+    # share charge as the output closes, so the fit starts 0.5 us later
+    wave = run.data("ss_buffer.txt")
+    found, residual = fit.fit_buffer(fit.column(wave, "time"), fit.column(wave, "v(vrefh2)"),
+                                     vref_op, c_vref, t_drive + 0.5e-6, t_drive_end - 1e-6)
+    params.update(found)
+    residuals.update(residual)
 
     # brown-out detector: threshold, delays and current from the transistors' bor bench, its load on
     # the hold from a block run with BO at its level in regulation

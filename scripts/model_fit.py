@@ -196,6 +196,52 @@ def fit_follower(vgs, vds, current, vt, low=1e-6, high=1e-3):
             "sigma": float(sigma)}, {"follower_log": rms}
 
 
+# ---- hold buffer
+
+def buffer_distance(elapsed, start, i_buf, g_buf, capacitance):
+    """Distance of the hold from its target (VREF + v_buf) while the buffer drives it, from the
+    distance start at elapsed = 0. C dx/dt = -i_buf tanh(g_buf x / i_buf) has the solution
+    sinh(g_buf x / i_buf) = sinh(g_buf start / i_buf) exp(-g_buf t / C)."""
+    scale = i_buf / g_buf
+    decay = np.exp(-np.asarray(elapsed) * g_buf / capacitance)
+    return scale * np.arcsinh(np.sinh(start / scale) * decay)
+
+
+def fit_buffer(time, hold, pin, capacitance, start, stop, final=20e-6):
+    """v_buf, i_buf and g_buf of the hold buffer from the hold's waveform while the buffer drives it
+    from start to stop, the VREF pin held at pin. v_buf is the hold's mean over the last final
+    seconds less pin; i_buf and g_buf are fitted to the waveform with the hold's capacitance."""
+    time, hold = np.asarray(time, dtype=float), np.asarray(hold, dtype=float)
+    if len(time) != len(hold) or not (np.all(np.isfinite(time)) and np.all(np.isfinite(hold))):
+        raise FitError("the hold's waveform is not a finite series of equal length")
+    if not (capacitance > 0 and stop - start > 2 * final > 0):
+        raise FitError(f"no buffer window from {start:g} to {stop:g} s on {capacitance:g} F")
+    window = (time >= start) & (time <= stop)
+    late = window & (time >= stop - final)
+    if window.sum() < 20 or late.sum() < 3:
+        raise FitError(f"only {window.sum()} points of the hold while the buffer drives it")
+    target = float(np.mean(hold[late]))
+    elapsed, distance = time[window] - time[window][0], target - hold[window]
+    swing = abs(distance[0])
+    if np.ptp(hold[late]) > 0.02 * swing:
+        raise FitError(f"the hold does not settle while the buffer drives it (it moves "
+                       f"{np.ptp(hold[late]) * 1e3:.3g} mV in the last {final * 1e6:.3g} us)")
+    if swing < 0.1:
+        raise FitError(f"the hold starts {swing * 1e3:.3g} mV from its final value, too close to "
+                       "show the buffer's slew")
+
+    def residual(x):
+        return (buffer_distance(elapsed, distance[0], x[0] * 1e-7, x[1] * 1e-6, capacitance)
+                - distance) / swing
+
+    result = least_squares(residual, [2.0, 2.0], bounds=([1e-3, 1e-3], [1e3, 1e3]))
+    if not result.success:
+        raise FitError(f"buffer fit failed: {result.message}")
+    i_buf, g_buf = result.x[0] * 1e-7, result.x[1] * 1e-6
+    return {"v_buf": target - pin, "i_buf": float(i_buf), "g_buf": float(g_buf)}, \
+        {"buffer_rel": float(np.sqrt(np.mean(result.fun ** 2)))}
+
+
 # ---- brown-out detector
 
 # the bor bench's step: VOUT from regulation to its trip point less 50 mV in 1 us

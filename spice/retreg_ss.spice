@@ -95,11 +95,50 @@ XRF3 rf2 rf3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XRF4 rf3 rf4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XRF5 rf4 rf5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XRF6 rf5 rf6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-XRF7 rf6 VREFH VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRF7 rf6 VREFS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+
+* ---- hold precharge. Through the filter the reference charges the hold in milliseconds (tens of
+* milliseconds at ss_1v62_0c), so after a first power-up the hold is still low at the first wake.
+* In RAMP the filter is opened at the hold and a buffer copies VREF onto the hold, and the reference,
+* no longer loaded by the hold, settles on about 0.5 pF. The buffer turns on in BIAS with the filter
+* closed and its output open, because its pair takes charge from VREF as its tail turns on and the
+* hold, not VREF alone, must absorb it. The charge returns at handoff, with the filter closed again,
+* as a step of 1 to 2 mV on the hold.
+XIPR PRE ENB HANDOFF VDD VSS retreg_ss_nor2
+XIPB PREB PRE VDD VSS retreg_ss_inv
+XIDR DRV PREB RAMP_RST VDD VSS retreg_ss_nor2
+XIDB DRVB DRV VDD VSS retreg_ss_inv
+* filter switch at the hold's end, so that the filter's resistors never float; a dummy half switch
+* on the filter's side takes back the channel charge that would reach VREF as it opens
+XMSF VREFS DRVB VREFH VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMDF VREFS DRV VREFS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* buffer: pfet_01v8 pair in unity gain, NMOS mirror load, tail one P unit (IU). The hold is near
+* VREF when the output closes, so the buffer only follows the reference's own settling.
+XMBS BS PREB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBT BT VBP BS VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pair w=8 l=8: sigma(Vth) 0.74 mV a device. The offset stays on the hold after handoff and heals
+* through the filter in milliseconds.
+XMB1 BD VREF BT VDD sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB2 BO BO BT VDD sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* mirror w=4 l=16, low threshold: its diode sits near VREF, so both sides see about the same drain
+* voltage, which halves the systematic offset (1.25 to 0.63 mV at ss_1v62_0c, scratch runs)
+XMBL1 BD BD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBL2 BO BD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* off: the mirror's gate to VSS
+XMBD BD PREB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* output load while the output is open (0.5 pF, 16 x 16 um), for a dominant pole at BO
+XCBO BO VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mult=1
+* output switch onto the hold, NMOS and PMOS for the whole range from 0 V
+XMON BO DRV VREFH VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMOP BO DRVB VREFH VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
 * wire: estimated routing on VSET (to the amplifier) and on the ramp node
 CWVS VSET VSS 10f
 CWRA RAMP VSS 10f
 CWVR VREF VSS 10f
+CWBT BT VSS 5f
+CWBD BD VSS 5f
 .ends retreg_ss
 
 * Minimum inverter for the block's local logic: nfet w=0.42, pfet w=0.84, l=0.15.

@@ -54,6 +54,14 @@ def test_with_output_without_control_fails(tmp_path):
         run_in(tmp_path).with_output(deck, ["op"])
 
 
+def test_one_thread_in_each_control_section():
+    lines = ["Vdd vdd 0 1.8", ".control", "op", ".endc", ".control", "tran 1u 10u", ".endc"]
+    assert bench.one_thread(lines) == ["Vdd vdd 0 1.8", ".control", "set num_threads=1", "op", ".endc",
+                                       ".control", "set num_threads=1", "tran 1u 10u", ".endc"]
+    own = [".control", "set num_threads=2", "op", ".endc"]
+    assert bench.one_thread(own) == own
+
+
 def test_run_outside_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)

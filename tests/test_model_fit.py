@@ -185,6 +185,73 @@ def test_follower_no_current_fails():
         fit.fit_follower(vgs, vds, current * 1e-9, vt)
 
 
+# ---- hold buffer
+
+def buffer_wave(v_buf=1.2e-3, i_buf=180e-9, g_buf=1.6e-6, pin=0.433, start=0.13, c_hold=22.5e-12):
+    """The hold of the buffer's copy: charged to start through the filter until 40 us, then driven
+    to pin + v_buf until 255 us, on a 0.2 us grid."""
+    time = np.arange(0, 255e-6 + 1e-12, 0.2e-6)
+    target = pin + v_buf
+    driven = np.clip(time - 40.5e-6, 0, None)
+    hold = target - fit.buffer_distance(driven, target - start, i_buf, g_buf, c_hold)
+    hold[time < 40.5e-6] = start * time[time < 40.5e-6] / 40.5e-6
+    return time, hold
+
+
+def test_buffer_distance_typed_out():
+    # a slewing start falls at i_buf / C, a small one decays with C / g_buf
+    elapsed = np.array([0.0, 1e-6])
+    far = fit.buffer_distance(elapsed, 1.0, 200e-9, 2e-6, 20e-12)
+    assert far[0] == pytest.approx(1.0)
+    assert far[0] - far[1] == pytest.approx(200e-9 * 1e-6 / 20e-12, rel=1e-3)
+    near = fit.buffer_distance(np.array([10e-6]), 1e-4, 200e-9, 2e-6, 20e-12)
+    assert near[0] == pytest.approx(1e-4 * math.exp(-1), rel=1e-3)
+
+
+@pytest.mark.parametrize("v_buf, i_buf, g_buf, start", [
+    (1.2e-3, 180e-9, 1.6e-6, 0.13),
+    (-0.6e-3, 320e-9, 2.5e-6, 0.20),
+    (0.9e-3, 230e-9, 2.1e-6, 0.80),
+])
+def test_buffer_known_answer(v_buf, i_buf, g_buf, start):
+    time, hold = buffer_wave(v_buf, i_buf, g_buf, start=start)
+    found, residual = fit.fit_buffer(time, hold, 0.433, 22.5e-12, 40.5e-6, 254e-6)
+    assert found["v_buf"] == pytest.approx(v_buf, abs=2e-6)
+    assert found["i_buf"] == pytest.approx(i_buf, rel=1e-3)
+    assert found["g_buf"] == pytest.approx(g_buf, rel=1e-2)
+    assert residual["buffer_rel"] < 1e-4
+
+
+def test_buffer_scales_with_the_hold():
+    time, hold = buffer_wave()
+    found, _ = fit.fit_buffer(time, hold, 0.433, 45e-12, 40.5e-6, 254e-6)
+    assert found["i_buf"] == pytest.approx(360e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("nan", "finite"),
+    ("short", "equal length"),
+    ("close", "too close"),
+    ("unsettled", "does not settle"),
+    ("window", "points"),
+])
+def test_buffer_bad_run_fails(change, message):
+    time, hold = buffer_wave()
+    start, stop = 40.5e-6, 254e-6
+    if change == "nan":
+        hold[700] = float("nan")
+    elif change == "short":
+        hold = hold[:-1]
+    elif change == "close":
+        time, hold = buffer_wave(start=0.40)
+    elif change == "unsettled":
+        time, hold = buffer_wave(i_buf=2e-9, g_buf=2e-8)
+    elif change == "window":
+        start, stop = 300e-6, 400e-6
+    with pytest.raises(fit.FitError, match=message):
+        fit.fit_buffer(time, hold, 0.433, 22.5e-12, start, stop)
+
+
 # ---- brown-out detector
 
 def bor_figures(**changes):

@@ -18,9 +18,10 @@ import model_fit as fit  # noqa: E402
 # A card of the fitted parameters' order of size. r_out is low so that VG stays within the supply
 # over the amplifier's whole input range.
 PARAMETERS = {
-    "vref0": 0.4475, "k_line": 0.0191, "r_ref": 42.5e6, "c_hold": 20.1e-12, "c_dd": 33e-15,
-    "r_filt": 5.15e6, "i_ramp": 20.7e-9, "c_ramp": 4e-12, "v_cmp": 5.8e-3, "q_ho": 2.5e-15,
-    "q_en": 3.8e-15, "q_dis": -4.8e-15, "gm": 9.3e-6, "r_out": 8e6, "i_max": 2.58e-7,
+    "vref0": 0.4475, "k_line": 0.0191, "r_ref": 42.5e6, "c_hold": 20.1e-12, "c_dd": 102e-15,
+    "c_ref": 350e-15, "c_dh": 15e-15, "r_filt": 5.15e6, "v_buf": 0.88e-3, "i_buf": 233e-9,
+    "g_buf": 2.09e-6, "i_ramp": 20.7e-9, "c_ramp": 4e-12, "v_cmp": 5.8e-3, "q_ho": -31e-15,
+    "q_en": 37.5e-15, "q_dis": -4.8e-15, "gm": 9.3e-6, "r_out": 8e6, "i_max": 2.58e-7,
     "v_os": -3.45e-4, "c_c": 12.4e-12, "g_pd": 4.45e-4, "k_pass": 6.22e-5, "v_t": 0.1235,
     "n": 1.163, "lambda": 0.597, "sigma": 0.0207, "r_bld": 400e3, "r_div": 5e6,
     "beta": 0.44743, "c_fb": 75e-15, "i_q": 2.06e-6, "i_ss": 258e-9, "i_pd": 1.07e-9,
@@ -128,7 +129,43 @@ def test_compiled_detector_sets_after_t_dg_only_when_armed(tmp_path):
     assert values["clear_max"] < 0.01
 
 
-@pytest.mark.parametrize("name", ["k_line", "sigma", "c_dd", "q_en", "v_os", "t_dg", "v_bor"])
+def test_compiled_buffer_drives_the_hold_in_ramp(tmp_path):
+    # BIAS at the operating point (hold and VREF joined), then RAMP_RST falls at 1 us with CLR held
+    # high, so the latch stays clear and the buffer drives the hold. The hold moves from VREF to VREF
+    # + v_buf as the fit's equation gives, and VREF, on its own capacitance, does not follow it.
+    # v_buf is typed large so that the buffer slews.
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    p = dict(PARAMETERS, v_buf=0.1)
+    deck = ["* model hold buffer"]
+    deck += [f".param retreg_{name}={value:.9g}" for name, value in p.items()]
+    deck += card_lines()
+    deck += [f"Vdd vdd 0 {VDD}", f"Vout vout 0 {VOUT}", "Vinn inn 0 0",
+             f"Von on 0 {VDD}", "Voff off 0 0", f"Vrst rst 0 pwl(0 {VDD} 1u {VDD} 1.001u 0)",
+             "NDUT vdd 0 vout fb inn on on on rst on on off handoff off bor retreg_fit",
+             ".control", f"pre_osdi {bench.OSDI}", "set wr_singlescale", "set wr_vecnames",
+             "tran 0.05u 60u 0 0.05u",
+             "wrdata hold.txt v(ndut#vref) v(ndut#vsource) v(handoff)", ".endc", ".end"]
+    (tmp_path / "buffer.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", "buffer.sp"], cwd=tmp_path, capture_output=True,
+                          text=True)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0 and not bench.FATAL.search(log), log[-2000:]
+    table = fit.read_wrdata(tmp_path / "hold.txt")
+    time, hold = fit.column(table, "time"), fit.column(table, "v(ndut#vref)")
+    pin = fit.column(table, "v(ndut#vsource)")
+    assert fit.column(table, "v(handoff)").max() < 0.01
+    vref = p["vref0"]
+    assert pin == pytest.approx(vref, abs=20e-6)
+    assert hold[time < 1e-6] == pytest.approx(vref, abs=20e-6)
+    driven = time > 1.1e-6
+    expected = vref + p["v_buf"] - fit.buffer_distance(time[driven] - 1.0e-6, p["v_buf"], p["i_buf"],
+                                                       p["g_buf"], p["c_hold"])
+    assert hold[driven] == pytest.approx(expected, abs=0.2e-3)
+    assert hold[-1] - vref > 0.99 * p["v_buf"]
+
+
+@pytest.mark.parametrize("name", ["k_line", "sigma", "c_dd", "c_ref", "v_buf", "q_en", "v_os",
+                                  "t_dg", "v_bor"])
 def test_card_without_a_parameter_fails(tmp_path, name):
     done, path = operating_points(tmp_path, card_lines(leave_out=name))
     log = done.stdout + done.stderr

@@ -67,7 +67,7 @@ The conditions below are those under which the results of section 3 hold.
 | temperature | 0 to 70 C |
 | load | 0 to 500 uA, 100 pF rail capacitor |
 | CLK | 1 MHz, from the SoC's driver |
-| first power-up | PD held high while VDD ramps and for T_POR = 60 ms after (VREF charges its 20 pF hold from 0 V, notes/powerup.md) |
+| first power-up | PD held high while VDD ramps, and at ss_1v62_0c for T_POR = 30 ms after VDD reaches its value (notes/powerup.md) |
 
 ## 3. Results
 

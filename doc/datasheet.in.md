@@ -77,7 +77,7 @@ Every figure in this datasheet holds under the conditions below.
 | Load on VOUT | 0 to 500 uA, DC |
 | Rail capacitor | 100 pF of kit MIM capacitor (sky130_fd_pr__cap_mim_m3_1) |
 | CLK | 1 MHz, at least until READY rises |
-| First power-up | PD high while VDD ramps and for T_POR = 60 ms after VDD reaches 1.62 V |
+| First power-up | PD high while VDD ramps, and for T_POR = 30 ms after VDD reaches its value at ss_1v62_0c |
 
 The process corners of the figures are tt_1v80_27c (typical, 1.80 V, 27 C), ss_1v62_0c (slow, 1.62 V,
 0 C, resistors and capacitors high) and ff_1v98_70c (fast, 1.98 V, 70 C, resistors and capacitors
@@ -135,15 +135,25 @@ at 500 uA. The dotted lines are the limits of 0.90 and 1.10 V.
 
 ## 7. Power-up
 
-PD must be high while VDD ramps up and for T_POR = 60 ms after VDD reaches 1.62 V. The reference
-charges its 20 pF hold capacitor with tens of picoamperes at the slow corner, so VREF takes tens of
-milliseconds to come within 0.5% of its value. With PD high the flip-flops are held in reset, so READY
-stays low during the ramp. After T_POR the first release of PD is an ordinary wake-up (section 8).
+PD must be high while VDD ramps up, so that the flip-flops are held in reset and READY stays low.
+The reference charges the 20 pF hold of VREF through its filter with picoamperes to nanoamperes, and
+while PD is high the hold slows the reference as well. In RAMP the soft-start opens the filter and a
+buffer copies VREF onto the hold, so the hold is right at handoff once the reference itself is.
 
-The powerup bench ramps VDD from 0 V in 10 us with PD high, measures the time VREF takes to come
-within 0.5% (t_por_us), then releases PD at T_POR. The table below gives its figures at 500 uA, where
-VOUT settles last. READY's highest value during the ramp must stay far below half the supply, and
-ready_early is 1 if READY rose before VOUT was within 2%.
+| Corner | Release of PD after VDD reaches its value |
+|---|---|
+| tt_1v80_27c | 1 ms or later |
+| ff_1v98_70c | 1 ms or later |
+| ss_1v62_0c | T_POR = 30 ms or later |
+
+At ss_1v62_0c the reference is still 30% low 1 ms after VDD, and a release then gives READY with
+VOUT 15% low. A release 20 ms after VDD left VOUT 1.92% low at READY, and 30 ms after it 0.84% (the
+powerup bench with tpor set, notes/powerup.md). Other corners were not run.
+
+The powerup bench ramps VDD from 0 V in 10 us with PD high and releases PD 1 ms after VDD reaches its
+value. VOUT's final value is the one the loop holds once the hold has reached VREF of the operating
+point with PD high. The table below gives its figures at 500 uA, where VOUT settles last.
+ready_err_pct is the largest distance of VOUT from its final value while READY is high, in percent.
 
 {{POWERUP_TABLE}}
 
