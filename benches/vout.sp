@@ -14,6 +14,10 @@ XDUT vdd 0 vout fb inn ven ven enss rr hdrb hdrb enbld handoff 0 bor retreg_core
 VFB fb inn 0
 XCL vout 0 rail_cap
 XLD vout 0 rail_load
+* Straight to gmin stepping: in one mismatch sample (seed 26 of the 30) the first plain Newton pass
+* sent a res_xhigh_po unit of the extracted detector out of range, an ngspice error, before stepping
+* found the operating point.
+.option noopiter
 * figures
 * The enables are PWL sources in the sequencer's order, at iload into the 100 pF rail. Prints vout, vref and the reference current (iref_na), with the
 * state that proves regulation: HANDOFF high, VSET on the held reference VREFH, VG below the rail,

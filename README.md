@@ -191,7 +191,7 @@ header, corners and cells as the sign-off.
 | `make layout` | the GDS, then DRC (KLayout deck and Magic) and LVS (Netgen) of each drawn cell |
 | `make pex` | extraction of the drawn cells, then vout, loop and psrr at typical on the schematic and on the extracted core, side by side |
 | `make layout-png` | doc/fig/CELL_layout.png of each drawn cell |
-| `make model [CORNER=ss_1v62_0c]` | the Verilog-A model fitted from block runs at each corner, compared with the transistors, in about a minute a corner (notes/model.md) |
+| `make model [CORNER=ss_1v62_0c]` | the Verilog-A model fitted from block runs at each corner, compared with the transistors, in about six minutes of CPU a corner (notes/model.md) |
 | `make seqcycles` | the sequencer's RTL with the model through a thousand seeded PD cycles, outside CI (notes/seq-views.md) |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow, with its violations and slacks (notes/seq-flow.md) |
 | `make flow-equiv` | the routed sequencer against the simulated netlist, by yosys-abc's dsec |
