@@ -57,14 +57,14 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
      - Native follower at L = 0.9 um, UGF at least 30 kHz at ss, and a bleeder of 2.5 uA for the
        no-load output pole. PSRR is the follower's rejection times the loop's.
      - Row psrr_10k (psrr prints follower_db) and the loop bench, which prints loop_10k_db.
-     - psrr_10k_db 49.4, 39.3 and 42.6 dB at tt, ss and ff (CI).
+     - psrr_10k_db 46.6, 39.7 and 42.6 dB at tt, ss and ff (CI).
    * - R4
      - The sequencer's leakage and a free-running clock could fill the power-down budget at
        ff_1v98_70c.
      - high
      - CLK gated at the pin by raw PD and again in ON, with ten flip-flops.
      - Row pd_current. The pd bench prints iseq_na and iref_na.
-     - ipd_na 10.4, 3.9 and 40.9 nA at tt, ss and ff, each at 70 C (CI).
+     - ipd_na 12.7, 4.1 and 60.9 nA at tt, ss and ff, each at 70 C (CI).
    * - R5
      - The loop could not be opened, because FB lay inside retreg_core.
      - high
@@ -99,14 +99,14 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
        that 1 us steps need a slew-boosted amplifier. The datasheet states that 20 us edges are
        still too fast.
      - loadstep bench, with the stretch rows loadstep_vout_min and loadstep_vout_max.
-     - VOUT 0.782 to 1.208 V over the three corners (CI, extracted core), outside 0.90 to 1.10 V
+     - VOUT 0.778 to 1.207 V over the three corners (CI, extracted core), outside 0.90 to 1.10 V
        at every corner and printed as a missed stretch row. Best attempt 0.815 V at ss_1v62_0c.
    * - R9
      - The ramp ran on to VDD after handoff beside VREF, leaking into VSET and VREF at ff 70 C.
      - medium
      - HANDOFF latch cleared by CLR = HDR_B. EN_SS low and RAMP_RST high in ON.
      - vout bench (ON state), which prints vref. iq runs in ON with the comparator off.
-     - vref 0.4486, 0.4354 and 0.4581 V at tt, ss and ff (CI, vout bench). The RAMP-state comparison
+     - vref 0.4468, 0.4338 and 0.4580 V at tt, ss and ff (CI, vout bench). The RAMP-state comparison
        of VREF at ff has not been run.
    * - R10
      - The wake row could not run at every corner inside CI's budget. The kit-cell sequencer
@@ -158,7 +158,7 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
      - medium
      - Break-before-make mux with a half-size dummy on the VREF side, and a 20 pF hold.
      - The project's row pd_cycles (pdcycle bench).
-     - drift40_mv 3.93 mV at ss_1v62_0c (CI).
+     - drift40_mv 7.95 mV at ss_1v62_0c (CI).
    * - P2
      - PSRR at 10 kHz fell to 30.5 dB at the sf_1v62_70c crossing, 500 uA (29.9 dB with no load).
        The reference runs at 41 nA there, and VREF followed VDD at -35.7 dB at 10 kHz.
@@ -248,8 +248,8 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
      - Every make target builds what it needs (typ, corners, mc, pex and model depend on gds), and
        typ prints the end of a failing run's log.
      - ``make typ`` and ``make test`` on a fresh clone with an empty HOME.
-     - On a fresh clone with an empty HOME (2026-12-25), ``make typ`` exited 0 with VOUT 1.0029 V,
-       wake 154.5 us and 4.91 uA, and ``.ci/run`` ran ``make test`` (notes/ci-time.md).
+     - On a fresh clone with an empty HOME (2026-12-25), ``make typ`` exited 0 with VOUT 0.99826 V,
+       wake 154.5 us and 4.90 uA, and ``.ci/run`` ran ``make test`` (notes/ci-time.md).
    * - P6
      - Every thick-oxide NMOS of the drawn core lacked HVNTM, and both DRC decks and LVS passed.
      - high
@@ -332,11 +332,10 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
      - Breakpoints every 0.1 us while VDD ramps, and no figure unless VOUT stays between the rails
        through the whole run (notes/powerup.md).
      - Row powerup_ready.
-     - ready_early 0 at tt, ss and ff, with VOUT between -0.7 mV and 1.031 V over each whole run
-       (CI).
+     - VOUT between -0.7 mV and 1.027 V over each whole run at tt, ss and ff (CI).
    * - P15
      - PD released 1 ms after VDD gave READY with VOUT 6.6% (tt) and 29.9% (ss) low.
      - high
      - In RAMP a buffer copies VREF onto the hold.
      - powerup_ready
-     - 0.48%, 15.3% (ss, pending), 0.16% (CI)
+     - 0.63%, 15.4% (ss, pending), 0.30% (CI)

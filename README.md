@@ -76,63 +76,68 @@ Every figure below is from the CI run of 2026-12-25 on a clean clone of the desi
 from build/signoff/NAME/spec/values.csv. "Extracted" means that the reference, bias, amplifier and
 detector ran as their extracted layouts, with the soft-start and pass blocks as schematics with
 estimated wire loads and the sequencer's kit cells extracted from the kit's layouts. Each figure is
-the worst over the loads that its row names. All five configurations ended SIGNOFF PASS and
-`.ci/run` exited 0.
+the worst over the loads that its row names. The four drawn blocks' configurations ended SIGNOFF
+PASS. In retreg every row was measured, and the rows it missed (powerup_ready at ss_1v62_0c,
+model_vref_step at ff_1v98_70c and the two load-step stretch rows) stand in `signoff/pending`.
 
 The specification's rows and the project's own rows are listed in the table below.
 
 | row | limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | view | status |
 |---|---|---|---|---|---|---|
-| vout (0 and 500 uA) | 0.90 to 1.10 V | 1.0029 V | 0.9731 V | 1.0236 V | extracted | met |
-| vout_sigma (30 seeds, 500 uA) | at most 12 mV | 5.3 mV | | | extracted | met |
+| vout (0 and 500 uA) | 0.90 to 1.10 V | 0.9982 V | 0.9695 V | 1.0233 V | extracted | met |
+| vout_sigma (30 seeds, 500 uA) | at most 12 mV | 5.7 mV | | | extracted | met |
 | phase_margin (0 and 500 uA) | at least 50 deg | 63.8 deg | 67.4 deg | 58.9 deg | extracted | met |
-| psrr_10k (500 uA) | at least 30 dB | 49.4 dB | 39.3 dB | 42.6 dB | extracted | met |
+| psrr_10k (500 uA) | at least 30 dB | 46.6 dB | 39.7 dB | 42.6 dB | extracted | met |
 | wake (0 and 500 uA) | at most 250 us | 154.5 us | 188.5 us | 126.5 us | extracted | met |
-| quiescent_power (no load) | at most 14 uW | 8.84 uW | | | extracted | met |
-| pd_current (70 C) | at most 300 nA | 10.4 nA | 3.9 nA | 40.9 nA | extracted | met |
-| bias_startup | at most 32 us | 7.4 us | 11.0 us | 5.1 us | extracted | met |
-| model_vout | at most 4 mV | 0.12 mV | 0.043 mV | 0.05 mV | model against extracted | met |
+| quiescent_power (no load) | at most 14 uW | 8.82 uW | | | extracted | met |
+| pd_current (70 C) | at most 300 nA | 12.7 nA | 4.1 nA | 60.9 nA | extracted | met |
+| bias_startup | at most 32 us | 7.6 us | 9.8 us | 4.7 us | extracted | met |
+| model_vout | at most 4 mV | 0.82 mV | 1.72 mV | 0.28 mV | model against extracted | met |
 | seq_selfcheck | 0 checks | 0 | | | RTL with the model | met |
 | seq_reset | 0 outputs | 0 | | | RTL | met |
 | seq_route | 0 violations | 0 | | | routed layout | met |
 | seq_setup_slack (slow and fast) | at least 0 ns | 9.03 ns | | | routed layout | met |
 | seq_hold_slack (slow and fast) | at least 0 ns | 0.289 ns | | | routed layout | met |
 | load_regulation (stretch) | at most 5 mV | 0.027 mV | 0.031 mV | 0.027 mV | extracted | met |
-| wake_overshoot (stretch) | at most 3 % | 0.78 % | 0.46 % | 1.27 % | extracted | met |
-| powerup_ready (own, 500 uA) | 0 | 0 | 0 | 0 | extracted | met |
-| loadstep_vout_min (own stretch, 500 uA) | at least 0.90 V | 0.811 V | 0.782 V | 0.828 V | extracted | missed, pending (notes/loadstep.md) |
-| loadstep_vout_max (own stretch, 500 uA) | at most 1.10 V | 1.183 V | 1.151 V | 1.208 V | extracted | missed, pending (notes/loadstep.md) |
-| pd_cycles (own, 500 uA) | at most 20 mV | | 3.93 mV | | extracted | met |
-| model_psrr_curve (own) | at most 10 dB | 4.28 dB | 5.21 dB | 5.31 dB | model against extracted | met |
-| model_vref_step (own) | 0.45 to 2.2 | 1.04 | 0.93 | 0.90 | model against extracted | met |
-| model_vg (own) | at most 10 mV | 0.41 mV | 3.66 mV | 3.12 mV | model against extracted | met |
-| model_wake_settled (own) | at most 4 mV | 1.35 mV | 1.14 mV | 3.16 mV | model against extracted | met |
+| wake_overshoot (stretch) | at most 3 % | 0.83 % | 0.60 % | 0.96 % | extracted | met |
+| powerup_ready (own, 500 uA, PD 1 ms after VDD) | at most 2 % | 0.63 % | 15.4 % | 0.30 % | extracted | missed at ss_1v62_0c, out of reach there, pending (notes/powerup.md) |
+| powerup_wake (own, 500 uA, PD 1 ms after VDD) | at most 250 us | 154.5 us | 169.5 us | 126.5 us | extracted | met |
+| loadstep_vout_min (own stretch, 500 uA) | at least 0.90 V | 0.806 V | 0.778 V | 0.826 V | extracted | missed, pending (notes/loadstep.md) |
+| loadstep_vout_max (own stretch, 500 uA) | at most 1.10 V | 1.178 V | 1.147 V | 1.207 V | extracted | missed, pending (notes/loadstep.md) |
+| pd_cycles (own, 500 uA) | at most 20 mV | | 7.95 mV | | extracted | met |
+| model_psrr_curve (own) | at most 10 dB | 4.47 dB | 4.20 dB | 9.07 dB | model against extracted | met |
+| model_vref_step (own) | 0.45 to 2.2 | 0.68 | 0.55 | -1.0 | model against extracted | missed at ff_1v98_70c, pending (steps of 0.25 uV, notes/model.md) |
+| model_vg (own) | at most 10 mV | 0.52 mV | 5.92 mV | 3.30 mV | model against extracted | met |
+| model_wake_settled (own) | at most 4 mV | 1.50 mV | 2.81 mV | 2.84 mV | model against extracted | met |
 
-The bias_startup figure of 11.0 us at ss_1v62_0c is one late crossing of the 2% band that the
-bench's 0.1 us step ceiling lets through. With 5 ns steps the worst case there is 9.67 us
-(notes/biasup.md). The loop bench opens the loop at VG. Opened between FB and INN, as before the detector, it printed
+The loop bench opens the loop at VG. Opened between FB and INN, as before the detector, it printed
 437.8 deg at tt_1v80_27c, 500 uA, because the detector's pair closes a second loop through the held
 reference (notes/loop-break.md). The phase margins above are therefore lower than the 69.3, 72.1
 and 65.3 deg of the runs before the detector. The overshoot of the wake rose with the detector from
-0.08% to 0.78% at tt_1v80_27c with no load. In that run's waveform the peak of 1.0109 V comes 6 us
-after HANDOFF, and VOUT then falls from 1.0043 V at 150 us to 1.0030 V at 390 us. Its cause has not
-been looked into.
+0.08% to 0.83% at tt_1v80_27c with no load, and its cause has not been looked into.
+
+The soft-start copies VREF onto its hold in RAMP (notes/powerup.md), so the enables' kicks on the
+hold heal before handoff, wholly at tt_1v80_27c and in part at ss_1v62_0c. VOUT at tt_1v80_27c
+therefore moved from 1.0029 to 0.9982 V, and the first release of PD 1 ms after VDD gives READY with
+VOUT within 2% at tt_1v80_27c and ff_1v98_70c. At ss_1v62_0c the reference itself is still about
+2.6% low at that handoff, which no scheme on the hold can mend, and the datasheet keeps PD high for
+T_POR = 30 ms there (0.84% at READY, and 1.92% after 20 ms, single runs of the powerup bench).
 
 The brown-out detector's rows, from the same run, are listed in the table below.
 
 | row | limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | view | status |
 |---|---|---|---|---|---|---|
-| bor_trip_v | at least 0.90 V | 0.9602 V | 0.9291 V | 0.9836 V | extracted | met |
+| bor_trip_v | at least 0.90 V | 0.9601 V | 0.9278 V | 0.9835 V | extracted | met |
 | bor_margin_pct | 3.0 to 4.5 % | 4.02 % | 4.09 % | 3.93 % | extracted | met |
-| bor_sigma (30 seeds) | at most 6 mV | 4.2 mV | | | extracted | met |
-| bor_offset_sigma (30 seeds) | at most 1.5 mV | 1.27 mV | | | extracted | met |
+| bor_sigma (30 seeds) | at most 6 mV | 3.9 mV | | | extracted | met |
+| bor_offset_sigma (30 seeds) | at most 1.5 mV | 1.15 mV | | | extracted | met |
 | bor_tdg | 1 to 4 us | 2.01 us | 2.73 us | 1.44 us | extracted | met |
 | bor_delay (beyond t_dg) | at most 3 us | 2.49 us | 2.93 us | 2.03 us | extracted | met |
 | bor_short_dip | 0 | 0 | 0 | 0 | extracted | met |
 | bor_line | 0 | 0 | 0 | 0 | extracted | met |
 | bor_current | at most 0.5 IU | 0.401 IU | 0.404 IU | 0.397 IU | extracted | met |
 | bor_pd_current (70 C) | at most 5 nA | 0.25 nA | 0.22 nA | 0.34 nA | extracted | met |
-| model_vbo | at most 4 mV | 0.158 mV | 0.931 mV | 0.085 mV | model against extracted | met |
+| model_vbo | at most 4 mV | 0.263 mV | 0.788 mV | 0.105 mV | model against extracted | met |
 | retreg_bor: bor_tdg_block | 1 to 4 us | 2.01 us | 2.73 us | 1.44 us | extracted | SIGNOFF PASS |
 
 The drawn blocks' own rows, from their configurations in the same run, are listed below. Each ran
@@ -173,9 +178,9 @@ make typ     # VOUT, wake-up time and quiescent current at tt_1v80_27c, three ru
 make test    # the scripts' tests, then signoff run on every configuration, as CI
 ```
 
-On a fresh clone with an empty HOME, `make typ` printed VOUT 1.0029 V, a wake-up time of 154.5 us
-and a quiescent current of 4.91 uA (2026-12-25). It took 13.0 minutes and 22.9 minutes of CPU on 8
-cores, beside one other simulation. A target that fails prints the end of the failing run's log.
+On a fresh clone with an empty HOME, `make typ` printed VOUT 0.99826 V, a wake-up time of 154.5 us
+and a quiescent current of 4.90 uA (2026-12-25). It took 22.6 minutes and 32.3 minutes of CPU on 8
+cores, beside a whole `.ci/run`. A target that fails prints the end of the failing run's log.
 
 The make targets are listed in the table below. Every bench runs through `signoff sim`, with the same
 header, corners and cells as the sign-off.
