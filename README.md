@@ -149,13 +149,8 @@ on its extracted layout and passed DRC and LVS.
 | retreg_bias | iu | 150 to 400 nA | 251 nA | 194 nA | 343 nA | SIGNOFF PASS |
 | retreg_ea | ea_gain | at least 60 dB | 85.7 dB | 84.1 dB | 86.3 dB | SIGNOFF PASS |
 
-Every planted fault was caught in that run. In retreg, pulldown_on_enbld failed vout (0.029 V at
-ss_1v62_0c), bleeder_length failed phase_margin (39.8 deg at ff_1v98_70c with no load),
-ready_at_handoff failed seq_selfcheck (247 failed checks), model_k_line_zero failed model_psrr_curve
-(50.2 dB at ff_1v98_70c) and bo_tap_below_fb failed bor_margin_pct: with the tap below FB the
-comparator is tripped in regulation, and the bor bench prints no figure. The layout faults
-divider_via_missing, divider_scrambled and tip_implant_missing (retreg_ref), k_row_swapped
-(retreg_bias) and pair_swapped (retreg_bor) were caught by their configurations.
+Every planted fault was caught in that run (the faults check of retreg passed, and each drawn
+block's layout fault was caught by its configuration).
 
 The setup slack of 9.03 ns is an input path: from the HANDOFF port through clkdlybuf4s15_1 and
 o21bai_1 to the D input of the synchroniser's first flip-flop (sync_q), at the slow Liberty corner,
@@ -163,10 +158,10 @@ against the input delay that the flow's SDC gives HANDOFF. The slowest register-
 EN_SS to cnt_q[1]'s D, has 997.70 ns of setup slack. The hold slack of 0.289 ns is cnt_q[1] through
 o21ai_1 and inv_1 back to its own D, at the fast Liberty corner (1.95 V, flow/config.mk).
 
-The run took 2535 s and 218.6 minutes of CPU, over the 40 minutes and 180 minutes that CI allows.
-A second run of the same benches took 2438 s and 215.5 minutes of CPU.
-`signoff/pending` lists this as ci_time, and notes/ci-time.md gives each run's share. The PD pulses
-of `make pdpulse` run outside CI (notes/pd-edges.md).
+The run took 3324 s and 279.6 minutes of CPU, beside `make typ` on a second fresh clone for its
+first 23 minutes (32.3 minutes of CPU), over the 40 minutes and 180 minutes that CI allows.
+`signoff/pending` lists this as ci_time, and notes/ci-time.md gives the share of earlier runs. The PD
+pulses of `make pdpulse` run outside CI (notes/pd-edges.md).
 
 ## 4. Use
 
