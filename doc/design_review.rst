@@ -115,9 +115,9 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
      - Kit cells simulated as their extracted layouts, one time-step guide on rising clock edges,
        and 400 us runs.
      - Row wake at every corner, and ``notes/ci-time.md``.
-     - In the CI run a wake run took 476 to 697 s of wall time with the extracted detector and the
-       clock stopped after READY, and the whole run 2535 s and 218.6 minutes of CPU, over CI's 40
-       minutes and 180 minutes (signoff/pending, ci_time).
+     - The last CI run took 3324 s and 279.6 minutes of CPU, beside ``make typ``, over CI's 40
+       minutes and 180 minutes (signoff/pending, ci_time). Wake runs took 476 to 697 s of wall time
+       each in the run of notes/ci-time.md, section 6.
    * - R11
      - Two planted faults could not be caught. A model-moving slip is refitted by the model, and a
        slip in a drawn block's schematic is invisible to rows that simulate its layout.
