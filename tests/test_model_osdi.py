@@ -94,6 +94,14 @@ def test_compiled_model_follows_the_fit_equations(tmp_path):
     assert current[on] == pytest.approx(expected[on], rel=1e-3)
 
 
+def run_deck(folder, name, deck):
+    (folder / name).write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0 and not bench.FATAL.search(log), log[-2000:]
+    return log
+
+
 def test_compiled_detector_sets_after_t_dg_only_when_armed(tmp_path):
     # VOUT forced from 1.00 V to 0.90 V at 10 us, below V_BO = (vref0 + v_bor)/k_bo = 0.9619 V.
     # Armed at 2 us, BOR rises after the tap's delay, t_bor ln 2 and t_dg; never armed, it stays
@@ -116,11 +124,7 @@ def test_compiled_detector_sets_after_t_dg_only_when_armed(tmp_path):
              "meas tran armed_before max v(bor_armed) from=0 to=10u",
              'echo "t_set = $&t_set"', 'echo "clear_max = $&clear_max"',
              'echo "armed_before = $&armed_before"', ".endc", ".end"]
-    (tmp_path / "detector.sp").write_text("\n".join(deck) + "\n")
-    done = subprocess.run(["ngspice", "-b", "detector.sp"], cwd=tmp_path, capture_output=True,
-                          text=True)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0 and not bench.FATAL.search(log), log[-2000:]
+    log = run_deck(tmp_path, "detector.sp", deck)
     values = fit.read_values(log)
     tap = p["c_fb"] * p["beta"] * (1 - p["beta"]) * p["r_div"]
     expected = 10e-6 + tap + p["t_bor"] * np.log(2) + p["t_dg"]
@@ -145,11 +149,7 @@ def test_compiled_buffer_drives_the_hold_in_ramp(tmp_path):
              ".control", f"pre_osdi {bench.OSDI}", "set wr_singlescale", "set wr_vecnames",
              "tran 0.05u 60u 0 0.05u",
              "wrdata hold.txt v(ndut#vref) v(ndut#vsource) v(handoff)", ".endc", ".end"]
-    (tmp_path / "buffer.sp").write_text("\n".join(deck) + "\n")
-    done = subprocess.run(["ngspice", "-b", "buffer.sp"], cwd=tmp_path, capture_output=True,
-                          text=True)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0 and not bench.FATAL.search(log), log[-2000:]
+    run_deck(tmp_path, "buffer.sp", deck)
     table = fit.read_wrdata(tmp_path / "hold.txt")
     time, hold = fit.column(table, "time"), fit.column(table, "v(ndut#vref)")
     pin = fit.column(table, "v(ndut#vsource)")
