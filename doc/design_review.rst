@@ -9,7 +9,7 @@ Design review of retreg
 --------
 
 The table below holds every case raised against the design. These are the design review's findings
-R1 to R21 and the cases that the project met itself (P1 to P15). Each row gives the failing case, its
+R1 to R21 and the cases that the project met itself (P1 to P16). Each row gives the failing case, its
 severity, the fix or the reason for none, the bench, row or fault that covers it, and that cover's
 latest figure with the run that made it. Severity is high where a binding row of the specification
 would fail, medium where a budget or a condition of use would, and low for a gap in verification
@@ -85,8 +85,8 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
      - First power-up was undefined. Random flip-flop states could give READY on a dead rail, and
        VREF needs milliseconds at ss_1v62_0c.
      - high
-     - Operating condition of PD high while VDD ramps, and at ss_1v62_0c for T_POR = 30 ms after
-       it (P15). READY's highest value during the ramp is printed.
+     - Operating condition of PD high while VDD ramps and for T_POR = 30 ms after it, on every
+       die (P15, P16). READY's highest value during the ramp is printed.
      - powerup bench (VDD from 0 in 10 us, PD released 1 ms after) and the project's rows
        powerup_ready and powerup_wake at 500 uA.
      - See P15.
@@ -96,8 +96,8 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
      - medium
      - None in this design, because no row of the specification covers it. Three attempts (more
        bleeder current, half Cc, a wider follower) and the analysis in ``notes/loadstep.md`` show
-       that 1 us steps need a slew-boosted amplifier. The datasheet states that 20 us edges are
-       still too fast.
+       that 1 us steps need a slew-boosted amplifier. The datasheet asks for load ramps of at least
+       40 us.
      - loadstep bench, with the stretch rows loadstep_vout_min and loadstep_vout_max.
      - VOUT 0.778 to 1.207 V over the three corners (CI, extracted core), outside 0.90 to 1.10 V
        at every corner and printed as a missed stretch row. Best attempt 0.815 V at ss_1v62_0c.
@@ -339,3 +339,9 @@ its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
      - In RAMP a buffer copies VREF onto the hold.
      - powerup_ready
      - 0.63%, 15.4% (ss, pending), 0.30% (CI)
+   * - P16
+     - PD released 1 ms after VDD, typical transistors at 1.62 V, 0 C: READY with VOUT 8.05% off.
+     - high
+     - T_POR = 30 ms on every die.
+     - powerup bench
+     - 8.05%, 0.20%, 0.11% at 1, 20, 30 ms (runs of 2026-12-26)

@@ -65,9 +65,9 @@ The conditions below are those under which the results of section 3 hold.
 |---|---|
 | VDD | 1.62 to 1.98 V |
 | temperature | 0 to 70 C |
-| load | 0 to 500 uA, 100 pF rail capacitor |
+| load | 0 to 500 uA, ramped over at least 40 us, 100 pF rail capacitor (notes/loadstep.md) |
 | CLK | 1 MHz, from the SoC's driver |
-| first power-up | PD held high while VDD ramps, and at ss_1v62_0c for T_POR = 30 ms after VDD reaches its value (notes/powerup.md) |
+| first power-up | PD held high while VDD ramps and for T_POR = 30 ms after VDD reaches its value (notes/powerup.md) |
 
 ## 3. Results
 
@@ -116,12 +116,13 @@ reference (notes/loop-break.md). The phase margins above are therefore lower tha
 and 65.3 deg of the runs before the detector. The overshoot of the wake rose with the detector from
 0.08% to 0.83% at tt_1v80_27c with no load, and its cause has not been looked into.
 
-The soft-start copies VREF onto its hold in RAMP (notes/powerup.md), so the enables' kicks on the
-hold heal before handoff, wholly at tt_1v80_27c and in part at ss_1v62_0c. VOUT at tt_1v80_27c
-therefore moved from 1.0029 to 0.9982 V, and the first release of PD 1 ms after VDD gives READY with
-VOUT within 2% at tt_1v80_27c and ff_1v98_70c. At ss_1v62_0c the reference itself is still about
-2.6% low at that handoff, which no scheme on the hold can mend, and the datasheet keeps PD high for
-T_POR = 30 ms there (0.84% at READY, and 1.92% after 20 ms, single runs of the powerup bench).
+The soft-start copies VREF onto its hold in RAMP (notes/powerup.md). A first release of PD 1 ms after
+VDD gives READY with VOUT within 2% at tt_1v80_27c and ff_1v98_70c, but not at ss_1v62_0c (15.4%),
+nor with typical transistors at 1.62 V and 0 C (8.05%), where the reference itself is still low at
+handoff. PD therefore stays high for T_POR = 30 ms after VDD on every die, which gives 0.98% at
+ss_1v62_0c and 0.11% at tt_1v62_0c (powerup runs of 2026-12-26, notes/powerup.md). A load ramped
+over 40 us or longer keeps VOUT within 0.90 to 1.10 V at the three corners, and 30 us does not
+(loadstep runs of 2026-12-26, notes/loadstep.md).
 
 The brown-out detector's rows, from the same run, are listed in the table below.
 

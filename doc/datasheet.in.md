@@ -74,14 +74,14 @@ Every figure in this datasheet holds under the conditions below.
 |---|---|
 | Supply VDD | 1.62 to 1.98 V |
 | Temperature | 0 to 70 C |
-| Load on VOUT | 0 to 500 uA, DC |
+| Load on VOUT | 0 to 500 uA, ramped over at least 40 us (section 10) |
 | Rail capacitor | 100 pF of kit MIM capacitor (sky130_fd_pr__cap_mim_m3_1) |
 | CLK | 1 MHz, at least until READY rises |
-| First power-up | PD high while VDD ramps, and for T_POR = 30 ms after VDD reaches its value at ss_1v62_0c |
+| First power-up | PD high while VDD ramps and for T_POR = 30 ms after VDD reaches its value |
 
 The process corners of the figures are tt_1v80_27c (typical, 1.80 V, 27 C), ss_1v62_0c (slow, 1.62 V,
 0 C, resistors and capacitors high) and ff_1v98_70c (fast, 1.98 V, 70 C, resistors and capacitors
-low). A load step faster than the loop moves VOUT out of its range (section 10).
+low). A load that ramps faster than 40 us moves VOUT out of its range (section 10).
 
 ## 5. Electrical characteristics
 
@@ -135,27 +135,32 @@ at 500 uA. The dotted lines are the limits of 0.90 and 1.10 V.
 
 ## 7. Power-up
 
-PD must be high while VDD ramps up, so that the flip-flops are held in reset and READY stays low.
-The reference charges the 20 pF hold of VREF through its filter with picoamperes to nanoamperes, and
-while PD is high the hold slows the reference as well. In RAMP the soft-start opens the filter and a
-buffer copies VREF onto the hold, so the hold is right at handoff once the reference itself is.
+PD must be high while VDD ramps up, so that the flip-flops are held in reset and READY stays low,
+and for T_POR = 30 ms after VDD reaches its value, on every die. The reference charges the 20 pF
+hold of VREF through its filter with picoamperes to nanoamperes, and while PD is high the hold slows
+the reference as well. In RAMP the soft-start opens the filter and a buffer copies VREF onto the
+hold, so the hold is right at handoff once the reference itself is.
 
-| Corner | Release of PD after VDD reaches its value |
-|---|---|
-| tt_1v80_27c | 1 ms or later |
-| ff_1v98_70c | 1 ms or later |
-| ss_1v62_0c | T_POR = 30 ms or later |
-
-At ss_1v62_0c the reference is still 30% low 1 ms after VDD, and a release then gives READY with
-VOUT 15% low. A release 20 ms after VDD left VOUT 1.92% low at READY, and 30 ms after it 0.84% (the
-powerup bench with tpor set, notes/powerup.md). Other corners were not run.
-
-The powerup bench ramps VDD from 0 V in 10 us with PD high and releases PD 1 ms after VDD reaches its
-value. VOUT's final value is the one the loop holds once the hold has reached VREF of the operating
-point with PD high. The table below gives its figures at 500 uA, where VOUT settles last.
-ready_err_pct is the largest distance of VOUT from its final value while READY is high, in percent.
+The powerup bench ramps VDD from 0 V in 10 us with PD high and releases PD tpor after VDD reaches
+its value, 1 ms in the sign-off. VOUT's final value is the one the loop holds once the hold has
+reached VREF of the operating point with PD high. ready_err_pct is the largest distance of VOUT from
+its final value while READY is high, in percent. The table below gives the sign-off's figures at 500
+uA, where VOUT settles last.
 
 {{POWERUP_TABLE}}
+
+The table below gives ready_err_pct at 500 uA for three release times, each from `signoff sim
+crossings/retreg_crossings.toml powerup --at iload=5e-4 --at tpor=...` (extracted core, 2026-12-26).
+tt_1v62_0c is typical transistors at 1.62 V and 0 C, a crossing of the operating range.
+
+| Corner | PD released 1 ms after VDD | 20 ms after | 30 ms after |
+|---|---|---|---|
+| ss_1v62_0c | 15.42% | 2.05% | 0.98% |
+| tt_1v62_0c | 8.05% | 0.20% | 0.11% |
+
+A release 1 ms after VDD fails at 0 C with typical transistors as well as at ss_1v62_0c, so the wait
+cannot be chosen by corner, and a die's corner is not known. Releases later than 1 ms were not run at
+tt_1v80_27c and ff_1v98_70c, and the skewed corners were not run with this bench.
 
 ## 8. Wake sequence
 
@@ -240,11 +245,22 @@ ON and powered down.
 The load must not step faster than the loop can follow. When the load steps from 0 to 500 uA after
 READY, the amplifier cannot move the gate within the step, so VOUT falls by the follower's change of
 gate-source voltage (about 0.19 V) and recovers as the amplifier slews the gate. On the step back
-VOUT rises by about as much. With 1 us edges VOUT leaves 0.90 to 1.10 V at every corner. With 20 us edges VOUT
-still reaches 0.888 V and 1.072 V at ss_1v62_0c (scratch run of the loadstep bench with slower
-edges, notes/loadstep.md), so the load's slew must be slower than that. The slew that keeps VOUT
-within its range at every corner has not been measured. The plot below shows the loadstep bench at
-each corner (0 to 500 uA at 260 us and back at 340 us).
+VOUT rises by about as much. With 1 us edges VOUT leaves 0.90 to 1.10 V at every corner.
+
+A load ramped linearly over 40 us or longer keeps VOUT within 0.90 to 1.10 V at every corner. The
+table below gives VOUT's lowest and highest value with the load ramped from 0 to 500 uA and, 79 us
+later, back to 0 over the ramp time, from `signoff sim signoff/retreg.toml loadstep --at iload=5e-4
+--at tedge=3e-5,4e-5,5e-5` (extracted core, 2026-12-26). These runs hold no mismatch. At 40 us the
+lowest VOUT at ss_1v62_0c is 1.8 mV inside the range, less than the row vout_sigma of section 5.
+
+| Ramp | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
+|---|---|---|---|
+| 30 us | 0.929 to 1.078 V | 0.894 to 1.060 V | 0.959 to 1.093 V |
+| 40 us | 0.936 to 1.069 V | 0.902 to 1.051 V | 0.966 to 1.085 V |
+| 50 us | 0.941 to 1.063 V | 0.907 to 1.044 V | 0.971 to 1.079 V |
+
+The plot below shows the loadstep bench with 1 us edges at each corner (0 to 500 uA at 260 us and
+back at 340 us).
 
 ![Load step 0 to 500 uA after READY](fig/loadstep.png)
 

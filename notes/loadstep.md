@@ -37,8 +37,10 @@ into Cc.
 The redesign is not part of this bench. The options below were weighed, not simulated.
 
 1. A load slew limit in the datasheet. The follower's VGS step is the same for any edge that is fast
-   against the loop. The loop keeps up once the edge is slower than VG's slew over 0.19 V, which is
-   some microseconds to tens of microseconds, to be measured with slower edges on this bench.
+   against the loop. The loop keeps up once the edge is slower than VG's slew over 0.19 V. The
+   bench's tedge sets the ramp time: 40 us keeps VOUT within 0.90 to 1.10 V at every corner and 30 us
+   does not (0.894 V at ss_1v62_0c). The datasheet gives this limit and its runs (retreg: 1.00 V
+   retention regulator for SKY130, section 10).
 2. A larger standing current in the follower. The droop goes with ln(I_load/I_min). A 25 uA bleeder
    would bring it to about 0.11 V, but would add about 40 uW, against the 14 uW limit of quiescent
    power.

@@ -106,12 +106,24 @@ a release 1 ms after VDD it is still about 2.6% low. No scheme on the hold can t
 this leaves powerup_ready out of reach at ss_1v62_0c for a release 1 ms after VDD. Its best figure
 is the 15.34% of the design as built.
 
-The release time that the design needs at ss_1v62_0c is given in the table below, from the same
-bench with tpor set (`--at tpor=...`).
+The release time that the design needs is given in the table below, from `signoff sim
+crossings/retreg_crossings.toml powerup --corner ss_1v62_0c,tt_1v62_0c --at iload=5e-4 --at
+tpor=1e-3,2e-2,3e-2` (extracted core, 2026-12-26). tt_1v62_0c, typical transistors at 1.62 V and 0
+C, is a crossing of the operating range in that configuration.
 
-| tpor | VREF at PD | VOUT at READY | vfinal | ready_err_pct |
-|---|---|---|---|---|
-| 1 ms | 0.3031 V | 0.8210 V | 0.9684 V | 15.34 |
+| corner | tpor | VREF at PD | VOUT at READY | vfinal | ready_err_pct | first_wake_us |
+|---|---|---|---|---|---|---|
+| ss_1v62_0c | 1 ms | 0.3031 V | 0.8203 V | 0.9684 V | 15.42 | 169.5 |
+| ss_1v62_0c | 20 ms | 0.4185 V | 0.9498 V | 0.9684 V | 2.05 | 185.5 |
+| ss_1v62_0c | 30 ms | 0.4263 V | 0.9601 V | 0.9684 V | 0.98 | 186.5 |
+| tt_1v62_0c | 1 ms | 0.3501 V | 0.9082 V | 0.9862 V | 8.05 | 156.5 |
+| tt_1v62_0c | 20 ms | 0.4402 V | 0.9857 V | 0.9862 V | 0.20 | 163.5 |
+| tt_1v62_0c | 30 ms | 0.4412 V | 0.9866 V | 0.9862 V | 0.11 | 163.5 |
+
+A release 1 ms after VDD fails with typical transistors at 0 C as well, so the wait does not follow
+the corner, which a die does not tell. The datasheet's condition is therefore T_POR = 30 ms for
+every die, the shortest of the release times run that meets 2% at both corners. Releases later than
+1 ms were not run at tt_1v80_27c and ff_1v98_70c, nor any release at the skewed corners.
 
 ## 4. Failures met by the bench
 
