@@ -15,11 +15,12 @@ latest figure with the run that made it. Severity is high where a binding row of
 would fail, medium where a budget or a condition of use would, and low for a gap in verification
 alone.
 
-Figures marked *CI* are from the last ``.ci/run`` on a clean clone, of 2026-12-25 (``signoff run`` on every
-configuration, drawn core extracted), as listed in ``notes/ci-time.md``. Figures marked *crossings*
-are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``. Figures marked *bor*
-are from ``signoff sim signoff/retreg.toml bor --schematic`` at the three corners, and *bor MC* from
-its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
+Figures marked *CI* are from the ``.ci/run`` on a clean clone of 2026-12-25 (``signoff run`` on
+every configuration, drawn core extracted); the one of 2026-12-26 gave the same figures in the
+datasheet's tables and the faults' report (``notes/ci-time.md``, section 7). Figures marked
+*crossings* are from ``make crossings`` (schematic), recorded in ``notes/crossings.md``. Figures
+marked *bor* are from ``signoff sim signoff/retreg.toml bor --schematic`` at the three corners, and
+*bor MC* from its 30 fixed seeds at tt_1v80_27c (trip_only=1), both on 2026-12-24.
 
 .. list-table::
    :header-rows: 1

@@ -161,8 +161,9 @@ o21ai_1 and inv_1 back to its own D, at the fast Liberty corner (1.95 V, flow/co
 
 The run took 3324 s and 279.6 minutes of CPU, beside `make typ` on a second fresh clone for its
 first 23 minutes (32.3 minutes of CPU), over the 40 minutes and 180 minutes that CI allows.
-`signoff/pending` lists this as ci_time, and notes/ci-time.md gives the share of earlier runs. The PD
-pulses of `make pdpulse` run outside CI (notes/pd-edges.md).
+A run of 2026-12-26 on a slower machine, otherwise idle, gave the same figures in 4125 s and 366.5
+minutes of CPU. `signoff/pending` lists this as ci_time, and notes/ci-time.md gives each run's share.
+The PD pulses of `make pdpulse` run outside CI (notes/pd-edges.md).
 
 ## 4. Use
 
@@ -175,8 +176,8 @@ make test    # the scripts' tests, then signoff run on every configuration, as C
 ```
 
 On a fresh clone with an empty HOME, `make typ` printed VOUT 0.99826 V, a wake-up time of 154.5 us
-and a quiescent current of 4.90 uA (2026-12-25). It took 22.6 minutes and 32.3 minutes of CPU on 8
-cores, beside a whole `.ci/run`. A target that fails prints the end of the failing run's log.
+and a quiescent current of 4.90 uA (2026-12-26). It took 19.5 minutes and 33.9 minutes of CPU on 8
+cores, on an otherwise idle machine. A target that fails prints the end of the failing run's log.
 
 The make targets are listed in the table below. Every bench runs through `signoff sim`, with the same
 header, corners and cells as the sign-off.

@@ -200,3 +200,30 @@ changed (2026-12-25, otherwise idle machine), ended the same way. Every configur
 PASS and it exited 0, in 2438 s and 215.5 minutes of CPU (213.9 user and 1.6 system). The retreg
 spec group took 1583 s and its faults 621 s. The datasheet was regenerated from this run, with the
 same figures.
+
+## 7. Run with the load ramp parameter
+
+`.ci/run` ran on a clean clone of the design with the loadstep bench's ramp time as a parameter (1
+us by default, with the step times and windows as before) and documents changed, with an empty HOME,
+on 2026-12-26 on another 8-core machine, otherwise idle. Every configuration ended as before (the
+four drawn blocks SIGNOFF PASS, retreg SIGNOFF OPEN with only pending rows failing and every planted
+fault caught), `.ci/run` exited 0, and every figure of the datasheet's tables was the same as in the
+CI run of 2026-12-25 (3324 s, 279.6 minutes of CPU) from which the datasheet had been made. The run
+took 4125 s and 366.5 minutes of CPU (364.3 user and 2.2 system, from GNU time). The retreg spec
+group took 2506 s and its faults 1326 s.
+
+Each bench's runs took 1.5 to 2.3 times as long as in section 6's table (sum of each run folder's
+wall time, first file to last), the loadstep bench, the one that changed, within that span, so the
+rise is this machine's and not the design's.
+
+| bench | runs | sum of wall times | each |
+|---|---|---|---|
+| wake | 6 | 91.5 minutes | 725 to 1153 s |
+| powerup | 3 | 56.4 minutes | 1032 to 1190 s |
+| loadstep | 3 | 51.4 minutes | 800 to 1165 s |
+| bor | 36 | 39.3 minutes | 130 to 186 s at the corners, 31 to 57 s a mismatch sample |
+| model | 3 | 24.7 minutes | 442 to 579 s |
+| iq | 1 | 22.2 minutes | 1329 s |
+| vout | 36 | 11.0 minutes | 12 to 23 s |
+| pd | 3 | 8.0 minutes | 155 to 166 s |
+| every other bench | | 17.1 minutes | |
