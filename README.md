@@ -117,12 +117,10 @@ and 65.3 deg of the runs before the detector. The overshoot of the wake rose wit
 0.08% to 0.83% at tt_1v80_27c with no load, and its cause has not been looked into.
 
 The soft-start copies VREF onto its hold in RAMP (notes/powerup.md). A first release of PD 1 ms after
-VDD gives READY with VOUT within 2% at tt_1v80_27c and ff_1v98_70c, but not at ss_1v62_0c (15.4%),
-nor with typical transistors at 1.62 V and 0 C (8.05%), where the reference itself is still low at
-handoff. PD therefore stays high for T_POR = 30 ms after VDD on every die, which gives 0.98% at
-ss_1v62_0c and 0.11% at tt_1v62_0c (powerup runs of 2026-12-26, notes/powerup.md). A load ramped
-over 40 us or longer keeps VOUT within 0.90 to 1.10 V at the three corners, and 30 us does not
-(loadstep runs of 2026-12-26, notes/loadstep.md).
+VDD gives READY with VOUT within 2% at tt_1v80_27c and ff_1v98_70c, but not at ss_1v62_0c, nor with
+typical transistors at 1.62 V and 0 C, where the reference itself is still low at handoff. PD
+therefore stays high for T_POR = 30 ms after VDD on every die, and the load ramps over at least 40
+us; the datasheet's sections 7 and 10 give the runs behind both.
 
 The brown-out detector's rows, from the same run, are listed in the table below.
 

@@ -100,11 +100,12 @@ buffer therefore turns on with the filter closed, and the filter stays closed in
 
 The reference alone, with nothing on VREF, was 3.5% low 1 ms after a 10 us VDD ramp at ss_1v62_0c
 and 0.5% low after 2 ms (scratch run of the extracted retreg_ref, 0.41945 and 0.43247 V against
-0.43486 V), a time constant of 0.54 ms from its 46 pA into the 0.6 pF of its nodes. At the handoff of
-a release 1 ms after VDD it is still about 2.6% low. No scheme on the hold can then bring VOUT within
-2% at READY, because the hold can only copy the reference. With the three attempts of section 3.3,
-this leaves powerup_ready out of reach at ss_1v62_0c for a release 1 ms after VDD. Its best figure
-is the 15.34% of the design as built.
+0.43486 V), a time constant of 0.54 ms from its 46 pA into the 0.6 pF of its nodes. At the handoff
+of a release 1 ms after VDD it is still about 2.6% low. No scheme on the hold can then bring VOUT
+within 2% at READY, because the hold can only copy the reference. With the three attempts of section
+3.3, this leaves powerup_ready out of reach at ss_1v62_0c for a release 1 ms after VDD. Its figure
+as built is 15.42% in the CI run of 2026-12-25 and in the table below (15.34% in the single run of
+section 2).
 
 The release time that the design needs is given in the table below, from `signoff sim
 crossings/retreg_crossings.toml powerup --corner ss_1v62_0c,tt_1v62_0c --at iload=5e-4 --at
