@@ -9,7 +9,7 @@ Design review of retreg
 --------
 
 The table below holds every case raised against the design. These are the design review's findings
-R1 to R21 and the cases that the project met itself (P1 to P16). Each row gives the failing case, its
+R1 to R21 and the cases that the project met itself (P1 to P17). Each row gives the failing case, its
 severity, the fix or the reason for none, the bench, row or fault that covers it, and that cover's
 latest figure with the run that made it. Severity is high where a binding row of the specification
 would fail, medium where a budget or a condition of use would, and low for a gap in verification
@@ -98,7 +98,7 @@ marked *bor* are from ``signoff sim signoff/retreg.toml bor --schematic`` at the
      - None in this design, because no row of the specification covers it. Three attempts (more
        bleeder current, half Cc, a wider follower) and the analysis in ``notes/loadstep.md`` show
        that 1 us steps need a slew-boosted amplifier. The datasheet asks for load ramps of at least
-       40 us.
+       50 us (P17).
      - loadstep bench, with the stretch rows loadstep_vout_min and loadstep_vout_max.
      - VOUT 0.778 to 1.207 V over the three corners (CI, extracted core), outside 0.90 to 1.10 V
        at every corner and printed as a missed stretch row. Best attempt 0.815 V at ss_1v62_0c.
@@ -346,3 +346,10 @@ marked *bor* are from ``signoff sim signoff/retreg.toml bor --schematic`` at the
      - T_POR = 30 ms on every die.
      - powerup bench
      - 8.05%, 0.20%, 0.11% at 1, 20, 30 ms (runs of 2026-12-26)
+   * - P17
+     - A 40 us load ramp 60 us after READY passed before the hold's handoff step healed; on a
+       settled rail it fails at ss_1v62_0c.
+     - medium
+     - Ramps of at least 50 us.
+     - loadstep bench
+     - 0.907 V at ss (runs of 2026-12-26)

@@ -65,7 +65,7 @@ The conditions below are those under which the results of section 3 hold.
 |---|---|
 | VDD | 1.62 to 1.98 V |
 | temperature | 0 to 70 C |
-| load | 0 to 500 uA, ramped over at least 40 us, 100 pF rail capacitor (notes/loadstep.md) |
+| load | 0 to 500 uA, ramped over at least 50 us, 100 pF rail capacitor (notes/loadstep.md) |
 | CLK | 1 MHz, from the SoC's driver |
 | first power-up | PD held high while VDD ramps and for T_POR = 30 ms after VDD reaches its value (notes/powerup.md) |
 
@@ -119,7 +119,7 @@ and 65.3 deg of the runs before the detector. The overshoot of the wake rose wit
 The soft-start copies VREF onto its hold in RAMP (notes/powerup.md). A first release of PD 1 ms after
 VDD gives READY with VOUT within 2% at tt_1v80_27c and ff_1v98_70c, but not at ss_1v62_0c, nor with
 typical transistors at 1.62 V and 0 C, where the reference itself is still low at handoff. PD
-therefore stays high for T_POR = 30 ms after VDD on every die, and the load ramps over at least 40
+therefore stays high for T_POR = 30 ms after VDD on every die, and the load ramps over at least 50
 us; the datasheet's sections 7 and 10 give the runs behind both.
 
 The brown-out detector's rows, from the same run, are listed in the table below.

@@ -74,14 +74,14 @@ Every figure in this datasheet holds under the conditions below.
 |---|---|
 | Supply VDD | 1.62 to 1.98 V |
 | Temperature | 0 to 70 C |
-| Load on VOUT | 0 to 500 uA, ramped over at least 40 us (section 10) |
+| Load on VOUT | 0 to 500 uA, ramped over at least 50 us (section 10) |
 | Rail capacitor | 100 pF of kit MIM capacitor (sky130_fd_pr__cap_mim_m3_1) |
 | CLK | 1 MHz, at least until READY rises |
 | First power-up | PD high while VDD ramps and for T_POR = 30 ms after VDD reaches its value |
 
 The process corners of the figures are tt_1v80_27c (typical, 1.80 V, 27 C), ss_1v62_0c (slow, 1.62 V,
 0 C, resistors and capacitors high) and ff_1v98_70c (fast, 1.98 V, 70 C, resistors and capacitors
-low). A load that ramps faster than 40 us moves VOUT out of its range (section 10).
+low). A load that ramps faster than 50 us can move VOUT out of its range (section 10).
 
 ## 5. Electrical characteristics
 
@@ -247,11 +247,13 @@ READY, the amplifier cannot move the gate within the step, so VOUT falls by the 
 gate-source voltage (about 0.19 V) and recovers as the amplifier slews the gate. On the step back
 VOUT rises by about as much. With 1 us edges VOUT leaves 0.90 to 1.10 V at every corner.
 
-A load ramped linearly over 40 us or longer keeps VOUT within 0.90 to 1.10 V at every corner. The
+A load ramped linearly over 50 us or longer keeps VOUT within 0.90 to 1.10 V at every corner. The
 table below gives VOUT's lowest and highest value with the load ramped from 0 to 500 uA and, 79 us
 later, back to 0 over the ramp time, from `signoff sim signoff/retreg.toml loadstep --at iload=5e-4
---at tedge=3e-5,4e-5,5e-5` (extracted core, 2026-12-26). These runs hold no mismatch. At 40 us the
-lowest VOUT at ss_1v62_0c is 1.8 mV inside the range, less than the row vout_sigma of section 5.
+--at tedge=3e-5,4e-5,5e-5` (extracted core, 2026-12-26). These runs hold no mismatch. They apply the
+load about 60 us after READY, before the step that the handoff leaves on the soft-start's hold has
+healed through its filter. A 40 us ramp on a rail that has settled in ON fails at ss_1v62_0c, so the
+load condition of section 4 rests on the 50 us row.
 
 | Ramp | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c |
 |---|---|---|---|
