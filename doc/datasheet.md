@@ -86,8 +86,8 @@ low). A load that ramps faster than 50 us can move VOUT out of its range (sectio
 
 ## 5. Electrical characteristics
 
-The figures come from the sign-off run `signoff run signoff/retreg.toml` (signoff 1.6c), verdict OPEN, report written 2026-12-26 03:07 UTC, '.ci/run' on a clean clone. The run folders named below lie under
-build/signoff/retreg/spec/ of that run. The drawn blocks' own sign-off runs are retreg_ref PASS (2026-12-26 02:03 UTC); retreg_bias PASS (2026-12-26 01:59 UTC); retreg_ea PASS (2026-12-26 02:03 UTC); retreg_bor PASS (2026-12-26 02:00 UTC).
+The figures come from the sign-off run `signoff run signoff/retreg.toml` (signoff 1.6c), verdict OPEN, report written 2026-12-26 08:20 UTC, '.ci/run' on a clean clone. The run folders named below lie under
+build/signoff/retreg/spec/ of that run. The drawn blocks' own sign-off runs are retreg_ref PASS (2026-12-26 07:30 UTC); retreg_bias PASS (2026-12-26 07:27 UTC); retreg_ea PASS (2026-12-26 07:30 UTC); retreg_bor PASS (2026-12-26 07:27 UTC).
 
 The netlist of each figure is given as one of these:
 
