@@ -39,11 +39,9 @@ attempts of section 5 were simulated.
 
 1. A load slew limit in the datasheet. The follower's VGS step is the same for any edge that is fast
    against the loop. The loop keeps up once the edge is slower than VG's slew over 0.19 V. The
-   bench's tedge sets the ramp time. The bench applies the load about 60 us after READY, before the
-   step that the handoff leaves on the soft-start's hold has healed through its filter. There 30 us
-   takes VOUT out of range (0.894 V at ss_1v62_0c) and 40 us keeps it in range, but a 40 us ramp on a
-   rail that has settled in ON fails at ss_1v62_0c. The datasheet asks for at least 50 us and gives
-   the runs (retreg: 1.00 V retention regulator for SKY130, section 10).
+   bench's tedge sets the ramp time. The datasheet asks for at least 50 us, and gives the runs and
+   why 40 us is not enough on a rail that has settled (retreg: 1.00 V retention regulator for
+   SKY130, section 10).
 2. A larger standing current in the follower. The droop goes with ln(I_load/I_min). A 25 uA bleeder
    would bring it to about 0.11 V, but would add about 40 uW, against the 14 uW limit of quiescent
    power.
